@@ -1,0 +1,107 @@
+Design review
+=============
+
+Each finding of the design review changed the plan. The table below gives our own short account of each one, the fix we made and the test or run that must fail if the fix is lost. Where the finding belongs to a part that comes with a later issue, the row names that part, and its test is not written yet.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1, exception rule for a pFET pulling low
+     - A pfet_01v8 pulling 250 fF low at tt_nom_27 is still at 0.711 V after 100 ns, so 80 % of its final voltage is never reached and no p-type device gets a dynamic-low figure.
+     - high
+     - Work on the distance from the start rail, take t80 at 0.8 of the final distance and extrapolate to half the supply. A waveform that never covers 80 % raises.
+     - Devices command part, not written yet (``extrapolate_half`` on rising and falling exponentials, a waveform short of 80 %, the pfet_01v8 point in the report).
+   * - 2, leakage that changes at the edge
+     - An off pfet_01v8_lvt gate in zp_tgmux2_1 leaks about 25 nA before an A0 edge at ss_low_125 and nothing after it, so the charge grows with the window and never settles.
+     - high
+     - Subtract the start state's DC current before the edge and the end state's after it, and settle on the corrected current with a 0.001 fC floor.
+     - ``tests/test_charge.py`` (a 25 nA step at the edge with a known charge). The zp_tgmux2_1 A0 and A1 case at ss_low_125 comes with the tgmux2 part and is not written yet.
+   * - 3, capga/Cox band
+     - capga/Cox is 0.50 for a correct pfet_01v8 at tt_nom_27 because its channel is depleted over most of the swing, so a 0.6 floor rejects every pFET.
+     - high
+     - capga may not exceed Cox, with no lower bound. Cox is held to 8.32E-3 F/m^2 within 0.5 % for the nfet_01v8 card only, and capga of nfet_01v8 is held to a slow-ramp transient within 2 %.
+     - Devices command part, not written yet (all eight devices at tt_nom_27 and ss_low_n40, and the tox fault failing it).
+   * - 4, NAND2 window exchange
+     - Settled rise and fall charges of zp_nand2_1 between the same two states differ by 0.02 %, so exchanged windows give a plausible value.
+     - high
+     - A capacitance is the charge over the signed swing of its named edge, and magnitudes are never taken. An exchanged window comes out negative.
+     - ``tests/test_charge.py`` (an exchanged window gives a negative capacitance), and the ``nand2_windows_swapped`` fault run on zp_nand2_1.
+   * - 5, Miller sign
+     - A sign patch moved pin A's Miller part on a NAND2 from +0.41 fF to -0.41 fF, and nothing that was compared moved.
+     - high
+     - The summation builds switching as held plus Miller, and the direct check compares the Miller charge and the written Miller attributes with the same bound.
+     - The ``miller_sign_flipped`` fault run on zp_nand2_1 A and B. Its command checks zp_nand2_1 only, so zp_inv_1 A is not part of it yet. ``tests/test_summation.py`` holds the held charge of zp_inv_1 A against a hand sum.
+   * - 6, charge through an on transmission gate
+     - A selected mux data pin draws 5.26 fF in a direct run, of which 3.06 fF passes the on gate, while summing its own net gives at most 2.19 fF.
+     - high
+     - Sum over the pin's channel-connected group after the edge, stopping at rails and at nodes driven by other stages.
+     - ``tests/test_summation.py`` (one transmission gate into 2 fF, summed against direct). zp_tgmux2_1 A0 and A1 come with the tgmux2 part and are not written yet.
+   * - 7, idle testbenches in one deck
+     - An inverter bench takes 0.165 s alone and 5.02 s with 60 idle inverters beside it in the deck.
+     - high
+     - Every analysis drives every sub-network of the deck with its own stimulus, and workers split analyses rather than testbenches.
+     - ``tests/test_benchmark.py`` (a shared deck costs at most 1.5 times its benches run alone), and ``.ci/run`` printing each step's time.
+   * - 8, CI budget
+     - The budget reached 45 minutes before the kit-cell libraries, pytest, the kit and path checks, the installs and the benchmark were counted.
+     - medium
+     - One budget line per ``.ci/run`` step, with the benchmark outside CI and the devices command at the CI corners only.
+     - ``.ci/run`` printing each step's wall time beside its budget.
+   * - 9, model loads per worker
+     - A one-corner cells command on 8 cores loaded the ss section 8 times, and a test of one load per worker passed.
+     - medium
+     - The parent loads each process corner once and forks its workers, with ``OMP_NUM_THREADS=1`` and ``set num_threads=1`` in force before the load.
+     - The load counter reads 1 for ``--jobs 2``, a forked worker's operating point equals the parent's, and a temperature change equals a fresh load.
+   * - 10, three-state disable arc
+     - With only a capacitor on PAD, PAD keeps its level when the driver turns off and never crosses 50 %.
+     - medium
+     - Measure disable arcs with a 10 kohm pull to the opposite rail beside the load, to a 10 % move of PAD.
+     - iobuf part, not written yet (OE to PAD disable arcs at the three corners).
+   * - 11, length fault on the pad driver
+     - Doubling the pad driver's length from 0.5 to 1.0 um moves the PAD capacitance from 8.931 to 8.936 fF.
+     - medium
+     - The fault doubles the length of the zp_inv_4 nFET on A in the summation's reading of the netlist, to 0.30 um, which lies inside the table grid.
+     - iobuf and zp_inv_4 parts, not written yet (the ``driver_length_doubled`` fault run). The interpolation between grid points that the fault relies on is tested off grid in ``tests/test_tables.py``.
+   * - 12, gate_cap example with no model
+     - The example asks for a pfet_01v8_lvt at L = 0.15 um, and every bin of that device starts at 0.35 um.
+     - medium
+     - The call raises ``GeometryError`` naming the 0.35 um minimum, and the README says why.
+     - Devices command part, not written yet (the exact call, expecting that error).
+   * - 13, history of floating nodes
+     - On zp_nand2_1 with B low, the first rising edge of A moves 2.527 fC and the edge after one cycle 2.616 fC, because the stack node starts from its leakage value.
+     - medium
+     - Every direct bench applies the opposite edge first and measures the second, the summation follows the same sequence, and a floating node keeps its charge over the edge.
+     - ``tests/test_direct.py`` (the B-low bench run twice gives the same charge), and the B-low points in ``zinc-pins check --against direct``.
+
+Second review
+-------------
+
+A second review of the plan found four more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - Case
+     - Status
+     - Handling
+   * - The cache key leaves out temperature, supply or stimulus.
+     - fixed here
+     - The key holds every ``alter``, option and analysis command of the run, and a test holds temperature and supply in the key.
+   * - The PAD pin's charge is counted twice.
+     - not built yet
+     - A rule for the iobuf.
+   * - A floating node conserves charge that in fact leaves through the closing transistor.
+     - handled here
+     - We conserve charge from the turn-off point, and the bias grids reach 0.3 V beyond both rails.
+   * - The devices specification was never run, and its 1.8 V corners misfit the 3.3 V devices.
+     - not built yet
+     - A rule for the devices bench.

@@ -1,0 +1,82 @@
+"""Raw simulator results on disk, keyed by everything that made them."""
+
+import hashlib
+import io
+import os
+import re
+import tempfile
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+FORMAT = 2
+
+
+@lru_cache(maxsize=None)
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def included_files(library, section):
+    """Every file that `.lib library section` reads, in order."""
+    library = Path(library)
+    text = library.read_text(errors="replace")
+    found = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", text, re.S | re.M | re.I)
+    if not found:
+        raise FileNotFoundError(f"{library} has no section {section}")
+    files = [library]
+    for line in found[1].split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".include":
+            files.append(library.parent / words[1].strip("\"'"))
+        elif words[0].lower() == ".lib" and len(words) >= 3:
+            files += included_files(library.parent / words[1].strip("\"'"), words[2])
+    return files
+
+
+@lru_cache(maxsize=None)
+def model_digest(library, section):
+    digests = [f"{path.name}:{file_digest(path)}" for path in included_files(library, section)]
+    return hashlib.sha256("\n".join(digests).encode()).hexdigest()
+
+
+def key(deck, commands, models, version):
+    """SHA-256 of the filled deck, the analysis commands (alters, options, temperature), models, ngspice and format."""
+    text = "\n".join([f"format {FORMAT}", f"ngspice {version}", f"models {models}", "deck", deck, "commands", *commands])
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+class Cache:
+    def __init__(self, folder="build/cache", enabled=True):
+        self.folder, self.enabled = Path(folder), enabled
+        self.hits = self.misses = 0
+
+    def path(self, digest):
+        return self.folder / digest[:2] / f"{digest}.npz"
+
+    def get(self, digest):
+        if not self.enabled:
+            return None
+        path = self.path(digest)
+        if not path.exists():
+            self.misses += 1
+            return None
+        with np.load(path) as data:
+            found = {name: data[name] for name in data.files}
+        self.hits += 1
+        return {name.replace("%", "/"): value for name, value in found.items()}
+
+    def put(self, digest, vectors):
+        if not self.enabled:
+            return
+        path = self.path(digest)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        buffer = io.BytesIO()
+        np.savez(buffer, **{name.replace("/", "%"): np.asarray(value) for name, value in vectors.items()})
+        handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
+        with os.fdopen(handle, "wb") as out:
+            out.write(buffer.getvalue())
+        os.replace(temporary, path)

@@ -1,0 +1,154 @@
+"""Checks of written libraries: summed pin charge against direct runs (gate:direct)."""
+
+import re
+import sys
+from pathlib import Path
+
+from . import corners, grids, liberty
+from .direct import DirectBench, figures as direct_figures
+from .flow import open_corner, pin_figures, summed
+from .netlist import read_cells
+from .simulator import progress
+from .summation import EDGES
+
+BOUND_PCT, BOUND_F = 5.0, 0.05e-15
+FIGURES = ("switching", "held", "miller")
+WRITTEN = ("capacitance", "rise_capacitance", "fall_capacitance", "miller_rise", "miller_fall")
+ATTRIBUTE = {"miller_rise": "miller_rise_capacitance", "miller_fall": "miller_fall_capacitance"}
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def bound(reference):
+    return max(BOUND_PCT / 100 * abs(reference), BOUND_F)
+
+
+def miss(value, reference):
+    """Error and whether it lies past the bound: 5 % or 0.05 fF, whichever is larger."""
+    error = value - reference
+    return error, abs(error) > bound(reference)
+
+
+def worst(rows):
+    """The row with the largest error over its bound; ties keep the first."""
+    if not rows:
+        raise CheckError("nothing to compare")
+    return max(rows, key=lambda row: abs(row["error"]) / bound(row["direct"]))
+
+
+def off_grid(cell, pin_group):
+    """Devices on the pin's group whose W or L lies between table points."""
+    found = []
+    for device in cell.devices:
+        if not ({device.g, device.d, device.s} & set(pin_group)):
+            continue
+        geometry = grids.GEOMETRY.get(device.device, {"w": [], "l": []})
+        if not any(abs(device.w - w) < 1e-9 for w in geometry["w"]) or not any(abs(device.l - l) < 1e-9 for l in geometry["l"]):
+            found.append(device.name)
+    return found
+
+
+def library_corner(path):
+    library = [liberty.read_library(path)]
+    conditions = liberty.find_groups(library[0], "operating_conditions")
+    if not conditions:
+        raise CheckError(f"{path}: no operating_conditions")
+    name = conditions[0]["names"][0]
+    found = re.fullmatch(r"(\w\w)_(n?)(\d+)C_(\d)v(\d\d)", name)
+    if not found:
+        raise CheckError(f"{path}: operating conditions {name} are not like tt_027C_1v80")
+    temp = -int(found[3]) if found[2] else int(found[3])
+    corner = corners.parse(found[1], f"{found[4]}.{found[5]}", temp)
+    return corner, library[0]
+
+
+def written_pins(library, cell_name):
+    cells = [group for group in liberty.find_groups(library, "cell") if group["names"] and group["names"][0] == cell_name]
+    if not cells:
+        return None
+    out = {}
+    for pin in liberty.find_groups(cells[0], "pin"):
+        attributes = pin["attributes"]
+        if attributes.get("direction") != "input":
+            continue
+        values = {}
+        for key in WRITTEN:
+            name = ATTRIBUTE.get(key, key)
+            if name not in attributes:
+                raise CheckError(f"{cell_name} {pin['names'][0]}: no {name} in the library")
+            values[key] = float(attributes[name]) * 1e-12
+        out[pin["names"][0]] = values
+    return out
+
+
+def compare(cells, library, summed_figures, direct_results):
+    """Rows of every compared figure."""
+    rows = []
+    for cell in cells:
+        points = [point for point in direct_results if point.cell == cell.name]
+        direct = direct_figures(direct_results, points)
+        for point, measured in direct.items():
+            mine = summed_figures[point]
+            grid = off_grid(cell, mine["group"])
+            swing = abs(measured["swing"])
+            for key in FIGURES:
+                # charges are compared as capacitance, over the swing's size, so the 0.05 fF floor applies as written
+                error, missed = miss(mine[key] / swing, measured[key] / swing)
+                rows.append({"cell": cell.name, "pin": point.pin, "point": f"{point.edge} when {point.side_text}",
+                             "figure": key, "summed": mine[key] / swing, "direct": measured[key] / swing,
+                             "error": error, "miss": missed, "off_grid": grid})
+        written = written_pins(library, cell.name)
+        if written is None:
+            raise CheckError(f"{cell.name} is not in the library")
+        reference = pin_figures(cell, {point: value for point, value in direct.items()})
+        for pin, values in written.items():
+            for key in WRITTEN:
+                error, missed = miss(values[key], reference[pin][key])
+                rows.append({"cell": cell.name, "pin": pin, "point": "library", "figure": key, "summed": values[key],
+                             "direct": reference[pin][key], "error": error, "miss": missed, "off_grid": []})
+    return rows
+
+
+def report(rows, corner):
+    lines = [f"gate:direct at {corner.name}: bound {BOUND_PCT:g} % or {BOUND_F * 1e15:g} fF",
+             f"{'cell':<12} {'pin':<4} {'worst point':<22} {'figure':<18} {'summed':>9} {'direct':>9} {'error':>8}  off grid",
+             "(charges as charge over the swing's size; library figures as written)"]
+    for key in dict.fromkeys((row["cell"], row["pin"]) for row in rows):
+        row = worst([row for row in rows if (row["cell"], row["pin"]) == key])
+        percent = 100 * row["error"] / row["direct"] if row["direct"] else float("inf")
+        lines.append(f"{row['cell']:<12} {row['pin']:<4} {row['point']:<22} {row['figure']:<18} "
+                     f"{row['summed'] * 1e15:>7.4f}fF {row['direct'] * 1e15:>7.4f}fF {percent:>7.2f}%  "
+                     f"{','.join(row['off_grid']) or '-'}")
+    return lines
+
+
+def check_direct(folder, args):
+    libraries = sorted(Path(folder).glob("zinc_pins__*.lib"))
+    if not libraries:
+        raise CheckError(f"{folder}: no zinc_pins__*.lib")
+    names = args.cells.split(",") if args.cells else None
+    failed = False
+    for path in libraries:
+        corner, library = library_corner(path)
+        in_library = [group["names"][0] for group in liberty.find_groups(library, "cell")]
+        wanted = [name for name in (names or in_library) if name in in_library]
+        if names and not wanted:
+            continue
+        cells = read_cells(args.cell_folder, wanted)
+        bench = DirectBench(cells, corner.vdd)
+        sim, tables, ops = open_corner(cells, corner, args, [bench])
+        summed_figures, _ = summed(cells, sim, tables, ops)
+        direct_results = bench.measure(sim)
+        rows = compare(cells, library, summed_figures, direct_results)
+        for line in report(rows, corner):
+            print(line)
+        missed = [row for row in rows if row["miss"]]
+        for row in missed:
+            print(f"miss: {row['cell']} {row['pin']} {row['point']} {row['figure']}: summed {row['summed'] * 1e15:.4f} fF, "
+                  f"direct {row['direct'] * 1e15:.4f} fF")
+        verdict = "FAIL" if missed else "PASS"
+        print(f"gate:direct {verdict} {path.name}: {len(rows)} figures, {len(missed)} past the bound")
+        failed |= bool(missed)
+    return 1 if failed else 0

@@ -1,0 +1,2 @@
+x{bench} {nodes} {cell}
+{sources}

@@ -1,0 +1,237 @@
+"""NLDM delay and transition tables from batched transients."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import logic
+from .simulator import fill, progress
+from .summation import port_node
+
+SLOTS = 24
+SLEW_INDEX = (0.01e-9, 1.5e-9, 7)     # the kit's 7-point geometric input slew index
+LOAD_COUNT = 9
+LIGHTEST = 0.5e-15
+LADDER = np.geomspace(1e-15, 600e-15, SLOTS)
+START = 0.2e-9
+ERROR_PCT, ERROR_S = 4.0, 1.6e-12     # inside the sign-off's 5 % or 2 ps between points
+
+
+class DelayError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    cell: str
+    pin: str
+    output: str
+    side: tuple
+    sense: str
+
+    @property
+    def when(self):
+        return "&".join(pin if level else f"!{pin}" for pin, level in self.side) or None
+
+
+def arcs(cell):
+    found = []
+    for output in cell.outputs:
+        function = cell.functions[output]
+        for pin in cell.inputs:
+            sense = logic.sense(function, cell.inputs, pin)
+            if sense is None:
+                continue
+            for side in logic.side_states(cell.inputs, pin):
+                low, high = logic.evaluate(function, side | {pin: 0}), logic.evaluate(function, side | {pin: 1})
+                if low != high:
+                    found.append(Arc(cell.name, pin, output, tuple(sorted(side.items())), sense))
+    return found
+
+
+def slew_index():
+    """The kit's index with its three widest intervals split, since delay bends most at slow inputs."""
+    low, high, count = SLEW_INDEX
+    kit = [float(value) for value in np.geomspace(low, high, count)]
+    return sorted(kit + halfway(kit)[-3:])
+
+
+class DelayBench:
+    """Arcs times load slots; every slot of every arc is driven in each transient."""
+
+    def __init__(self, cells, vdd, thresholds):
+        self.vdd, self.thresholds = vdd, thresholds
+        self.cells = {cell.name: cell for cell in cells}
+        self.arcs = [arc for cell in cells for arc in arcs(cell)]
+        self.members = [(f"t{k}_{slot}", arc, slot) for k, arc in enumerate(self.arcs) for slot in range(SLOTS)]
+
+    def lines(self):
+        out = []
+        for bench, arc, slot in self.members:
+            cell = self.cells[arc.cell]
+            sources = [f"v{bench}_{pin.lower()} {port_node(bench, pin)} 0 dc {dict(arc.side)[pin] * self.vdd:g}"
+                       for pin in cell.inputs if pin != arc.pin]
+            sources.append(f"v{bench}_{arc.pin.lower()} {port_node(bench, arc.pin)} 0 dc 0 pwl(0 0 1 0)")
+            out.append(fill("delay_bench.sp", bench=bench, cell=cell.name, sources="\n".join(sources),
+                            output=port_node(bench, arc.output),
+                            nodes=" ".join(port_node(bench, port) for port in cell.ports)).strip())
+        return "\n".join(out)
+
+    def timing(self, slew, settle):
+        ramp = slew / ((self.thresholds["slew_upper_threshold_pct_rise"] - self.thresholds["slew_lower_threshold_pct_rise"]) / 100)
+        first = START
+        second = first + ramp + settle
+        return ramp, first, second, second + ramp + settle
+
+    def transient(self, sim, slew, loads, settle):
+        """{(arc, load): {"cell_rise": s, ...}} for one input slew; loads is {(output, cell): [F]}."""
+        ramp, first, second, end = self.timing(slew, settle)
+        vdd = sim.corner.vdd
+        wave = f"0 0 {first:.6g} 0 {first + ramp:.6g} {vdd:.6g} {second:.6g} {vdd:.6g} {second + ramp:.6g} 0"
+        commands = []
+        for bench, arc, slot in self.members:
+            values = loads[(arc.output, arc.cell)]
+            if len(values) > SLOTS:
+                raise DelayError(f"{len(values)} loads, more than {SLOTS} slots")
+            commands.append(f"alter @v{bench}_{arc.pin.lower()}[pwl] = [ {wave} ]")
+            commands.append(f"alter c{bench}_load = {values[min(slot, len(values) - 1)]:.6g}")
+        step = min(max(ramp / 10, 1e-12), 20e-12)
+        commands.append(f"tran {step:.6g} {end:.6g} 0 {step:.6g}")
+        saves = ["time"] + [f"v({port_node(bench, arc.output)})" for bench, arc, slot in self.members]
+        found = sim.run(f"delay transient slew {slew * 1e12:.4g} ps", commands, saves)
+        time = found["time"]
+        out = {}
+        for bench, arc, slot in self.members:
+            values = loads[(arc.output, arc.cell)]
+            if slot >= len(values):
+                continue
+            volts = found[f"v({port_node(bench, arc.output)})"]
+            out[(arc, values[slot])] = self.measure(time, volts, arc, vdd, (first, first + ramp / 2),
+                                                    (second, second + ramp / 2), end, bench)
+        return out
+
+    def measure(self, time, volts, arc, vdd, first, second, end, bench):
+        """Input rises at first and falls at second: (ramp start, 50 % time) each. A delay may be negative."""
+        t = self.thresholds
+        out = {}
+        for (begin, at), stop, input_rises in ((first, second[0], True), (second, end, False)):
+            output_rises = input_rises == (arc.sense == "positive_unate")
+            kind = "rise" if output_rises else "fall"
+            window = (time >= begin - 1e-15) & (time <= stop)
+            middle = crossing(time[window], volts[window], vdd * t[f"output_threshold_pct_{kind}"] / 100, output_rises)
+            lower = crossing(time[window], volts[window], vdd * t[f"slew_lower_threshold_pct_{kind}"] / 100, output_rises)
+            upper = crossing(time[window], volts[window], vdd * t[f"slew_upper_threshold_pct_{kind}"] / 100, output_rises)
+            if None in (middle, lower, upper):
+                raise DelayError(f"{arc.cell} {arc.pin}->{arc.output} ({bench}): the output never makes its {kind} "
+                                 f"before {stop * 1e9:.3g} ns")
+            out[f"cell_{kind}"] = middle - at
+            out[f"{kind}_transition"] = abs(upper - lower) / self.thresholds.get("slew_derate", 1.0)
+        return out
+
+
+def crossing(time, volts, level, rising):
+    over = (volts - level) if rising else (level - volts)
+    found = np.flatnonzero((over[:-1] < 0) & (over[1:] >= 0))
+    if not len(found):
+        return None
+    k = found[0]
+    return float(time[k] + (time[k + 1] - time[k]) * over[k] / (over[k] - over[k + 1]))
+
+
+def bilinear(xs, ys, values, x, y):
+    i = min(max(np.searchsorted(xs, x) - 1, 0), len(xs) - 2)
+    j = min(max(np.searchsorted(ys, y) - 1, 0), len(ys) - 2)
+    u = (x - xs[i]) / (xs[i + 1] - xs[i])
+    v = (y - ys[j]) / (ys[j + 1] - ys[j])
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def characterise(sim, bench, max_transition, map_function=None):
+    """{arc: {"slews": [...], "loads": [...], kind: 2-D seconds}} and {(output, cell): max_capacitance in F}."""
+    slews = slew_index()
+    run = map_function or (lambda function, tasks: [function(task) for task in tasks])
+    keys = list(dict.fromkeys((arc.output, arc.cell) for arc in bench.arcs))
+
+    # max_capacitance from a load ladder at the slowest input slew
+    ladder = run(lambda slew: bench.transient(sim, slew, {key: list(LADDER) for key in keys}, 40e-9), [slews[-1]])[0]
+    limits = {}
+    for arc in bench.arcs:
+        for kind in ("rise_transition", "fall_transition"):
+            slow = [ladder[(arc, load)][kind] for load in LADDER]
+            if slow[-1] < max_transition:
+                raise DelayError(f"{arc.cell} {arc.output}: {kind} stays under {max_transition * 1e9:g} ns up to {LADDER[-1] * 1e15:g} fF")
+            k = int(np.flatnonzero(np.array(slow) >= max_transition)[0])
+            if k == 0:
+                raise DelayError(f"{arc.cell} {arc.output}: {kind} passes {max_transition * 1e9:g} ns at the lightest load")
+            load = np.exp(np.interp(np.log(max_transition), np.log(slow[k - 1:k + 1]), np.log(LADDER[k - 1:k + 1])))
+            key = (arc.output, arc.cell)
+            limits[key] = min(limits.get(key, np.inf), float(load))
+
+    # tables, checked at every halfway point
+    loads = {key: [float(value) for value in np.geomspace(LIGHTEST, limits[key], LOAD_COUNT)] for key in keys}
+    for round_ in range(3):
+        grid = {key: sorted(set(values) | set(halfway(values))) for key, values in loads.items()}
+        wanted = sorted(set(slews) | set(halfway(slews)))
+        progress(f"delay round {round_ + 1} at {sim.corner.name}: {len(wanted)} slews, "
+                 f"up to {max(len(values) for values in grid.values())} loads")
+        results = {}
+        for slew, found in zip(wanted, run(lambda slew: bench.transient(sim, slew, grid, 8e-9), wanted)):
+            for (arc, load), value in found.items():
+                results[(slew, arc, load)] = value
+        misses = refine(results, slews, loads, bench.arcs)
+        if not misses:
+            break
+        progress("halfway misses: " + "; ".join(f"{key[1]} {key[0]} {axis} {value * (1e9 if axis == 'slew' else 1e15):.4g}"
+                                                  for key, axis, value in misses[:12]))
+        for key, axis, value in misses:
+            if axis == "slew":
+                slews = sorted(set(slews) | {value})
+            else:
+                loads[key] = sorted(set(loads[key]) | {value})
+    else:
+        raise DelayError(f"tables still miss between points after three rounds: {misses[:3]}")
+
+    tables = {}
+    for arc in bench.arcs:
+        key = (arc.output, arc.cell)
+        tables[arc] = {"slews": slews, "loads": loads[key], "worst_pct": 0.0}
+        for kind in KINDS:
+            tables[arc][kind] = [[results[(slew, arc, load)][kind] for load in loads[key]] for slew in slews]
+    return tables, limits
+
+
+def halfway(values):
+    return [float((a + b) / 2) for a, b in zip(values[:-1], values[1:])]
+
+
+def misses_at(results, slews, loads, arc, kind, x, y):
+    values = [[results[(slew, arc, load)][kind] for load in loads] for slew in slews]
+    table = bilinear(slews, loads, values, x, y)
+    truth = results[(x, arc, y)][kind]
+    return abs(table - truth) > max(ERROR_PCT / 100 * abs(truth), ERROR_S)
+
+
+def refine(results, slews, loads, arcs):
+    """Axis points to add where a halfway point misses the simulation: (key, axis, value)."""
+    misses = []
+    for arc in arcs:
+        key = (arc.output, arc.cell)
+        index = loads[key]
+        for kind in KINDS:
+            for i in range(len(slews) - 1):
+                for j in range(len(index) - 1):
+                    slew, load = halfway(slews[i:i + 2])[0], halfway(index[j:j + 2])[0]
+                    along_slew = misses_at(results, slews, index, arc, kind, slew, index[j]) or \
+                        misses_at(results, slews, index, arc, kind, slew, index[j + 1])
+                    along_load = misses_at(results, slews, index, arc, kind, slews[i], load) or \
+                        misses_at(results, slews, index, arc, kind, slews[i + 1], load)
+                    centre = misses_at(results, slews, index, arc, kind, slew, load)
+                    if along_slew or (centre and not along_load):
+                        misses.append((key, "slew", slew))
+                    if along_load or (centre and not along_slew):
+                        misses.append((key, "load", load))
+    return list(dict.fromkeys(misses))

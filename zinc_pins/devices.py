@@ -1,0 +1,169 @@
+"""Device runs: terminal charge tables over bias and geometry."""
+
+import re
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from . import grids, kit
+from .simulator import fill, progress
+from .tables import DeviceTable, GeometryError
+
+
+@lru_cache(maxsize=None)
+def model_bins(device, pdk="sky130A"):
+    """(wmin, wmax, lmin, lmax) in um of every model card that the device's subcircuit can pick."""
+    text = (kit.model_library(pdk).parent / "continuous" / "models_fet.spice").read_text(errors="replace")
+    body = re.search(rf"^\.subckt\s+sky130_fd_pr__{re.escape(device)}\s.*?^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise GeometryError(f"{device}: no such device in the kit's models")
+    model = re.search(r"^M\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", body[0], re.M)[1]
+    bins = []
+    for card in re.finditer(rf"^\.model\s+{re.escape(model)}\.\d+\s+\w+\s*\n((?:\+.*\n)+)", text, re.M | re.I):
+        found = dict(re.findall(r"(\w+)\s*=\s*(\S+)", card[1][:400]))
+        bins.append(tuple(float(found[key]) * 1e6 for key in ("wmin", "wmax", "lmin", "lmax")))
+    if not bins:
+        raise GeometryError(f"{device}: no model card for {model}")
+    return tuple(sorted(set(bins)))
+
+
+def instance(device, index, w, l, bulk):
+    return fill("table_device.sp", index=index, bulk=bulk, device=device, w=f"{w:g}", l=f"{l:g}",
+                **{key: f"{value:g}" for key, value in grids.diffusion(w).items()}).strip()
+
+
+class TableBench:
+    """Every grid geometry of the listed devices on the shared sources tab_g, tab_d and tab_s."""
+
+    def __init__(self, devices):
+        self.devices, self.members = list(devices), []
+        for device in self.devices:
+            geometry = grids.GEOMETRY[device]
+            for w in geometry["w"]:
+                for l in geometry["l"]:
+                    self.members.append((device, w, l, len(self.members)))
+
+    def lines(self):
+        out = [fill("table_sources.sp").strip()]
+        out += [instance(device, index, w, l, "vpwr" if grids.ptype(device) else "0") for device, w, l, index in self.members]
+        return "\n".join(out)
+
+    @staticmethod
+    def probe(device, index, what):
+        return f"@m.xt_{index}.msky130_fd_pr__{device}[{what}]"
+
+    def measure(self, sim):
+        volts = grids.bias(sim.corner.vdd)
+        step = volts[1] - volts[0]
+        sweep = f"{volts[0]:.6g} {volts[-1] + step / 4:.6g} {step:.9g}"
+        saves = [self.probe(device, index, what) for device, w, l, index in self.members for what in ("qg", "qd", "qs", "vth")]
+
+        def sweep_at(vs):
+            found = sim.run("device table", [f"alter vtab_s dc = {vs:.9g}", f"alter vtab_g dc = 0",
+                                             f"dc vtab_d {sweep} vtab_g {sweep}"], saves)
+            return {name: value.reshape(len(volts), len(volts)) for name, value in found.items()}  # [g, d]
+
+        progress(f"device tables at {sim.corner.name}: {len(self.members)} geometries, {len(volts)} source steps")
+        results = sim.map(sweep_at, list(volts))
+        junction = self.junctions(sim, volts)
+        overlap = self.overlaps(sim, volts)
+        grid_g, grid_d, grid_s = np.meshgrid(volts, volts, volts, indexing="ij")
+
+        tables = {}
+        for device in self.devices:
+            geometry = grids.GEOMETRY[device]
+            shape = (len(geometry["w"]), len(geometry["l"]), len(volts), len(volts), len(volts))
+            charge, vth = np.zeros(shape + (3,)), np.zeros(shape)
+            for device_name, w, l, index in self.members:
+                if device_name != device:
+                    continue
+                at = (geometry["w"].index(w), geometry["l"].index(l))
+                # the model reports a p-type device's intrinsic charge in its n-type frame
+                sign = -1.0 if grids.ptype(device) else 1.0
+                for k, found in enumerate(results):  # k indexes vs
+                    for q, what in enumerate(("qg", "qd", "qs")):
+                        charge[at + (slice(None), slice(None), k, q)] = sign * found[self.probe(device, index, what)]
+                    vth[at + (slice(None), slice(None), k)] = found[self.probe(device, index, "vth")]
+                drain, source = junction[index]
+                charge[at + (Ellipsis, 1)] += drain[None, :, None]
+                charge[at + (Ellipsis, 2)] += source[None, None, :]
+                # overlap charge is left out of the reported charges, so it is added from its own runs
+                on_drain = overlap[index](grid_g - grid_d)
+                on_source = overlap[index](grid_g - grid_s)
+                charge[at + (Ellipsis, 0)] += on_drain + on_source
+                charge[at + (Ellipsis, 1)] -= on_drain
+                charge[at + (Ellipsis, 2)] -= on_source
+            table = DeviceTable(device, sim.corner.name, volts, volts, volts, np.array(geometry["w"], float),
+                                np.array(geometry["l"], float), charge, list(model_bins(device)))
+            table.vth = vth
+            tables[device] = table
+        return tables
+
+    def overlaps(self, sim, volts):
+        """Gate-drain overlap charge against vgd, from the gate current of a slow drain ramp less the reported intrinsic charge.
+
+        Each device has its own gate source, so its gate current is its own. The reported charges lag the
+        first time point, so the reference is taken at the start of the ramp, not at zero.
+        """
+        low, high, hold, ramp = float(volts[0]), float(volts[-1]), 1e-9, 20e-9
+        middle = sim.corner.vdd / 2
+        drain = f"0 {low:.6g} {hold:.6g} {low:.6g} {hold + ramp:.6g} {high:.6g} {2 * hold + ramp:.6g} {high:.6g}"
+        saves = ["time"] + [f"i(vtg_{index})" for device, w, l, index in self.members]
+        saves += [self.probe(device, index, "qg") for device, w, l, index in self.members]
+        pieces = {}
+        for gate in (low, high):
+            found = sim.run("overlap ramp", [f"alter @vtab_d[pwl] = [ {drain} ]",
+                                             f"alter @vtab_g[pwl] = [ 0 {gate:.6g} 1 {gate:.6g} ]",
+                                             f"alter @vtab_s[pwl] = [ 0 {middle:.6g} 1 {middle:.6g} ]",
+                                             f"tran 10p {2 * hold + ramp:.6g} 0 10p"], saves)
+            time = found["time"]
+            span = (time >= hold) & (time <= hold + ramp)
+            for device, w, l, index in self.members:
+                sign = -1.0 if grids.ptype(device) else 1.0
+                current = -found[f"i(vtg_{index})"]
+                delivered = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))])
+                intrinsic = sign * found[self.probe(device, index, "qg")]
+                total = (delivered - intrinsic)[span]
+                vgd = gate - (low + (time[span] - hold) / ramp * (high - low))
+                total = total - np.interp(0.0, vgd[::-1], total[::-1])
+                pieces.setdefault(index, []).append((vgd[::-1], total[::-1]))
+        out = {}
+        for index, parts in pieces.items():
+            vgd = np.concatenate([part[0] for part in parts])
+            charge = np.concatenate([part[1] for part in parts])
+            order = np.argsort(vgd, kind="stable")
+            vgd, charge = vgd[order], charge[order]
+            keep = np.concatenate([[True], np.diff(vgd) > 1e-9])
+            vgd, charge = vgd[keep], charge[keep]
+            out[index] = (lambda x, vgd=vgd, charge=charge: np.interp(x, vgd, charge))
+        for source in ("vtab_d", "vtab_g", "vtab_s"):
+            sim.session.command(f"alter @{source}[pwl] = [ 0 0 1 0 ]")
+        return out
+
+    def junctions(self, sim, volts):
+        """Drain and source junction charge at each grid voltage, integrated from capbd and capbs on a fine sweep."""
+        fine = np.round(np.linspace(volts[0], volts[-1], 8 * (len(volts) - 1) + 1), 9)
+        step = fine[1] - fine[0]
+        sweep = f"{fine[0]:.6g} {fine[-1] + step / 4:.6g} {step:.9g}"
+        out = {}
+        for terminal, source, cap in (("d", "vtab_d", "capbd"), ("s", "vtab_s", "capbs")):
+            saves = [self.probe(device, index, cap) for device, w, l, index in self.members]
+            other = "vtab_s" if terminal == "d" else "vtab_d"
+            found = sim.run("junction sweep", [f"alter {other} dc = {volts[0]:.9g}", "alter vtab_g dc = 0",
+                                               f"dc {source} {sweep}"], saves)
+            for device, w, l, index in self.members:
+                farads = found[self.probe(device, index, cap)]
+                if len(farads) != len(fine) or not np.isfinite(farads).all():
+                    raise RuntimeError(f"junction sweep of {device} w={w} l={l} gave {len(farads)} points")
+                charge = np.concatenate([[0.0], np.cumsum((farads[1:] + farads[:-1]) / 2 * np.diff(fine))])
+                out.setdefault(index, [None, None])[0 if terminal == "d" else 1] = charge[::8]
+        return {index: tuple(pair) for index, pair in out.items()}
+
+
+def save_tables(tables, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for device, table in tables.items():
+        table.save(folder / f"{device}.npz")
+        np.save(folder / f"{device}.vth.npy", table.vth)

@@ -1,0 +1,31 @@
+"""Geometry and bias grids of the device tables."""
+
+import numpy as np
+
+# single-finger diffusion: 0.29 um from gate edge to diffusion edge on each side
+DIFFUSION_UM = 0.29
+
+GEOMETRY = {
+    "nfet_01v8": {"w": [0.42, 0.84, 1.26, 2.0], "l": [0.15, 0.18, 0.25, 0.30, 0.50]},
+    "pfet_01v8": {"w": [0.42, 0.84, 1.26, 2.0, 4.0], "l": [0.15, 0.18, 0.25, 0.30, 0.50]},
+}
+
+# a table spans two steps past each rail, so coupled nodes stay inside
+BIAS_STEPS = 12
+BIAS_MARGIN_STEPS = 2
+
+
+def diffusion(w):
+    """ad, as, pd, ps for a single-finger device of width w (um)."""
+    area = round(w * DIFFUSION_UM, 6)
+    perimeter = round(2 * (w + DIFFUSION_UM), 6)
+    return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
+
+
+def bias(vdd):
+    step = vdd / BIAS_STEPS
+    return np.round(np.arange(-BIAS_MARGIN_STEPS, BIAS_STEPS + BIAS_MARGIN_STEPS + 1) * step, 9)
+
+
+def ptype(device):
+    return device.startswith("pfet")

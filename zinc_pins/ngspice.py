@@ -1,0 +1,262 @@
+"""libngspice through ctypes: one loaded circuit per process, forked workers."""
+
+import ctypes
+import ctypes.util
+import os
+import pickle
+import re
+import struct
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# OpenMP threads in a forked child deadlock ngspice, so these are set before the library is opened.
+os.environ["OMP_NUM_THREADS"] = "1"
+
+ERROR = re.compile(
+    r"^(stderr\s+)?(error\b|error:|fatal|.*\berror on line\b|.*simulation\(s\) aborted|.*timestep too small|"
+    r".*no such (command|vector)|.*could not find|.*unknown (subckt|model|device|parameter)|.*unable to find definition|"
+    r".*singular matrix|.*gmin stepping failed|.*source stepping failed|.*iteration limit reached|.*doanalyses|"
+    r".*is not a valid .* line|.*undefined parameter|.*cannot open|.*not found|.*too (few|many) parameters)",
+    re.I)
+HARMLESS = re.compile(r"(note|warning): (vg|v\w*): dc value used for op|no compatibility mode selected", re.I)
+
+LOADS = {}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
+
+
+_SendChar = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SendStat = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_Exit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+_SendData = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+_SendInit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+_Running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+def library_path():
+    found = os.environ.get("ZINC_PINS_NGSPICE") or ctypes.util.find_library("ngspice")
+    if not found:
+        raise SimulationError("libngspice not found: install ngspice's shared library or set ZINC_PINS_NGSPICE")
+    return found
+
+
+class Session:
+    """The process's one ngspice. Every message is kept; an error line voids the run."""
+
+    _instance = None
+
+    def __new__(cls):
+        if cls._instance is None:
+            cls._instance = super().__new__(cls)
+            cls._instance._start()
+        return cls._instance
+
+    def _start(self):
+        # our own start-up file only
+        empty = Path(os.environ.get("ZINC_PINS_BUILD", "build"), "spice")
+        empty.mkdir(parents=True, exist_ok=True)
+        os.environ["SPICE_USERINIT_DIR"] = str(empty.resolve())
+        (empty / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        self.lib = ctypes.CDLL(library_path())
+        self.lines, self.exited, self.points = [], None, 0
+        self._callbacks = (_SendChar(self._char), _SendStat(self._stat), _Exit(self._exit),
+                           _SendData(self._data), _SendInit(self._init), _Running(self._running))
+        self.lib.ngSpice_Init(*self._callbacks, None)
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self.deck, self.corner = None, None
+        self.command("set num_threads=1")
+        self.command("set ngbehavior=hsa")
+        self.command("set ng_nomodcheck")
+        self.version = self._version()
+
+    # callbacks
+    def _char(self, text, ident, user):
+        self.lines.append(text.decode(errors="replace"))
+        return 0
+
+    def _stat(self, text, ident, user):
+        return 0
+
+    def _exit(self, status, unload, quit, ident, user):
+        self.exited = status
+        return 0
+
+    def _data(self, values, count, ident, user):
+        self.points += 1
+        return 0
+
+    def _init(self, info, ident, user):
+        return 0
+
+    def _running(self, running, ident, user):
+        return 0
+
+    def _version(self):
+        self.lines = []
+        self.lib.ngSpice_Command(b"version -s")
+        text = " ".join(self.lines)
+        found = re.search(r"ngspice-\S+", text)
+        if not found:
+            raise SimulationError(f"ngspice gave no version: {text[:200]}")
+        return found[0]
+
+    def errors(self, lines):
+        return [line for line in lines if ERROR.search(line) and not HARMLESS.search(line)]
+
+    def command(self, text, name=None):
+        """Runs one ngspice command and returns its output lines; an error line raises."""
+        self.lines, self.exited = [], None
+        status = self.lib.ngSpice_Command(text.encode())
+        lines = self.lines
+        bad = self.errors(lines)
+        if status or bad or self.exited is not None:
+            where = name or self.deck or "ngspice"
+            raise SimulationError(f"{where}: {text.split()[0] if text.split() else text}: " + "; ".join((bad or lines)[-4:]))
+        return lines
+
+    def load(self, name, text, corner_key):
+        """Parses a whole deck. Counted per corner key, since a model load is the expensive step."""
+        lines = [line for line in text.split("\n")]
+        if lines[-1].strip().lower() != ".end":
+            lines.append(".end")
+        array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
+        self.lines, self.exited = [], None
+        status = self.lib.ngSpice_Circ(array)
+        LOADS[corner_key] = LOADS.get(corner_key, 0) + 1
+        bad = self.errors(self.lines)
+        if status or bad:
+            raise SimulationError(f"{name}: load failed: " + "; ".join((bad or self.lines)[-4:]))
+        self.deck, self.corner = name, corner_key
+        return self.lines
+
+    def vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real:
+            raise SimulationError(f"{self.deck}: no vector {name}")
+        length = info.contents.length
+        return np.ctypeslib.as_array(info.contents.real, shape=(length,)).copy()
+
+    def vectors(self, names):
+        return {name: self.vector(name) for name in names}
+
+    def analysis(self, commands, saves, name=None, max_points=None):
+        """Runs commands (alters, options, then one analysis) and returns the saved vectors."""
+        self.command("destroy all", name)
+        # long command lines are cut inside ngspice, so saves go in short pieces
+        for start in range(0, len(saves), 8):
+            self.command("save " + " ".join(saves[start:start + 8]), name)
+        self.points = 0
+        log = []
+        for text in commands:
+            log += self.command(text, name)
+        if max_points is not None and self.points > max_points:
+            raise SimulationError(f"{name or self.deck}: {self.points} time points, over the limit of {max_points}")
+        found = self.vectors(saves)
+        lengths = {len(vector) for vector in found.values()}
+        if len(lengths) > 1:
+            short = min(found, key=lambda key: len(found[key]))
+            raise SimulationError(f"{name or self.deck}: vector {short} has {len(found[short])} points, others {max(lengths)}")
+        self.command("destroy all", name)
+        return found
+
+
+def load_count(corner_key=None):
+    return sum(LOADS.values()) if corner_key is None else LOADS.get(corner_key, 0)
+
+
+def _send(pipe, payload):
+    data = pickle.dumps(payload)
+    os.write(pipe, struct.pack("<Q", len(data)))
+    view = memoryview(data)
+    while view:
+        view = view[os.write(pipe, view[:1 << 20]):]
+
+
+def _receive(pipe):
+    head = b""
+    while len(head) < 8:
+        chunk = os.read(pipe, 8 - len(head))
+        if not chunk:
+            raise SimulationError("a worker ended without a result")
+        head += chunk
+    size, parts, got = struct.unpack("<Q", head)[0], [], 0
+    while got < size:
+        chunk = os.read(pipe, min(1 << 20, size - got))
+        if not chunk:
+            raise SimulationError("a worker ended before its result was whole")
+        parts.append(chunk)
+        got += len(chunk)
+    return pickle.loads(b"".join(parts))
+
+
+def fork_map(function, tasks, jobs, folder="build/runs"):
+    """function(task) for every task, in `jobs` workers forked from this loaded process.
+
+    Results come back in task order. A worker's exception is raised here with its task.
+    """
+    tasks = list(tasks)
+    jobs = max(1, min(jobs, len(tasks)))
+    if jobs == 1:
+        Path(folder, "0").mkdir(parents=True, exist_ok=True)
+        return [function(task) for task in tasks]
+    sys.stdout.flush()
+    sys.stderr.flush()
+    children = []
+    for worker in range(jobs):
+        read, write = os.pipe()
+        pid = os.fork()
+        if pid == 0:
+            os.close(read)
+            code = 0
+            try:
+                run = Path(folder, str(worker))
+                run.mkdir(parents=True, exist_ok=True)
+                out = []
+                for index in range(worker, len(tasks), jobs):
+                    try:
+                        out.append((index, True, function(tasks[index])))
+                    except Exception as error:
+                        try:
+                            pickle.dumps(error)
+                        except Exception:
+                            error = SimulationError(f"{type(error).__name__}: {error}")
+                        out.append((index, False, error))
+                        break
+                _send(write, out)
+            except BaseException:
+                code = 1
+            finally:
+                os._exit(code)
+        os.close(write)
+        children.append((pid, read))
+    results, failures = {}, []
+    for pid, read in children:
+        try:
+            for index, ok, value in _receive(read):
+                if ok:
+                    results[index] = value
+                else:
+                    failures.append(value)
+        except SimulationError as error:
+            failures.append(str(error))
+        finally:
+            os.close(read)
+            os.waitpid(pid, 0)
+    if failures:
+        first = failures[0]
+        raise first if isinstance(first, BaseException) else SimulationError(first)
+    missing = [index for index in range(len(tasks)) if index not in results]
+    if missing:
+        raise SimulationError(f"{len(missing)} tasks came back from no worker")
+    return [results[index] for index in range(len(tasks))]

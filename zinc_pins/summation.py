@@ -1,0 +1,265 @@
+"""Pin charge by summing device table charges over the pin's channel-connected group."""
+
+from collections import deque
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import logic
+from .netlist import GROUND, POWER
+from .simulator import fill
+from .tables import BiasError, DeviceTable
+
+EDGES = {"rise": (0, 1), "fall": (1, 0)}
+STATES = ("A", "B", "C")  # operating point, after the opposite edge, after the measured edge
+
+
+class SummationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    cell: str
+    pin: str
+    edge: str
+    side: tuple
+    held: bool
+
+    @property
+    def side_text(self):
+        return "&".join(f"{pin}" if level else f"!{pin}" for pin, level in self.side) or "1"
+
+    @property
+    def label(self):
+        return f"{self.cell} {self.pin} {self.edge} when {self.side_text} {'held' if self.held else 'free'}"
+
+    def levels(self, state):
+        start, end = EDGES[self.edge]
+        return dict(self.side) | {self.pin: start if state == "B" else end}
+
+    def free(self):
+        return Point(self.cell, self.pin, self.edge, self.side, False)
+
+
+def points(cell):
+    for pin in cell.inputs:
+        for side in logic.side_states(cell.inputs, pin):
+            for edge in EDGES:
+                for held in (False, True):
+                    yield Point(cell.name, pin, edge, tuple(sorted(side.items())), held)
+
+
+def held_outputs(cell, point):
+    """Each output at its level before the measured edge."""
+    if not point.held:
+        return {}
+    return {out: logic.evaluate(cell.functions[out], point.levels("B")) for out in cell.outputs}
+
+
+def port_node(bench, port):
+    return "vpwr" if port in POWER else "0" if port in GROUND else f"{bench}_{port.lower()}"
+
+
+def node_probe(bench, cell, node):
+    return f"v({port_node(bench, node)})" if node in cell.ports else f"v(x{bench}.{node.lower()})"
+
+
+class OpBench:
+    """One instance per summation point; operating points at each state give the driven nodes."""
+
+    def __init__(self, cells, vdd):
+        self.members, self.vdd = [], vdd
+        for cell in cells:
+            for point in points(cell):
+                self.members.append((f"s{len(self.members)}", cell, point))
+
+    def lines(self):
+        out = []
+        for bench, cell, point in self.members:
+            sources = [f"v{bench}_{pin.lower()} {port_node(bench, pin)} 0 dc 0" for pin in cell.inputs]
+            sources += [f"v{bench}_{out.lower()} {port_node(bench, out)} 0 dc {level * self.vdd:g}"
+                        for out, level in held_outputs(cell, point).items()]
+            out.append(fill("op_bench.sp", bench=bench, cell=cell.name, sources="\n".join(sources),
+                            nodes=" ".join(port_node(bench, port) for port in cell.ports)).strip())
+        return "\n".join(out)
+
+    def measure(self, sim):
+        """{point: {state: {node: volts}}}."""
+        saves = [node_probe(bench, cell, node) for bench, cell, point in self.members
+                 for node in cell.nodes() if node not in POWER + GROUND]
+        found = {}
+        for state in STATES:
+            commands = []
+            for bench, cell, point in self.members:
+                for pin, level in point.levels(state).items():
+                    commands.append(f"alter v{bench}_{pin.lower()} dc = {level * sim.corner.vdd:.9g}")
+                for out, level in held_outputs(cell, point).items():
+                    commands.append(f"alter v{bench}_{out.lower()} dc = {level * sim.corner.vdd:.9g}")
+            found[state] = sim.run(f"summation op {state}", commands + ["op"], saves)
+        out = {}
+        for bench, cell, point in self.members:
+            out[point] = {state: {node: float(found[state][node_probe(bench, cell, node)][0])
+                                  for node in cell.nodes() if node not in POWER + GROUND}
+                          for state in STATES}
+        return out
+
+
+class Summation:
+    def __init__(self, cell, tables, vdd, vth_tables=None):
+        self.cell, self.tables, self.vdd = cell, tables, vdd
+        self.vth_tables = vth_tables or {}
+        self.rails = {port: (vdd if port in POWER else 0.0) for port in POWER + GROUND}
+
+    # device charges
+    def device_charges(self, device, volts):
+        table = self.tables.get(device.device)
+        if table is None:
+            raise SummationError(f"{self.cell.name}: no table for {device.device}")
+        vg, vd, vs = (volts[node] for node in (device.g, device.d, device.s))
+        try:
+            return table.charges(device.w, device.l, vg, vd, vs)
+        except BiasError as error:
+            raise SummationError(f"{self.cell.name} {device.name}: {error}") from None
+
+    def node_charge(self, node, volts):
+        total = 0.0
+        for device in self.cell.devices:
+            charges = None
+            for index, terminal in enumerate((device.g, device.d, device.s)):
+                if terminal == node:
+                    charges = self.device_charges(device, volts) if charges is None else charges
+                    total += charges[index]
+        for capacitor in self.cell.capacitors:
+            if capacitor.plus == node:
+                total += capacitor.farads * (volts[capacitor.plus] - volts[capacitor.minus])
+            if capacitor.minus == node:
+                total += capacitor.farads * (volts[capacitor.minus] - volts[capacitor.plus])
+        return total
+
+    # switch level
+    def conducts(self, device, volts, exact=False):
+        gate = volts[device.g]
+        if not exact:
+            return gate < self.vdd / 2 if device.ptype else gate > self.vdd / 2
+        threshold = abs(self.threshold(device, volts))
+        if device.ptype:
+            return max(volts[device.d], volts[device.s]) - gate > threshold
+        return gate - min(volts[device.d], volts[device.s]) > threshold
+
+    def threshold(self, device, volts):
+        table = self.vth_tables.get(device.device)
+        if table is None:
+            raise SummationError(f"{self.cell.name}: no threshold table for {device.device}")
+        return table.charges(device.w, device.l, *(volts[node] for node in (device.g, device.d, device.s)))[0]
+
+    def reach(self, starts, volts, blocked=(), exact=False):
+        seen, queue = set(starts), deque(starts)
+        while queue:
+            node = queue.popleft()
+            if node in self.rails and node not in starts:
+                continue
+            for device in self.cell.devices:
+                if node in (device.d, device.s) and self.conducts(device, volts, exact):
+                    other = device.s if node == device.d else device.d
+                    if other not in seen and other not in blocked:
+                        seen.add(other)
+                        queue.append(other)
+        return seen
+
+    def sources(self, held):
+        return list(self.rails) + list(self.cell.inputs) + list(held)
+
+    def floating(self, volts, held):
+        driven = self.reach(self.sources(held), volts)
+        return [node for node in self.cell.nodes() if node not in driven and node not in self.rails]
+
+    # charge conservation
+    def solve(self, node, volts, target):
+        table = next(iter(self.tables.values()))
+        low, high = float(table.vd[0]), float(table.vd[-1])
+
+        def excess(value):
+            return self.node_charge(node, volts | {node: value}) - target
+
+        below, above = excess(low), excess(high)
+        if below > 0 or above < 0:
+            raise SummationError(f"{self.cell.name}: floating node {node} has no voltage inside the tables "
+                                 f"({low:g} to {high:g} V) that keeps its charge")
+        for _ in range(60):
+            middle = (low + high) / 2
+            if excess(middle) > 0:
+                high = middle
+            else:
+                low = middle
+        return (low + high) / 2
+
+    def turn_off_charge(self, node, before, after, held):
+        """The node's charge where its last conducting path opens during the edge."""
+        steps = 64
+        last = 0.0
+        for step in range(steps + 1):
+            share = step / steps
+            volts = {key: before[key] + share * (after[key] - before[key]) for key in before} | {node: before[node]}
+            if node in self.reach(self.sources(held), volts, exact=True):
+                last = share
+        volts = {key: before[key] + last * (after[key] - before[key]) for key in before} | {node: before[node]}
+        return self.node_charge(node, volts)
+
+    def settle(self, before, after, held):
+        """after with its floating nodes moved to keep their charge from before."""
+        volts = dict(after)
+        floating = self.floating(after, held)
+        driven_before = self.reach(self.sources(held), before)
+        targets = {}
+        for node in floating:
+            if node in driven_before:
+                targets[node] = self.turn_off_charge(node, before, after, held)
+            else:
+                targets[node] = self.node_charge(node, before)
+        for _ in range(3 if len(floating) > 1 else 1):
+            for node in floating:
+                volts[node] = self.solve(node, volts, targets[node])
+        return volts
+
+    def states(self, ops, point):
+        """Node volts at A, B and C, rails included, floating nodes by charge."""
+        held = held_outputs(self.cell, point)
+        full = {state: dict(ops[state]) | self.rails for state in STATES}
+        a = full["A"]
+        b = self.settle(a, full["B"], held)
+        c = self.settle(b, full["C"], held)
+        return {"A": a, "B": b, "C": c}
+
+    def group(self, volts, held):
+        """The pin's net and every node it reaches through on devices, short of rails and other drivers."""
+        pin = self.point.pin
+        others = [node for node in self.sources(held) if node != pin]
+        driven = self.reach(others, volts, blocked=(pin,))
+        return self.reach([pin], volts, blocked=set(driven) | set(self.rails))
+
+    def group_charge(self, nodes, volts):
+        return sum(self.node_charge(node, volts) for node in nodes)
+
+    def pin(self, ops_free, ops_held, point):
+        """Switching, held and Miller charge of one pin, edge and side state (C)."""
+        self.point = point
+        held_levels = held_outputs(self.cell, Point(point.cell, point.pin, point.edge, point.side, True))
+        free = self.states(ops_free, point.free())
+        fixed = self.states(ops_held, Point(point.cell, point.pin, point.edge, point.side, True))
+        group_free = self.group(free["C"], {})
+        group_held = self.group(fixed["C"], held_levels)
+        if group_free - set(self.cell.outputs) != group_held - set(self.cell.outputs):
+            raise SummationError(f"{point.label}: the held and free groups differ beyond the outputs")
+        held = self.group_charge(group_held, fixed["C"]) - self.group_charge(group_held, fixed["B"])
+        miller = (self.group_charge(group_free, free["C"]) - self.group_charge(group_free, free["B"])) - held
+        switching = held + miller
+        return {"switching": switching, "held": held, "miller": miller, "group": sorted(group_free),
+                "swing": (EDGES[point.edge][1] - EDGES[point.edge][0]) * self.vdd}
+
+
+def vth_table(table):
+    """The threshold table in the charge table's form, so the same interpolation serves both."""
+    scaled = table.vth * table.w[:, None, None, None, None]
+    return DeviceTable(table.device, table.corner, table.vg, table.vd, table.vs, table.w, table.l,
+                       np.repeat(scaled[..., None], 3, axis=-1), table.bins)

@@ -1,0 +1,137 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+BIAS = ("vg", "vd", "vs")
+GEOMETRY = ("w", "l")
+
+
+class GeometryError(ValueError):
+    pass
+
+
+class BiasError(ValueError):
+    pass
+
+
+def _interval(grid, value):
+    index = int(np.clip(np.searchsorted(grid, value, side="right") - 1, 0, len(grid) - 2))
+    return index, (value - grid[index]) / (grid[index + 1] - grid[index])
+
+
+@dataclass
+class DeviceTable:
+    device: str
+    corner: str
+    vg: np.ndarray
+    vd: np.ndarray
+    vs: np.ndarray
+    w: np.ndarray
+    l: np.ndarray
+    charge: np.ndarray
+    bins: list
+
+    def __post_init__(self):
+        for name in GEOMETRY + BIAS:
+            grid = np.asarray(getattr(self, name), dtype=float)
+            if grid.ndim != 1 or len(grid) < 2:
+                raise ValueError(f"{self.device}: {name} grid needs at least two points, got shape {grid.shape}")
+            if not np.all(np.isfinite(grid)) or np.any(np.diff(grid) <= 0):
+                raise ValueError(f"{self.device}: {name} grid is not finite and strictly increasing")
+            setattr(self, name, grid)
+        if self.w[0] <= 0 or self.l[0] <= 0:
+            raise ValueError(f"{self.device}: sizes must be positive")
+
+        self.charge = np.asarray(self.charge, dtype=float)
+        shape = (len(self.w), len(self.l), len(self.vg), len(self.vd), len(self.vs), 3)
+        if self.charge.shape != shape:
+            raise ValueError(f"{self.device}: charge has shape {self.charge.shape}, the grids need {shape}")
+        if not np.all(np.isfinite(self.charge)):
+            raise ValueError(f"{self.device}: charge is not finite")
+
+        self.bins = [tuple(float(value) for value in size) for size in self.bins]
+        if not self.bins or any(len(size) != 4 for size in self.bins):
+            raise ValueError(f"{self.device}: bins must be (wmin, wmax, lmin, lmax) and at least one")
+        for wmin, wmax, lmin, lmax in self.bins:
+            if not (np.isfinite([wmin, wmax, lmin, lmax]).all() and 0 < wmin <= wmax and 0 < lmin <= lmax):
+                raise ValueError(f"{self.device}: bin {(wmin, wmax, lmin, lmax)} is not a size range")
+
+    def _check_size(self, w, l):
+        for name, value in (("w", w), ("l", l)):
+            grid = getattr(self, name)
+            if not np.isfinite(value):
+                raise GeometryError(f"{self.device}: {name} = {value} is not a size")
+            if value < grid[0]:
+                raise GeometryError(f"{self.device}: {name} = {value:g} um is below the table's minimum of {grid[0]:g} um")
+            if value > grid[-1]:
+                raise GeometryError(f"{self.device}: {name} = {value:g} um is above the table's maximum of {grid[-1]:g} um")
+
+        # width first, then length among the bins that hold the width
+        wide = [size for size in self.bins if size[0] <= w <= size[1]]
+        if not wide:
+            self._outside("w", w, [(size[0], size[1]) for size in self.bins])
+        if not any(size[2] <= l <= size[3] for size in wide):
+            self._outside("l", l, [(size[2], size[3]) for size in wide])
+
+    def _outside(self, name, value, ranges):
+        low = min(start for start, _ in ranges)
+        high = max(stop for _, stop in ranges)
+        if value < low:
+            raise GeometryError(f"{self.device}: {name} = {value:g} um is below the model's minimum of {low:g} um")
+        if value > high:
+            raise GeometryError(f"{self.device}: {name} = {value:g} um is above the model's maximum of {high:g} um")
+        below = max(stop for _, stop in ranges if stop < value)
+        above = min(start for start, _ in ranges if start > value)
+        raise GeometryError(
+            f"{self.device}: {name} = {value:g} um falls between the model's bins, which end at {below:g} um "
+            f"and start again at {above:g} um")
+
+    def _check_bias(self, name, value):
+        grid = getattr(self, name)
+        if not np.isfinite(value):
+            raise BiasError(f"{self.device}: {name} = {value} is not a voltage")
+        if value < grid[0]:
+            raise BiasError(f"{self.device}: {name} = {value:g} V is below the table's minimum of {grid[0]:g} V")
+        if value > grid[-1]:
+            raise BiasError(f"{self.device}: {name} = {value:g} V is above the table's maximum of {grid[-1]:g} V")
+
+    def charges(self, w, l, vg, vd, vs):
+        w, l = float(w), float(l)
+        self._check_size(w, l)
+        bias = {"vg": float(vg), "vd": float(vd), "vs": float(vs)}
+        for name in BIAS:
+            self._check_bias(name, bias[name])
+
+        # linear in each bias axis
+        starts, weights = [], []
+        for name in BIAS:
+            index, fraction = _interval(getattr(self, name), bias[name])
+            starts.append(index)
+            weights.append(np.array([1 - fraction, fraction]))
+
+        # The width weights carry w / w_j, which is exactly 1 on a grid width, so stored values come back unrounded.
+        column, _ = _interval(self.w, w)
+        across = (1 / w - 1 / self.w[column]) / (1 / self.w[column + 1] - 1 / self.w[column])
+        row, along = _interval(self.l, l)
+        width = np.array([(1 - across) * w / self.w[column], across * w / self.w[column + 1]])
+        length = np.array([1 - along, along])
+
+        corners = self.charge[column:column + 2, row:row + 2,
+                              starts[0]:starts[0] + 2, starts[1]:starts[1] + 2, starts[2]:starts[2] + 2]
+        return np.einsum("abcdeq,a,b,c,d,e->q", corners, width, length, *weights)
+
+    def save(self, path):
+        with open(path, "wb") as file:
+            np.savez(file, device=np.array(self.device), corner=np.array(self.corner),
+                     vg=self.vg, vd=self.vd, vs=self.vs, w=self.w, l=self.l,
+                     charge=self.charge, bins=np.array(self.bins, dtype=float))
+
+    @classmethod
+    def load(cls, path):
+        with np.load(path, allow_pickle=False) as data:
+            missing = {"device", "corner", "charge", "bins", *BIAS, *GEOMETRY} - set(data.files)
+            if missing:
+                raise ValueError(f"{path}: no {', '.join(sorted(missing))} in the table")
+            return cls(device=str(data["device"]), corner=str(data["corner"]),
+                       vg=data["vg"], vd=data["vd"], vs=data["vs"], w=data["w"], l=data["l"],
+                       charge=data["charge"], bins=[tuple(size) for size in data["bins"].tolist()])

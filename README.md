@@ -1,0 +1,53 @@
+# zinc-pins
+
+zinc-pins characterises our sky130A interface cells. It loads ngspice as a shared library, measures the terminal charge of each transistor over bias and geometry, and sums those charges into the pin capacitance of each cell. Delay and slew tables come from direct transient runs of the cell netlists. The output is Liberty with NLDM tables that OpenSTA times and Yosys maps to. A separate check runs fresh transistor-level charge runs on every pin and compares them with the summed capacitance.
+
+Every model load happens once per process corner, in the parent process, and the workers are forked from it. Raw simulator results are cached in build/cache/, and all post-processing runs afresh on every command.
+
+## Cells
+
+| cell | function | built |
+|---|---|---|
+| zp_inv_1 | Y = !A | tt_nom_27 |
+| zp_nand2_1 | Y = !(A & B) | tt_nom_27 |
+| zp_inv_4, zp_tgmux2_1, zp_rx_1, zp_iobuf_1 | | not yet |
+
+Each cell lives in cells/NAME/ with its SPICE netlist (kit pin names), a Verilog model and a cell.toml. The library for tt_nom_27 is lib/zinc_pins__tt_027C_1v80.lib, named after the kit's operating conditions.
+
+## Requirements
+
+| tool | used for |
+|---|---|
+| Python 3.11 with numpy | the package |
+| ngspice built as a shared library (libngspice) | every simulation, found through ctypes or `ZINC_PINS_NGSPICE` |
+| sky130A in `$PDK_ROOT` | device models and the kit's Liberty header |
+| OpenSTA (`sta`) and Yosys | reading, timing and mapping the written Liberty |
+| `signoff` | the project's sign-off tool |
+
+## Running
+
+The main job installs the package, builds the tt_nom_27 library and checks it against direct runs:
+
+```
+python3 -m pip install -e . && zinc-pins cells cells/ --corner tt --vdd nom --temp 27 -o lib/ && zinc-pins check lib/ --against direct
+```
+
+The check compares the switching, held and Miller charge of every pin, edge and side state, and the values written in the library, with a bound of 5 % or 0.05 fF, whichever is larger. It reports under `gate:direct` and exits non-zero on any miss.
+
+The tests install the test extra and run pytest:
+
+```
+python3 -m pip install -e '.[test]' && python3 -m pytest -q tests
+```
+
+## Sign-off
+
+We sign off with `signoff run signoff/zinc_pins.toml` from the repository root. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN failed only on rows of signoff/pending, which lists the cells, corners and parts that are not built yet.
+
+The locked limits files in signoff/ must stay equal to their locked originals, and `signoff lock` compares them. Our own configuration adds the library, the netlists, the planted faults in tests/faults/ and a rebuilt view. That view compares the committed lib/zinc_pins__tt_027C_1v80.lib with the one that CI builds into build/lib/ from an empty cache, so the committed sample must be regenerated whenever its figures move by more than 1 %.
+
+CI runs `.ci/run`, which installs what is missing, runs the tests, builds the library, runs the direct check and the whole sign-off, and prints each step's wall time beside its budget. It fails if any pending row covers arcs, reference or a `gate:` check.
+
+## Python interface
+
+`zinc_pins.open` is not built yet.
