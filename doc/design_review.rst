@@ -39,7 +39,7 @@ Findings
      - A sign patch moved pin A's Miller part on a NAND2 from +0.41 fF to -0.41 fF, and nothing that was compared moved.
      - high
      - The summation builds switching as held plus Miller, and the direct check compares the Miller charge and the written Miller attributes with the same bound.
-     - The ``miller_sign_flipped`` fault run on zp_nand2_1 A and B. Its command checks zp_nand2_1 only, so zp_inv_1 A is not part of it yet. ``tests/test_summation.py`` holds the held charge of zp_inv_1 A against a hand sum.
+     - The ``miller_sign_flipped`` fault run, whose check on zp_inv_1 and zp_nand2_1 fails on A of both and B of zp_nand2_1. ``tests/test_summation.py`` holds the held charge of zp_inv_1 A against a hand sum.
    * - 6, charge through an on transmission gate
      - A selected mux data pin draws 5.26 fF in a direct run, of which 3.06 fF passes the on gate, while summing its own net gives at most 2.19 fF.
      - high
@@ -49,7 +49,7 @@ Findings
      - An inverter bench takes 0.165 s alone and 5.02 s with 60 idle inverters beside it in the deck.
      - high
      - Every analysis drives every sub-network of the deck with its own stimulus, and workers split analyses rather than testbenches.
-     - ``tests/test_benchmark.py`` (a shared deck costs at most 1.5 times its benches run alone), and ``.ci/run`` printing each step's time.
+     - ``tests/test_ngspice.py`` (a shared deck costs at most 1.5 times its benches run alone), and ``.ci/run`` printing each step's time.
    * - 8, CI budget
      - The budget reached 45 minutes before the kit-cell libraries, pytest, the kit and path checks, the installs and the benchmark were counted.
      - medium
@@ -59,7 +59,7 @@ Findings
      - A one-corner cells command on 8 cores loaded the ss section 8 times, and a test of one load per worker passed.
      - medium
      - The parent loads each process corner once and forks its workers, with ``OMP_NUM_THREADS=1`` and ``set num_threads=1`` in force before the load.
-     - The load counter reads 1 for ``--jobs 2``, a forked worker's operating point equals the parent's, and a temperature change equals a fresh load.
+     - ``tests/test_ngspice.py``: the load counter reads 1 for ``--jobs 2``, a forked worker's operating point equals the parent's, and a temperature change equals a fresh load.
    * - 10, three-state disable arc
      - With only a capacitor on PAD, PAD keeps its level when the driver turns off and never crosses 50 %.
      - medium
@@ -79,7 +79,7 @@ Findings
      - On zp_nand2_1 with B low, the first rising edge of A moves 2.527 fC and the edge after one cycle 2.616 fC, because the stack node starts from its leakage value.
      - medium
      - Every direct bench applies the opposite edge first and measures the second, the summation follows the same sequence, and a floating node keeps its charge over the edge.
-     - ``tests/test_direct.py`` (the B-low bench run twice gives the same charge), and the B-low points in ``zinc-pins check --against direct``.
+     - ``tests/test_summation.py`` (the B-low bench run twice gives the same charge), and the B-low points in ``zinc-pins check --against direct``.
 
 Second review
 -------------
@@ -95,13 +95,13 @@ A second review of the plan found four more cases.
      - Handling
    * - The cache key leaves out temperature, supply or stimulus.
      - fixed here
-     - The key holds every ``alter``, option and analysis command of the run, and a test holds temperature and supply in the key.
+     - The key holds every ``alter``, option and analysis command of the run. ``tests/test_ngspice.py`` runs two temperatures and two supplies on one loaded deck with the cache on.
    * - The PAD pin's charge is counted twice.
      - not built yet
-     - A rule for the iobuf.
+     - The iobuf's A-to-PAD tables are to be indexed by total net capacitance, its added load plus PAD's written capacitance. The case stands on signoff/pending as ``part:iobuf:pad_net_capacitance``.
    * - A floating node conserves charge that in fact leaves through the closing transistor.
-     - handled here
-     - We conserve charge from the turn-off point, and the bias grids reach 0.3 V beyond both rails.
+     - fixed here
+     - A node that loses its drive keeps its charge only from the point where its last conducting device turns off, found against the device's own threshold from the tables, and the bias grids reach two steps (0.3 V at 1.8 V) beyond both rails. The zp_nand2_1 point B falling with A low is in every direct check.
    * - The devices specification was never run, and its 1.8 V corners misfit the 3.3 V devices.
      - not built yet
-     - A rule for the devices bench.
+     - The devices bench is to pick low, nom or high of each device's own class from the corner. The case stands on signoff/pending as ``part:devices:bench_supply_class``.

@@ -32,8 +32,9 @@ def open_corner(cells, corner, args, extra=()):
     sim.add(ops.lines())
     for bench in extra:
         sim.add(bench.lines())
+    # netlists go in whole, so the cache key follows their text
     for cell in cells:
-        sim.add(f".include {cell.spice.resolve()}")
+        sim.add(cell.spice.read_text())
     sim.load()
     return sim, tables, ops
 

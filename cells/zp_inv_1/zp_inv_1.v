@@ -9,7 +9,8 @@ module zp_inv_1 (Y, A);
 
   not (Y, A);
 
+  // cell_rise and cell_fall of tt_027C_1v80 at 0.122 ns input slew and the fourth load point
   specify
-    (A => Y) = (0.0, 0.0);
+    (A => Y) = (0.081, 0.059);
   endspecify
 endmodule

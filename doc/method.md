@@ -1,0 +1,78 @@
+# Pin method
+
+zinc-pins builds the pin capacitance of a cell from device tables. Each table holds the gate, drain and source
+charge of one device type at one corner, over the three terminal voltages (bulk on its rail) and a W by L grid.
+For each pin, edge and side state we take the cell's node voltages before and after the edge, and sum the change
+of every terminal charge in the pin's channel-connected group. A direct transient of the same netlist checks the
+sum at every point (gate:direct).
+
+## One deck per corner
+
+A command fills zinc_pins/decks/corner.sp with every bench it needs and loads it once per process corner. The
+benches are sub-networks with their own sources:
+
+| bench | deck template | analyses |
+|---|---|---|
+| device tables | table_device.sp, table_sources.sp | DC sweeps of vd and vg at each vs, a fine vd and vs sweep for the junctions, two slow drain ramps for the overlaps |
+| summation operating points | op_bench.sp | one `op` for each of the three states |
+| direct charge | direct_bench.sp | two `op` runs for the DC currents, then the shared transient with its window and step refinements |
+| delay | delay_bench.sp | a load ladder at the slowest slew, then one transient per input slew |
+
+Workers are forked from the loaded parent and split the analyses. Temperature and supply are set by
+`option temp=` and `alter vsupply` before every analysis, so a corner of another temperature or supply needs no
+reload. The cache key is the SHA-256 of the deck, every command of the analysis (alters, options, the analysis
+itself), the model files' digests, the ngspice version and a format number. Only raw vectors are cached.
+
+## Device tables
+
+The bias grid runs from two steps below ground to two steps above the supply in steps of VPWR/12, so both rails
+are grid points and a node coupled past a rail stays inside. The geometry grids are in zinc_pins/grids.py. Every
+cell device lies between W points, so the direct check covers sizes that no table saw. Diffusion follows one
+rule for single-finger devices: 0.29 um from the gate edge to the diffusion edge, so ad = as = 0.29 W and
+pd = ps = 2 (W + 0.29).
+
+The charges that ngspice reports for a BSIM4 instance (`@m...[qg]`, `[qd]`, `[qs]`) need two corrections, which
+we found by integrating the gate current of a transient and comparing it with the reported charge:
+
+| what the model reports | what we do |
+|---|---|
+| the intrinsic charge only; the gate overlap charge (cgso, cgdo and, on the pFETs, the bias-dependent cgsl part) is missing | measure the gate-drain overlap charge against vgd from two slow drain ramps: the integrated gate current less the reported intrinsic charge. The source side uses the same function, since the cards are symmetric |
+| a p-type device's charge in its n-type frame | negate it |
+| no junction charge | integrate capbd and capbs over a fine sweep of the drain and source voltage |
+
+At tt_nom_27 a 1 um nfet_01v8 gate takes 2.26 fC from 0 to 1.8 V in a transient, while the reported intrinsic
+charge moves by 1.38 fC. The difference is the two overlaps (0.246 fF/um each).
+
+Interpolation is trilinear in bias. Across geometry the charge per unit width is interpolated linearly in L and
+in 1/W, which is the same as linear in W for the charge itself.
+
+## Summation
+
+The states come from operating points: A (the pin at its end level), B (after the opposite edge) and C (after the
+measured edge). A node that has no path through on devices to a rail or an input after an edge floats. Its
+charge is kept over the edge, and a one-dimensional search on the tables finds its voltage. Where the node was
+driven before the edge, its charge is kept only from the point where its last conducting device turns off. We
+find that point by moving every driven node along the edge and testing each device against its own threshold
+from the tables (BSIM4's vth, kept with each table).
+
+The pin's group is its net and every node joined to it through devices that are on after the edge, stopping at
+rails and at nodes that other stages drive. The held charge is the group's charge change with the outputs held at
+their start level. The Miller part is what the output swing adds, so the switching charge is built as held plus
+Miller.
+
+## Direct benches
+
+Each pin, edge, side state and held or free output is a bench of its own. The pin's source starts at the end
+level, makes the opposite edge at 0.1 ns and the measured edge 1.5 ns later, both 100 ps ramps. The charge is the
+trapezoid integral of the pin current with the start state's DC current subtracted before the edge and the end
+state's after it. It must settle within four doublings of a 1 ns window and hold within 0.2 % or 0.005 fF over
+three halvings of a 10 ps step. A capacitance is the charge over the signed swing.
+
+## Delay tables
+
+The input is a straight ramp whose 20 to 80 % time is the slew. The slew index is the kit's seven-point index
+(0.01 to 1.5 ns, geometric) with its three widest intervals split. max_capacitance is the load where the output
+transition reaches the kit header's default_max_transition at the slowest input, and the load index runs
+geometrically from 0.5 fF to it in nine points. Every table is then simulated at each halfway point along both
+axes and at the cell centres. Where the bilinear value misses by more than 4 % or 1.6 ps, the halfway point joins
+the index and the round is repeated, at most three times.
