@@ -7,7 +7,12 @@ import time
 from pathlib import Path
 
 from . import corners, kit, liberty, ngspice
+from .charge import ConvergenceError, MeasurementError
 from .check import CheckError
+from .delay import DelayError
+from .flow import FlowError
+from .summation import SummationError
+from .tables import BiasError, GeometryError
 from .netlist import NetlistError, read_cells
 from .simulator import progress
 
@@ -57,6 +62,9 @@ def main(argv=None):
     except ngspice.SimulationError as error:
         print(f"zinc-pins: simulation failed: {error}", file=sys.stderr)
         return 3
+    except (ConvergenceError, MeasurementError, GeometryError, BiasError, SummationError, DelayError, FlowError) as error:
+        print(f"zinc-pins: {type(error).__name__}: {error}", file=sys.stderr)
+        return 4
     loads = ", ".join(f"{key} {count}" for key, count in sorted(ngspice.LOADS.items())) or "none"
     progress(f"model loads: {loads}; {time.time() - started:.0f} s")
     return status

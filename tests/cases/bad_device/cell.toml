@@ -1,0 +1,6 @@
+name = "bad_device"
+inputs = ["A"]
+outputs = ["Y"]
+
+[function]
+Y = "!A"

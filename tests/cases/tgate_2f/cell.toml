@@ -1,0 +1,6 @@
+name = "tgate_2f"
+inputs = ["A"]
+outputs = ["Y"]
+
+[function]
+Y = "A"

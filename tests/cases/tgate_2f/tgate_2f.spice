@@ -1,0 +1,6 @@
+* tgate_2f: one transmission gate, always on, into 2 fF
+.subckt tgate_2f A VGND VNB VPB VPWR Y
+XMN Y VPWR A VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMP Y VGND A VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+C1 Y VGND 2f
+.ends

@@ -1,0 +1,56 @@
+import argparse
+
+import numpy as np
+import pytest
+
+from zinc_pins import corners
+from zinc_pins.direct import GAP, OPPOSITE, DirectBench
+from zinc_pins.flow import open_corner
+from zinc_pins.netlist import read_cells
+from zinc_pins.summation import Summation, vth_table
+
+VDD = 1.8
+
+
+@pytest.fixture(scope="module")
+def nand2(tmp_path_factory):
+    build = tmp_path_factory.mktemp("floating")
+    args = argparse.Namespace(build=str(build), jobs=2, no_cache=False, pdk="sky130A")
+    cells = read_cells("cells", ["zp_nand2_1"])
+    bench = DirectBench(cells, VDD)
+    sim, tables, ops = open_corner(cells, corners.parse("tt"), args, [bench])
+    measured = tables.measure(sim)
+    thresholds = {device: vth_table(table) for device, table in measured.items()}
+    return cells[0], sim, bench, measured, thresholds, ops.measure(sim)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: miss:summation:stack_node_fast_edge on signoff/pending")
+def test_stack_node_after_turn_off(nand2):
+    # B falls with A low: the stack node loses its path to ground while B passes threshold
+    cell, sim, bench, measured, thresholds, volts = nand2
+    summation = Summation(cell, measured, VDD, thresholds)
+    point = next(point for point in volts if point.pin == "B" and point.edge == "fall"
+                 and point.side == (("A", 0),) and not point.held)
+    states = summation.states(volts[point], point)
+
+    # the same edge in a transient
+    name = next(name for name, _, member in bench.members if member == point)
+    end = OPPOSITE + GAP + 1.0e-9
+    found = sim.run("stack node", [f"tran 5p {end:.6g} 0 5p"], ["time", f"v(x{name}.mid)"])
+    settled = float(np.interp(end - 0.1e-9, found["time"], found[f"v(x{name}.mid)"]))
+
+    assert states["B"]["mid"] == pytest.approx(0.0, abs=0.01)
+    assert states["C"]["mid"] < -0.02
+    assert abs(states["C"]["mid"] - settled) < 0.05, (states["C"]["mid"], settled)
+
+
+def test_all_charge_kept_has_no_root(nand2):
+    # keeping all the charge from before the edge pushes the node below the tables
+    cell, sim, bench, measured, thresholds, volts = nand2
+    summation = Summation(cell, measured, VDD, thresholds)
+    point = next(point for point in volts if point.pin == "B" and point.edge == "fall"
+                 and point.side == (("A", 0),) and not point.held)
+    states = summation.states(volts[point], point)
+    after = dict(volts[point]["C"]) | summation.rails
+    with pytest.raises(Exception, match="no voltage inside the tables"):
+        summation.solve("mid", after, summation.node_charge("mid", states["B"]))
