@@ -21,17 +21,18 @@ def nand2(tmp_path_factory):
     sim, tables, ops = open_corner(cells, corners.parse("tt"), args, [bench])
     measured = tables.measure(sim)
     thresholds = {device: vth_table(table) for device, table in measured.items()}
-    return cells[0], sim, bench, measured, thresholds, ops.measure(sim)
+    volts = ops.measure(sim)
+    summation = Summation(cells[0], measured, VDD, thresholds)
+
+    # B falls with A low: the stack node loses its path to ground while B passes threshold
+    point = next(point for point in volts if point.pin == "B" and point.edge == "fall"
+                 and point.side == (("A", 0),) and not point.held)
+    return sim, bench, summation, point, volts[point], summation.states(volts[point], point)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: miss:summation:stack_node_fast_edge on signoff/pending")
 def test_stack_node_after_turn_off(nand2):
-    # B falls with A low: the stack node loses its path to ground while B passes threshold
-    cell, sim, bench, measured, thresholds, volts = nand2
-    summation = Summation(cell, measured, VDD, thresholds)
-    point = next(point for point in volts if point.pin == "B" and point.edge == "fall"
-                 and point.side == (("A", 0),) and not point.held)
-    states = summation.states(volts[point], point)
+    sim, bench, summation, point, volts, states = nand2
 
     # the same edge in a transient
     name = next(name for name, _, member in bench.members if member == point)
@@ -46,11 +47,7 @@ def test_stack_node_after_turn_off(nand2):
 
 def test_all_charge_kept_has_no_root(nand2):
     # keeping all the charge from before the edge pushes the node below the tables
-    cell, sim, bench, measured, thresholds, volts = nand2
-    summation = Summation(cell, measured, VDD, thresholds)
-    point = next(point for point in volts if point.pin == "B" and point.edge == "fall"
-                 and point.side == (("A", 0),) and not point.held)
-    states = summation.states(volts[point], point)
-    after = dict(volts[point]["C"]) | summation.rails
+    sim, bench, summation, point, volts, states = nand2
+    after = dict(volts["C"]) | summation.rails
     with pytest.raises(Exception, match="no voltage inside the tables"):
         summation.solve("mid", after, summation.node_charge("mid", states["B"]))

@@ -40,8 +40,13 @@ we found by integrating the gate current of a transient and comparing it with th
 | a p-type device's charge in its n-type frame | negate it |
 | no junction charge | integrate capbd and capbs over a fine sweep of the drain and source voltage |
 
-At tt_nom_27 a 1 um nfet_01v8 gate takes 2.26 fC from 0 to 1.8 V in a transient, while the reported intrinsic
-charge moves by 1.38 fC. The difference is the two overlaps (0.246 fF/um each).
+tests/test_overlap.py holds the corrected tables to the gate current of a 0 to 1.8 V ramp on 1 um devices at
+tt_nom_27. In its run here the results were these.
+
+| device | gate current, integrated | reported qg change | table qg change |
+|---|---|---|---|
+| nfet_01v8 | 2.264 fC | 1.377 fC | 2.268 fC |
+| pfet_01v8 | 1.977 fC | -1.711 fC | 1.968 fC |
 
 Interpolation is trilinear in bias. Across geometry the charge per unit width is interpolated linearly in L and
 in 1/W, which is the same as linear in W for the charge itself.
