@@ -138,7 +138,7 @@ def check_direct(folder, args):
             continue
         cells = read_cells(args.cell_folder, wanted)
         bench = DirectBench(cells, corner.vdd)
-        sim, tables, ops = open_corner(cells, corner, args, [bench])
+        sim, tables, ops = open_corner(cells, corner, args, [bench], bench.members)
         summed_figures, _ = summed(cells, sim, tables, ops)
         direct_results = bench.measure(sim)
         rows = compare(cells, library, summed_figures, direct_results)

@@ -23,13 +23,17 @@ def used_devices(cells):
     return found
 
 
-def open_corner(cells, corner, args, extra=()):
-    """The corner's one deck: tables, summation operating points and any further benches."""
+def open_corner(cells, corner, args, extra=(), op_members=None):
+    """The corner's one deck: tables, summation operating points and any further benches.
+
+    op_members lets the operating points use another bench's instances, so no idle copy sits in the deck.
+    """
     sim = Simulator(corner, args.build, args.jobs, not args.no_cache, args.pdk)
     tables = TableBench(used_devices(cells))
-    ops = OpBench(cells, corner.vdd)
+    ops = OpBench(cells, corner.vdd, op_members)
     sim.add(tables.lines())
-    sim.add(ops.lines())
+    if ops.owned:
+        sim.add(ops.lines())
     for bench in extra:
         sim.add(bench.lines())
     # netlists go in whole, so the cache key follows their text

@@ -68,13 +68,17 @@ def node_probe(bench, cell, node):
 class OpBench:
     """One instance per summation point; operating points at each state give the driven nodes."""
 
-    def __init__(self, cells, vdd):
-        self.members, self.vdd = [], vdd
-        for cell in cells:
+    def __init__(self, cells, vdd, members=None):
+        """With members, the operating points are taken on another bench's instances of the same points."""
+        self.vdd, self.owned = vdd, members is None
+        self.members = list(members) if members is not None else []
+        for cell in cells if self.owned else []:
             for point in points(cell):
                 self.members.append((f"s{len(self.members)}", cell, point))
 
     def lines(self):
+        if not self.owned:
+            return ""
         out = []
         for bench, cell, point in self.members:
             sources = [f"v{bench}_{pin.lower()} {port_node(bench, pin)} 0 dc 0" for pin in cell.inputs]
@@ -231,9 +235,8 @@ class Summation:
         c = self.settle(b, full["C"], held)
         return {"A": a, "B": b, "C": c}
 
-    def group(self, volts, held):
+    def group(self, pin, volts, held):
         """The pin's net and every node it reaches through on devices, short of rails and other drivers."""
-        pin = self.point.pin
         others = [node for node in self.sources(held) if node != pin]
         driven = self.reach(others, volts, blocked=(pin,))
         return self.reach([pin], volts, blocked=set(driven) | set(self.rails))
@@ -243,12 +246,11 @@ class Summation:
 
     def pin(self, ops_free, ops_held, point):
         """Switching, held and Miller charge of one pin, edge and side state (C)."""
-        self.point = point
         held_levels = held_outputs(self.cell, Point(point.cell, point.pin, point.edge, point.side, True))
         free = self.states(ops_free, point.free())
         fixed = self.states(ops_held, Point(point.cell, point.pin, point.edge, point.side, True))
-        group_free = self.group(free["C"], {})
-        group_held = self.group(fixed["C"], held_levels)
+        group_free = self.group(point.pin, free["C"], {})
+        group_held = self.group(point.pin, fixed["C"], held_levels)
         if group_free - set(self.cell.outputs) != group_held - set(self.cell.outputs):
             raise SummationError(f"{point.label}: the held and free groups differ beyond the outputs")
         held = self.group_charge(group_held, fixed["C"]) - self.group_charge(group_held, fixed["B"])
