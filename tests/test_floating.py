@@ -27,18 +27,21 @@ def nand2(tmp_path_factory):
     # B falls with A low: the stack node loses its path to ground while B passes threshold
     point = next(point for point in volts if point.pin == "B" and point.edge == "fall"
                  and point.side == (("A", 0),) and not point.held)
-    return sim, bench, summation, point, volts[point], summation.states(volts[point], point)
+    return sim, bench, summation, point, volts[point], summation.states(volts[point], point), volts
+
+
+def transient_mid(sim, bench, point, after):
+    """The stack node's voltage `after` seconds past the start of the measured edge."""
+    name = next(name for name, _, member in bench.members if member == point)
+    end = OPPOSITE + GAP + after + 0.1e-9
+    found = sim.run("stack node", [f"tran 5p {end:.6g} 0 5p"], ["time", f"v(x{name}.mid)"])
+    return float(np.interp(OPPOSITE + GAP + after, found["time"], found[f"v(x{name}.mid)"]))
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: miss:summation:stack_node_fast_edge on signoff/pending")
 def test_stack_node_after_turn_off(nand2):
-    sim, bench, summation, point, volts, states = nand2
-
-    # the same edge in a transient
-    name = next(name for name, _, member in bench.members if member == point)
-    end = OPPOSITE + GAP + 1.0e-9
-    found = sim.run("stack node", [f"tran 5p {end:.6g} 0 5p"], ["time", f"v(x{name}.mid)"])
-    settled = float(np.interp(end - 0.1e-9, found["time"], found[f"v(x{name}.mid)"]))
+    sim, bench, summation, point, volts, states, _ = nand2
+    settled = transient_mid(sim, bench, point, 0.9e-9)
 
     assert states["B"]["mid"] == pytest.approx(0.0, abs=0.01)
     assert states["C"]["mid"] < -0.02
@@ -47,7 +50,18 @@ def test_stack_node_after_turn_off(nand2):
 
 def test_all_charge_kept_has_no_root(nand2):
     # keeping all the charge from before the edge pushes the node below the tables
-    sim, bench, summation, point, volts, states = nand2
+    sim, bench, summation, point, volts, states, _ = nand2
     after = dict(volts["C"]) | summation.rails
     with pytest.raises(Exception, match="no voltage inside the tables"):
         summation.solve("mid", after, summation.node_charge("mid", states["B"]))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: miss:summation:threshold_limited_node on signoff/pending")
+def test_stack_node_behind_a_pass_device(nand2):
+    # B falls with A high: the stack node charges through the A nFET and stops near its threshold drop
+    sim, bench, summation, _, _, _, every = nand2
+    point = next(point for point in every if point.pin == "B" and point.edge == "fall"
+                 and point.side == (("A", 1),) and not point.held)
+    summed = summation.states(every[point], point)["C"]["mid"]
+    settled = transient_mid(sim, bench, point, 1.0e-9)
+    assert abs(summed - settled) < 0.05, (summed, settled)

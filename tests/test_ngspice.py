@@ -169,7 +169,7 @@ def inverter_bench(index):
 
 
 def transient_seconds(task):
-    """CPU seconds of one transient over the listed benches, the least of three runs."""
+    """CPU seconds of one transient over the listed benches, the least of five runs."""
     build, members = task
     sim = Simulator(corners.parse("tt"), build, jobs=1, use_cache=False)
     sim.add("\n".join(inverter_bench(index) for index in members))
@@ -177,7 +177,7 @@ def transient_seconds(task):
     sim.load()
     saves = ["time"] + [f"v(b{index}_y)" for index in members]
     spent = []
-    for _ in range(3):
+    for _ in range(5):
         started = time.process_time()
         sim.run("inverter transient", ["tran 10p 6n 0 10p"], saves)
         spent.append(time.process_time() - started)
@@ -186,6 +186,8 @@ def transient_seconds(task):
 
 def test_shared_deck_costs_no_more_than_its_parts(tmp_path):
     tasks = [(tmp_path / "shared", (0, 1, 2))] + [(tmp_path / f"alone{index}", (index,)) for index in range(3)]
-    shared, *alone = run_fresh(transient_seconds, tasks)
+
+    # two at a time, so that on two cores no timed run shares its core
+    shared, *alone = run_fresh(transient_seconds, tasks[:2]) + run_fresh(transient_seconds, tasks[2:])
     ratio = shared / sum(alone)
     assert ratio <= 1.5, f"shared {shared:.3f} s, alone {' + '.join(f'{value:.3f}' for value in alone)} s, ratio {ratio:.2f}"

@@ -1,15 +1,12 @@
 """Checks of written libraries: summed pin charge against direct runs (gate:direct)."""
 
 import re
-import sys
 from pathlib import Path
 
 from . import corners, grids, liberty
 from .direct import DirectBench, figures as direct_figures
 from .flow import open_corner, pin_figures, summed
 from .netlist import read_cells
-from .simulator import progress
-from .summation import EDGES
 
 BOUND_PCT, BOUND_F = 5.0, 0.05e-15
 FIGURES = ("switching", "held", "miller")

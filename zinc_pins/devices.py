@@ -60,7 +60,7 @@ class TableBench:
         saves = [self.probe(device, index, what) for device, w, l, index in self.members for what in ("qg", "qd", "qs", "vth")]
 
         def sweep_at(vs):
-            found = sim.run("device table", [f"alter vtab_s dc = {vs:.9g}", f"alter vtab_g dc = 0",
+            found = sim.run("device table", [f"alter vtab_s dc = {vs:.9g}", "alter vtab_g dc = 0",
                                              f"dc vtab_d {sweep} vtab_g {sweep}"], saves)
             return {name: value.reshape(len(volts), len(volts)) for name, value in found.items()}  # [g, d]
 

@@ -1,7 +1,5 @@
 """Direct charge benches: every pin, edge and side state in one shared transient."""
 
-import numpy as np
-
 from . import charge
 from .summation import EDGES, held_outputs, points, port_node
 from .simulator import fill, progress

@@ -1,6 +1,5 @@
 """One loaded deck per process corner, its analyses, cache and workers."""
 
-import os
 import sys
 import time
 from importlib import resources

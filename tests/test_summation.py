@@ -1,0 +1,185 @@
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from conftest import CASES, CELLS, run_fresh
+from zinc_pins import corners
+from zinc_pins.delay import KINDS, Arc
+from zinc_pins.direct import DirectBench, figures as direct_figures
+from zinc_pins.flow import FlowError, pin_figures, worst_of_sides
+from zinc_pins.netlist import read_cell
+from zinc_pins.simulator import Simulator
+from zinc_pins.summation import OpBench, Point, Summation, points, vth_table
+from zinc_pins.tables import DeviceTable
+
+VDD = 1.8
+INVERTER = read_cell(CELLS / "zp_inv_1")
+NAND = read_cell(CELLS / "zp_nand2_1")
+TGATE = read_cell(CASES / "tgate_2f")
+
+
+def deck_runs(build):
+    """Operating points of the summed cells and two direct measures of every cell, cache off."""
+    sim = Simulator(corners.parse("tt"), build, jobs=2, use_cache=False)
+    ops = OpBench([INVERTER, TGATE], VDD)
+    direct = DirectBench([INVERTER, TGATE, NAND], VDD)
+    sim.add(ops.lines())
+    sim.add(direct.lines())
+    for cell in (INVERTER, TGATE, NAND):
+        sim.add(cell.spice.read_text())
+    sim.load()
+    return {"ops": ops.measure(sim), "direct": direct.measure(sim), "again": direct.measure(sim)}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    return run_fresh(deck_runs, [tmp_path_factory.mktemp("summation")])[0]
+
+
+@pytest.fixture(scope="module")
+def tables(inverter_build):
+    out = {}
+    for device in ("nfet_01v8", "pfet_01v8"):
+        table = DeviceTable.load(inverter_build.tables / f"{device}.npz")
+        table.vth = np.load(inverter_build.tables / f"{device}.vth.npy")
+        out[device] = table
+    return out
+
+
+def summed(cell, tables, ops):
+    summation = Summation(cell, tables, VDD, {device: vth_table(table) for device, table in tables.items()})
+    out = {}
+    for point in points(cell):
+        if not point.held:
+            out[point] = summation.pin(ops[point], ops[held(point)], point)
+    return out
+
+
+def held(point):
+    return Point(point.cell, point.pin, point.edge, point.side, True)
+
+
+def free_point(cell, pin, edge, side=()):
+    return Point(cell.name, pin, edge, side, False)
+
+
+def within_direct(summed_value, direct_value):
+    return abs(summed_value - direct_value) <= max(0.05 * abs(direct_value), 0.05e-15)
+
+
+# inverter held capacitance
+
+def test_inverter_held_equals_hand_sum(tables, runs):
+    figures = summed(INVERTER, tables, runs["ops"])[free_point(INVERTER, "A", "rise")]
+    devices = {device.name: device for device in INVERTER.devices}
+    nfet, pfet = devices["XMN"], devices["XMP"]
+
+    def gate(device, vg, vd, vs):
+        return tables[device.device].charges(device.w, device.l, vg, vd, vs)[0]
+
+    # Y held high while A rises
+    hand = (gate(nfet, 1.8, 1.8, 0) - gate(nfet, 0, 1.8, 0) + gate(pfet, 1.8, 1.8, 1.8) - gate(pfet, 0, 1.8, 1.8)) / 1.8
+    assert figures["held"] / 1.8 == pytest.approx(hand, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_inverter_held_against_direct(tables, runs, edge):
+    point = free_point(INVERTER, "A", edge)
+    mine = summed(INVERTER, tables, runs["ops"])[point]["held"]
+    direct = runs["direct"][held(point)].charge
+    assert abs(mine - direct) <= 0.05 * abs(direct), f"summed {mine * 1e15:.4f} fC, direct {direct * 1e15:.4f} fC"
+
+
+def test_inverter_held_edges_have_opposite_signs(tables, runs):
+    figures = summed(INVERTER, tables, runs["ops"])
+    rise, fall = (figures[free_point(INVERTER, "A", edge)]["held"] for edge in ("rise", "fall"))
+    assert rise > 0 > fall
+
+
+# transmission gate into 2 fF
+
+@pytest.mark.parametrize("figure", ["switching", "held", "miller"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_tgate_against_direct(tables, runs, edge, figure):
+    point = free_point(TGATE, "A", edge)
+    mine = summed(TGATE, tables, runs["ops"])[point][figure] / VDD
+    direct = direct_figures(runs["direct"], list(points(TGATE)))[point][figure] / VDD
+    assert within_direct(mine, direct), f"summed {mine * 1e15:.4f} fF, direct {direct * 1e15:.4f} fF"
+
+
+def test_tgate_group_holds_input_and_output(tables, runs):
+    for edge in ("rise", "fall"):
+        assert summed(TGATE, tables, runs["ops"])[free_point(TGATE, "A", edge)]["group"] == ["A", "Y"]
+
+
+# repeated direct bench
+
+def test_nand2_direct_repeats_with_b_low(runs):
+    chosen = [point for point in points(NAND) if point.pin == "A" and point.side == (("B", 0),)]
+    assert len(chosen) == 4
+    for point in chosen:
+        first, second = runs["direct"][point].charge, runs["again"][point].charge
+        assert abs(first - second) <= 1e-3 * abs(first), point.label
+
+
+# worst-of picks
+
+def pin_a_figures(rise, fall):
+    """Figures of pin A at B low and B high; rise and fall give (capacitance, miller) in fF per B level."""
+    out = {}
+    for edge, values, swing in (("rise", rise, VDD), ("fall", fall, -VDD)):
+        for level in (0, 1):
+            capacitance, miller = (value * 1e-15 for value in values[level])
+            out[Point("zp_nand2_1", "A", edge, (("B", level),), False)] = {
+                "switching": capacitance * swing, "held": (capacitance - miller) * swing,
+                "miller": miller * swing, "swing": swing}
+    return out
+
+
+@pytest.mark.parametrize("rise, fall, expected", [
+    ({0: (1.6, 0.02), 1: (2.1, 0.31)}, {0: (2.3, 0.04), 1: (1.9, 0.29)},
+     {"rise": (2.1, 0.31, "B"), "fall": (2.3, 0.04, "!B"), "capacitance": 2.3}),
+    ({0: (2.2, 0.03), 1: (1.7, 0.35)}, {0: (1.5, 0.01), 1: (2.0, 0.33)},
+     {"rise": (2.2, 0.03, "!B"), "fall": (2.0, 0.33, "B"), "capacitance": 2.2}),
+])
+def test_pin_figures_pick_larger_side(rise, fall, expected):
+    cell = SimpleNamespace(name="zp_nand2_1", inputs=["A"])
+    entry = pin_figures(cell, pin_a_figures(rise, fall))["A"]
+    for edge in ("rise", "fall"):
+        capacitance, miller, side = expected[edge]
+        assert entry[f"{edge}_capacitance"] == pytest.approx(capacitance * 1e-15, rel=1e-12, abs=0)
+        assert entry[f"miller_{edge}"] == pytest.approx(miller * 1e-15, rel=1e-12, abs=0)
+        assert entry[f"{edge}_side"] == side
+    assert entry["capacitance"] == pytest.approx(expected["capacitance"] * 1e-15, rel=1e-12, abs=0)
+
+
+def test_pin_figures_without_an_edge_fail():
+    cell = SimpleNamespace(name="zp_nand2_1", inputs=["A"])
+    figures = {point: value for point, value in pin_a_figures({0: (1, 0), 1: (2, 0)}, {0: (1, 0), 1: (2, 0)}).items()
+               if point.edge == "rise"}
+    with pytest.raises(FlowError, match="no fall point"):
+        pin_figures(cell, figures)
+
+
+def side_tables(values, loads=(1e-15, 2e-15)):
+    return {"slews": [0.1e-9, 0.2e-9], "loads": list(loads), **{kind: values for kind in KINDS}}
+
+
+SIDES = [Arc("zp_mux", "A", "Y", (("B", 0),), "negative_unate"), Arc("zp_mux", "A", "Y", (("B", 1),), "negative_unate")]
+
+
+@pytest.mark.parametrize("order", [SIDES, SIDES[::-1]])
+def test_worst_of_sides_takes_each_larger_entry(order):
+    arcs_tables = {SIDES[0]: side_tables([[1.0, 4.0], [5.0, 2.0]]), SIDES[1]: side_tables([[3.0, 2.0], [1.0, 6.0]])}
+    merged = worst_of_sides(arcs_tables, order)[("A", "Y")]
+    for kind in KINDS:
+        assert merged[kind] == [[3.0, 4.0], [5.0, 6.0]]
+    assert merged["sense"] == "negative_unate"
+
+
+def test_worst_of_sides_with_different_indexes_fail():
+    arcs_tables = {SIDES[0]: side_tables([[1.0, 4.0], [5.0, 2.0]]),
+                   SIDES[1]: side_tables([[3.0, 2.0], [1.0, 6.0]], loads=(1e-15, 3e-15))}
+    with pytest.raises(FlowError, match="different indexes"):
+        worst_of_sides(arcs_tables, SIDES)
