@@ -162,14 +162,15 @@ def test_unknown_subcircuit_names_the_deck():
 
 def inverter_bench(index):
     ramp = SLEWS[index] / 0.6
-    wave = f"0 0 1n 0 {1e-9 + ramp:.6g} 1.8 3n 1.8 {3e-9 + ramp:.6g} 0"
+    edges = [(1e-9, 0.0, 1.8), (3e-9, 1.8, 0.0), (6e-9, 0.0, 1.8), (8e-9, 1.8, 0.0)]
+    wave = "0 0 " + " ".join(f"{start:.6g} {low:g} {start + ramp:.6g} {high:g}" for start, low, high in edges)
     return (f"xb{index} b{index}_a 0 0 vpwr vpwr b{index}_y zp_inv_1\n"
             f"vb{index}_a b{index}_a 0 pwl({wave})\n"
             f"cb{index}_load b{index}_y 0 {LOADS[index]:.6g}")
 
 
 def transient_seconds(task):
-    """CPU seconds of one transient over the listed benches, the least of five runs."""
+    """CPU seconds of one transient over the listed benches, the least of seven runs."""
     build, members = task
     sim = Simulator(corners.parse("tt"), build, jobs=1, use_cache=False)
     sim.add("\n".join(inverter_bench(index) for index in members))
@@ -177,9 +178,9 @@ def transient_seconds(task):
     sim.load()
     saves = ["time"] + [f"v(b{index}_y)" for index in members]
     spent = []
-    for _ in range(5):
+    for _ in range(7):
         started = time.process_time()
-        sim.run("inverter transient", ["tran 10p 6n 0 10p"], saves)
+        sim.run("inverter transient", ["tran 10p 11n 0 10p"], saves)
         spent.append(time.process_time() - started)
     return min(spent)
 
