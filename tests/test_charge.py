@@ -186,3 +186,30 @@ def test_missing_bench_raises():
     run = fake({"pin": lambda time, step, call: triangle(time, 1e-15)})
     with pytest.raises(MeasurementError, match="other"):
         converge(run, ["pin", "other"], 1e-9, STEP)
+
+
+def ramp_trace(with_ramp):
+    # a pin whose DC current follows its own voltage along a 100 ps edge, plus a 2 fC pulse
+    time = np.linspace(0, 3e-9, 30001)
+    edge, ramp = 1e-9, 100e-12
+    share = np.clip((time - edge) / ramp, 0, 1)
+    conduction = 400e-6 * share
+    pulse = np.where(time >= edge, 2e-15 / 50e-12 * np.exp(-(time - edge) / 50e-12), 0.0)
+    samples = np.linspace(edge, edge + ramp, 33)
+    along = (samples, 400e-6 * (samples - edge) / ramp) if with_ramp else None
+    return Trace(time, conduction + pulse, edge, 0.0, 400e-6, 1.8, 0.5e-9, along)
+
+
+def test_dc_current_along_the_edge():
+    # the ramp's DC current is subtracted point by point; a step at the edge would take 20 fC too many
+    assert integrate(ramp_trace(True), 1.5e-9) == pytest.approx(2e-15, rel=2e-3, abs=0)
+    stepped = integrate(ramp_trace(False), 1.5e-9)
+    assert stepped == pytest.approx(2e-15 - 20e-15, rel=2e-3, abs=0)
+
+
+def test_garbled_ramp_raises():
+    trace = ramp_trace(True)
+    times, currents = trace.ramp
+    for ramp in ((times[::-1], currents), (times, currents[:-1]), (times - 1e-9, currents), (times, currents * np.nan)):
+        with pytest.raises(MeasurementError):
+            integrate(dataclasses.replace(trace, ramp=ramp), 1.5e-9)

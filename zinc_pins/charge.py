@@ -25,6 +25,7 @@ class Trace:
     i_end: float
     swing: float
     before: float
+    ramp: tuple | None = None   # (times, DC currents) along the edge, for a pin with a DC path
 
 
 @dataclass
@@ -65,11 +66,37 @@ def _trapezoid(time, current, low, high, level):
     return float(np.sum(np.diff(points) * (values[1:] + values[:-1])) / 2)
 
 
+def _level(trace, points):
+    """The DC current to subtract: the start state's before the edge, the end state's after, the ramp's between."""
+    level = np.where(points < trace.edge, trace.i_start, trace.i_end)
+    times, currents = trace.ramp
+    inside = (points >= times[0]) & (points <= times[-1])
+    return np.where(inside, np.interp(points, times, currents), level)
+
+
+def _checked_ramp(trace):
+    times, currents = (np.asarray(part, dtype=float) for part in trace.ramp)
+    if times.ndim != 1 or currents.shape != times.shape or len(times) < 2:
+        raise MeasurementError("the ramp's DC currents are not one value per time")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(currents))) or np.any(np.diff(times) <= 0):
+        raise MeasurementError("the ramp's times are not finite and increasing")
+    if times[0] < trace.edge:
+        raise MeasurementError("the ramp starts before the edge")
+
+
 def _area(trace, low, high):
     time, current = _checked(trace)
     if low < time[0] or high > time[-1]:
         raise MeasurementError(
             f"window {low:g} to {high:g} s reaches past the data, {time[0]:g} to {time[-1]:g} s")
+
+    if trace.ramp is not None:
+        # the DC current follows the pin along its edge, so it is subtracted point by point
+        _checked_ramp(trace)
+        marks = np.concatenate(([low, high, trace.edge], trace.ramp[0]))
+        points = np.unique(np.concatenate((time[(time > low) & (time < high)], marks[(marks >= low) & (marks <= high)])))
+        values = np.interp(points, time, current) - _level(trace, points)
+        return float(np.sum(np.diff(points) * (values[1:] + values[:-1])) / 2)
 
     # each side of the edge against its own DC level
     edge = trace.edge
@@ -84,6 +111,9 @@ def _window_ok(window):
 
 def corrected(trace):
     time, current = _checked(trace)
+    if trace.ramp is not None:
+        _checked_ramp(trace)
+        return current - _level(trace, time)
     return np.where(time < trace.edge, current - trace.i_start, current - trace.i_end)
 
 

@@ -9,6 +9,7 @@ OPPOSITE = 100e-12      # start of the opposite edge
 GAP = 1.5e-9            # opposite edge to measured edge
 WINDOW = 1e-9
 MAX_STEP = 10e-12
+RAMP_STEPS = 32         # operating points along the measured edge
 
 
 class DirectBench:
@@ -40,24 +41,29 @@ class DirectBench:
                             nodes=" ".join(port_node(bench, port) for port in cell.ports)).strip())
         return "\n".join(out)
 
-    def currents(self, sim, state):
-        """Each bench's pin current at an operating point with every input at its level before (B) or after (C) the measured edge."""
+    def currents(self, sim, share):
+        """Each bench's pin current at an operating point with the measured pin a share of the way along its edge."""
         commands = []
         for bench, cell, point in self.members:
             start, end = EDGES[point.edge]
             for pin in cell.inputs:
-                level = (start if state == "B" else end) if pin == point.pin else dict(point.side)[pin]
+                level = start + share * (end - start) if pin == point.pin else dict(point.side)[pin]
                 commands.append(f"alter v{bench}_{pin.lower()} dc = {level * sim.corner.vdd:.9g}")
         saves = [f"i(v{bench}_{point.pin.lower()})" for bench, cell, point in self.members]
-        found = sim.run(f"direct op {state}", commands + ["op"], saves)
+        found = sim.run(f"direct op at {share:.3g} of the edge", commands + ["op"], saves)
         return {bench: -float(found[f"i(v{bench}_{point.pin.lower()})"][0]) for bench, cell, point in self.members}
 
     def measure(self, sim):
         """{point: charge.Result} for every member."""
         vdd = sim.corner.vdd
-        before, after = self.currents(sim, "B"), self.currents(sim, "C")
-        saves = ["time"] + [f"i(v{bench}_{point.pin.lower()})" for bench, cell, point in self.members]
         edge = OPPOSITE + GAP
+
+        # DC current along the edge: start state, the ramp, end state
+        shares = [step / RAMP_STEPS for step in range(RAMP_STEPS + 1)]
+        along = [self.currents(sim, share) for share in shares]
+        before, after = along[0], along[-1]
+        times = [edge + share * RAMP for share in shares]
+        saves = ["time"] + [f"i(v{bench}_{point.pin.lower()})" for bench, cell, point in self.members]
         progress(f"direct benches at {sim.corner.name}: {len(self.members)} points in one transient")
 
         def run(window, step):
@@ -65,8 +71,9 @@ class DirectBench:
             traces = {}
             for bench, cell, point in self.members:
                 start, end = EDGES[point.edge]
+                ramp = (times, [currents[bench] for currents in along])
                 traces[bench] = charge.Trace(found["time"], -found[f"i(v{bench}_{point.pin.lower()})"], edge,
-                                             before[bench], after[bench], (end - start) * vdd, GAP / 2)
+                                             before[bench], after[bench], (end - start) * vdd, GAP / 2, ramp)
             return traces
 
         results = charge.converge(run, [bench for bench, cell, point in self.members], WINDOW, MAX_STEP)
