@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from . import corners, grids, liberty
+from . import corners, grids, liberty, ngspice
 from .direct import DirectBench, figures as direct_figures
 from .flow import open_corner, pin_figures, summed
 from .netlist import read_cells
@@ -126,7 +126,7 @@ def check_direct(folder, args):
     if not libraries:
         raise CheckError(f"{folder}: no zinc_pins__*.lib")
     names = args.cells.split(",") if args.cells else None
-    failed = False
+    failed, checked = False, 0
     for path in libraries:
         corner, library = library_corner(path)
         in_library = [group["names"][0] for group in liberty.find_groups(library, "cell")]
@@ -134,11 +134,8 @@ def check_direct(folder, args):
         if names and not wanted:
             continue
         cells = read_cells(args.cell_folder, wanted)
-        bench = DirectBench(cells, corner.vdd)
-        sim, tables, ops = open_corner(cells, corner, args, [bench], bench.members)
-        summed_figures, _ = summed(cells, sim, tables, ops)
-        direct_results = bench.measure(sim)
-        rows = compare(cells, library, summed_figures, direct_results)
+        rows = ngspice.isolated(direct_rows, cells, corner, library, args)
+        checked += 1
         for line in report(rows, corner):
             print(line)
         missed = [row for row in rows if row["miss"]]
@@ -146,6 +143,16 @@ def check_direct(folder, args):
             print(f"miss: {row['cell']} {row['pin']} {row['point']} {row['figure']}: summed {row['summed'] * 1e15:.4f} fF, "
                   f"direct {row['direct'] * 1e15:.4f} fF")
         verdict = "FAIL" if missed else "PASS"
-        print(f"gate:direct {verdict} {path.name}: {len(rows)} figures, {len(missed)} past the bound")
+        print(f"gate:direct {verdict} {path.name}: {len(rows)} figures, {len(missed)} past the bound", flush=True)
         failed |= bool(missed)
+    if not checked:
+        raise CheckError(f"no library in {folder} holds {', '.join(names)}")
     return 1 if failed else 0
+
+
+def direct_rows(cells, corner, library, args):
+    """Summed and direct figures of the cells at one corner, in one deck."""
+    bench = DirectBench(cells, corner.vdd)
+    sim, tables, ops = open_corner(cells, corner, args, [bench], bench.members)
+    summed_figures, _ = summed(cells, sim, tables, ops)
+    return compare(cells, library, summed_figures, bench.measure(sim))

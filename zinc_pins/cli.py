@@ -44,6 +44,7 @@ def main(argv=None):
     common(check)
 
     args = parser.parse_args(argv)
+    os.environ["ZINC_PINS_BUILD"] = args.build
     started = time.time()
     try:
         kit.kit_root(args.pdk)

@@ -62,10 +62,10 @@ class Session:
 
     def _start(self):
         # our own start-up file only
-        empty = Path(os.environ.get("ZINC_PINS_BUILD", "build"), "spice")
-        empty.mkdir(parents=True, exist_ok=True)
-        os.environ["SPICE_USERINIT_DIR"] = str(empty.resolve())
-        (empty / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        folder = Path(os.environ.get("ZINC_PINS_BUILD", "build"), "spice")
+        folder.mkdir(parents=True, exist_ok=True)
+        os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
         self.lib = ctypes.CDLL(library_path())
         self.lines, self.exited, self.points = [], None, 0
         self._callbacks = (_SendChar(self._char), _SendStat(self._stat), _Exit(self._exit),
@@ -74,7 +74,7 @@ class Session:
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
         self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
-        self.deck, self.corner = None, None
+        self.deck, self.corner, self.loaded = None, None, []
         self.command("set num_threads=1")
         self.command("set ngbehavior=hsa")
         self.command("set ng_nomodcheck")
@@ -138,7 +138,17 @@ class Session:
         if status or bad:
             raise SimulationError(f"{name}: load failed: " + "; ".join((bad or self.lines)[-4:]))
         self.deck, self.corner = name, corner_key
+        self.loaded.append(name)
         return self.lines
+
+    def select(self, name):
+        """Makes a loaded deck current again; ngspice numbers its circuits from the newest, starting at 1."""
+        if self.deck == name:
+            return
+        if name not in self.loaded:
+            raise SimulationError(f"{name}: not loaded")
+        self.command(f"setcirc {len(self.loaded) - self.loaded.index(name)}", name)
+        self.deck = name
 
     def vector(self, name):
         info = self.lib.ngGet_Vec_Info(name.encode())
@@ -198,6 +208,48 @@ def _receive(pipe):
         parts.append(chunk)
         got += len(chunk)
     return pickle.loads(b"".join(parts))
+
+
+def isolated(function, *arguments):
+    """function(*arguments) in a forked child, so that its model loads leave this process as it was.
+
+    A second model load in one process takes several times as long as the first, so each corner of a
+    command loads in a child of its own. The child's load count is added to this process's.
+    """
+    sys.stdout.flush()
+    sys.stderr.flush()
+    read, write = os.pipe()
+    pid = os.fork()
+    if pid == 0:
+        os.close(read)
+        code = 0
+        try:
+            try:
+                payload = (True, function(*arguments), dict(LOADS))
+            except Exception as error:
+                try:
+                    pickle.dumps(error)
+                except Exception:
+                    error = SimulationError(f"{type(error).__name__}: {error}")
+                payload = (False, error, dict(LOADS))
+            sys.stdout.flush()
+            sys.stderr.flush()
+            _send(write, payload)
+        except BaseException:
+            code = 1
+        finally:
+            os._exit(code)
+    os.close(write)
+    try:
+        ok, value, loads = _receive(read)
+    finally:
+        os.close(read)
+        os.waitpid(pid, 0)
+    for key, count in loads.items():
+        LOADS[key] = LOADS.get(key, 0) + count
+    if not ok:
+        raise value
+    return value
 
 
 def fork_map(function, tasks, jobs, folder="build/runs"):

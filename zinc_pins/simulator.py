@@ -44,7 +44,8 @@ class Simulator:
         self.session = ngspice.Session()
         self.digest = cache.model_digest(str(self.models), self.corner.process)
         started = time.time()
-        self.session.load(f"deck {self.corner.process}", self.deck, self.corner.process)
+        self.name = f"deck {self.corner.name} {len(self.session.loaded) + 1}"
+        self.session.load(self.name, self.deck, self.corner.process)
         progress(f"loaded {self.corner.process} models and {len(self.benches)} benches in {time.time() - started:.1f} s")
         Path(self.build, "runs").mkdir(parents=True, exist_ok=True)
         (self.build / "runs" / f"deck_{self.corner.process}.sp").write_text(self.deck)
@@ -63,6 +64,7 @@ class Simulator:
         found = self.cache.get(digest)
         if found is not None and all(save in found for save in saves):
             return found
+        self.session.select(self.name)
         vectors = self.session.analysis(commands, saves, name=f"{name} ({self.corner.name})", max_points=max_points)
         self.cache.put(digest, vectors)
         return vectors
