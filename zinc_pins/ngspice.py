@@ -210,12 +210,17 @@ def _receive(pipe):
     return pickle.loads(b"".join(parts))
 
 
-def isolated(function, *arguments):
-    """function(*arguments) in a forked child, so that its model loads leave this process as it was.
+def _portable(error):
+    """The exception itself where it pickles, else a SimulationError with its text."""
+    try:
+        pickle.dumps(error)
+        return error
+    except Exception:
+        return SimulationError(f"{type(error).__name__}: {error}")
 
-    A second model load in one process takes several times as long as the first, so each corner of a
-    command loads in a child of its own. The child's load count is added to this process's.
-    """
+
+def _fork(work):
+    """A child that runs work() and sends back what it returns: (pid, the pipe's read end)."""
     sys.stdout.flush()
     sys.stderr.flush()
     read, write = os.pipe()
@@ -224,14 +229,7 @@ def isolated(function, *arguments):
         os.close(read)
         code = 0
         try:
-            try:
-                payload = (True, function(*arguments), dict(LOADS))
-            except Exception as error:
-                try:
-                    pickle.dumps(error)
-                except Exception:
-                    error = SimulationError(f"{type(error).__name__}: {error}")
-                payload = (False, error, dict(LOADS))
+            payload = work()
             sys.stdout.flush()
             sys.stderr.flush()
             _send(write, payload)
@@ -240,6 +238,22 @@ def isolated(function, *arguments):
         finally:
             os._exit(code)
     os.close(write)
+    return pid, read
+
+
+def isolated(function, *arguments):
+    """function(*arguments) in a forked child, so that its model loads leave this process as it was.
+
+    A second model load in one process takes several times as long as the first, so each corner of a
+    command loads in a child of its own. The child's load count is added to this process's.
+    """
+    def work():
+        try:
+            return True, function(*arguments), dict(LOADS)
+        except Exception as error:
+            return False, _portable(error), dict(LOADS)
+
+    pid, read = _fork(work)
     try:
         ok, value, loads = _receive(read)
     finally:
@@ -262,36 +276,19 @@ def fork_map(function, tasks, jobs, folder="build/runs"):
     if jobs == 1:
         Path(folder, "0").mkdir(parents=True, exist_ok=True)
         return [function(task) for task in tasks]
-    sys.stdout.flush()
-    sys.stderr.flush()
-    children = []
-    for worker in range(jobs):
-        read, write = os.pipe()
-        pid = os.fork()
-        if pid == 0:
-            os.close(read)
-            code = 0
+
+    def work(worker):
+        Path(folder, str(worker)).mkdir(parents=True, exist_ok=True)
+        out = []
+        for index in range(worker, len(tasks), jobs):
             try:
-                run = Path(folder, str(worker))
-                run.mkdir(parents=True, exist_ok=True)
-                out = []
-                for index in range(worker, len(tasks), jobs):
-                    try:
-                        out.append((index, True, function(tasks[index])))
-                    except Exception as error:
-                        try:
-                            pickle.dumps(error)
-                        except Exception:
-                            error = SimulationError(f"{type(error).__name__}: {error}")
-                        out.append((index, False, error))
-                        break
-                _send(write, out)
-            except BaseException:
-                code = 1
-            finally:
-                os._exit(code)
-        os.close(write)
-        children.append((pid, read))
+                out.append((index, True, function(tasks[index])))
+            except Exception as error:
+                out.append((index, False, _portable(error)))
+                break
+        return out
+
+    children = [_fork(lambda worker=worker: work(worker)) for worker in range(jobs)]
     results, failures = {}, []
     for pid, read in children:
         try:
