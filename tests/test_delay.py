@@ -34,9 +34,9 @@ def slew_row(table, slew):
 
 # one entry against a plain deck
 
-def plain_deck(slew, load):
+def plain_deck(slew, load, second=3e-9, extra=()):
     ramp = slew / 0.6
-    first, second = 0.2e-9, 3e-9
+    first, end = 0.2e-9, 2 * second
     models = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     return f"""* zp_inv_1 at {slew * 1e9:g} ns input slew into {load * 1e15:g} fF
 .lib {models} tt
@@ -46,22 +46,21 @@ vpwr vpwr 0 dc 1.8
 va a 0 pwl(0 0 {first:.6g} 0 {first + ramp:.6g} 1.8 {second:.6g} 1.8 {second + ramp:.6g} 0)
 x1 a 0 0 vpwr vpwr y zp_inv_1
 cload y 0 {load:.6g}
-.tran 1p 6n 0 1p
+.tran 1p {end:.6g} 0 1p
 .meas tran fall_delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
 .meas tran rise_delay trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1
-.end
-"""
+""" + "".join(line + "\n" for line in extra) + ".end\n"
 
 
-def run_plain(deck, folder):
+def run_plain(deck, folder, names=("fall_delay", "rise_delay")):
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     (folder / "inverter.sp").write_text(deck)
     environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
     done = subprocess.run(["ngspice", "-b", "inverter.sp"], cwd=folder, env=environment, capture_output=True,
                           text=True, timeout=300)
     assert done.returncode == 0, done.stderr[-1000:]
-    found = dict(re.findall(r"^(fall_delay|rise_delay)\s*=\s*(\S+)", done.stdout, re.M))
-    assert set(found) == {"fall_delay", "rise_delay"}, done.stdout[-1000:]
+    found = dict(re.findall(rf"^({'|'.join(names)})\s*=\s*(\S+)", done.stdout, re.M))
+    assert set(found) == set(names), done.stdout[-1000:]
     return {name: float(value) for name, value in found.items()}
 
 
@@ -76,6 +75,22 @@ def test_cell_fall_against_plain_deck(inverter_build, tmp_path):
     assert error <= 0.02 * expected and error <= 1e-12, \
         f"deck {measured['fall_delay'] * 1e12:.3f} ps, table {expected * 1e12:.3f} ps"
     assert abs(measured["rise_delay"] - expected) > max(0.02 * expected, 1e-12)
+
+
+def max_capacitance(path, cell_name):
+    cells = [group for group in liberty.find_groups(liberty.read_library(path), "cell") if group["names"] == [cell_name]]
+    outputs = [pin for pin in liberty.find_groups(cells[0], "pin") if pin["attributes"].get("direction") == "output"]
+    return float(outputs[0]["attributes"]["max_capacitance"]) * 1e-12
+
+
+def test_max_capacitance_against_plain_deck(inverter_build, tmp_path):
+    # at the slowest input and the written max_capacitance, the slower output edge takes the header's 1.5 ns
+    load = max_capacitance(inverter_build.library, "zp_inv_1")
+    measures = [".meas tran fall_slew trig v(y) val=1.44 fall=1 targ v(y) val=0.36 fall=1",
+                ".meas tran rise_slew trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1"]
+    found = run_plain(plain_deck(1.5e-9, load, 8e-9, measures), tmp_path, ("fall_slew", "rise_slew"))
+    slowest = max(found.values())
+    assert abs(slowest - 1.5e-9) < 0.02 * 1.5e-9, f"{slowest * 1e9:.4f} ns at {load * 1e15:.2f} fF"
 
 
 # interpolation and crossings

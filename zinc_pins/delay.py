@@ -156,20 +156,31 @@ def characterise(sim, bench, max_transition, map_function=None):
     run = map_function or (lambda function, tasks: [function(task) for task in tasks])
     keys = list(dict.fromkeys((arc.output, arc.cell) for arc in bench.arcs))
 
-    # max_capacitance from a load ladder at the slowest input slew
-    ladder = run(lambda slew: bench.transient(sim, slew, {key: list(LADDER) for key in keys}, 40e-9), [slews[-1]])[0]
-    limits = {}
-    for arc in bench.arcs:
-        for kind in ("rise_transition", "fall_transition"):
-            slow = [ladder[(arc, load)][kind] for load in LADDER]
-            if slow[-1] < max_transition:
-                raise DelayError(f"{arc.cell} {arc.output}: {kind} stays under {max_transition * 1e9:g} ns up to {LADDER[-1] * 1e15:g} fF")
-            k = int(np.flatnonzero(np.array(slow) >= max_transition)[0])
-            if k == 0:
-                raise DelayError(f"{arc.cell} {arc.output}: {kind} passes {max_transition * 1e9:g} ns at the lightest load")
-            load = np.exp(np.interp(np.log(max_transition), np.log(slow[k - 1:k + 1]), np.log(LADDER[k - 1:k + 1])))
+    # max_capacitance from a coarse load ladder at the slowest input slew, then a fine one across the crossing
+    def crossing_loads(ladder, loads):
+        found = {}
+        for arc in bench.arcs:
             key = (arc.output, arc.cell)
-            limits[key] = min(limits.get(key, np.inf), float(load))
+            for kind in ("rise_transition", "fall_transition"):
+                slow = np.array([ladder[(arc, load)][kind] for load in loads[key]])
+                if slow[-1] < max_transition:
+                    raise DelayError(f"{arc.cell} {arc.output}: {kind} stays under {max_transition * 1e9:g} ns "
+                                     f"up to {loads[key][-1] * 1e15:g} fF")
+                k = int(np.flatnonzero(slow >= max_transition)[0])
+                if k == 0:
+                    raise DelayError(f"{arc.cell} {arc.output}: {kind} passes {max_transition * 1e9:g} ns "
+                                     f"at {loads[key][0] * 1e15:g} fF")
+                found.setdefault(key, []).append((loads[key][k - 1], loads[key][k], slow[k - 1], slow[k]))
+        return found
+
+    coarse = {key: list(LADDER) for key in keys}
+    brackets = crossing_loads(run(lambda slew: bench.transient(sim, slew, coarse, 40e-9), [slews[-1]])[0], coarse)
+    fine = {key: [float(value) for value in np.linspace(min(low for low, _, _, _ in found), max(high for _, high, _, _ in found), SLOTS)]
+            for key, found in brackets.items()}
+    brackets = crossing_loads(run(lambda slew: bench.transient(sim, slew, fine, 40e-9), [slews[-1]])[0], fine)
+    limits = {key: min(float(np.interp(max_transition, [slow_low, slow_high], [low, high]))
+                       for low, high, slow_low, slow_high in found)
+              for key, found in brackets.items()}
 
     # tables, checked at every halfway point
     loads = {key: [float(value) for value in np.geomspace(LIGHTEST, limits[key], LOAD_COUNT)] for key in keys}

@@ -70,14 +70,17 @@ Miller.
 Each pin, edge, side state and held or free output is a bench of its own. The pin's source starts at the end
 level, makes the opposite edge at 0.1 ns and the measured edge 1.5 ns later, both 100 ps ramps. The charge is the
 trapezoid integral of the pin current with the start state's DC current subtracted before the edge and the end
-state's after it. It must settle within four doublings of a 1 ns window and hold within 0.2 % or 0.005 fF over
+state's after it. Along the edge itself we subtract the DC current at the pin's momentary level, taken from 33
+operating points along the ramp. For a gate this changes nothing. A pass gate into a held output carries several
+hundred microamperes once it is on, and a step at the edge would leave tens of femtocoulombs of that in the charge. It must settle within four doublings of a 1 ns window and hold within 0.2 % or 0.005 fF over
 three halvings of a 10 ps step. A capacitance is the charge over the signed swing.
 
 ## Delay tables
 
 The input is a straight ramp whose 20 to 80 % time is the slew. The slew index is the kit's seven-point index
 (0.01 to 1.5 ns, geometric) with its three widest intervals split. max_capacitance is the load where the output
-transition reaches the kit header's default_max_transition at the slowest input, and the load index runs
+transition reaches the kit header's default_max_transition at the slowest input, read off a coarse load ladder and
+then a fine one across the crossing, and the load index runs
 geometrically from 0.5 fF to it in nine points. Every table is then simulated at each halfway point along both
 axes and at the cell centres. Where the bilinear value misses by more than 4 % or 1.6 ps, the halfway point joins
 the index and the round is repeated, at most three times.
