@@ -7,7 +7,7 @@ import pytest
 
 from conftest import CELLS, ROOT
 from zinc_pins import liberty
-from zinc_pins.delay import KINDS, Arc, bilinear, crossing, halfway, refine
+from zinc_pins.delay import KINDS, Arc, bilinear, crossing, halfway, least_loads, refine
 
 COMMITTED = ROOT / "lib" / "zinc_pins__tt_027C_1v80.lib"
 SPECIFY_SLEW = 0.122474
@@ -174,3 +174,11 @@ def test_specify_delays_match_committed_library(cell_name):
             table = tables[(pin, output)][kind]
             entry = table.values[slew_row(table, SPECIFY_SLEW)][SPECIFY_LOAD]
             assert abs(written - entry) <= 0.01 * entry, f"{pin}->{output} {kind}: Verilog {written}, library {entry:.6g}"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_load_over_arcs(order):
+    # two arcs' brackets (low, high load; transitions there); the rise arc reaches 1.5 ns at 160 fF, the fall at 180 fF
+    rise, fall = (150e-15, 170e-15, 1.4e-9, 1.6e-9), (170e-15, 190e-15, 1.4e-9, 1.6e-9)
+    found = least_loads({("Y", "cell"): [rise, fall][::order]}, 1.5e-9)
+    assert found[("Y", "cell")] == pytest.approx(160e-15, rel=1e-9, abs=0)

@@ -178,9 +178,7 @@ def characterise(sim, bench, max_transition, map_function=None):
     fine = {key: [float(value) for value in np.linspace(min(low for low, _, _, _ in found), max(high for _, high, _, _ in found), SLOTS)]
             for key, found in brackets.items()}
     brackets = crossing_loads(run(lambda slew: bench.transient(sim, slew, fine, 40e-9), [slews[-1]])[0], fine)
-    limits = {key: min(float(np.interp(max_transition, [slow_low, slow_high], [low, high]))
-                       for low, high, slow_low, slow_high in found)
-              for key, found in brackets.items()}
+    limits = least_loads(brackets, max_transition)
 
     # tables, checked at every halfway point
     loads = {key: [float(value) for value in np.geomspace(LIGHTEST, limits[key], LOAD_COUNT)] for key in keys}
@@ -213,6 +211,13 @@ def characterise(sim, bench, max_transition, map_function=None):
         for kind in KINDS:
             tables[arc][kind] = [[results[(slew, arc, load)][kind] for load in loads[key]] for slew in slews]
     return tables, limits
+
+
+def least_loads(brackets, max_transition):
+    """Per output, the least load at which any arc's transition reaches max_transition, linear within its bracket."""
+    return {key: min(float(np.interp(max_transition, [slow_low, slow_high], [low, high]))
+                     for low, high, slow_low, slow_high in found)
+            for key, found in brackets.items()}
 
 
 def halfway(values):
