@@ -41,6 +41,7 @@ def main(argv=None):
     check.add_argument("folder", help="folder of zinc_pins__*.lib")
     check.add_argument("--against", required=True, choices=["direct"])
     check.add_argument("--cell-folder", default="cells")
+    check.add_argument("--report", help="also write the worst-point table to this Markdown file")
     common(check)
 
     args = parser.parse_args(argv)
