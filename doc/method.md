@@ -18,7 +18,8 @@ benches are sub-networks with their own sources:
 | direct charge | direct_bench.sp | two `op` runs for the DC currents, then the shared transient with its window and step refinements |
 | delay | delay_bench.sp | a load ladder at the slowest slew, then one transient per input slew |
 
-Workers are forked from the loaded parent and split the analyses. Temperature and supply are set by
+Workers are forked from the loaded parent and split the analyses. The check loads each library's corner in a
+forked child of its own, because a second model load in one process takes several times as long as the first. Temperature and supply are set by
 `option temp=` and `alter vsupply` before every analysis, so a corner of another temperature or supply needs no
 reload. The cache key is the SHA-256 of the deck, every command of the analysis (alters, options, the analysis
 itself), the model files' digests, the ngspice version and a format number. Only raw vectors are cached.
