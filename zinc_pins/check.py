@@ -148,7 +148,7 @@ def check_direct(folder, args):
     if not libraries:
         raise CheckError(f"{folder}: no zinc_pins__*.lib")
     names = args.cells.split(",") if args.cells else None
-    failed, checked = False, 0
+    failed, checked, sections = False, 0, []
     for path in libraries:
         corner, library = library_corner(path)
         in_library = [group["names"][0] for group in liberty.find_groups(library, "cell")]
@@ -160,10 +160,9 @@ def check_direct(folder, args):
         checked += 1
         for line in report(rows, corner):
             print(line)
-        if args.report:
-            command = f"zinc-pins check {folder} --against direct" + (f" --cells {args.cells}" if args.cells else "")
-            first = path.read_text().split("\n", 1)[0].strip("/* ")
-            Path(args.report).write_text(markdown(rows, corner, command, f"{path.name} ({first})"))
+        command = f"zinc-pins check {folder} --against direct" + (f" --cells {args.cells}" if args.cells else "")
+        first = path.read_text().split("\n", 1)[0].strip("/* ")
+        sections.append(markdown(rows, corner, command, f"{path.name} ({first})"))
         missed = [row for row in rows if row["miss"]]
         for row in missed:
             print(f"miss: {row['cell']} {row['pin']} {row['point']} {row['figure']}: summed {row['summed'] * 1e15:.4f} fF, "
@@ -173,6 +172,8 @@ def check_direct(folder, args):
         failed |= bool(missed)
     if not checked:
         raise CheckError(f"no library in {folder} holds {', '.join(names)}")
+    if args.report:
+        Path(args.report).write_text("\n".join(sections))
     return 1 if failed else 0
 
 

@@ -207,7 +207,7 @@ def characterise(sim, bench, max_transition, map_function=None):
     tables = {}
     for arc in bench.arcs:
         key = (arc.output, arc.cell)
-        tables[arc] = {"slews": slews, "loads": loads[key], "worst_pct": 0.0}
+        tables[arc] = {"slews": slews, "loads": loads[key]}
         for kind in KINDS:
             tables[arc][kind] = [[results[(slew, arc, load)][kind] for load in loads[key]] for slew in slews]
     return tables, limits

@@ -63,6 +63,7 @@ class DirectBench:
         along = [self.currents(sim, share) for share in shares]
         before, after = along[0], along[-1]
         times = [edge + share * RAMP for share in shares]
+        ramps = {bench: (times, [currents[bench] for currents in along]) for bench, cell, point in self.members}
         saves = ["time"] + [f"i(v{bench}_{point.pin.lower()})" for bench, cell, point in self.members]
         progress(f"direct benches at {sim.corner.name}: {len(self.members)} points in one transient")
 
@@ -71,9 +72,8 @@ class DirectBench:
             traces = {}
             for bench, cell, point in self.members:
                 start, end = EDGES[point.edge]
-                ramp = (times, [currents[bench] for currents in along])
                 traces[bench] = charge.Trace(found["time"], -found[f"i(v{bench}_{point.pin.lower()})"], edge,
-                                             before[bench], after[bench], (end - start) * vdd, GAP / 2, ramp)
+                                             before[bench], after[bench], (end - start) * vdd, GAP / 2, ramps[bench])
             return traces
 
         results = charge.converge(run, [bench for bench, cell, point in self.members], WINDOW, MAX_STEP)
@@ -86,8 +86,7 @@ def figures(results, cell_points):
     for point in cell_points:
         if point.held:
             continue
-        held_point = type(point)(point.cell, point.pin, point.edge, point.side, True)
-        switching, held = results[point].charge, results[held_point].charge
+        switching, held = results[point].charge, results[point.fixed()].charge
         out[point] = {"switching": switching, "held": held, "miller": switching - held,
                       "swing": results[point].charge / results[point].capacitance}
     return out

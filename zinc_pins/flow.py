@@ -55,8 +55,7 @@ def summed(cells, sim, tables, ops):
         for point in points(cell):
             if point.held:
                 continue
-            held = type(point)(point.cell, point.pin, point.edge, point.side, True)
-            out[point] = summation.pin(volts[point], volts[held], point)
+            out[point] = summation.pin(volts[point], volts[point.fixed()], point)
     return out, measured
 
 

@@ -41,6 +41,9 @@ class Point:
     def free(self):
         return Point(self.cell, self.pin, self.edge, self.side, False)
 
+    def fixed(self):
+        return Point(self.cell, self.pin, self.edge, self.side, True)
+
 
 def points(cell):
     for pin in cell.inputs:
@@ -246,9 +249,9 @@ class Summation:
 
     def pin(self, ops_free, ops_held, point):
         """Switching, held and Miller charge of one pin, edge and side state (C)."""
-        held_levels = held_outputs(self.cell, Point(point.cell, point.pin, point.edge, point.side, True))
+        held_levels = held_outputs(self.cell, point.fixed())
         free = self.states(ops_free, point.free())
-        fixed = self.states(ops_held, Point(point.cell, point.pin, point.edge, point.side, True))
+        fixed = self.states(ops_held, point.fixed())
         group_free = self.group(point.pin, free["C"], {})
         group_held = self.group(point.pin, fixed["C"], held_levels)
         if group_free - set(self.cell.outputs) != group_held - set(self.cell.outputs):
