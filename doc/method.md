@@ -42,7 +42,7 @@ we found by integrating the gate current of a transient and comparing it with th
 | no junction charge | integrate capbd and capbs over a fine sweep of the drain and source voltage |
 
 tests/test_overlap.py holds the corrected tables to the gate current of a 0 to 1.8 V ramp on 1 um devices at
-tt_nom_27. In its run here the results were these.
+tt_nom_27. Its fixture, run at commit 8306440 on the kit here, gave these figures.
 
 | device | gate current, integrated | reported qg change | table qg change |
 |---|---|---|---|
