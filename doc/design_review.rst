@@ -101,7 +101,7 @@ A second review of the plan found four more cases.
      - The iobuf's A-to-PAD tables are to be indexed by total net capacitance, its added load plus PAD's written capacitance. The case stands on signoff/pending as ``part:iobuf:pad_net_capacitance``.
    * - A floating node conserves charge that in fact leaves through the closing transistor.
      - fixed here
-     - A node that loses its drive keeps its charge only from the point where its last conducting device turns off, found against the device's own threshold from the tables, and the bias grids reach two steps (0.3 V at 1.8 V) beyond both rails. The zp_nand2_1 point B falling with A low is in every direct check.
+     - A node that loses its drive keeps its charge only from the point where its last conducting device turns off, found against the device's own threshold from the tables, and the bias grids reach two steps (0.3 V at 1.8 V) beyond both rails. The zp_nand2_1 point B falling with A low is in every direct check, and ``tests/test_floating.py`` holds its summed stack node within 0.05 V of a 100 ps transient. The thresholds are interpolated per device (``tests/test_tables.py``).
    * - The devices specification was never run, and its 1.8 V corners misfit the 3.3 V devices.
      - not built yet
      - The devices bench is to pick low, nom or high of each device's own class from the corner. The case stands on signoff/pending as ``part:devices:bench_supply_class``.

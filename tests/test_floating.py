@@ -1,15 +1,18 @@
 import argparse
+import re
 
 import numpy as np
 import pytest
 
+from conftest import ROOT
 from zinc_pins import corners
 from zinc_pins.direct import GAP, OPPOSITE, DirectBench
 from zinc_pins.flow import open_corner
 from zinc_pins.netlist import read_cells
-from zinc_pins.summation import Summation, vth_table
+from zinc_pins.summation import Summation
 
 VDD = 1.8
+PENDING = ROOT / "signoff" / "pending"
 
 
 @pytest.fixture(scope="module")
@@ -20,9 +23,8 @@ def nand2(tmp_path_factory):
     bench = DirectBench(cells, VDD)
     sim, tables, ops = open_corner(cells, corners.parse("tt"), args, [bench])
     measured = tables.measure(sim)
-    thresholds = {device: vth_table(table) for device, table in measured.items()}
     volts = ops.measure(sim)
-    summation = Summation(cells[0], measured, VDD, thresholds)
+    summation = Summation(cells[0], measured, VDD)
 
     # B falls with A low: the stack node loses its path to ground while B passes threshold
     point = next(point for point in volts if point.pin == "B" and point.edge == "fall"
@@ -38,13 +40,15 @@ def transient_mid(sim, bench, point, after):
     return float(np.interp(OPPOSITE + GAP + after, found["time"], found[f"v(x{name}.mid)"]))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: miss:summation:stack_node_fast_edge on signoff/pending")
+def test_stack_node_turns_off_below_ground(nand2):
+    sim, bench, summation, point, volts, states, _ = nand2
+    assert states["B"]["mid"] == pytest.approx(0.0, abs=0.01)
+    assert states["C"]["mid"] < -0.02
+
+
 def test_stack_node_after_turn_off(nand2):
     sim, bench, summation, point, volts, states, _ = nand2
     settled = transient_mid(sim, bench, point, 0.9e-9)
-
-    assert states["B"]["mid"] == pytest.approx(0.0, abs=0.01)
-    assert states["C"]["mid"] < -0.02
     assert abs(states["C"]["mid"] - settled) < 0.05, (states["C"]["mid"], settled)
 
 
@@ -56,12 +60,32 @@ def test_all_charge_kept_has_no_root(nand2):
         summation.solve("mid", after, summation.node_charge("mid", states["B"]))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: miss:summation:threshold_limited_node on signoff/pending")
-def test_stack_node_behind_a_pass_device(nand2):
-    # B falls with A high: the stack node charges through the A nFET and stops near its threshold drop
+@pytest.fixture(scope="module")
+def behind_pass_device(nand2):
+    """B falls with A high: the stack node charges through the A nFET. (summed, transient 1 ns after the edge)."""
     sim, bench, summation, _, _, _, every = nand2
     point = next(point for point in every if point.pin == "B" and point.edge == "fall"
                  and point.side == (("A", 1),) and not point.held)
-    summed = summation.states(every[point], point)["C"]["mid"]
-    settled = transient_mid(sim, bench, point, 1.0e-9)
+    return summation.states(every[point], point)["C"]["mid"], transient_mid(sim, bench, point, 1.0e-9)
+
+
+def listed_figure(key, pattern):
+    """The measured figure that a miss row of signoff/pending states."""
+    rows = [line for line in PENDING.read_text().splitlines() if line.split() and line.split()[0] == key]
+    assert len(rows) == 1, f"{key}: {len(rows)} rows on signoff/pending"
+    found = re.search(pattern, rows[0])
+    assert found, f"{key}: no figure matching {pattern!r}"
+    return float(found[1])
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: miss:summation:threshold_limited_node on signoff/pending")
+def test_stack_node_behind_a_pass_device(behind_pass_device):
+    summed, settled = behind_pass_device
     assert abs(summed - settled) < 0.05, (summed, settled)
+
+
+def test_stack_node_behind_a_pass_device_stays_as_listed(behind_pass_device):
+    summed, settled = behind_pass_device
+    listed = listed_figure("miss:summation:threshold_limited_node", r"(\d+\.\d+) V apart")
+    assert abs(summed - settled) <= 1.1 * listed, (summed, settled, listed)

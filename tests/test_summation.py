@@ -1,6 +1,5 @@
 from types import SimpleNamespace
 
-import numpy as np
 import pytest
 
 from conftest import CASES, CELLS, run_fresh
@@ -10,7 +9,7 @@ from zinc_pins.direct import DirectBench, figures as direct_figures
 from zinc_pins.flow import FlowError, pin_figures, worst_of_sides
 from zinc_pins.netlist import read_cell
 from zinc_pins.simulator import Simulator
-from zinc_pins.summation import OpBench, Point, Summation, points, vth_table
+from zinc_pins.summation import OpBench, Point, Summation, points
 from zinc_pins.tables import DeviceTable
 
 VDD = 1.8
@@ -41,14 +40,12 @@ def runs(tmp_path_factory):
 def tables(inverter_build):
     out = {}
     for device in ("nfet_01v8", "pfet_01v8"):
-        table = DeviceTable.load(inverter_build.tables / f"{device}.npz")
-        table.vth = np.load(inverter_build.tables / f"{device}.vth.npy")
-        out[device] = table
+        out[device] = DeviceTable.load(inverter_build.tables / f"{device}.npz")
     return out
 
 
 def summed(cell, tables, ops):
-    summation = Summation(cell, tables, VDD, {device: vth_table(table) for device, table in tables.items()})
+    summation = Summation(cell, tables, VDD)
     out = {}
     for point in points(cell):
         if not point.held:

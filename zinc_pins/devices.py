@@ -94,10 +94,8 @@ class TableBench:
                 charge[at + (Ellipsis, 0)] += on_drain + on_source
                 charge[at + (Ellipsis, 1)] -= on_drain
                 charge[at + (Ellipsis, 2)] -= on_source
-            table = DeviceTable(device, sim.corner.name, volts, volts, volts, np.array(geometry["w"], float),
-                                np.array(geometry["l"], float), charge, list(model_bins(device)))
-            table.vth = vth
-            tables[device] = table
+            tables[device] = DeviceTable(device, sim.corner.name, volts, volts, volts, np.array(geometry["w"], float),
+                                         np.array(geometry["l"], float), charge, list(model_bins(device)), vth)
         return tables
 
     def overlaps(self, sim, volts):
@@ -166,4 +164,3 @@ def save_tables(tables, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for device, table in tables.items():
         table.save(folder / f"{device}.npz")
-        np.save(folder / f"{device}.vth.npy", table.vth)

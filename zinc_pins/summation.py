@@ -3,12 +3,10 @@
 from collections import deque
 from dataclasses import dataclass
 
-import numpy as np
-
 from . import logic
 from .netlist import GROUND, POWER
 from .simulator import fill
-from .tables import BiasError, DeviceTable
+from .tables import BiasError
 
 EDGES = {"rise": (0, 1), "fall": (1, 0)}
 STATES = ("A", "B", "C")  # operating point, after the opposite edge, after the measured edge
@@ -113,9 +111,8 @@ class OpBench:
 
 
 class Summation:
-    def __init__(self, cell, tables, vdd, vth_tables=None):
+    def __init__(self, cell, tables, vdd):
         self.cell, self.tables, self.vdd = cell, tables, vdd
-        self.vth_tables = vth_tables or {}
         self.rails = {port: (vdd if port in POWER else 0.0) for port in POWER + GROUND}
 
     # device charges
@@ -155,10 +152,13 @@ class Summation:
         return gate - min(volts[device.d], volts[device.s]) > threshold
 
     def threshold(self, device, volts):
-        table = self.vth_tables.get(device.device)
-        if table is None:
+        table = self.tables.get(device.device)
+        if table is None or table.vth is None:
             raise SummationError(f"{self.cell.name}: no threshold table for {device.device}")
-        return table.charges(device.w, device.l, *(volts[node] for node in (device.g, device.d, device.s)))[0]
+        try:
+            return table.threshold(device.w, device.l, *(volts[node] for node in (device.g, device.d, device.s)))
+        except BiasError as error:
+            raise SummationError(f"{self.cell.name} {device.name}: {error}") from None
 
     def reach(self, starts, volts, blocked=(), exact=False):
         seen, queue = set(starts), deque(starts)
@@ -262,9 +262,3 @@ class Summation:
         return {"switching": switching, "held": held, "miller": miller, "group": sorted(group_free),
                 "swing": (EDGES[point.edge][1] - EDGES[point.edge][0]) * self.vdd}
 
-
-def vth_table(table):
-    """The threshold table in the charge table's form, so the same interpolation serves both."""
-    scaled = table.vth * table.w[:, None, None, None, None]
-    return DeviceTable(table.device, table.corner, table.vg, table.vd, table.vs, table.w, table.l,
-                       np.repeat(scaled[..., None], 3, axis=-1), table.bins)

@@ -30,6 +30,7 @@ class DeviceTable:
     l: np.ndarray
     charge: np.ndarray
     bins: list
+    vth: np.ndarray | None = None
 
     def __post_init__(self):
         for name in GEOMETRY + BIAS:
@@ -48,6 +49,12 @@ class DeviceTable:
             raise ValueError(f"{self.device}: charge has shape {self.charge.shape}, the grids need {shape}")
         if not np.all(np.isfinite(self.charge)):
             raise ValueError(f"{self.device}: charge is not finite")
+        if self.vth is not None:
+            self.vth = np.asarray(self.vth, dtype=float)
+            if self.vth.shape != shape[:-1]:
+                raise ValueError(f"{self.device}: vth has shape {self.vth.shape}, the grids need {shape[:-1]}")
+            if not np.all(np.isfinite(self.vth)):
+                raise ValueError(f"{self.device}: vth is not finite")
 
         self.bins = [tuple(float(value) for value in size) for size in self.bins]
         if not self.bins or any(len(size) != 4 for size in self.bins):
@@ -95,8 +102,8 @@ class DeviceTable:
         if value > grid[-1]:
             raise BiasError(f"{self.device}: {name} = {value:g} V is above the table's maximum of {grid[-1]:g} V")
 
-    def charges(self, w, l, vg, vd, vs):
-        w, l = float(w), float(l)
+    def _locate(self, w, l, vg, vd, vs):
+        """The grid cell around a point: its slices, the 1/W share across it, and the L and bias weights."""
         self._check_size(w, l)
         bias = {"vg": float(vg), "vd": float(vd), "vs": float(vs)}
         for name in BIAS:
@@ -109,22 +116,35 @@ class DeviceTable:
             starts.append(index)
             weights.append(np.array([1 - fraction, fraction]))
 
-        # The width weights carry w / w_j, which is exactly 1 on a grid width, so stored values come back unrounded.
         column, _ = _interval(self.w, w)
         across = (1 / w - 1 / self.w[column]) / (1 / self.w[column + 1] - 1 / self.w[column])
         row, along = _interval(self.l, l)
-        width = np.array([(1 - across) * w / self.w[column], across * w / self.w[column + 1]])
-        length = np.array([1 - along, along])
+        cell = tuple(slice(start, start + 2) for start in [column, row] + starts)
+        return cell, column, across, [np.array([1 - along, along])] + weights
 
-        corners = self.charge[column:column + 2, row:row + 2,
-                              starts[0]:starts[0] + 2, starts[1]:starts[1] + 2, starts[2]:starts[2] + 2]
-        return np.einsum("abcdeq,a,b,c,d,e->q", corners, width, length, *weights)
+    def charges(self, w, l, vg, vd, vs):
+        """Gate, drain and source charge (C) of one device: per unit width, linear in 1/W and L."""
+        w, l = float(w), float(l)
+        cell, column, across, weights = self._locate(w, l, vg, vd, vs)
+
+        # The width weights carry w / w_j, which is exactly 1 on a grid width, so stored values come back unrounded.
+        width = np.array([(1 - across) * w / self.w[column], across * w / self.w[column + 1]])
+        return np.einsum("abcdeq,a,b,c,d,e->q", self.charge[cell], width, *weights)
+
+    def threshold(self, w, l, vg, vd, vs):
+        """Threshold voltage (V) of one device, linear in 1/W and L; a per-device figure, never scaled by W."""
+        if self.vth is None:
+            raise ValueError(f"{self.device}: the table holds no threshold")
+        w, l = float(w), float(l)
+        cell, column, across, weights = self._locate(w, l, vg, vd, vs)
+        return float(np.einsum("abcde,a,b,c,d,e->", self.vth[cell], np.array([1 - across, across]), *weights))
 
     def save(self, path):
         with open(path, "wb") as file:
+            extra = {} if self.vth is None else {"vth": self.vth}
             np.savez(file, device=np.array(self.device), corner=np.array(self.corner),
                      vg=self.vg, vd=self.vd, vs=self.vs, w=self.w, l=self.l,
-                     charge=self.charge, bins=np.array(self.bins, dtype=float))
+                     charge=self.charge, bins=np.array(self.bins, dtype=float), **extra)
 
     @classmethod
     def load(cls, path):
@@ -134,4 +154,5 @@ class DeviceTable:
                 raise ValueError(f"{path}: no {', '.join(sorted(missing))} in the table")
             return cls(device=str(data["device"]), corner=str(data["corner"]),
                        vg=data["vg"], vd=data["vd"], vs=data["vs"], w=data["w"], l=data["l"],
-                       charge=data["charge"], bins=[tuple(size) for size in data["bins"].tolist()])
+                       charge=data["charge"], bins=[tuple(size) for size in data["bins"].tolist()],
+                       vth=data["vth"] if "vth" in data.files else None)
