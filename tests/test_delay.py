@@ -1,13 +1,18 @@
 import os
 import re
 import subprocess
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from conftest import CELLS, ROOT
-from zinc_pins import liberty
-from zinc_pins.delay import KINDS, Arc, bilinear, crossing, halfway, least_loads, refine
+from zinc_pins import delay, kit, liberty
+from zinc_pins.corners import parse
+from zinc_pins.delay import (KINDS, SLOTS, Arc, DelayBench, DelayError, bilinear, characterise, crossing,
+                             crossing_loads, halfway, least_loads, refine, slew_index)
+from zinc_pins.liberty import KIT_SLEW_CELL, LibertyError, kit_slew_index
+from zinc_pins.netlist import read_cell
 
 COMMITTED = ROOT / "lib" / "zinc_pins__tt_027C_1v80.lib"
 SPECIFY_SLEW = 0.122474
@@ -182,3 +187,185 @@ def test_least_load_over_arcs(order):
     rise, fall = (150e-15, 170e-15, 1.4e-9, 1.6e-9), (170e-15, 190e-15, 1.4e-9, 1.6e-9)
     found = least_loads({("Y", "cell"): [rise, fall][::order]}, 1.5e-9)
     assert found[("Y", "cell")] == pytest.approx(160e-15, rel=1e-9, abs=0)
+
+
+# bench and load limits
+
+class WaveSim:
+    """Stands in for ngspice: every output is its input ramp inverted, with no delay."""
+
+    corner = parse("tt")
+
+    def run(self, label, commands, saves):
+        pwl = [float(value) for value in re.search(r"= \[(.*)\]", commands[0])[1].split()]
+        end = float(commands[-1].split()[2])
+        time = np.linspace(0, end, 4001)
+        wave = self.corner.vdd - np.interp(time, pwl[0::2], pwl[1::2])
+        return {"time": time} | {name: wave for name in saves[1:]}
+
+
+def inverter_bench():
+    corner = WaveSim.corner
+    thresholds = dict(liberty.kit_header(corner.process, corner.vdd, corner.temp).thresholds)
+    return DelayBench([read_cell(CELLS / "zp_inv_1")], corner.vdd, thresholds, [0.02e-9, 0.1e-9, 0.5e-9])
+
+
+def test_more_loads_than_slots_raises():
+    loads = {("Y", "zp_inv_1"): [(k + 1) * 1e-15 for k in range(SLOTS + 1)]}
+    with pytest.raises(DelayError, match=f"{SLOTS + 1} loads, more than {SLOTS} slots"):
+        inverter_bench().transient(WaveSim(), 0.1e-9, loads, 2e-9)
+
+
+def test_as_many_loads_as_slots_pass():
+    loads = [(k + 1) * 1e-15 for k in range(SLOTS)]
+    found = inverter_bench().transient(WaveSim(), 0.1e-9, {("Y", "zp_inv_1"): loads}, 2e-9)
+    assert sorted(load for _, load in found) == loads
+    assert all(abs(value["cell_fall"]) < 1e-12 for value in found.values())
+
+
+MAX_TRANSITION = 1e-9
+LADDER_LOADS = [10e-15, 20e-15, 30e-15, 40e-15]
+THROUGH = [0.5e-9, 0.9e-9, 1.1e-9, 1.3e-9]
+
+
+def ladder(kind, slow):
+    other = "fall_transition" if kind == "rise_transition" else "rise_transition"
+    return {(ARC, load): {kind: value, other: through} for load, value, through in zip(LADDER_LOADS, slow, THROUGH)}
+
+
+@pytest.mark.parametrize("kind", ["rise_transition", "fall_transition"])
+@pytest.mark.parametrize("slow, match", [
+    ([0.4e-9, 0.6e-9, 0.8e-9, 0.999e-9], "{kind} stays under 1 ns up to 40 fF"),
+    ([1.001e-9, 1.2e-9, 1.4e-9, 1.6e-9], "{kind} passes 1 ns at 10 fF"),
+    ([1.0e-9, 1.2e-9, 1.4e-9, 1.6e-9], "{kind} passes 1 ns at 10 fF"),
+])
+def test_crossing_outside_ladder_raises(kind, slow, match):
+    with pytest.raises(DelayError, match=match.format(kind=kind)):
+        crossing_loads([ARC], ladder(kind, slow), {("Y", "zp_inv_1"): LADDER_LOADS}, MAX_TRANSITION)
+
+
+@pytest.mark.parametrize("kind", ["rise_transition", "fall_transition"])
+@pytest.mark.parametrize("slow, bracket", [
+    ([0.4e-9, 0.6e-9, 0.8e-9, 1.0e-9], (30e-15, 40e-15, 0.8e-9, 1.0e-9)),
+    ([0.999e-9, 1.001e-9, 1.2e-9, 1.4e-9], (10e-15, 20e-15, 0.999e-9, 1.001e-9)),
+])
+def test_crossing_at_ladder_ends_passes(kind, slow, bracket):
+    found = crossing_loads([ARC], ladder(kind, slow), {("Y", "zp_inv_1"): LADDER_LOADS}, MAX_TRANSITION)
+    through = (20e-15, 30e-15, 0.9e-9, 1.1e-9)
+    expected = [bracket, through] if kind == "rise_transition" else [through, bracket]
+    assert found == {("Y", "zp_inv_1"): expected}
+
+
+# refinement rounds
+
+class PlaneBench:
+    """A bench whose transitions reach MAX_TRANSITION at 100 fF and whose delays are planar."""
+
+    arcs = [ARC]
+    kit_slews = [0.02e-9, 0.1e-9, 0.5e-9]
+
+    def transient(self, sim, slew, loads, settle):
+        out = {}
+        for load in loads[("Y", "zp_inv_1")]:
+            value = 2e-12 + 0.3 * slew + 1e3 * load
+            out[(ARC, load)] = {"cell_rise": value, "cell_fall": value,
+                                "rise_transition": MAX_TRANSITION * load / 100e-15,
+                                "fall_transition": MAX_TRANSITION * load / 120e-15}
+        return out
+
+
+def missing_rounds(count, calls):
+    def missing(results, slews, loads, arcs):
+        calls.append(list(slews))
+        return [(("Y", "zp_inv_1"), "slew", halfway(slews)[0])] if len(calls) <= count else []
+    return missing
+
+
+def test_misses_in_three_rounds_raise(monkeypatch):
+    calls = []
+    monkeypatch.setattr(delay, "refine", missing_rounds(3, calls))
+    with pytest.raises(DelayError, match="still miss between points after 3 rounds"):
+        characterise(SimpleNamespace(corner=parse("tt")), PlaneBench(), MAX_TRANSITION)
+    assert len(calls) == 3
+
+
+def test_misses_in_two_rounds_pass(monkeypatch):
+    calls = []
+    monkeypatch.setattr(delay, "refine", missing_rounds(2, calls))
+    tables, limits = characterise(SimpleNamespace(corner=parse("tt")), PlaneBench(), MAX_TRANSITION)
+    assert len(calls) == 3
+    added = [halfway(slews)[0] for slews in calls[:2]]
+    assert tables[ARC]["slews"] == sorted(slew_index(PlaneBench.kit_slews) + added)
+    assert limits[("Y", "zp_inv_1")] == pytest.approx(100e-15, rel=1e-9)
+    assert np.shape(tables[ARC]["cell_rise"]) == (len(tables[ARC]["slews"]), len(tables[ARC]["loads"]))
+
+
+# kit slew index
+
+def kit_file(corner="tt_025C_1v80"):
+    return kit.liberty_files()[corner]
+
+
+def test_kit_slew_index_at_tt():
+    found = kit_slew_index(kit_file())
+    expected = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+    assert [value * 1e9 for value in found] == pytest.approx(expected, rel=1e-9)
+
+
+def test_kit_slew_index_at_ss():
+    found = [value * 1e9 for value in kit_slew_index(kit_file("ss_100C_1v60"))]
+    assert len(found) == 7
+    assert (found[0], found[3], found[-1]) == pytest.approx((0.01, 0.223607, 5.0), rel=1e-9)
+
+
+def test_committed_slew_index_follows_kit():
+    expected = [value * 1e9 for value in slew_index(kit_slew_index(kit_file()))]
+    cells = liberty.find_groups(liberty.read_library(COMMITTED), "cell")
+    assert cells
+    for cell in cells:
+        for tables in timing_tables(COMMITTED, cell["names"][0]).values():
+            for table in tables.values():
+                assert table.index_1 == pytest.approx(expected, rel=1e-5)
+
+
+@pytest.mark.parametrize("kit_slews, expected", [
+    ([1.0, 2.0, 4.0, 8.0, 16.0], [1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0]),
+    ([1.0, 5.0, 6.0, 8.0, 9.0], [1.0, 3.0, 5.0, 6.0, 7.0, 8.0, 8.5, 9.0]),
+])
+def test_slew_index_splits_widest_intervals(kit_slews, expected):
+    assert slew_index(kit_slews) == pytest.approx(expected, rel=1e-12)
+
+
+def cut_kit(tmp_path, names, edit=lambda text: text):
+    """A small copy of the tt kit file: its header and the named cells."""
+    text = kit_file().read_text()
+    head = text[:re.search(r"^[ \t]*cell\s*\(", text, re.M).start()]
+    cells = [re.search(rf'^    cell \("{name}"\) \{{.*?^    \}}\n', text, re.M | re.S)[0] for name in names]
+    path = tmp_path / "cut.lib"
+    path.write_text(edit(head + "".join(cells) + "}\n"))
+    return path
+
+
+def test_kit_slew_index_from_cut_copy(tmp_path):
+    path = cut_kit(tmp_path, [KIT_SLEW_CELL + "2", KIT_SLEW_CELL, KIT_SLEW_CELL + "6"])
+    assert kit_slew_index(path) == kit_slew_index(kit_file())
+
+
+CELL_RISE = re.compile(r"\n\s*cell_rise\s*\([^)]*\)\s*\{[^{}]*\}")
+
+
+@pytest.mark.parametrize("names, edit, match", [
+    ([KIT_SLEW_CELL + "2", KIT_SLEW_CELL + "6"], lambda text: text, f"cut.lib: no cell {KIT_SLEW_CELL}$"),
+    ([KIT_SLEW_CELL], lambda text: CELL_RISE.sub("", text), f"cut.lib: cell {KIT_SLEW_CELL} has no cell_rise"),
+    ([KIT_SLEW_CELL], lambda text: re.sub(r"\n\s*time_unit[^\n]*", "", text), "cut.lib: header has no time_unit"),
+    ([KIT_SLEW_CELL], lambda text: re.sub(r"(cell_rise[^{]*\{)\s*index_1[^\n]*", r"\1", text),
+     f"cut.lib: line \\d+: cell {KIT_SLEW_CELL} cell_rise has no index_1"),
+    ([KIT_SLEW_CELL], lambda text: re.sub(r'(cell_rise[^{]*\{\s*index_1\(")0\.01', r"\1one", text),
+     "is not a list of numbers"),
+    ([KIT_SLEW_CELL], lambda text: re.sub(r'(cell_rise[^{]*\{\s*index_1\(")0\.01', r"\g<1>0.1", text),
+     "is not a rising list of positive slews"),
+    ([KIT_SLEW_CELL], lambda text: text[:text.rindex("cell_rise")], f"cut.lib: cell {KIT_SLEW_CELL}: line"),
+])
+def test_kit_slew_index_missing_or_garbled_fails(tmp_path, names, edit, match):
+    with pytest.raises(LibertyError, match=match):
+        kit_slew_index(cut_kit(tmp_path, names, edit))

@@ -30,16 +30,24 @@ class Corner:
 def parse(process, vdd="nom", temp=27, supply_class="1v8"):
     if process not in PROCESSES:
         raise CornerError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
+    if supply_class not in NOMINAL:
+        raise CornerError(f"supply class {supply_class!r} is not one of {', '.join(NOMINAL)}")
     text = str(vdd).strip().lower()
     if text in LEVELS:
         volts, level = round(LEVELS[text] * NOMINAL[supply_class], 6), text
-    elif re.fullmatch(r"\d+(\.\d+)?", text) and 0.5 <= float(text) <= 5.5:
+    elif re.fullmatch(r"\d+(\.\d+)?", text):
         volts = float(text)
+        if not 0.5 <= volts <= 5.5:
+            raise CornerError(f"vdd {volts:g} V lies outside 0.5 to 5.5 V")
+        # The name keeps two decimals, so a finer supply would share its name and build folder with another.
+        if abs(volts * 100 - round(volts * 100)) > 1e-6:
+            raise CornerError(f"vdd {volts:g} V does not fit in two decimals")
         level = next((name for name, factor in LEVELS.items() if abs(factor * NOMINAL[supply_class] - volts) < 1e-9), None)
     else:
         raise CornerError(f"vdd {vdd!r} is not low, nom, high or a number of volts")
     try:
-        degrees = float(temp)
+        # Adding zero turns -0 into 0, which the name would otherwise give as tt_nom_-0.
+        degrees = float(temp) + 0.0
     except (TypeError, ValueError):
         raise CornerError(f"temp {temp!r} is not a number of degrees C") from None
     if not -60 <= degrees <= 175:

@@ -9,12 +9,12 @@ from .simulator import fill, progress
 from .summation import port_node
 
 SLOTS = 24
-SLEW_INDEX = (0.01e-9, 1.5e-9, 7)     # the kit's 7-point geometric input slew index
 LOAD_COUNT = 9
 LIGHTEST = 0.5e-15
 LADDER = np.geomspace(1e-15, 600e-15, SLOTS)
 START = 0.2e-9
 ERROR_PCT, ERROR_S = 4.0, 1.6e-12     # inside the sign-off's 5 % or 2 ps between points
+ROUNDS = 3
 
 
 class DelayError(RuntimeError):
@@ -49,18 +49,19 @@ def arcs(cell):
     return found
 
 
-def slew_index():
-    """The kit's index with its three widest intervals split, since delay bends most at slow inputs."""
-    low, high, count = SLEW_INDEX
-    kit = [float(value) for value in np.geomspace(low, high, count)]
-    return sorted(kit + halfway(kit)[-3:])
+def slew_index(kit_slews):
+    """The kit's index (s) with its three widest intervals split, since delay bends most at slow inputs."""
+    kit = [float(value) for value in kit_slews]
+    middles = halfway(kit)
+    widest = sorted(range(len(middles)), key=lambda k: kit[k + 1] - kit[k])[-3:]
+    return sorted(kit + [middles[k] for k in widest])
 
 
 class DelayBench:
     """Arcs times load slots; every slot of every arc is driven in each transient."""
 
-    def __init__(self, cells, vdd, thresholds):
-        self.vdd, self.thresholds = vdd, thresholds
+    def __init__(self, cells, vdd, thresholds, kit_slews):
+        self.vdd, self.thresholds, self.kit_slews = vdd, thresholds, list(kit_slews)
         self.cells = {cell.name: cell for cell in cells}
         self.arcs = [arc for cell in cells for arc in arcs(cell)]
         self.members = [(f"t{k}_{slot}", arc, slot) for k, arc in enumerate(self.arcs) for slot in range(SLOTS)]
@@ -150,39 +151,43 @@ def bilinear(xs, ys, values, x, y):
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
+def crossing_loads(arcs, ladder, loads, max_transition):
+    """Per output, the two ladder loads around each arc's max_transition crossing, with the transitions there."""
+    found = {}
+    for arc in arcs:
+        key = (arc.output, arc.cell)
+        for kind in ("rise_transition", "fall_transition"):
+            slow = np.array([ladder[(arc, load)][kind] for load in loads[key]])
+            if slow[-1] < max_transition:
+                raise DelayError(f"{arc.cell} {arc.output}: {kind} stays under {max_transition * 1e9:g} ns "
+                                 f"up to {loads[key][-1] * 1e15:g} fF")
+            k = int(np.flatnonzero(slow >= max_transition)[0])
+            if k == 0:
+                raise DelayError(f"{arc.cell} {arc.output}: {kind} passes {max_transition * 1e9:g} ns "
+                                 f"at {loads[key][0] * 1e15:g} fF")
+            found.setdefault(key, []).append((loads[key][k - 1], loads[key][k], slow[k - 1], slow[k]))
+    return found
+
+
 def characterise(sim, bench, max_transition, map_function=None):
     """{arc: {"slews": [...], "loads": [...], kind: 2-D seconds}} and {(output, cell): max_capacitance in F}."""
-    slews = slew_index()
+    slews = slew_index(bench.kit_slews)
     run = map_function or (lambda function, tasks: [function(task) for task in tasks])
     keys = list(dict.fromkeys((arc.output, arc.cell) for arc in bench.arcs))
 
     # max_capacitance from a coarse load ladder at the slowest input slew, then a fine one across the crossing
-    def crossing_loads(ladder, loads):
-        found = {}
-        for arc in bench.arcs:
-            key = (arc.output, arc.cell)
-            for kind in ("rise_transition", "fall_transition"):
-                slow = np.array([ladder[(arc, load)][kind] for load in loads[key]])
-                if slow[-1] < max_transition:
-                    raise DelayError(f"{arc.cell} {arc.output}: {kind} stays under {max_transition * 1e9:g} ns "
-                                     f"up to {loads[key][-1] * 1e15:g} fF")
-                k = int(np.flatnonzero(slow >= max_transition)[0])
-                if k == 0:
-                    raise DelayError(f"{arc.cell} {arc.output}: {kind} passes {max_transition * 1e9:g} ns "
-                                     f"at {loads[key][0] * 1e15:g} fF")
-                found.setdefault(key, []).append((loads[key][k - 1], loads[key][k], slow[k - 1], slow[k]))
-        return found
-
     coarse = {key: list(LADDER) for key in keys}
-    brackets = crossing_loads(run(lambda slew: bench.transient(sim, slew, coarse, 40e-9), [slews[-1]])[0], coarse)
+    ladder = run(lambda slew: bench.transient(sim, slew, coarse, 40e-9), [slews[-1]])[0]
+    brackets = crossing_loads(bench.arcs, ladder, coarse, max_transition)
     fine = {key: [float(value) for value in np.linspace(min(low for low, _, _, _ in found), max(high for _, high, _, _ in found), SLOTS)]
             for key, found in brackets.items()}
-    brackets = crossing_loads(run(lambda slew: bench.transient(sim, slew, fine, 40e-9), [slews[-1]])[0], fine)
+    ladder = run(lambda slew: bench.transient(sim, slew, fine, 40e-9), [slews[-1]])[0]
+    brackets = crossing_loads(bench.arcs, ladder, fine, max_transition)
     limits = least_loads(brackets, max_transition)
 
     # tables, checked at every halfway point
     loads = {key: [float(value) for value in np.geomspace(LIGHTEST, limits[key], LOAD_COUNT)] for key in keys}
-    for round_ in range(3):
+    for round_ in range(ROUNDS):
         grid = {key: sorted(set(values) | set(halfway(values))) for key, values in loads.items()}
         wanted = sorted(set(slews) | set(halfway(slews)))
         progress(f"delay round {round_ + 1} at {sim.corner.name}: {len(wanted)} slews, "
@@ -202,7 +207,7 @@ def characterise(sim, bench, max_transition, map_function=None):
             else:
                 loads[key] = sorted(set(loads[key]) | {value})
     else:
-        raise DelayError(f"tables still miss between points after three rounds: {misses[:3]}")
+        raise DelayError(f"tables still miss between points after {ROUNDS} rounds: {misses[:3]}")
 
     tables = {}
     for arc in bench.arcs:

@@ -8,7 +8,7 @@ import numpy as np
 from . import delay, grids, liberty
 from .devices import TableBench, save_tables
 from .simulator import Simulator, progress
-from .summation import EDGES, OpBench, Summation, points, vth_table
+from .summation import EDGES, OpBench, Summation, points
 
 
 class FlowError(RuntimeError):
@@ -47,11 +47,10 @@ def summed(cells, sim, tables, ops):
     """{point: figures} of every free point, and the tables."""
     measured = tables.measure(sim)
     save_tables(measured, Path(sim.build, "tables", sim.corner.name))
-    thresholds = {device: vth_table(table) for device, table in measured.items()}
     volts = ops.measure(sim)
     out = {}
     for cell in cells:
-        summation = Summation(cell, measured, sim.corner.vdd, thresholds)
+        summation = Summation(cell, measured, sim.corner.vdd)
         for point in points(cell):
             if point.held:
                 continue
@@ -125,8 +124,9 @@ def liberty_cell(cell, figures, arcs_tables, limits, arc_list):
 
 def build_library(cells, corner, output, args):
     header = liberty.kit_header(corner.process, corner.vdd, corner.temp, args.pdk)
+    kit_slews = liberty.kit_slew_index(liberty.nearest_kit_file(corner.process, corner.vdd, corner.temp, args.pdk))
     thresholds = dict(header.thresholds) | {"slew_derate": float(header.slew_derate_from_library)}
-    bench = delay.DelayBench(cells, corner.vdd, thresholds)
+    bench = delay.DelayBench(cells, corner.vdd, thresholds, kit_slews)
     sim, tables, ops = open_corner(cells, corner, args, [bench])
     figures, _ = summed(cells, sim, tables, ops)
     arcs_tables, limits = delay.characterise(sim, bench, float(header.default_max_transition) * 1e-9, sim.map)

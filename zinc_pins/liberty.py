@@ -22,6 +22,8 @@ PROCESSES = ("tt", "ss", "ff")
 DIRECTIONS = ("input", "output", "inout", "internal")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
+KIT_SLEW_CELL = f"{kit.LIBRARY}__inv_1"
 
 
 class LibertyError(ValueError):
@@ -265,19 +267,20 @@ def _power_pins(text, path):
     return {name: pins[name] for name in sorted(pins) if name in POWER_PINS}
 
 
-def read_header(path):
-    """Library-level attributes of a kit Liberty file and the pg_pin groups of its first cell.
-
-    The text is cut at the first cell, so no table of a cell is ever read.
-    """
-    text = Path(path).read_text()
+def _library_head(text, path):
+    """The library group cut at the first cell, so no table of a cell is ever read."""
     end = _cut(text, r"^[ \t]*cell\s*\(")
     head = text if end is None else text[:end] + "\n}\n"
-    root = _parse(head)
-    libraries = find_groups(root, "library")
+    libraries = find_groups(_parse(head), "library")
     if len(libraries) != 1:
         raise LibertyError(f"{path}: expected one library group, found {len(libraries)}")
-    library = libraries[0]
+    return libraries[0]
+
+
+def read_header(path):
+    """Library-level attributes of a kit Liberty file and the pg_pin groups of its first cell."""
+    text = Path(path).read_text()
+    library = _library_head(text, path)
     attributes, complex_ = library["attributes"], library["complex"]
 
     required = ["delay_model", *UNITS, *THRESHOLDS, "slew_derate_from_library"]
@@ -332,9 +335,64 @@ def read_header(path):
     )
 
 
+def _cell_group(text, name, path):
+    """One cell group, parsed from its own text up to the next cell."""
+    match = re.compile(rf'^[ \t]*cell\s*\(\s*"?{re.escape(name)}"?\s*\)', re.M).search(text)
+    if not match:
+        raise LibertyError(f"{path}: no cell {name}")
+    end = _cut(text, r"^[ \t]*cell\s*\(", match.end())
+    first_line = text.count("\n", 0, match.start()) + 1
+    root = _group("root", [], first_line)
+    try:
+        _Parser(_tokens(text[match.start():end], first_line)).statement(root)
+    except LibertyError as error:
+        raise LibertyError(f"{path}: cell {name}: {error}") from None
+    if not root["groups"]:
+        raise LibertyError(f"{path}: line {first_line}: cell {name} is not a group")
+    return root["groups"][0]
+
+
+def _first_group(group, kind):
+    for child in group["groups"]:
+        if child["kind"] == kind:
+            return child
+        found = _first_group(child, kind)
+        if found is not None:
+            return found
+    return None
+
+
+def kit_slew_index(path, cell=KIT_SLEW_CELL):
+    """index_1 of the first cell_rise table of one kit cell, in seconds.
+
+    The kit's lu_table_template holds placeholder indices (1, 2, ... 7), so the index comes from a cell's
+    own table. Only that cell's text is parsed, because a kit file holds several hundred cells.
+    """
+    text = Path(path).read_text()
+    unit = _library_head(text, path)["attributes"].get("time_unit")
+    if unit is None:
+        raise LibertyError(f"{path}: header has no time_unit")
+    if unit not in TIME_UNITS:
+        raise LibertyError(f"{path}: time_unit {unit!r} is not one of {', '.join(TIME_UNITS)}")
+    rise = _first_group(_cell_group(text, cell, path), "cell_rise")
+    if rise is None:
+        raise LibertyError(f"{path}: cell {cell} has no cell_rise table")
+    where = f"{path}: line {rise['line']}: cell {cell} cell_rise"
+    if "index_1" not in rise["complex"]:
+        raise LibertyError(f"{where} has no index_1")
+    index = _numbers(rise["complex"]["index_1"][0][0], where)
+    if len(index) < 2 or index[0] <= 0 or any(high <= low for low, high in zip(index, index[1:])):
+        raise LibertyError(f"{where}: index_1 {index} is not a rising list of positive slews")
+    return [value * TIME_UNITS[unit] for value in index]
+
+
+def nearest_kit_file(process, vdd, temp, pdk="sky130A"):
+    """The kit Liberty file nearest the corner, within the same process."""
+    return kit.liberty_files(pdk)[kit.nearest_kit_corner(process, vdd, temp, pdk)]
+
+
 def kit_header(process, vdd, temp, pdk="sky130A"):
-    """Header of the kit file nearest the corner, within the same process."""
-    return read_header(kit.liberty_files(pdk)[kit.nearest_kit_corner(process, vdd, temp, pdk)])
+    return read_header(nearest_kit_file(process, vdd, temp, pdk))
 
 
 # operating conditions

@@ -59,7 +59,8 @@ measured edge). A node that has no path through on devices to a rail or an input
 charge is kept over the edge, and a one-dimensional search on the tables finds its voltage. Where the node was
 driven before the edge, its charge is kept only from the point where its last conducting device turns off. We
 find that point by moving every driven node along the edge and testing each device against its own threshold
-from the tables (BSIM4's vth, kept with each table).
+from the tables (BSIM4's vth, kept with each table). The threshold is interpolated like the charge, except that
+it is a figure of the whole device, so it is linear in 1/W itself and never scaled by W.
 
 The pin's group is its net and every node joined to it through devices that are on after the edge, stopping at
 rails and at nodes that other stages drive. The held charge is the group's charge change with the outputs held at
@@ -78,8 +79,10 @@ three halvings of a 10 ps step. A capacitance is the charge over the signed swin
 
 ## Delay tables
 
-The input is a straight ramp whose 20 to 80 % time is the slew. The slew index is the kit's seven-point index
-(0.01 to 1.5 ns, geometric) with its three widest intervals split. max_capacitance is the load where the output
+The input is a straight ramp whose 20 to 80 % time is the slew. The slew index is read at run time from the kit
+Liberty file of the nearest corner, as index_1 of the first cell_rise table of sky130_fd_sc_hd__inv_1, and its three
+widest intervals are split. The lu_table_template in the kit header (del_1_7_7) is not used, because its index holds
+only the placeholders 1 to 7 and each cell's table carries the real one. max_capacitance is the load where the output
 transition reaches the kit header's default_max_transition at the slowest input, read off a coarse load ladder and
 then a fine one across the crossing, and the load index runs
 geometrically from 0.5 fF to it in nine points. Every table is then simulated at each halfway point along both
