@@ -1,5 +1,6 @@
 """Checks of written libraries: summed pin charge against direct runs (gate:direct)."""
 
+import math
 import re
 from pathlib import Path
 
@@ -23,16 +24,23 @@ def bound(reference):
 
 
 def miss(value, reference):
-    """Error and whether it lies past the bound: 5 % or 0.05 fF, whichever is larger."""
+    """Error and whether it lies past the bound: 5 % or 0.05 fF, whichever is larger. A value that is not finite misses."""
     error = value - reference
+    if not (math.isfinite(value) and math.isfinite(reference)):
+        return error, True
     return error, abs(error) > bound(reference)
 
 
 def worst(rows):
-    """The row with the largest error over its bound; ties keep the first."""
+    """The row with the largest error over its bound; ties keep the first, and a figure that is not finite is worst."""
     if not rows:
         raise CheckError("nothing to compare")
-    return max(rows, key=lambda row: abs(row["error"]) / bound(row["direct"]))
+
+    def over(row):
+        ratio = abs(row["error"]) / bound(row["direct"])
+        return ratio if math.isfinite(ratio) else math.inf
+
+    return max(rows, key=over)
 
 
 def off_grid(cell, pin_group):
@@ -48,35 +56,46 @@ def off_grid(cell, pin_group):
 
 
 def library_corner(path):
-    library = [liberty.read_library(path)]
-    conditions = liberty.find_groups(library[0], "operating_conditions")
-    if not conditions:
+    library = liberty.read_library(path)
+    conditions = liberty.find_groups(library, "operating_conditions")
+    if not conditions or not conditions[0]["names"]:
         raise CheckError(f"{path}: no operating_conditions")
     name = conditions[0]["names"][0]
     found = re.fullmatch(r"(\w\w)_(n?)(\d+)C_(\d)v(\d\d)", name)
     if not found:
         raise CheckError(f"{path}: operating conditions {name} are not like tt_027C_1v80")
     temp = -int(found[3]) if found[2] else int(found[3])
-    corner = corners.parse(found[1], f"{found[4]}.{found[5]}", temp)
-    return corner, library[0]
+    try:
+        corner = corners.parse(found[1], f"{found[4]}.{found[5]}", temp)
+    except corners.CornerError as error:
+        raise CheckError(f"{path}: operating conditions {name}: {error}") from None
+    if liberty.conditions_name(corner.process, corner.vdd, corner.temp) != name:
+        raise CheckError(f"{path}: operating conditions {name} are not like tt_027C_1v80")
+    return corner, library
 
 
 def written_pins(library, cell_name):
+    """{pin: {figure: F}} of the cell's input and inout pins, or None where the library lacks the cell."""
     cells = [group for group in liberty.find_groups(library, "cell") if group["names"] and group["names"][0] == cell_name]
     if not cells:
         return None
     out = {}
     for pin in liberty.find_groups(cells[0], "pin"):
-        attributes = pin["attributes"]
-        if attributes.get("direction") != "input":
+        name, attributes = pin["names"][0], pin["attributes"]
+        if "direction" not in attributes:
+            raise CheckError(f"{cell_name} {name}: no direction in the library")
+        if attributes["direction"] not in ("input", "inout"):
             continue
         values = {}
         for key in WRITTEN:
-            name = ATTRIBUTE.get(key, key)
-            if name not in attributes:
-                raise CheckError(f"{cell_name} {pin['names'][0]}: no {name} in the library")
-            values[key] = float(attributes[name]) * 1e-12
-        out[pin["names"][0]] = values
+            attribute = ATTRIBUTE.get(key, key)
+            if attribute not in attributes:
+                raise CheckError(f"{cell_name} {name}: no {attribute} in the library")
+            value = attributes[attribute]
+            if not isinstance(value, float) or not math.isfinite(value):
+                raise CheckError(f"{cell_name} {name}: {attribute} = {value} is not a number")
+            values[key] = value * 1e-12
+        out[name] = values
     return out
 
 
@@ -84,10 +103,24 @@ def compare(cells, library, summed_figures, direct_results):
     """Rows of every compared figure."""
     rows = []
     for cell in cells:
+        written = written_pins(library, cell.name)
+        if written is None:
+            raise CheckError(f"{cell.name} is not in the library")
+        for pin in cell.inputs:
+            if pin not in written:
+                raise CheckError(f"{cell.name} {pin}: no input or inout pin {pin} in the library")
+        for pin in written:
+            if pin not in cell.inputs:
+                raise CheckError(f"{cell.name} {pin}: an input or inout pin of the library that the netlist does not drive")
+
         points = [point for point in direct_results if point.cell == cell.name]
         direct = direct_figures(direct_results, points)
+        if not direct:
+            raise CheckError(f"{cell.name}: no direct run to compare")
         for point, measured in direct.items():
-            mine = summed_figures[point]
+            mine = summed_figures.get(point)
+            if mine is None:
+                raise CheckError(f"{point.label}: no summed figure")
             grid = off_grid(cell, mine["group"])
             swing = abs(measured["swing"])
             for key in FIGURES:
@@ -96,15 +129,14 @@ def compare(cells, library, summed_figures, direct_results):
                 rows.append({"cell": cell.name, "pin": point.pin, "point": f"{point.edge} when {point.side_text}",
                              "figure": key, "summed": mine[key] / swing, "direct": measured[key] / swing,
                              "error": error, "miss": missed, "off_grid": grid})
-        written = written_pins(library, cell.name)
-        if written is None:
-            raise CheckError(f"{cell.name} is not in the library")
         reference = pin_figures(cell, {point: value for point, value in direct.items()})
         for pin, values in written.items():
             for key in WRITTEN:
                 error, missed = miss(values[key], reference[pin][key])
                 rows.append({"cell": cell.name, "pin": pin, "point": "library", "figure": key, "summed": values[key],
                              "direct": reference[pin][key], "error": error, "miss": missed, "off_grid": []})
+    if not rows:
+        raise CheckError("nothing to compare")
     return rows
 
 
@@ -148,16 +180,18 @@ def check_direct(folder, args):
     if not libraries:
         raise CheckError(f"{folder}: no zinc_pins__*.lib")
     names = args.cells.split(",") if args.cells else None
-    failed, checked, sections = False, 0, []
+    failed, sections = False, []
     for path in libraries:
         corner, library = library_corner(path)
         in_library = [group["names"][0] for group in liberty.find_groups(library, "cell")]
-        wanted = [name for name in (names or in_library) if name in in_library]
-        if names and not wanted:
-            continue
+        absent = [name for name in names or [] if name not in in_library]
+        if absent:
+            raise CheckError(f"{path}: no cell {', '.join(absent)}")
+        wanted = names or in_library
+        if not wanted:
+            raise CheckError(f"{path}: no cell")
         cells = read_cells(args.cell_folder, wanted)
         rows = ngspice.isolated(direct_rows, cells, corner, library, args)
-        checked += 1
         for line in report(rows, corner):
             print(line)
         command = f"zinc-pins check {folder} --against direct" + (f" --cells {args.cells}" if args.cells else "")
@@ -170,8 +204,6 @@ def check_direct(folder, args):
         verdict = "FAIL" if missed else "PASS"
         print(f"gate:direct {verdict} {path.name}: {len(rows)} figures, {len(missed)} past the bound", flush=True)
         failed |= bool(missed)
-    if not checked:
-        raise CheckError(f"no library in {folder} holds {', '.join(names)}")
     if args.report:
         Path(args.report).write_text("\n".join(sections))
     return 1 if failed else 0
