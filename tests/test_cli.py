@@ -1,10 +1,14 @@
+import re
 import shutil
 
 import pytest
 
-from conftest import CASES, zinc_pins
+from conftest import CASES, ROOT, zinc_pins
+from zinc_pins import kit
 from zinc_pins.check import CheckError, miss, worst
 from zinc_pins.logic import FunctionError, evaluate
+
+COMMITTED = ROOT / "lib" / "zinc_pins__tt_027C_1v80.lib"
 
 
 # command line
@@ -38,6 +42,99 @@ def test_check_on_empty_folder_fails(tmp_path):
                       "--jobs", "2"], tmp_path)
     assert done.returncode != 0
     assert "no zinc_pins__*.lib" in done.stderr
+
+
+# bad inputs
+
+def one_line_error(done):
+    assert done.returncode != 0
+    assert "Traceback" not in done.stderr, done.stderr[-2000:]
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1, done.stderr[-2000:]
+    return lines[0]
+
+
+def build_case(name, tmp_path):
+    shutil.copytree(CASES / name, tmp_path / "cells" / name)
+    return zinc_pins(["cells", str(tmp_path / "cells"), "-o", str(tmp_path), "--build", str(tmp_path / "build"),
+                      "--jobs", "2"], tmp_path)
+
+
+def test_cell_without_netlist_fails(tmp_path):
+    line = one_line_error(build_case("no_netlist", tmp_path))
+    assert str(tmp_path / "cells" / "no_netlist" / "no_netlist.spice") in line
+    assert not list(tmp_path.glob("*.lib"))
+
+
+def test_garbled_width_fails(tmp_path):
+    line = one_line_error(build_case("garbled_width", tmp_path))
+    assert "garbled_width.spice:3" in line
+    assert "w=0.6x5" in line
+    assert not list(tmp_path.glob("*.lib"))
+
+
+def test_subckt_named_apart_from_folder_fails(tmp_path):
+    line = one_line_error(build_case("renamed_subckt", tmp_path))
+    assert str(tmp_path / "cells" / "renamed_subckt" / "renamed_subckt.spice") in line
+    assert ".subckt zp_inv_1" in line
+    assert not list(tmp_path.glob("*.lib"))
+
+
+def test_pin_missing_from_ports_fails(tmp_path):
+    line = one_line_error(build_case("pin_not_port", tmp_path))
+    assert str(tmp_path / "cells" / "pin_not_port" / "cell.toml") in line
+    assert re.search(r"\bB\b", line)
+    assert not list(tmp_path.glob("*.lib"))
+
+
+def test_garbled_cell_toml_fails(tmp_path):
+    line = one_line_error(build_case("garbled_toml", tmp_path))
+    assert str(tmp_path / "cells" / "garbled_toml" / "cell.toml") in line
+    assert not list(tmp_path.glob("*.lib"))
+
+
+@pytest.mark.parametrize("option, value", [("--vdd", "1.8x"), ("--temp", "hot")])
+def test_garbled_corner_value_fails(tmp_path, option, value):
+    done = zinc_pins(["cells", "cells/", "--cells", "zp_inv_1", option, value, "-o", str(tmp_path),
+                      "--build", str(tmp_path / "build"), "--jobs", "2"], tmp_path)
+    line = one_line_error(done)
+    assert f"'{value}'" in line
+    assert not list(tmp_path.glob("*.lib"))
+
+
+def test_check_on_unknown_conditions_name_fails(tmp_path):
+    text = COMMITTED.read_text()
+    assert 'operating_conditions ("tt_027C_1v80")' in text
+    path = tmp_path / "lib" / COMMITTED.name
+    path.parent.mkdir()
+    path.write_text(text.replace('"tt_027C_1v80"', '"typical"'))
+    done = zinc_pins(["check", str(path.parent), "--against", "direct", "--build", str(tmp_path / "build"),
+                      "--jobs", "2"], tmp_path)
+    line = one_line_error(done)
+    assert str(path) in line
+    assert "typical" in line
+
+
+@pytest.mark.parametrize("liberty_folder", ["empty", "absent"])
+def test_missing_kit_liberty_fails(tmp_path, monkeypatch, liberty_folder):
+    real = kit.kit_root()
+    library = tmp_path / "pdk" / "sky130A" / "libs.ref" / kit.LIBRARY
+    library.mkdir(parents=True)
+
+    # Every kit folder but the Liberty one is linked in, to leave the Liberty as the only fault.
+    (tmp_path / "pdk" / "sky130A" / "libs.tech").symlink_to(real / "libs.tech")
+    for view in (real / "libs.ref" / kit.LIBRARY).iterdir():
+        if view.name != "lib":
+            (library / view.name).symlink_to(view)
+    if liberty_folder == "empty":
+        (library / "lib").mkdir()
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    done = zinc_pins(["cells", "cells/", "--cells", "zp_inv_1", "-o", str(tmp_path / "out"),
+                      "--build", str(tmp_path / "build"), "--jobs", "2"], tmp_path)
+    line = one_line_error(done)
+    assert str(library / "lib") in line
+    assert not (tmp_path / "out").exists()
 
 
 # bounds

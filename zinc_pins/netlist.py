@@ -146,7 +146,10 @@ def read_cell(folder):
     config = folder / "cell.toml"
     if not config.exists():
         raise NetlistError(f"{folder}: no cell.toml")
-    data = tomllib.loads(config.read_text())
+    try:
+        data = tomllib.loads(config.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise NetlistError(f"{config}: {error}") from None
     name = data.get("name") or folder.name
     _, ports, devices, capacitors = read_spice(folder / f"{name}.spice", name)
     for key in ("inputs", "outputs", "function"):

@@ -1,0 +1,6 @@
+name = "garbled_toml"
+inputs = ["A"
+outputs = ["Y"]
+
+[function]
+Y = "!A"

@@ -1,0 +1,6 @@
+name = "garbled_width"
+inputs = ["A"]
+outputs = ["Y"]
+
+[function]
+Y = "!A"

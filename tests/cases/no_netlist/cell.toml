@@ -1,0 +1,6 @@
+name = "no_netlist"
+inputs = ["A"]
+outputs = ["Y"]
+
+[function]
+Y = "!A"

@@ -1,0 +1,6 @@
+name = "pin_not_port"
+inputs = ["A", "B"]
+outputs = ["Y"]
+
+[function]
+Y = "!(A&B)"

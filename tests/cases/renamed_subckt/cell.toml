@@ -1,0 +1,6 @@
+name = "renamed_subckt"
+inputs = ["A"]
+outputs = ["Y"]
+
+[function]
+Y = "!A"
