@@ -207,6 +207,18 @@ def test_dc_current_along_the_edge():
     assert stepped == pytest.approx(2e-15 - 20e-15, rel=2e-3, abs=0)
 
 
+def test_ramp_ends_are_marks_on_a_coarse_grid():
+    # The samples rise I over 1 to 2 ns (0.5 I ns), while the level takes 0.05 I ns on the ramp and 0.9 I ns after it,
+    # so Q = (0.5 - 0.95) * 400 uA * 1 ns = -1.8e-13 C. Read only at the samples, the level would also give 0.5 I ns.
+    level = 400e-6
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    current = np.array([0.0, 0.0, level, level, level])
+    samples = np.linspace(1e-9, 1.1e-9, 5)
+    ramp = (samples, level * (samples - 1e-9) / 0.1e-9)
+    trace = Trace(time, current, 1e-9, 0.0, level, SWING, 1e-9, ramp)
+    assert integrate(trace, 2e-9) == pytest.approx(-1.8e-13, rel=1e-9, abs=0)
+
+
 def test_garbled_ramp_raises():
     trace = ramp_trace(True)
     times, currents = trace.ramp

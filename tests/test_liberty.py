@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 
@@ -188,6 +189,31 @@ def test_header_matches_kit(tmp_path):
         assert attributes[name] == header.thresholds[name]
     assert attributes["slew_derate_from_library"] == header.slew_derate_from_library
     assert attributes["default_max_transition"] == header.default_max_transition
+
+
+def kit_defines(path):
+    text = path.read_text()
+    head = text[:re.search(r"^[ \t]*cell\s*\(", text, re.M).start()]
+    return set(re.findall(r"\bdefine\s*\(\s*(\w+)\s*,\s*(\w+)\s*,\s*\w+\s*\)", head))
+
+
+def attribute_names(group, kinds=("library", "cell", "pin", "timing")):
+    names = {(name, group["kind"]) for name in group["attributes"]} if group["kind"] in kinds else set()
+    for child in group["groups"]:
+        names |= attribute_names(child, kinds)
+    return names
+
+
+def test_every_added_attribute_is_defined(tmp_path):
+    declared = kit_defines(kit_file()) | {("miller_rise_capacitance", "pin"), ("miller_fall_capacitance", "pin")}
+    added = {name for name, _ in declared}
+    library = read_library(written(tmp_path))
+    expected = {(name, kind) for name, kind in attribute_names(library) if name in added}
+    assert any(kind == "library" for _, kind in expected)
+
+    defines = [tuple(str(item) for item in entry[:2]) for entry in library["complex"].get("define", [])]
+    assert len(defines) == len(set(defines))
+    assert set(defines) == expected
 
 
 @pytest.mark.parametrize("values", [[[0.1, 0.2, 0.3]] * 2, [[0.1, math.nan, 0.3]] * 3])
