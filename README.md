@@ -24,6 +24,16 @@ Each cell lives in cells/NAME/ with its SPICE netlist (kit pin names), a Verilog
 | OpenSTA (`sta`) and Yosys | reading, timing and mapping the written Liberty |
 | `signoff` | the project's sign-off tool |
 
+## Models
+
+Every simulation loads the kit's combined model library, libs.tech/combined/sky130.lib.spice, with the process
+corner (tt, ss or ff) as its section. The sign-off tool simulates with the same file, so its fresh ngspice runs and
+our tables see one set of models. The kit also ships libs.tech/ngspice/sky130.lib.spice. We do not load it,
+because it gives other delays and loads more slowly. benchmarks/model_sets.py times zp_inv_1 with both sets at
+tt, 27 C and 1.8 V in plain ngspice batch runs. Run with ngspice-45 on the kit here, it gave delays from 40 %
+below to 4 % above the combined set's at the 18 points (3 slews, 3 loads, both edges), and batch runs of 31.8 s
+against 9.4 s.
+
 ## Running
 
 The main job installs the package, builds the tt_nom_27 library and checks it against direct runs:
