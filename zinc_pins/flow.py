@@ -123,8 +123,9 @@ def liberty_cell(cell, figures, arcs_tables, limits, arc_list):
 
 
 def build_library(cells, corner, output, args):
-    header = liberty.kit_header(corner.process, corner.vdd, corner.temp, args.pdk)
-    kit_slews = liberty.kit_slew_index(liberty.nearest_kit_file(corner.process, corner.vdd, corner.temp, args.pdk))
+    kit_file = liberty.nearest_kit_file(corner.process, corner.vdd, corner.temp, args.pdk)
+    header = liberty.read_header(kit_file)
+    kit_slews = liberty.kit_slew_index(kit_file)
     thresholds = dict(header.thresholds) | {"slew_derate": float(header.slew_derate_from_library)}
     bench = delay.DelayBench(cells, corner.vdd, thresholds, kit_slews)
     sim, tables, ops = open_corner(cells, corner, args, [bench])
