@@ -105,3 +105,96 @@ A second review of the plan found four more cases.
    * - The devices specification was never run, and its 1.8 V corners misfit the 3.3 V devices.
      - not built yet
      - The devices bench is to pick low, nom or high of each device's own class from the corner. The case stands on signoff/pending as ``part:devices:bench_supply_class``.
+
+Third review: the cost of a corner
+----------------------------------
+
+Before the split of the deck was built, a reviewer who had no part in it read the proposal (a deck per command
+holding only what it measures, an analysis per forked child, cache keys by bench group, records for replay) and
+tried to break it. The failing cases below are the reviewer's, measured on ngspice-45 with sky130A at tt_nom_27,
+except the last three, which came up while the design was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1, overlap ramps keyed per device
+     - With each device ramped on offsets of its own, the nfet_01v8 geometries alone stop at the -0.3 V gate with a time step too small at 9.3 ns, and pass with the pfet_01v8 geometries static beside them, so a key naming one device would hold a run that depends on another.
+     - high
+     - The ramps stay on the shared sources over the whole table bench and are cached under it. The DC sweeps are cached per device. The tables command measures every device with a grid.
+     - ``tests/test_cost.py`` (adding a device keeps the DC keys and moves the ramp keys; the tables command writes every gridded device), ``tests/test_overlap.py`` on those tables.
+   * - 2, idle op benches in every delay transient
+     - One delay transient at a 100 ps slew took 5.8 s with the delay bench alone and 9.8 s with the 20 op benches (72 transistors) parked at 0 V beside it.
+     - medium
+     - Two op instances a cell, one free and one with its outputs held, and one ``op`` a point and state.
+     - ``tests/test_cost.py`` (two instances for zp_nand2_1), and the instance counts in ``benchmarks/corner_cost.py``.
+   * - 3, a group's shared refinement
+     - A slew miss on one cell added the slew to every cell of its group, so a cell replayed from a group of its own had another index than the same cell built with the others from an empty cache, and two records could name one cell.
+     - medium
+     - Slews and loads are refined per cell. Each cell has one record, naming the group it was last simulated in, and is replayed from that group only.
+     - ``tests/test_delay.py`` (a miss of either cell, in both orders, adds the slew to that cell alone), ``tests/test_cost.py`` (each cell takes its own last group), and the benchmark's library built as zp_inv_1 and then zp_nand2_1 against the one built from an empty cache.
+   * - 4, ``--no-cache``
+     - The tables live only in the cache, so ``tables --no-cache`` followed by ``cells`` would find nothing, and a record could point at runs never written.
+     - medium
+     - ``cells`` and ``check`` with ``--no-cache`` neither read nor write their own runs and records, and still read the tables. ``tables --no-cache`` simulates afresh and writes.
+     - ``tests/test_cost.py`` (cache modes, and no replay or record under ``--no-cache``).
+   * - 5, the point limit
+     - The analysis runs in a child, so the parent's point count stayed 0 and the run at the limit failed.
+     - low
+     - The child returns its point count with the vectors.
+     - ``tests/test_ngspice.py`` (the runs at and past the limit).
+   * - 6, a replay that misses
+     - zp_inv_1 and zp_nand2_1 were simulated together; a later ``--cells zp_nand2_1`` whose replay misses one run would simulate a new group and hit none of the group's cached runs.
+     - low
+     - When the cells left all belong to one missed group, that group is simulated whole.
+     - ``tests/test_cost.py`` (a missed group runs whole).
+   * - 7, errors in a replay
+     - A replay that drops its group on any error would send a cell whose cached runs raise a ``DelayError`` to a new simulation, where the failure could vanish.
+     - low
+     - Only a cache miss or a cell no longer in the folder drops a replay.
+     - ``tests/test_cost.py`` (a ``DelayError`` in a replay raises and nothing is simulated).
+   * - 8, spare slots
+     - A 24-point ladder takes 17 and 7 slots, and repeating the last load in the 10 spare slots adds switching benches.
+     - low
+     - A slot with no load of its own gets no alter and stays still.
+     - ``tests/test_delay.py`` (a transient with three loads alters three slots; the ladder splits into 17 and 7).
+   * - 9, group records on disk
+     - Two commands could rewrite one record file, and a half-written record would break the next command.
+     - low
+     - One record file a cell, written to a temporary file and renamed, after every run of its group is cached. A garbled record fails the command and names the file, as any garbled input does (the reviewer proposed skipping it).
+     - ``tests/test_cost.py`` (four garbled records fail).
+   * - 10, loads of a replayed command
+     - A command whose cells all replay loaded the models for nothing, 10 s a command, in every fault build and check.
+     - low
+     - A deck is loaded only for a group that is simulated, so such a command reports no load.
+     - ``tests/test_cost.py`` (a second cells command of zp_inv_1 reports ``model loads: none`` and writes the same library).
+   * - 11, what the key leaves out
+     - The key held only the version string ngspice-45, so another build of it, or other start-up commands, would reuse old runs.
+     - low
+     - The key holds the SHA-256 of the loaded libngspice and the start-up commands.
+     - ``tests/test_cost.py`` (the session's build string).
+   * - 12, order of commands and a dead worker
+     - The cells and check commands now need the tables in the cache, and a worker killed by a signal was reported without its task.
+     - low
+     - ``.ci/run`` runs ``zinc-pins tables`` after emptying the cache and before ``cells``. A worker that ends without a result is reported with its task and signal.
+     - ``tests/test_cost.py`` (a worker killed by signal 9), and ``.ci/run`` with ``signoff run`` catching both faults from the copied cache.
+   * - 13, loads counted twice
+     - A forked child reported every load of its process, inherited ones too, so a second corner checked in one command counted the first corner's load again.
+     - medium
+     - A child reports only the loads it made.
+     - ``tests/test_ngspice.py`` (a child forked after a load, by ``isolated`` and by ``fork_map``).
+   * - 14, state left by an earlier analysis
+     - Analyses ran one after another in a parent or worker, so an ``alter`` of one stayed in force for the next unless that one set it again. No figure moved from it (a ``dc`` alter left behind never reaches a ``tran``, whose first point takes the PWL value), but nothing held it, and which runs a worker had done depended on the cache.
+     - medium
+     - Each analysis runs in a child forked for it alone from a parent that runs none.
+     - ``tests/test_ngspice.py`` (an ``op`` after an ``op`` with the input altered to 1.8 V sees the input as loaded).
+   * - 15, a failed run and a corner change
+     - A run that raises must leave nothing in the cache, and a table of one corner must never serve another.
+     - low
+     - The vectors are cached only after the child returns them whole. The corner's process, temperature and supply are in every key.
+     - ``tests/test_cost.py`` (a failing run leaves no file; ss, low supply and 125 C each move every table key).

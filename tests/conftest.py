@@ -83,8 +83,11 @@ def spice_start_folder(tmp_path_factory):
 def inverter_build(tmp_path_factory):
     """zp_inv_1 built at tt_nom_27 by the command line from an empty cache."""
     folder = tmp_path_factory.mktemp("inverter_build")
-    done = zinc_pins(["cells", "cells/", "--corner", "tt", "--vdd", "nom", "--temp", "27", "-o", str(folder),
-                      "--jobs", "2", "--build", str(folder / "build"), "--cells", "zp_inv_1"], folder)
-    if done.returncode:
-        raise RuntimeError(f"zinc-pins cells exited with {done.returncode}: {done.stderr[-2000:]}")
-    return Build(folder, folder / "zinc_pins__tt_027C_1v80.lib", folder / "build" / "tables" / "tt_nom_27", done.stderr)
+    corner = ["--corner", "tt", "--vdd", "nom", "--temp", "27", "--jobs", "2", "--build", str(folder / "build")]
+    stderr = ""
+    for arguments in (["tables", *corner], ["cells", "cells/", *corner, "-o", str(folder), "--cells", "zp_inv_1"]):
+        done = zinc_pins(arguments, folder)
+        if done.returncode:
+            raise RuntimeError(f"zinc-pins {arguments[0]} exited with {done.returncode}: {done.stderr[-2000:]}")
+        stderr += done.stderr
+    return Build(folder, folder / "zinc_pins__tt_027C_1v80.lib", folder / "build" / "tables" / "tt_nom_27", stderr)

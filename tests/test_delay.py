@@ -9,7 +9,7 @@ import pytest
 from conftest import CELLS, ROOT
 from zinc_pins import delay, kit, liberty
 from zinc_pins.corners import parse
-from zinc_pins.delay import (KINDS, SLOTS, Arc, DelayBench, DelayError, bilinear, characterise, crossing,
+from zinc_pins.delay import (KINDS, SLOTS, Arc, DelayBench, DelayError, bilinear, characterise, chunks, crossing,
                              crossing_loads, halfway, least_loads, refine, slew_index)
 from zinc_pins.liberty import KIT_SLEW_CELL, LibertyError, kit_slew_index
 from zinc_pins.netlist import read_cell
@@ -369,3 +369,64 @@ CELL_RISE = re.compile(r"\n\s*cell_rise\s*\([^)]*\)\s*\{[^{}]*\}")
 def test_kit_slew_index_missing_or_garbled_fails(tmp_path, names, edit, match):
     with pytest.raises(LibertyError, match=match):
         kit_slew_index(cut_kit(tmp_path, names, edit))
+
+
+# one deck, cells apart
+
+OTHER = Arc("zp_nand2_1", "A", "Y", (("B", 1),), "negative_unate")
+
+
+class TwoCellBench(PlaneBench):
+    """PlaneBench with a second cell; records the slews and loads of every transient."""
+
+    arcs = [ARC, OTHER]
+
+    def __init__(self):
+        self.runs = []
+
+    def transient(self, sim, slew, loads, settle):
+        self.runs.append((slew, {key: list(values) for key, values in loads.items()}))
+        out = {}
+        for (output, cell), values in loads.items():
+            arc = ARC if cell == "zp_inv_1" else OTHER
+            for load in values:
+                value = 2e-12 + 0.3 * slew + 1e3 * load
+                out[(arc, load)] = {"cell_rise": value, "cell_fall": value,
+                                    "rise_transition": MAX_TRANSITION * load / 100e-15,
+                                    "fall_transition": MAX_TRANSITION * load / 120e-15}
+        return out
+
+
+@pytest.mark.parametrize("missing", ["zp_inv_1", "zp_nand2_1"])
+def test_a_cells_miss_adds_slews_to_that_cell_alone(monkeypatch, missing):
+    calls = []
+
+    def refine(results, slews, loads, arcs):
+        calls.append(arcs[0].cell)
+        first = arcs[0].cell == missing and calls.count(missing) == 1
+        return [((arcs[0].output, arcs[0].cell), "slew", halfway(slews)[0])] if first else []
+
+    monkeypatch.setattr(delay, "refine", refine)
+    bench = TwoCellBench()
+    tables, _ = characterise(SimpleNamespace(corner=parse("tt")), bench, MAX_TRANSITION)
+    index = slew_index(PlaneBench.kit_slews)
+    moved, kept = (ARC, OTHER) if missing == "zp_inv_1" else (OTHER, ARC)
+    assert tables[kept]["slews"] == index
+    assert tables[moved]["slews"] == sorted(index + [halfway(index)[0]])
+    first = 4 + len(set(index) | set(halfway(index)))    # two ladders of two transients, then round one
+    assert all(set(loads) == {("Y", "zp_inv_1"), ("Y", "zp_nand2_1")} for slew, loads in bench.runs[:first])
+    assert len(bench.runs) > first
+    assert all(set(loads) == {(moved.output, moved.cell)} for slew, loads in bench.runs[first:])
+
+
+def test_ladder_splits_over_slots_and_spare_slots_stay_still():
+    bench = inverter_bench()
+    sim = WaveSim()
+    sim.run = lambda label, commands, saves, run=sim.run: sim.__dict__.setdefault("commands", []).append(commands) or run(
+        label, commands, saves)
+    loads = [(k + 1) * 1e-15 for k in range(3)]
+    bench.transient(sim, 0.1e-9, {("Y", "zp_inv_1"): loads}, 2e-9)
+    altered = [command for command in sim.commands[0] if command.startswith("alter")]
+    assert len(altered) == 2 * len(loads)
+    parts = chunks({("Y", "zp_inv_1"): list(delay.LADDER)})
+    assert [len(part[("Y", "zp_inv_1")]) for part in parts] == [SLOTS, delay.LADDER_POINTS - SLOTS]

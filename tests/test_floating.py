@@ -7,23 +7,28 @@ import pytest
 from conftest import ROOT
 from zinc_pins import corners
 from zinc_pins.direct import GAP, OPPOSITE, DirectBench
-from zinc_pins.flow import open_corner
+from zinc_pins.flow import read_tables
 from zinc_pins.netlist import read_cells
-from zinc_pins.summation import Summation
+from zinc_pins.simulator import Simulator
+from zinc_pins.summation import OpBench, Summation
 
 VDD = 1.8
 PENDING = ROOT / "signoff" / "pending"
 
 
 @pytest.fixture(scope="module")
-def nand2(tmp_path_factory):
-    build = tmp_path_factory.mktemp("floating")
-    args = argparse.Namespace(build=str(build), jobs=2, no_cache=False, pdk="sky130A")
-    cells = read_cells("cells", ["zp_nand2_1"])
+def nand2(inverter_build):
+    # the tables that the inverter build measured, and a deck of the direct benches alone
+    corner = corners.parse("tt")
+    args = argparse.Namespace(build=str(inverter_build.folder / "build"), jobs=2, no_cache=False, pdk="sky130A")
+    cells = read_cells(ROOT / "cells", ["zp_nand2_1"])
+    measured = read_tables(corner, args)
     bench = DirectBench(cells, VDD)
-    sim, tables, ops = open_corner(cells, corners.parse("tt"), args, [bench])
-    measured = tables.measure(sim)
-    volts = ops.measure(sim)
+    sim = Simulator(corner, args.build, args.jobs, True, args.pdk)
+    sim.add(bench.lines())
+    sim.add(cells[0].spice.read_text())
+    sim.load()
+    volts = OpBench(cells, VDD, bench.members).measure(sim)
     summation = Summation(cells[0], measured, VDD)
 
     # B falls with A low: the stack node loses its path to ground while B passes threshold

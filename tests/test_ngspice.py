@@ -1,6 +1,6 @@
 import os
 import re
-import time
+import resource
 
 import pytest
 
@@ -64,12 +64,16 @@ def small_deck_runs(build):
     out["hits before repeat"] = sim.cache.hits
     out["repeat"] = operating_point(sim, temp=125, vdd=1.8)
     out["hits after repeat"] = sim.cache.hits
-    sim.cache = cache.Cache(build / "cache", enabled=False)
+    sim.cache = cache.Cache(build / "cache", read=False, write=False)
+
+    # every analysis starts from the deck as loaded (vinv_a at 0.8 V), whatever ran before it
+    out["high input"] = operating_point(sim, 1.8)
+    out["after an alter"] = {name: float(value[0]) for name, value in sim.run("small op", ["op"], SAVES).items()}
 
     # error lines and the point limit
     out["unknown command"] = failure(lambda: sim.session.command("frobnicate"))
     sim.run("limit", ["tran 1p 2n"], ["v(inv_y)"], max_points=None)
-    points = sim.session.points
+    points = sim.points
     out["at the limit"] = failure(lambda: sim.run("limit", ["tran 1p 2n"], ["v(inv_y)"], max_points=points))
     out["past the limit"] = failure(lambda: sim.run("limit", ["tran 1p 2n"], ["v(inv_y)"], max_points=points - 1))
     return out
@@ -98,6 +102,31 @@ def test_worker_operating_point_equals_parent(small):
     for parent, (_, worker) in zip(small["parent"], small["workers"]):
         assert abs(worker["v(inv_y)"] - parent["v(inv_y)"]) <= 1e-9
     assert abs(small["parent"][0]["v(inv_y)"] - small["parent"][1]["v(inv_y)"]) > 0.01
+
+
+def test_analysis_starts_from_the_loaded_deck(small):
+    assert small["high input"]["v(inv_y)"] < 0.1
+    assert small["after an alter"]["v(inv_y)"] == pytest.approx(small["parent"][0]["v(inv_y)"], abs=1e-9)
+
+
+def test_forked_child_counts_only_its_own_loads():
+    # a child forked after this process's loads reports only the ones it made
+    before = dict(ngspice.LOADS)
+
+    def load(corner_key):
+        ngspice.LOADS[corner_key] = ngspice.LOADS.get(corner_key, 0) + 1
+        return corner_key
+
+    try:
+        ngspice.LOADS.clear()
+        ngspice.LOADS["tt"] = 1
+        ngspice.isolated(load, "ss")
+        assert ngspice.LOADS == {"tt": 1, "ss": 1}
+        ngspice.fork_map(load, ["ff", "ff"], 2)
+        assert ngspice.LOADS == {"tt": 1, "ss": 1, "ff": 2}
+    finally:
+        ngspice.LOADS.clear()
+        ngspice.LOADS.update(before)
 
 
 # temperature and supply
@@ -169,6 +198,12 @@ def inverter_bench(index):
             f"cb{index}_load b{index}_y 0 {LOADS[index]:.6g}")
 
 
+def cpu_seconds():
+    """This process's CPU time and that of its children, since each analysis runs in a child."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def transient_seconds(task):
     """CPU seconds of one transient over the listed benches, the least of seven runs."""
     build, members = task
@@ -179,9 +214,9 @@ def transient_seconds(task):
     saves = ["time"] + [f"v(b{index}_y)" for index in members]
     spent = []
     for _ in range(7):
-        started = time.process_time()
+        started = cpu_seconds()
         sim.run("inverter transient", ["tran 10p 11n 0 10p"], saves)
-        spent.append(time.process_time() - started)
+        spent.append(cpu_seconds() - started)
     return min(spent)
 
 

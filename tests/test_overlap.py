@@ -27,13 +27,13 @@ def runs(tmp_path_factory):
     args = argparse.Namespace(build=str(tmp_path_factory.mktemp("overlap")))
     sim = Simulator(corners.parse("tt"), args.build, 2, True)
     tables = TableBench(["nfet_01v8", "pfet_01v8"])
-    sim.add(tables.lines())
-    sim.add(RampBench().lines())
+    tables.add_to(sim)
+    sim.add(RampBench().lines(), "ramp")
     sim.load()
     measured = tables.measure(sim)
     saves = ["time", "i(vramp_n)", "i(vramp_p)", "@m.xramp_n.msky130_fd_pr__nfet_01v8[qg]",
              "@m.xramp_p.msky130_fd_pr__pfet_01v8[qg]"]
-    found = sim.run("gate ramp", ["tran 2p 5n 0 2p"], saves)
+    found = sim.run("gate ramp", ["tran 2p 5n 0 2p"], saves, group="ramp")
     return measured, found
 
 

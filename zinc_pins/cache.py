@@ -2,6 +2,7 @@
 
 import hashlib
 import io
+import json
 import os
 import re
 import tempfile
@@ -44,21 +45,21 @@ def model_digest(library, section):
 
 
 def key(deck, commands, models, version):
-    """SHA-256 of the filled deck, the analysis commands (alters, options, temperature), models, ngspice and format."""
+    """SHA-256 of the bench group's deck text, the analysis commands (alters, options, temperature), models, ngspice and format."""
     text = "\n".join([f"format {FORMAT}", f"ngspice {version}", f"models {models}", "deck", deck, "commands", *commands])
     return hashlib.sha256(text.encode()).hexdigest()
 
 
 class Cache:
-    def __init__(self, folder="build/cache", enabled=True):
-        self.folder, self.enabled = Path(folder), enabled
+    def __init__(self, folder="build/cache", read=True, write=True):
+        self.folder, self.read, self.write = Path(folder), read, write
         self.hits = self.misses = 0
 
     def path(self, digest):
         return self.folder / digest[:2] / f"{digest}.npz"
 
     def get(self, digest):
-        if not self.enabled:
+        if not self.read:
             return None
         path = self.path(digest)
         if not path.exists():
@@ -70,7 +71,7 @@ class Cache:
         return {name.replace("%", "/"): value for name, value in found.items()}
 
     def put(self, digest, vectors):
-        if not self.enabled:
+        if not self.write:
             return
         path = self.path(digest)
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -80,3 +81,32 @@ class Cache:
         with os.fdopen(handle, "wb") as out:
             out.write(buffer.getvalue())
         os.replace(temporary, path)
+
+
+def record_path(folder, corner, kind, cell):
+    return Path(folder, "groups", corner, kind, f"{cell}.json")
+
+
+def record_group(folder, corner, kind, names):
+    """Notes for each cell in names that it was last simulated in this group, so a later command can replay it."""
+    for cell in names:
+        path = record_path(folder, corner, kind, cell)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
+        with os.fdopen(handle, "w") as out:
+            json.dump({"cells": list(names)}, out)
+        os.replace(temporary, path)
+
+
+def group_record(folder, corner, kind, cell):
+    """The cells of the group the cell was last simulated in, or None."""
+    path = record_path(folder, corner, kind, cell)
+    if not path.exists():
+        return None
+    try:
+        names = json.loads(path.read_text())["cells"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"{path}: not a group record ({error})") from None
+    if not (isinstance(names, list) and cell in names and all(isinstance(name, str) for name in names)):
+        raise ValueError(f"{path}: not a group record of {cell}")
+    return names

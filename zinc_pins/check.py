@@ -6,8 +6,10 @@ from pathlib import Path
 
 from . import corners, grids, liberty, ngspice
 from .direct import DirectBench, figures as direct_figures
-from .flow import open_corner, pin_figures, summed
+from .flow import by_groups, pin_figures, read_tables, summed, used_devices
 from .netlist import read_cells
+from .simulator import Simulator
+from .summation import OpBench
 
 BOUND_PCT, BOUND_F = 5.0, 0.05e-15
 FIGURES = ("switching", "held", "miller")
@@ -210,8 +212,27 @@ def check_direct(folder, args):
 
 
 def direct_rows(cells, corner, library, args):
-    """Summed and direct figures of the cells at one corner, in one deck."""
-    bench = DirectBench(cells, corner.vdd)
-    sim, tables, ops = open_corner(cells, corner, args, [bench], bench.members)
-    summed_figures, _ = summed(cells, sim, tables, ops)
-    return compare(cells, library, summed_figures, bench.measure(sim))
+    """Summed and direct figures of the cells at one corner."""
+    used_devices(cells)
+    tables = read_tables(corner, args)
+
+    def run(group, replay):
+        used_devices(group)
+        bench = DirectBench(group, corner.vdd)
+        ops = OpBench(group, corner.vdd, bench.members)
+        sim = Simulator(corner, args.build, args.jobs, not args.no_cache, args.pdk, replay=replay)
+        sim.add(bench.lines(), "direct")
+        for cell in group:
+            sim.add(cell.spice.read_text(), "direct")
+        if not replay:
+            sim.load()
+        figures = summed(group, tables, ops.measure(sim), corner.vdd)
+        results = bench.measure(sim)
+        return {cell.name: {"summed": {point: value for point, value in figures.items() if point.cell == cell.name},
+                            "direct": {point: value for point, value in results.items() if point.cell == cell.name}}
+                for cell in group}
+
+    found = by_groups(cells, args.cell_folder, corner, args, "direct", run)
+    summed_figures = {point: value for cell in cells for point, value in found[cell.name]["summed"].items()}
+    direct_results = {point: value for cell in cells for point, value in found[cell.name]["direct"].items()}
+    return compare(cells, library, summed_figures, direct_results)

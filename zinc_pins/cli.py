@@ -37,6 +37,12 @@ def main(argv=None):
     cells.add_argument("-o", "--output", default="lib", help="Liberty folder")
     common(cells)
 
+    tables = commands.add_parser("tables", help="measure the device tables of every device with a grid into the cache")
+    tables.add_argument("--corner", default="tt", help="process: ss, tt or ff")
+    tables.add_argument("--vdd", default="nom", help="low, nom, high or volts")
+    tables.add_argument("--temp", default="27", help="degrees C")
+    common(tables)
+
     check = commands.add_parser("check", help="check written libraries")
     check.add_argument("folder", help="folder of zinc_pins__*.lib")
     check.add_argument("--against", required=True, choices=["direct"])
@@ -49,7 +55,11 @@ def main(argv=None):
     started = time.time()
     try:
         kit.kit_root(args.pdk)
-        if args.command == "cells":
+        if args.command == "tables":
+            from .flow import build_tables
+            build_tables(corners.parse(args.corner, args.vdd, args.temp), args)
+            status = 0
+        elif args.command == "cells":
             from .flow import build_library
             corner = corners.parse(args.corner, args.vdd, args.temp)
             names = args.cells.split(",") if args.cells else None

@@ -8,10 +8,11 @@ from . import logic
 from .simulator import fill, progress
 from .summation import port_node
 
-SLOTS = 24
 LOAD_COUNT = 9
+SLOTS = 2 * LOAD_COUNT - 1    # a round's loads and their halfway points
 LIGHTEST = 0.5e-15
-LADDER = np.geomspace(1e-15, 600e-15, SLOTS)
+LADDER_POINTS = 24
+LADDER = np.geomspace(1e-15, 600e-15, LADDER_POINTS)
 START = 0.2e-9
 ERROR_PCT, ERROR_S = 4.0, 1.6e-12     # inside the sign-off's 5 % or 2 ps between points
 ROUNDS = 3
@@ -85,30 +86,35 @@ class DelayBench:
         return ramp, first, second, second + ramp + settle
 
     def transient(self, sim, slew, loads, settle):
-        """{(arc, load): {"cell_rise": s, ...}} for one input slew; loads is {(output, cell): [F]}."""
+        """{(arc, load): {"cell_rise": s, ...}} for one input slew; loads is {(output, cell): [F]}.
+
+        A slot with no load of its own is left as loaded, with its input still, so it adds nothing to the time step.
+        """
         ramp, first, second, end = self.timing(slew, settle)
         vdd = sim.corner.vdd
         wave = f"0 0 {first:.6g} 0 {first + ramp:.6g} {vdd:.6g} {second:.6g} {vdd:.6g} {second + ramp:.6g} 0"
-        commands = []
+        commands, measured = [], []
         for bench, arc, slot in self.members:
-            values = loads[(arc.output, arc.cell)]
+            values = loads.get((arc.output, arc.cell), [])
             if len(values) > SLOTS:
                 raise DelayError(f"{len(values)} loads, more than {SLOTS} slots")
+            if slot >= len(values):
+                continue
             commands.append(f"alter @v{bench}_{arc.pin.lower()}[pwl] = [ {wave} ]")
-            commands.append(f"alter c{bench}_load = {values[min(slot, len(values) - 1)]:.6g}")
+            commands.append(f"alter c{bench}_load = {values[slot]:.6g}")
+            measured.append((bench, arc, values[slot]))
+        if not measured:
+            raise DelayError("a delay transient with no load")
         step = min(max(ramp / 10, 1e-12), 20e-12)
         commands.append(f"tran {step:.6g} {end:.6g} 0 {step:.6g}")
-        saves = ["time"] + [f"v({port_node(bench, arc.output)})" for bench, arc, slot in self.members]
+        saves = ["time"] + [f"v({port_node(bench, arc.output)})" for bench, arc, load in measured]
         found = sim.run(f"delay transient slew {slew * 1e12:.4g} ps", commands, saves)
         time = found["time"]
         out = {}
-        for bench, arc, slot in self.members:
-            values = loads[(arc.output, arc.cell)]
-            if slot >= len(values):
-                continue
+        for bench, arc, load in measured:
             volts = found[f"v({port_node(bench, arc.output)})"]
-            out[(arc, values[slot])] = self.measure(time, volts, arc, vdd, (first, first + ramp / 2),
-                                                    (second, second + ramp / 2), end, bench)
+            out[(arc, load)] = self.measure(time, volts, arc, vdd, (first, first + ramp / 2),
+                                            (second, second + ramp / 2), end, bench)
         return out
 
     def measure(self, time, volts, arc, vdd, first, second, end, bench):
@@ -169,52 +175,96 @@ def crossing_loads(arcs, ladder, loads, max_transition):
     return found
 
 
+def chunks(loads):
+    """The loads of every output split into transients of at most SLOTS each."""
+    count = max(-(-len(values) // SLOTS) for values in loads.values())
+    return [{key: values[k * SLOTS:(k + 1) * SLOTS] for key, values in loads.items() if values[k * SLOTS:(k + 1) * SLOTS]}
+            for k in range(count)]
+
+
+def points(slew, settle):
+    """Time points of a transient at its step limit, with a 20 to 80 % ramp, to start the longest first."""
+    ramp = slew / 0.6
+    return (START + 2 * (ramp + settle)) / min(max(ramp / 10, 1e-12), 20e-12)
+
+
+def simulate(sim, bench, run, slews, loads, settle):
+    """{(slew, arc, load): measures} at the slews of each cell ({cell: [s]}), longest transients first."""
+    tasks = []
+    for slew in sorted({slew for values in slews.values() for slew in values}):
+        at = {key: values for key, values in loads.items() if slew in slews.get(key[1], ())}
+        tasks += [(slew, part) for part in chunks(at)] if at else []
+    tasks.sort(key=lambda task: -points(task[0], settle))
+    results = {}
+    for (slew, part), found in zip(tasks, run(lambda task: bench.transient(sim, task[0], task[1], settle), tasks)):
+        for (arc, load), value in found.items():
+            results[(slew, arc, load)] = value
+    return results
+
+
+def at_slew(results, slew):
+    return {(arc, load): value for (at, arc, load), value in results.items() if at == slew}
+
+
 def characterise(sim, bench, max_transition, map_function=None):
-    """{arc: {"slews": [...], "loads": [...], kind: 2-D seconds}} and {(output, cell): max_capacitance in F}."""
-    slews = slew_index(bench.kit_slews)
+    """{arc: {"slews": [...], "loads": [...], kind: 2-D seconds}} and {(output, cell): max_capacitance in F}.
+
+    Each cell gains its own slews and loads, so that a cell's tables do not depend on the cells run beside it.
+    """
+    index = slew_index(bench.kit_slews)
     run = map_function or (lambda function, tasks: [function(task) for task in tasks])
     keys = list(dict.fromkeys((arc.output, arc.cell) for arc in bench.arcs))
+    cells = list(dict.fromkeys(arc.cell for arc in bench.arcs))
+    slowest = {cell: [index[-1]] for cell in cells}
 
     # max_capacitance from a coarse load ladder at the slowest input slew, then a fine one across the crossing
     coarse = {key: list(LADDER) for key in keys}
-    ladder = run(lambda slew: bench.transient(sim, slew, coarse, 40e-9), [slews[-1]])[0]
+    ladder = at_slew(simulate(sim, bench, run, slowest, coarse, 40e-9), index[-1])
     brackets = crossing_loads(bench.arcs, ladder, coarse, max_transition)
-    fine = {key: [float(value) for value in np.linspace(min(low for low, _, _, _ in found), max(high for _, high, _, _ in found), SLOTS)]
+    fine = {key: [float(value) for value in np.linspace(min(low for low, _, _, _ in found), max(high for _, high, _, _ in found),
+                                                        LADDER_POINTS)]
             for key, found in brackets.items()}
-    ladder = run(lambda slew: bench.transient(sim, slew, fine, 40e-9), [slews[-1]])[0]
+    ladder = at_slew(simulate(sim, bench, run, slowest, fine, 40e-9), index[-1])
     brackets = crossing_loads(bench.arcs, ladder, fine, max_transition)
     limits = least_loads(brackets, max_transition)
 
     # tables, checked at every halfway point
     loads = {key: [float(value) for value in np.geomspace(LIGHTEST, limits[key], LOAD_COUNT)] for key in keys}
+    slews = {cell: list(index) for cell in cells}
+    results, remaining = {}, list(cells)
     for round_ in range(ROUNDS):
-        grid = {key: sorted(set(values) | set(halfway(values))) for key, values in loads.items()}
-        wanted = sorted(set(slews) | set(halfway(slews)))
-        progress(f"delay round {round_ + 1} at {sim.corner.name}: {len(wanted)} slews, "
-                 f"up to {max(len(values) for values in grid.values())} loads")
-        results = {}
-        for slew, found in zip(wanted, run(lambda slew: bench.transient(sim, slew, grid, 8e-9), wanted)):
-            for (arc, load), value in found.items():
-                results[(slew, arc, load)] = value
-        misses = refine(results, slews, loads, bench.arcs)
-        if not misses:
+        grid = {key: sorted(set(values) | set(halfway(values))) for key, values in loads.items() if key[1] in remaining}
+        wanted = {cell: sorted(set(slews[cell]) | set(halfway(slews[cell]))) for cell in remaining}
+        progress(f"delay round {round_ + 1} at {sim.corner.name}: {', '.join(remaining)}, "
+                 f"up to {max(len(values) for values in wanted.values())} slews and {max(len(values) for values in grid.values())} loads")
+        found = simulate(sim, bench, run, wanted, grid, 8e-9)
+        missed = []
+        for cell in remaining:
+            arcs = [arc for arc in bench.arcs if arc.cell == cell]
+            results.update({key: value for key, value in found.items() if key[1].cell == cell})
+            misses = refine(results, slews[cell], {key: values for key, values in loads.items() if key[1] == cell}, arcs)
+            if not misses:
+                continue
+            missed.append(cell)
+            progress(f"halfway misses of {cell}: " + "; ".join(
+                f"{key[0]} {axis} {value * (1e9 if axis == 'slew' else 1e15):.4g}" for key, axis, value in misses[:12]))
+            for key, axis, value in misses:
+                if axis == "slew":
+                    slews[cell] = sorted(set(slews[cell]) | {value})
+                else:
+                    loads[key] = sorted(set(loads[key]) | {value})
+        remaining = missed
+        if not remaining:
             break
-        progress("halfway misses: " + "; ".join(f"{key[1]} {key[0]} {axis} {value * (1e9 if axis == 'slew' else 1e15):.4g}"
-                                                  for key, axis, value in misses[:12]))
-        for key, axis, value in misses:
-            if axis == "slew":
-                slews = sorted(set(slews) | {value})
-            else:
-                loads[key] = sorted(set(loads[key]) | {value})
     else:
-        raise DelayError(f"tables still miss between points after {ROUNDS} rounds: {misses[:3]}")
+        raise DelayError(f"tables of {', '.join(remaining)} still miss between points after {ROUNDS} rounds: {misses[:3]}")
 
     tables = {}
     for arc in bench.arcs:
         key = (arc.output, arc.cell)
-        tables[arc] = {"slews": slews, "loads": loads[key]}
+        tables[arc] = {"slews": slews[arc.cell], "loads": loads[key]}
         for kind in KINDS:
-            tables[arc][kind] = [[results[(slew, arc, load)][kind] for load in loads[key]] for slew in slews]
+            tables[arc][kind] = [[results[(slew, arc, load)][kind] for load in loads[key]] for slew in slews[arc.cell]]
     return tables, limits
 
 

@@ -60,7 +60,7 @@ class DirectBench:
 
         # DC current along the edge: start state, the ramp, end state
         shares = [step / RAMP_STEPS for step in range(RAMP_STEPS + 1)]
-        along = [self.currents(sim, share) for share in shares]
+        along = sim.map(lambda share: self.currents(sim, share), shares)
         before, after = along[0], along[-1]
         times = [edge + share * RAMP for share in shares]
         ramps = {bench: (times, [currents[bench] for currents in along]) for bench, cell, point in self.members}

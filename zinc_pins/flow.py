@@ -5,9 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import delay, grids, liberty
+from . import cache, delay, grids, liberty
 from .devices import TableBench, save_tables
-from .simulator import Simulator, progress
+from .netlist import NetlistError, read_cells
+from .simulator import CacheMiss, Simulator, progress
 from .summation import EDGES, OpBench, Summation, points
 
 
@@ -23,39 +24,92 @@ def used_devices(cells):
     return found
 
 
-def open_corner(cells, corner, args, extra=(), op_members=None):
-    """The corner's one deck: tables, summation operating points and any further benches.
+def tables_command(corner, args):
+    return f"zinc-pins tables --corner {corner.process} --vdd {corner.level or f'{corner.vdd:g}'} --temp {corner.temp:g} --build {args.build}"
 
-    op_members lets the operating points use another bench's instances, so no idle copy sits in the deck.
-    """
-    sim = Simulator(corner, args.build, args.jobs, not args.no_cache, args.pdk)
-    tables = TableBench(used_devices(cells))
-    ops = OpBench(cells, corner.vdd, op_members)
-    sim.add(tables.lines())
-    if ops.owned:
-        sim.add(ops.lines())
-    for bench in extra:
-        sim.add(bench.lines())
-    # netlists go in whole, so the cache key follows their text
-    for cell in cells:
-        sim.add(cell.spice.read_text())
+
+def build_tables(corner, args):
+    """The tables command: the table bench of every device with a grid, alone in the corner's deck."""
+    sim = Simulator(corner, args.build, args.jobs, not args.no_cache, args.pdk, write_only=args.no_cache)
+    bench = TableBench(sorted(grids.GEOMETRY))
+    bench.add_to(sim)
     sim.load()
-    return sim, tables, ops
+    tables = bench.measure(sim)
+    save_tables(tables, Path(args.build, "tables", corner.name))
+    return tables
 
 
-def summed(cells, sim, tables, ops):
-    """{point: figures} of every free point, and the tables."""
-    measured = tables.measure(sim)
-    save_tables(measured, Path(sim.build, "tables", sim.corner.name))
-    volts = ops.measure(sim)
+def read_tables(corner, args):
+    """The device tables from the cache, post-processed afresh; a missing run names the command that makes it."""
+    sim = Simulator(corner, args.build, args.jobs, True, args.pdk, replay=True)
+    bench = TableBench(sorted(grids.GEOMETRY))
+    bench.add_to(sim)
+    try:
+        tables = bench.measure(sim)
+    except CacheMiss as error:
+        raise FlowError(f"no device tables at {corner.name} in {Path(args.build, 'cache')} ({error}); "
+                        f"run {tables_command(corner, args)}") from None
+    save_tables(tables, Path(args.build, "tables", corner.name))
+    return tables
+
+
+def by_groups(cells, folder, corner, args, kind, run):
+    """{cell name: result} of run(group, replay) over the cells.
+
+    Each cell's record names the group it was last simulated in, and that group is replayed from the cache alone.
+    The cells left are simulated as one group: the group they all share when its replay missed, so that its cached
+    runs serve again, or else a new group of just those cells.
+    """
+    wanted, out, dropped = [cell.name for cell in cells], {}, {}
+    store = Path(args.build, "cache")
+    records = {}
+    if not args.no_cache:
+        try:
+            records = {name: cache.group_record(store, corner.name, kind, name) for name in wanted}
+        except ValueError as error:
+            raise FlowError(str(error)) from None
+    tried = set()
+    for name in wanted:
+        names = records.get(name)
+        if not names or tuple(names) in tried:
+            continue
+        tried.add(tuple(names))
+        try:
+            found = run(read_cells(folder, names), True)
+        except (CacheMiss, NetlistError):
+            dropped[tuple(names)] = True
+            continue
+        covered = [other for other in wanted if records.get(other) == names]
+        progress(f"{kind} of {', '.join(covered)} at {corner.name} replayed from the cache")
+        out.update({other: found[other] for other in covered})
+
+    rest = [cell for cell in cells if cell.name not in out]
+    if not rest:
+        return out
+    shared = {tuple(records.get(cell.name) or ()) for cell in rest}
+    group = rest
+    if len(shared) == 1 and next(iter(shared)) in dropped:
+        try:
+            group = read_cells(folder, list(next(iter(shared))))
+        except NetlistError:
+            group = rest
+    found = run(group, False)
+    if not args.no_cache:
+        cache.record_group(store, corner.name, kind, [cell.name for cell in group])
+    out.update({cell.name: found[cell.name] for cell in rest})
+    return out
+
+
+def summed(cells, tables, volts, vdd):
+    """{point: figures} of every free point."""
     out = {}
     for cell in cells:
-        summation = Summation(cell, measured, sim.corner.vdd)
+        summation = Summation(cell, tables, vdd)
         for point in points(cell):
             if point.held:
                 continue
             out[point] = summation.pin(volts[point], volts[point.fixed()], point)
-    return out, measured
+    return out
 
 
 def pin_figures(cell, figures):
@@ -122,20 +176,45 @@ def liberty_cell(cell, figures, arcs_tables, limits, arc_list):
     return liberty.Cell(cell.name, round(cell.area, 4), pins), capacitance
 
 
+def characterise(group, corner, args, tables, header, kit_slews, replay):
+    """Summed pin figures and delay tables of one group of cells, in one deck."""
+    thresholds = dict(header.thresholds) | {"slew_derate": float(header.slew_derate_from_library)}
+    bench = delay.DelayBench(group, corner.vdd, thresholds, kit_slews)
+    ops = OpBench(group, corner.vdd)
+    sim = Simulator(corner, args.build, args.jobs, not args.no_cache, args.pdk, replay=replay)
+    sim.add(ops.lines(), "cells")
+    sim.add(bench.lines(), "cells")
+    # netlists go in whole, so the cache key follows their text
+    for cell in group:
+        sim.add(cell.spice.read_text(), "cells")
+    if not replay:
+        sim.load()
+    figures = summed(group, tables, ops.measure(sim), corner.vdd)
+    arcs_tables, limits = delay.characterise(sim, bench, float(header.default_max_transition) * 1e-9, sim.map)
+    return {cell.name: {"figures": {point: value for point, value in figures.items() if point.cell == cell.name},
+                        "arcs": [arc for arc in bench.arcs if arc.cell == cell.name],
+                        "tables": {arc: table for arc, table in arcs_tables.items() if arc.cell == cell.name},
+                        "limits": {key: value for key, value in limits.items() if key[1] == cell.name}}
+            for cell in group}
+
+
 def build_library(cells, corner, output, args):
     kit_file = liberty.nearest_kit_file(corner.process, corner.vdd, corner.temp, args.pdk)
     header = liberty.read_header(kit_file)
     kit_slews = liberty.kit_slew_index(kit_file)
-    thresholds = dict(header.thresholds) | {"slew_derate": float(header.slew_derate_from_library)}
-    bench = delay.DelayBench(cells, corner.vdd, thresholds, kit_slews)
-    sim, tables, ops = open_corner(cells, corner, args, [bench])
-    figures, _ = summed(cells, sim, tables, ops)
-    arcs_tables, limits = delay.characterise(sim, bench, float(header.default_max_transition) * 1e-9, sim.map)
+    used_devices(cells)
+    tables = read_tables(corner, args)
+
+    def run(group, replay):
+        used_devices(group)
+        return characterise(group, corner, args, tables, header, kit_slews, replay)
+
+    found = by_groups(cells, args.folder, corner, args, "cells", run)
 
     written, report = [], {}
     for cell in cells:
-        cell_figures = {point: value for point, value in figures.items() if point.cell == cell.name}
-        group, capacitance = liberty_cell(cell, cell_figures, arcs_tables, limits, bench.arcs)
+        result = found[cell.name]
+        group, capacitance = liberty_cell(cell, result["figures"], result["tables"], result["limits"], result["arcs"])
         written.append(group)
         report[cell.name] = capacitance
 

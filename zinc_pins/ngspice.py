@@ -2,9 +2,11 @@
 
 import ctypes
 import ctypes.util
+import hashlib
 import os
 import pickle
 import re
+import select
 import struct
 import sys
 from pathlib import Path
@@ -23,6 +25,7 @@ ERROR = re.compile(
 HARMLESS = re.compile(r"(note|warning): (vg|v\w*): dc value used for op|no compatibility mode selected", re.I)
 
 LOADS = {}
+STARTUP = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
 
 
 class SimulationError(RuntimeError):
@@ -49,6 +52,15 @@ def library_path():
     return found
 
 
+def loaded_digest():
+    """SHA-256 of the libngspice file this process has mapped, since one version string covers many builds."""
+    for line in Path("/proc/self/maps").read_text().split("\n"):
+        words = line.split()
+        if len(words) >= 6 and "libngspice" in Path(words[-1]).name:
+            return hashlib.sha256(Path(words[-1]).read_bytes()).hexdigest()
+    raise SimulationError("libngspice is not mapped into this process")
+
+
 class Session:
     """The process's one ngspice. Every message is kept; an error line voids the run."""
 
@@ -65,7 +77,7 @@ class Session:
         folder = Path(os.environ.get("ZINC_PINS_BUILD", "build"), "spice")
         folder.mkdir(parents=True, exist_ok=True)
         os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        (folder / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
         self.lib = ctypes.CDLL(library_path())
         self.lines, self.exited, self.points = [], None, 0
         self._callbacks = (_SendChar(self._char), _SendStat(self._stat), _Exit(self._exit),
@@ -75,10 +87,10 @@ class Session:
         self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
         self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         self.deck, self.corner, self.loaded = None, None, []
-        self.command("set num_threads=1")
-        self.command("set ngbehavior=hsa")
-        self.command("set ng_nomodcheck")
+        for line in STARTUP:
+            self.command(line)
         self.version = self._version()
+        self.build = f"{self.version} {loaded_digest()} {'; '.join(STARTUP)}"
 
     # callbacks
     def _char(self, text, ident, user):
@@ -241,24 +253,42 @@ def _fork(work):
     return pid, read
 
 
-def isolated(function, *arguments):
-    """function(*arguments) in a forked child, so that its model loads leave this process as it was.
+def _own_loads(before):
+    """The loads of this process since it was forked."""
+    return {key: count - before.get(key, 0) for key, count in LOADS.items() if count > before.get(key, 0)}
 
-    A second model load in one process takes several times as long as the first, so each corner of a
-    command loads in a child of its own. The child's load count is added to this process's.
+
+def ended(status):
+    """How a child that sent no whole result ended."""
+    if os.WIFSIGNALED(status):
+        return f"killed by signal {os.WTERMSIG(status)}"
+    return f"exit code {os.WEXITSTATUS(status)}"
+
+
+def isolated(function, *arguments, label=None):
+    """function(*arguments) in a forked child, so that this process's ngspice is left as it was.
+
+    Each analysis runs this way, so it starts from the deck as loaded whatever ran before it. A corner of a
+    command also loads in a child of its own, because a second model load in one process takes several times as
+    long as the first. The child's own loads are added to this process's count.
     """
+    inherited = dict(LOADS)
+
     def work():
         try:
-            return True, function(*arguments), dict(LOADS)
+            return True, function(*arguments), _own_loads(inherited)
         except Exception as error:
-            return False, _portable(error), dict(LOADS)
+            return False, _portable(error), _own_loads(inherited)
 
     pid, read = _fork(work)
     try:
         ok, value, loads = _receive(read)
-    finally:
+    except SimulationError as error:
         os.close(read)
-        os.waitpid(pid, 0)
+        _, status = os.waitpid(pid, 0)
+        raise SimulationError(f"{label or 'a forked child'}: {error} ({ended(status)})") from None
+    os.close(read)
+    os.waitpid(pid, 0)
     for key, count in loads.items():
         LOADS[key] = LOADS.get(key, 0) + count
     if not ok:
@@ -266,46 +296,58 @@ def isolated(function, *arguments):
     return value
 
 
-def fork_map(function, tasks, jobs, folder="build/runs"):
-    """function(task) for every task, in `jobs` workers forked from this loaded process.
+def fork_map(function, tasks, jobs, folder="build/runs", describe=repr):
+    """function(task) for every task, each in a child forked from this process, at most `jobs` at a time.
 
-    Results come back in task order. A worker's exception is raised here with its task.
+    A task starts as soon as a child ends, in the order given, so the caller puts the longest first. Results come
+    back in task order. After the first failure no task starts, and the failure of the earliest task is raised.
     """
     tasks = list(tasks)
+    if not tasks:
+        return []
     jobs = max(1, min(jobs, len(tasks)))
-    if jobs == 1:
-        Path(folder, "0").mkdir(parents=True, exist_ok=True)
-        return [function(task) for task in tasks]
+    inherited = dict(LOADS)
+    free, running, buffers = list(range(jobs))[::-1], {}, {}
+    results, failures, started = {}, {}, 0
 
-    def work(worker):
+    def work(index, worker):
         Path(folder, str(worker)).mkdir(parents=True, exist_ok=True)
-        out = []
-        for index in range(worker, len(tasks), jobs):
-            try:
-                out.append((index, True, function(tasks[index])))
-            except Exception as error:
-                out.append((index, False, _portable(error)))
-                break
-        return out
-
-    children = [_fork(lambda worker=worker: work(worker)) for worker in range(jobs)]
-    results, failures = {}, []
-    for pid, read in children:
         try:
-            for index, ok, value in _receive(read):
-                if ok:
-                    results[index] = value
-                else:
-                    failures.append(value)
-        except SimulationError as error:
-            failures.append(str(error))
-        finally:
+            return index, True, function(tasks[index]), _own_loads(inherited)
+        except Exception as error:
+            return index, False, _portable(error), _own_loads(inherited)
+
+    while started < len(tasks) or running:
+        while started < len(tasks) and free and not failures:
+            worker = free.pop()
+            pid, read = _fork(lambda index=started, worker=worker: work(index, worker))
+            running[read] = (pid, started, worker)
+            buffers[read] = []
+            started += 1
+        if not running:
+            break
+        ready, _, _ = select.select(list(running), [], [])
+        for read in ready:
+            chunk = os.read(read, 1 << 20)
+            if chunk:
+                buffers[read].append(chunk)
+                continue
+            pid, index, worker = running.pop(read)
             os.close(read)
-            os.waitpid(pid, 0)
+            _, status = os.waitpid(pid, 0)
+            free.append(worker)
+            data = b"".join(buffers.pop(read))
+            if len(data) < 8 or len(data) - 8 != struct.unpack("<Q", data[:8])[0]:
+                failures[index] = SimulationError(f"task {index} ({describe(tasks[index])[:200]}): a worker ended "
+                                                  f"without a whole result ({ended(status)})")
+                continue
+            _, ok, value, loads = pickle.loads(data[8:])
+            for key, count in loads.items():
+                LOADS[key] = LOADS.get(key, 0) + count
+            if ok:
+                results[index] = value
+            else:
+                failures[index] = value
     if failures:
-        first = failures[0]
-        raise first if isinstance(first, BaseException) else SimulationError(first)
-    missing = [index for index in range(len(tasks)) if index not in results]
-    if missing:
-        raise SimulationError(f"{len(missing)} tasks came back from no worker")
+        raise failures[min(failures)]
     return [results[index] for index in range(len(tasks))]

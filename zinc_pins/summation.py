@@ -67,46 +67,77 @@ def node_probe(bench, cell, node):
 
 
 class OpBench:
-    """One instance per summation point; operating points at each state give the driven nodes."""
+    """Operating points at each state give the driven nodes of every summation point.
+
+    Owned, the bench is two instances per cell, one free and one with its outputs held, and each point and state
+    is its own `op`. Otherwise the points are taken on another bench's instances, one per point, in one `op` a state.
+    """
 
     def __init__(self, cells, vdd, members=None):
-        """With members, the operating points are taken on another bench's instances of the same points."""
         self.vdd, self.owned = vdd, members is None
         self.members = list(members) if members is not None else []
+        self.instances = {}
         for cell in cells if self.owned else []:
-            for point in points(cell):
-                self.members.append((f"s{len(self.members)}", cell, point))
+            for held in (False, True):
+                self.instances[(cell.name, held)] = f"s{len(self.instances)}"
+        self.cells = {cell.name: cell for cell in cells}
 
     def lines(self):
+        """Benches on their own supply, which stays at 0 V with every level in the loaded deck.
+
+        An op bench is idle in every other analysis of the deck, and with all nodes at 0 V it has no floating node
+        to slow the Newton iterations of the benches that run.
+        """
         if not self.owned:
             return ""
-        out = []
-        for bench, cell, point in self.members:
+        out = ["vop vop 0 dc 0"]
+        for (name, held), bench in self.instances.items():
+            cell = self.cells[name]
             sources = [f"v{bench}_{pin.lower()} {port_node(bench, pin)} 0 dc 0" for pin in cell.inputs]
-            sources += [f"v{bench}_{out.lower()} {port_node(bench, out)} 0 dc {level * self.vdd:g}"
-                        for out, level in held_outputs(cell, point).items()]
-            out.append(fill("op_bench.sp", bench=bench, cell=cell.name, sources="\n".join(sources),
-                            nodes=" ".join(port_node(bench, port) for port in cell.ports)).strip())
+            sources += [f"v{bench}_{out.lower()} {port_node(bench, out)} 0 dc 0" for out in cell.outputs if held]
+            nodes = " ".join("vop" if port in POWER else port_node(bench, port) for port in cell.ports)
+            out.append(fill("op_bench.sp", bench=bench, cell=cell.name, sources="\n".join(sources), nodes=nodes).strip())
         return "\n".join(out)
+
+    def levels(self, bench, cell, point, state):
+        commands = [f"alter v{bench}_{pin.lower()} dc = {level * self.vdd:.9g}" for pin, level in point.levels(state).items()]
+        commands += [f"alter v{bench}_{out.lower()} dc = {level * self.vdd:.9g}"
+                     for out, level in held_outputs(cell, point).items()]
+        return commands
 
     def measure(self, sim):
         """{point: {state: {node: volts}}}."""
+        if self.owned:
+            return self.measure_owned(sim)
         saves = [node_probe(bench, cell, node) for bench, cell, point in self.members
                  for node in cell.nodes() if node not in POWER + GROUND]
-        found = {}
-        for state in STATES:
-            commands = []
-            for bench, cell, point in self.members:
-                for pin, level in point.levels(state).items():
-                    commands.append(f"alter v{bench}_{pin.lower()} dc = {level * sim.corner.vdd:.9g}")
-                for out, level in held_outputs(cell, point).items():
-                    commands.append(f"alter v{bench}_{out.lower()} dc = {level * sim.corner.vdd:.9g}")
-            found[state] = sim.run(f"summation op {state}", commands + ["op"], saves)
+
+        def run(state):
+            commands = [command for bench, cell, point in self.members for command in self.levels(bench, cell, point, state)]
+            return sim.run(f"summation op {state}", commands + ["op"], saves)
+
+        found = dict(zip(STATES, sim.map(run, STATES)))
         out = {}
         for bench, cell, point in self.members:
             out[point] = {state: {node: float(found[state][node_probe(bench, cell, node)][0])
                                   for node in cell.nodes() if node not in POWER + GROUND}
                           for state in STATES}
+        return out
+
+    def measure_owned(self, sim):
+        tasks = [(cell, point, state) for cell in self.cells.values() for point in points(cell) for state in STATES]
+
+        def run(task):
+            cell, point, state = task
+            bench = self.instances[(cell.name, point.held)]
+            saves = [node_probe(bench, cell, node) for node in cell.nodes() if node not in POWER + GROUND]
+            commands = [f"alter vop dc = {self.vdd:.9g}"] + self.levels(bench, cell, point, state)
+            found = sim.run(f"summation op {state}", commands + ["op"], saves)
+            return {node: float(found[node_probe(bench, cell, node)][0]) for node in cell.nodes() if node not in POWER + GROUND}
+
+        out = {}
+        for (cell, point, state), volts in zip(tasks, sim.map(run, tasks)):
+            out.setdefault(point, {})[state] = volts
         return out
 
 

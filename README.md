@@ -2,7 +2,7 @@
 
 zinc-pins characterises our sky130A interface cells. It loads ngspice as a shared library, measures the terminal charge of each transistor over bias and geometry, and sums those charges into the pin capacitance of each cell. Delay and slew tables come from direct transient runs of the cell netlists. The output is Liberty with NLDM tables that OpenSTA times and Yosys maps to. A separate check runs fresh transistor-level charge runs on every pin and compares them with the summed capacitance.
 
-Every model load happens once per process corner, in the parent process, and the workers are forked from it. Raw simulator results are cached in build/cache/, and all post-processing runs afresh on every command.
+Each command loads the models once per process corner, in the parent process, into a deck that holds only the benches that command measures, and each analysis runs in a child forked from it. The device tables do not depend on any cell, so `zinc-pins tables` measures them into the cache and the cells and check commands read them from there. Raw simulator results are cached in build/cache/, and all post-processing runs afresh on every command. Pin method (sections One deck per command and corner, and Cache) explains the decks and the cache, and Cost of a corner gives the measured figures.
 
 ## Cells
 
@@ -36,11 +36,13 @@ against 9.4 s.
 
 ## Running
 
-The main job installs the package, builds the tt_nom_27 library and checks it against direct runs:
+The main job installs the package, measures the device tables at tt_nom_27, builds the library and checks it against direct runs:
 
 ```
-python3 -m pip install -e . && zinc-pins cells cells/ --corner tt --vdd nom --temp 27 -o lib/ && zinc-pins check lib/ --against direct
+python3 -m pip install -e . && zinc-pins tables --corner tt --vdd nom --temp 27 && zinc-pins cells cells/ --corner tt --vdd nom --temp 27 -o lib/ && zinc-pins check lib/ --against direct
 ```
+
+The cells and check commands stop with the tables command to run when a corner's tables are not in the cache. A cell that was built before is replayed from the cache, so adding a cell runs only the new cell's benches.
 
 The check compares the switching, held and Miller charge of every pin, edge and side state, and the values written in the library, with a bound of 5 % or 0.05 fF, whichever is larger. It reports under `gate:direct` and exits non-zero on any miss.
 

@@ -6,23 +6,53 @@ For each pin, edge and side state we take the cell's node voltages before and af
 of every terminal charge in the pin's channel-connected group. A direct transient of the same netlist checks the
 sum at every point (gate:direct).
 
-## One deck per corner
+## One deck per command and corner
 
-A command fills zinc_pins/decks/corner.sp with every bench it needs and loads it once per process corner. The
-benches are sub-networks with their own sources:
+Each command fills zinc_pins/decks/corner.sp with the benches that it measures and nothing else, and loads it
+once per process corner. The tables do not depend on any cell, so they have a command of their own, and the cells
+and check commands read them back from the cache.
 
-| bench | deck template | analyses |
+| command | benches in its deck | analyses |
 |---|---|---|
-| device tables | table_device.sp, table_sources.sp | DC sweeps of vd and vg at each vs, a fine vd and vs sweep for the junctions, two slow drain ramps for the overlaps |
-| summation operating points | op_bench.sp | one `op` for each of the three states |
-| direct charge | direct_bench.sp | two `op` runs for the DC currents, then the shared transient with its window and step refinements |
-| delay | delay_bench.sp | a load ladder at the slowest slew, then one transient per input slew |
+| `zinc-pins tables` | device tables of every device with a grid (table_device.sp, table_sources.sp) | DC sweeps of vd and vg at each vs, a fine vd and vs sweep for the junctions, two slow drain ramps for the overlaps |
+| `zinc-pins cells` | summation operating points (op_bench.sp), two instances a cell; delay (delay_bench.sp), 17 load slots an arc | one `op` a point and state; a load ladder at the slowest slew, then one transient a slew |
+| `zinc-pins check --against direct` | direct charge (direct_bench.sp), one instance a point, which also gives the operating points | 33 `op` runs for the DC currents along the edge, then the shared transient with its window and step refinements |
 
-Workers are forked from the loaded parent and split the analyses. The check loads each library's corner in a
-forked child of its own, because a second model load in one process takes several times as long as the first. Temperature and supply are set by
-`option temp=` and `alter vsupply` before every analysis, so a corner of another temperature or supply needs no
-reload. The cache key is the SHA-256 of the deck, every command of the analysis (alters, options, the analysis
-itself), the model files' digests, the ngspice version and a format number. Only raw vectors are cached.
+An idle sub-network costs its whole device evaluation at every Newton iteration, and an idle bench with a
+floating node (the NAND2 stack with both inputs low) multiplies the iterations of everything beside it, so a bench
+that one analysis measures must not sit in the deck of another's. The op benches run from their own supply, which
+is 0 V in the loaded deck, so they are idle with every node at 0 V during the delay transients. A delay slot with no
+load of its own in a transient is left still.
+
+The parent loads the deck and runs no analysis. Each analysis runs in a child forked for it alone, so it starts
+from the deck as loaded, whatever ran before it. Workers take the next analysis as soon as one ends, the longest
+delay transients first. The check loads each library's corner in a forked child of its own, because a second model
+load in one process takes several times as long as the first. Temperature and supply are set by `option temp=`
+and `alter vsupply` before every analysis, so a corner of another temperature or supply needs no reload.
+
+## Cache
+
+Only raw vectors are cached, in build/cache/, and all post-processing runs afresh. The key of an analysis is the
+SHA-256 of a format number, the ngspice version with the SHA-256 of the loaded libngspice and its start-up
+commands, the model files' digests, the corner's header (process, options, temperature, supply), the text of the
+analysis's bench group, and every command of the analysis (alters, options, the analysis itself, the saves).
+
+| bench group | its text | so it is reused when |
+|---|---|---|
+| one device's tables | the shared sources and the device's geometries | any cell is added; the DC sweeps drive every device at once and each device's vectors are stored apart, since a terminal held by a source does not feel the other devices |
+| the overlap ramps | the whole table bench | no device grid changes; with only the nfet_01v8 geometries on the ramp, the -0.3 V gate run stops on a time step too small |
+| a set of cells | their op and delay benches (or direct benches) and their netlists | the same cells are asked for again |
+
+Each cell has a record in build/cache/groups/ naming the group it was last simulated in. A command first replays
+each wanted cell's group from the cache alone, with the same code and no deck. The cells left are simulated as
+one group: the group they all share when its replay missed, so that its cached runs serve again, or else a new
+group of just those cells. Each cell's slews and loads are refined on their own, so a cell's tables have the same
+indexes whichever cells ran beside it. Their values move with the shared time step: zp_inv_1 built alone and
+zp_nand2_1 added later differ from the two built together by at most 0.15 % (a fall transition of 15.94 against
+15.97 ps at the fastest slew), inside the 1 % of the rebuilt check. A command whose cells all
+replay loads no model. A failed run raises and is neither cached nor recorded. With `--no-cache` the cells and
+check commands neither read nor write their own runs or records, and still read the tables; the tables command
+simulates afresh and writes.
 
 ## Device tables
 
