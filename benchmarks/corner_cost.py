@@ -74,8 +74,12 @@ def instrument(records):
     ngspice.Session.load, ngspice.Session.analysis = timed_load, timed_analysis
 
 
-def summary(records, wall):
-    rows = [json.loads(line) for line in Path(records).read_text().split("\n") if line.strip()]
+def summary(records, wall, keep=None):
+    text = Path(records).read_text()
+    if keep:
+        with open(keep, "a") as out:
+            out.write(text)
+    rows = [json.loads(line) for line in text.split("\n") if line.strip()]
     lines = ["| phase | wall (s) | CPU (s) | analyses | points | instances per analysis |", "|---|---|---|---|---|---|"]
     for name in PHASES:
         found = [row for row in rows if row["phase"] == name]
@@ -133,6 +137,7 @@ def main():
     parser.add_argument("--no-check", action="store_true", help="leave out the direct check")
     parser.add_argument("--tables", action="store_true", help="run the tables command first (its own model load)")
     parser.add_argument("--keep", help="copy the written libraries to this folder")
+    parser.add_argument("--records", help="append every analysis record (JSON lines) to this file")
     arguments = parser.parse_args()
 
     folder = Path(tempfile.mkdtemp(prefix="corner_cost_"))
@@ -146,22 +151,22 @@ def main():
             instrument_file.write_text("")
             wall = tables(arguments, folder / "build")
             print("\ntables command\n")
-            print(summary(instrument_file, wall))
+            print(summary(instrument_file, wall, arguments.records))
         instrument_file.write_text("")
         wall = command(arguments, folder / "build", arguments.cells, folder / "lib")
         print(f"\ncells command ({arguments.cells})\n")
-        print(summary(instrument_file, wall))
+        print(summary(instrument_file, wall, arguments.records))
         if arguments.added:
             instrument_file.write_text("")
             more = f"{arguments.cells},{arguments.added}"
             wall = command(arguments, folder / "build", more, folder / "lib")
             print(f"\nsecond cells command, {arguments.added} added, same cache\n")
-            print(summary(instrument_file, wall))
+            print(summary(instrument_file, wall, arguments.records))
         if not arguments.no_check:
             instrument_file.write_text("")
             wall = check(arguments, folder / "build", arguments.cells, folder / "lib")
             print(f"\ndirect check ({arguments.cells}), after the cells command\n")
-            print(summary(instrument_file, wall))
+            print(summary(instrument_file, wall, arguments.records))
         loads = ", ".join(f"{key} {count}" for key, count in sorted(ngspice.LOADS.items()))
         print(f"\nmodel loads over the run: {loads}")
         if arguments.keep:

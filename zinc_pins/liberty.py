@@ -578,9 +578,17 @@ def library_text(library):
     names = sorted(_template_name(*pair) for pair in templates)
     if len(set(names)) != len(names):
         raise LibertyError(f"library {library.name}: two table indices share a template name")
+
+    # Templates are named by their first use, not by their index text, so that an index moving in its
+    # sixth digit leaves every group name of the library as it was.
+    text = "\n".join(cells)
+    first = sorted(templates, key=lambda pair: text.index(f'"{_template_name(*pair)}"'))
+    renamed = {_template_name(*pair): f"zinc_{pair[0].count(',') + 1}x{pair[1].count(',') + 1}_{number}"
+               for number, pair in enumerate(first, 1)}
+    cells = [re.sub(r'"(zinc_\d+x\d+_[0-9a-f]{8})"', lambda found: f'"{renamed[found[1]]}"', line) for line in cells]
     template_lines = []
-    for index_1, index_2 in sorted(templates, key=lambda pair: _template_name(*pair)):
-        template_lines += [f"lu_table_template ({_quote(_template_name(index_1, index_2))}) {{",
+    for index_1, index_2 in first:
+        template_lines += [f"lu_table_template ({_quote(renamed[_template_name(index_1, index_2)])}) {{",
                            '    variable_1 : "input_net_transition";',
                            '    variable_2 : "total_output_net_capacitance";',
                            f"    index_1 ({_quote(index_1)});",
