@@ -6,9 +6,8 @@ from pathlib import Path
 
 from . import corners, grids, liberty, ngspice
 from .direct import DirectBench, figures as direct_figures
-from .flow import by_groups, pin_figures, read_tables, summed, used_devices
+from .flow import by_groups, group_deck, pin_figures, read_tables, summed, used_devices
 from .netlist import read_cells
-from .simulator import Simulator
 from .summation import OpBench
 
 BOUND_PCT, BOUND_F = 5.0, 0.05e-15
@@ -220,12 +219,7 @@ def direct_rows(cells, corner, library, args):
         used_devices(group)
         bench = DirectBench(group, corner.vdd)
         ops = OpBench(group, corner.vdd, bench.members)
-        sim = Simulator(corner, args.build, args.jobs, not args.no_cache, args.pdk, replay=replay)
-        sim.add(bench.lines(), "direct")
-        for cell in group:
-            sim.add(cell.spice.read_text(), "direct")
-        if not replay:
-            sim.load()
+        sim = group_deck(group, [bench.lines()], corner, args, replay, "direct")
         figures = summed(group, tables, ops.measure(sim), corner.vdd)
         results = bench.measure(sim)
         return {cell.name: {"summed": {point: value for point, value in figures.items() if point.cell == cell.name},

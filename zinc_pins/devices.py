@@ -62,9 +62,6 @@ class TableBench:
         return "\n".join(instance(device, index, w, l, "vpwr" if grids.ptype(device) else "0")
                          for name, w, l, index in self.members if name == device)
 
-    def lines(self):
-        return "\n".join([fill("table_sources.sp").strip()] + [self.device_lines(device) for device in self.devices])
-
     def add_to(self, sim):
         sources = fill("table_sources.sp").strip()
         sim.add(sources, "table sources")

@@ -176,19 +176,25 @@ def liberty_cell(cell, figures, arcs_tables, limits, arc_list):
     return liberty.Cell(cell.name, round(cell.area, 4), pins), capacitance
 
 
+def group_deck(group, benches, corner, args, replay, name):
+    """The deck of one group of cells: its benches and netlists, loaded unless replayed."""
+    sim = Simulator(corner, args.build, args.jobs, not args.no_cache, args.pdk, replay=replay)
+    for text in benches:
+        sim.add(text, name)
+    # netlists go in whole, so the cache key follows their text
+    for cell in group:
+        sim.add(cell.spice.read_text(), name)
+    if not replay:
+        sim.load()
+    return sim
+
+
 def characterise(group, corner, args, tables, header, kit_slews, replay):
     """Summed pin figures and delay tables of one group of cells, in one deck."""
     thresholds = dict(header.thresholds) | {"slew_derate": float(header.slew_derate_from_library)}
     bench = delay.DelayBench(group, corner.vdd, thresholds, kit_slews)
     ops = OpBench(group, corner.vdd)
-    sim = Simulator(corner, args.build, args.jobs, not args.no_cache, args.pdk, replay=replay)
-    sim.add(ops.lines(), "cells")
-    sim.add(bench.lines(), "cells")
-    # netlists go in whole, so the cache key follows their text
-    for cell in group:
-        sim.add(cell.spice.read_text(), "cells")
-    if not replay:
-        sim.load()
+    sim = group_deck(group, [ops.lines(), bench.lines()], corner, args, replay, "cells")
     figures = summed(group, tables, ops.measure(sim), corner.vdd)
     arcs_tables, limits = delay.characterise(sim, bench, float(header.default_max_transition) * 1e-9, sim.map)
     return {cell.name: {"figures": {point: value for point, value in figures.items() if point.cell == cell.name},

@@ -74,7 +74,8 @@ class Simulator:
         started = time.time()
         self.name = f"deck {self.corner.name} {len(self.session.loaded) + 1}"
         self.session.load(self.name, self.deck, self.corner.process)
-        progress(f"loaded {self.corner.process} models and {', '.join(self.groups)} in {time.time() - started:.1f} s")
+        shown = [group for group, lines in self.groups.items() if any(in_deck for _, in_deck in lines)]
+        progress(f"loaded {self.corner.process} models and {', '.join(shown)} in {time.time() - started:.1f} s")
         Path(self.build, "runs").mkdir(parents=True, exist_ok=True)
         (self.build / "runs" / f"deck_{self.corner.name}.sp").write_text(self.deck)
 
