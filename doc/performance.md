@@ -63,6 +63,29 @@ A second cells command after zp_nand2_1 is added to a build of zp_inv_1 (same ca
 | zp_inv_1 | simulated again | replayed from the cache |
 | whole | 611.5 s | 99.1 s |
 
+## Figures after the change
+
+Every number of the library built by 9dca705 lies within 6.0e-4 of the one committed at 5c25291 (a rise
+transition of zp_nand2_1, 115.90 against 115.97 ps), compared number by number with the templates matched by first
+use. The rebuilt check still failed on that committed file, because a template was named by a digest of its index
+text and one load index point moved from 0.009373 to 0.00937299. Templates are now named by their first use
+(3f386a1). With only its two template names mapped that way, the 5c25291 library passed
+`signoff run signoff/zinc_pins.toml --only rebuilt` against a build of 3f386a1, and the committed sample was then
+rebuilt (9dca705).
+
+gate:direct on the two libraries, each checked by its own code (`zinc-pins check --against direct`, worst point per
+pin, summed and direct charge over the swing):
+
+| cell | pin | worst point at 5c25291 | summed | direct | worst point at 9dca705 | summed | direct |
+|---|---|---|---|---|---|---|---|
+| zp_inv_1 | A | fall when 1, held | -1.820945 fF | -1.828874 fF | the same | -1.820913 fF | -1.828874 fF |
+| zp_nand2_1 | A | fall when !B, switching | -1.571235 fF | -1.588269 fF | the same | -1.571217 fF | -1.588269 fF |
+| zp_nand2_1 | B | fall when A, Miller | -0.291430 fF | -0.254869 fF | library, miller_fall | 0.291426 fF | 0.254869 fF |
+
+The direct figures did not move, and the summed ones moved by at most 1.7e-5. The worst row of pin B changed
+because two rows were within 1e-5 of each other: the written miller_fall is the same point's Miller part, and is
+now over its bound by 0.731148 against 0.731143 for the point's own row (0.731221 before).
+
 ## Where the delay time goes
 
 The delay phase of the 9dca705 run, by transient:
