@@ -60,7 +60,7 @@ def by_groups(cells, folder, corner, args, kind, run):
     The cells left are simulated as one group: the group they all share when its replay missed, so that its cached
     runs serve again, or else a new group of just those cells.
     """
-    wanted, out, dropped = [cell.name for cell in cells], {}, {}
+    wanted, out, dropped = [cell.name for cell in cells], {}, set()
     store = Path(args.build, "cache")
     records = {}
     if not args.no_cache:
@@ -77,7 +77,7 @@ def by_groups(cells, folder, corner, args, kind, run):
         try:
             found = run(read_cells(folder, names), True)
         except (CacheMiss, NetlistError):
-            dropped[tuple(names)] = True
+            dropped.add(tuple(names))
             continue
         covered = [other for other in wanted if records.get(other) == names]
         progress(f"{kind} of {', '.join(covered)} at {corner.name} replayed from the cache")

@@ -98,10 +98,11 @@ class Simulator:
         parts = dict(saves) if isinstance(saves, dict) else {group: list(saves)}
         keys = {part: self.key(part, commands, names) for part, names in parts.items()}
         found = {part: self.cache.get(digest) for part, digest in keys.items()}
-        if all(vectors is not None and all(name in vectors for name in parts[part]) for part, vectors in found.items()):
+        missing = [part for part, vectors in found.items()
+                   if vectors is None or not all(name in vectors for name in parts[part])]
+        if not missing:
             return {name: value for vectors in found.values() for name, value in vectors.items()}
         if self.replay:
-            missing = [part for part, vectors in found.items() if vectors is None]
             raise CacheMiss(f"{name} ({self.corner.name}): no cached run for {', '.join(missing)}")
         if self.session is None:
             raise RuntimeError("the deck is not loaded")
