@@ -419,6 +419,21 @@ def test_a_cells_miss_adds_slews_to_that_cell_alone(monkeypatch, missing):
     assert all(set(loads) == {(moved.output, moved.cell)} for slew, loads in bench.runs[first:])
 
 
+def test_rounds_error_names_the_missing_cell(monkeypatch):
+    # zp_inv_1 misses every round; zp_nand2_1, checked after it, misses the first two and passes the third
+    calls = []
+
+    def refine(results, slews, loads, arcs):
+        calls.append(arcs[0].cell)
+        misses = arcs[0].cell == "zp_inv_1" or calls.count("zp_nand2_1") < 3
+        return [((arcs[0].output, arcs[0].cell), "slew", halfway(slews)[0])] if misses else []
+
+    monkeypatch.setattr(delay, "refine", refine)
+    bench = TwoCellBench()
+    with pytest.raises(DelayError, match=r"tables of zp_inv_1 still miss .*zp_inv_1"):
+        characterise(SimpleNamespace(corner=parse("tt")), bench, MAX_TRANSITION)
+
+
 def test_ladder_splits_over_slots_and_spare_slots_stay_still():
     bench = inverter_bench()
     sim = WaveSim()

@@ -231,7 +231,7 @@ def characterise(sim, bench, max_transition, map_function=None):
     # tables, checked at every halfway point
     loads = {key: [float(value) for value in np.geomspace(LIGHTEST, limits[key], LOAD_COUNT)] for key in keys}
     slews = {cell: list(index) for cell in cells}
-    results, remaining = {}, list(cells)
+    results, remaining, missing = {}, list(cells), {}
     for round_ in range(ROUNDS):
         grid = {key: sorted(set(values) | set(halfway(values))) for key, values in loads.items() if key[1] in remaining}
         wanted = {cell: sorted(set(slews[cell]) | set(halfway(slews[cell]))) for cell in remaining}
@@ -246,6 +246,7 @@ def characterise(sim, bench, max_transition, map_function=None):
             if not misses:
                 continue
             missed.append(cell)
+            missing[cell] = misses
             progress(f"halfway misses of {cell}: " + "; ".join(
                 f"{key[0]} {axis} {value * (1e9 if axis == 'slew' else 1e15):.4g}" for key, axis, value in misses[:12]))
             for key, axis, value in misses:
@@ -257,7 +258,8 @@ def characterise(sim, bench, max_transition, map_function=None):
         if not remaining:
             break
     else:
-        raise DelayError(f"tables of {', '.join(remaining)} still miss between points after {ROUNDS} rounds: {misses[:3]}")
+        raise DelayError(f"tables of {', '.join(remaining)} still miss between points after {ROUNDS} rounds: "
+                         f"{[miss for cell in remaining for miss in missing[cell]][:3]}")
 
     tables = {}
     for arc in bench.arcs:
