@@ -111,8 +111,8 @@ Third review: the cost of a corner
 
 Before the split of the deck was built, a reviewer who had no part in it read the proposal (a deck per command
 holding only what it measures, an analysis per forked child, cache keys by bench group, records for replay) and
-tried to break it. The failing cases below are the reviewer's, measured on ngspice-45 with sky130A at tt_nom_27,
-except the last three, which came up while the design was built.
+tried to break it. The failing cases below are the reviewer's, measured on ngspice-45 with sky130A at tt_nom_27 in
+scripts on a copy of 5c25291 with the proposed decks, except the last three, which came up while the design was built.
 
 .. list-table::
    :header-rows: 1

@@ -49,7 +49,7 @@ one group: the group they all share when its replay missed, so that its cached r
 group of just those cells. Each cell's slews and loads are refined on their own, so a cell's tables have the same
 indexes whichever cells ran beside it. Their values move with the shared time step: zp_inv_1 built alone and
 zp_nand2_1 added later differ from the two built together by at most 0.15 % (a fall transition of 15.94 against
-15.97 ps at the fastest slew), inside the 1 % of the rebuilt check. A command whose cells all
+15.97 ps at the fastest slew; benchmark runs of 9dca705 in Cost of a corner), inside the 1 % of the rebuilt check. A command whose cells all
 replay loads no model. A failed run raises and is neither cached nor recorded. With `--no-cache` the cells and
 check commands neither read nor write their own runs or records, and still read the tables; the tables command
 simulates afresh and writes.
