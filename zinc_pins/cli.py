@@ -11,6 +11,7 @@ from .charge import ConvergenceError, MeasurementError
 from .check import CheckError
 from .delay import DelayError
 from .flow import FlowError
+from .irsim import DeviceError
 from .summation import SummationError
 from .tables import BiasError, GeometryError
 from .netlist import NetlistError, read_cells
@@ -43,6 +44,16 @@ def main(argv=None):
     tables.add_argument("--temp", default="27", help="degrees C")
     common(tables)
 
+    devices = commands.add_parser("devices", help="IRSIM figures of each device at one corner or all 27")
+    devices.add_argument("--corner", default="tt", help="process: ss, tt or ff")
+    devices.add_argument("--vdd", default="nom", help="low, nom or high of each class, or the 1.8 V class's volts")
+    devices.add_argument("--temp", default="27", help="degrees C")
+    devices.add_argument("--all-corners", action="store_true", help="ss, tt, ff; low, nom, high; -40, 27, 125")
+    devices.add_argument("--devices", help="comma-separated devices (default: all eight)")
+    devices.add_argument("--figures", action="store_true", help="print the sign-off figures as name = number")
+    devices.add_argument("--report", help="also write the comparison with the kit's parameter files here")
+    common(devices)
+
     check = commands.add_parser("check", help="check written libraries")
     check.add_argument("folder", help="folder of zinc_pins__*.lib")
     check.add_argument("--against", required=True, choices=["direct"])
@@ -55,7 +66,9 @@ def main(argv=None):
     started = time.time()
     try:
         kit.kit_root(args.pdk)
-        if args.command == "tables":
+        if args.command == "devices":
+            status = devices_command(args)
+        elif args.command == "tables":
             from .flow import build_tables
             build_tables(corners.parse(args.corner, args.vdd, args.temp), args)
             status = 0
@@ -68,7 +81,7 @@ def main(argv=None):
         else:
             from .check import check_direct
             status = check_direct(Path(args.folder), args)
-    except (corners.CornerError, kit.KitError, NetlistError, liberty.LibertyError, CheckError) as error:
+    except (DeviceError, corners.CornerError, kit.KitError, NetlistError, liberty.LibertyError, CheckError) as error:
         print(f"zinc-pins: error: {error}", file=sys.stderr)
         return 2
     except ngspice.SimulationError as error:
@@ -80,6 +93,40 @@ def main(argv=None):
     loads = ", ".join(f"{key} {count}" for key, count in sorted(ngspice.LOADS.items())) or "none"
     progress(f"model loads: {loads}; {time.time() - started:.0f} s")
     return status
+
+
+def devices_command(args):
+    from . import irsim, kit_prm
+    names = irsim.chosen(args.devices.split(",") if args.devices else None)
+    if args.all_corners:
+        wanted = irsim.all_corners()
+    else:
+        wanted = [irsim.corner_of(args.corner, args.vdd, args.temp)]
+    records = irsim.run(wanted, names, args)
+    rows = {name: kit_prm.compare(record, args.pdk) for name, record in records.items()}
+    for name, record in records.items():
+        if args.figures:
+            print("\n".join(irsim.signoff_figures(record, rows[name])))
+        else:
+            print(irsim.table(record, rows[name]))
+    every = [row for group in rows.values() for row in group]
+    for path in kit_prm.histograms(every, Path(args.build, "devices", "kit")):
+        progress(f"wrote {path}")
+    if args.report:
+        Path(args.report).write_text(kit_prm.report(every, list(records), report_run(args)))
+        progress(f"wrote {args.report}")
+    return 0
+
+
+def report_run(args):
+    import subprocess
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "outside git"
+    where = "--all-corners" if args.all_corners else f"--corner {args.corner} --vdd {args.vdd} --temp {args.temp}"
+    return f"`zinc-pins devices {where}` at {commit}, {args.jobs} jobs on {os.cpu_count()} cores"
 
 
 if __name__ == "__main__":

@@ -1,31 +1,13 @@
 """Device runs: terminal charge tables over bias and geometry."""
 
-import re
-from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
-from . import grids, kit
+from . import grids
+from .cards import model_bins
 from .simulator import fill, progress
-from .tables import DeviceTable, GeometryError
-
-
-@lru_cache(maxsize=None)
-def model_bins(device, pdk="sky130A"):
-    """(wmin, wmax, lmin, lmax) in um of every model card that the device's subcircuit can pick."""
-    text = (kit.model_library(pdk).parent / "continuous" / "models_fet.spice").read_text(errors="replace")
-    body = re.search(rf"^\.subckt\s+sky130_fd_pr__{re.escape(device)}\s.*?^\.ends", text, re.S | re.M | re.I)
-    if not body:
-        raise GeometryError(f"{device}: no such device in the kit's models")
-    model = re.search(r"^M\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", body[0], re.M)[1]
-    bins = []
-    for card in re.finditer(rf"^\.model\s+{re.escape(model)}\.\d+\s+\w+\s*\n((?:\+.*\n)+)", text, re.M | re.I):
-        found = dict(re.findall(r"(\w+)\s*=\s*(\S+)", card[1][:400]))
-        bins.append(tuple(float(found[key]) * 1e6 for key in ("wmin", "wmax", "lmin", "lmax")))
-    if not bins:
-        raise GeometryError(f"{device}: no model card for {model}")
-    return tuple(sorted(set(bins)))
+from .tables import DeviceTable
 
 
 def instance(device, index, w, l, bulk):

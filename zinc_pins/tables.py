@@ -19,6 +19,30 @@ def _interval(grid, value):
     return index, (value - grid[index]) / (grid[index + 1] - grid[index])
 
 
+def check_bins(device, bins, w, l):
+    """Raises GeometryError naming the valid range where no model bin holds a w by l (um) device."""
+    # width first, then length among the bins that hold the width
+    wide = [size for size in bins if size[0] <= w <= size[1]]
+    if not wide:
+        _outside(device, "w", w, [(size[0], size[1]) for size in bins])
+    if not any(size[2] <= l <= size[3] for size in wide):
+        _outside(device, "l", l, [(size[2], size[3]) for size in wide])
+
+
+def _outside(device, name, value, ranges):
+    low = min(start for start, _ in ranges)
+    high = max(stop for _, stop in ranges)
+    if value < low:
+        raise GeometryError(f"{device}: {name} = {value:g} um is below the model's minimum of {low:g} um")
+    if value > high:
+        raise GeometryError(f"{device}: {name} = {value:g} um is above the model's maximum of {high:g} um")
+    below = max(stop for _, stop in ranges if stop < value)
+    above = min(start for start, _ in ranges if start > value)
+    raise GeometryError(
+        f"{device}: {name} = {value:g} um falls between the model's bins, which end at {below:g} um "
+        f"and start again at {above:g} um")
+
+
 @dataclass
 class DeviceTable:
     device: str
@@ -73,25 +97,7 @@ class DeviceTable:
             if value > grid[-1]:
                 raise GeometryError(f"{self.device}: {name} = {value:g} um is above the table's maximum of {grid[-1]:g} um")
 
-        # width first, then length among the bins that hold the width
-        wide = [size for size in self.bins if size[0] <= w <= size[1]]
-        if not wide:
-            self._outside("w", w, [(size[0], size[1]) for size in self.bins])
-        if not any(size[2] <= l <= size[3] for size in wide):
-            self._outside("l", l, [(size[2], size[3]) for size in wide])
-
-    def _outside(self, name, value, ranges):
-        low = min(start for start, _ in ranges)
-        high = max(stop for _, stop in ranges)
-        if value < low:
-            raise GeometryError(f"{self.device}: {name} = {value:g} um is below the model's minimum of {low:g} um")
-        if value > high:
-            raise GeometryError(f"{self.device}: {name} = {value:g} um is above the model's maximum of {high:g} um")
-        below = max(stop for _, stop in ranges if stop < value)
-        above = min(start for start, _ in ranges if start > value)
-        raise GeometryError(
-            f"{self.device}: {name} = {value:g} um falls between the model's bins, which end at {below:g} um "
-            f"and start again at {above:g} um")
+        check_bins(self.device, self.bins, w, l)
 
     def _check_bias(self, name, value):
         grid = getattr(self, name)

@@ -1,0 +1,162 @@
+"""The devices figures against a second simulation of our own."""
+
+import json
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+import pytest
+
+from conftest import run_fresh, zinc_pins
+from zinc_pins import grids, irsim, kit, ngspice
+from zinc_pins.simulator import OPTIONS
+
+VDD = 1.8
+WIDTH, LENGTH = 1.0, 0.15
+LOAD = 250e-15
+RAMP_START, RAMP = 1e-9, 20e-9
+EDGE, RISE = 0.5e-9, 1e-12
+STEP, STOP = 10e-12, 25e-9
+DEVICES = ("nfet_01v8", "pfet_01v8")
+
+
+def fet(name, device, nodes, area, perimeter):
+    return (f"x{name} {nodes} sky130_fd_pr__{device} w={WIDTH:g} l={LENGTH:g} "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+
+
+def deck():
+    sizes = grids.diffusion(WIDTH)
+    area, perimeter = sizes["ad"], sizes["pd"]
+    (area_a, perimeter_a), (area_b, perimeter_b) = (irsim.diffusion(WIDTH, extent) for extent in irsim.JUNCTION)
+    ramp = f"pwl(0 0 {RAMP_START:g} 0 {RAMP_START + RAMP:g} {VDD:g})"
+    return "\n".join([
+        "* second simulations of the devices figures",
+        f".lib {kit.model_library()} tt",
+        f".option {OPTIONS}",
+        ".temp 27",
+        "* slow gate ramp",
+        f"vgate gate 0 {ramp}",
+        fet("gate", "nfet_01v8", "0 gate 0 0", area, perimeter),
+        f"vgate_p gate_p 0 {ramp}",
+        fet("gate_p", "pfet_01v8", "supply gate_p supply supply", area, perimeter),
+        "* slow drain ramps, two diffusions",
+        f"vjunction_a drain_a 0 {ramp}",
+        f"vjunction_b drain_b 0 {ramp}",
+        fet("junction_a", "nfet_01v8", "drain_a 0 0 0", area_a, perimeter_a),
+        fet("junction_b", "nfet_01v8", "drain_b 0 0 0", area_b, perimeter_b),
+        "* static, fully on",
+        f"vsupply supply 0 dc {VDD:g}",
+        f"vstatic_n drain_static 0 dc {VDD:g}",
+        fet("static_n", "nfet_01v8", "drain_static supply 0 0", area, perimeter),
+        f"vstatic_p source_static 0 dc {VDD:g}",
+        fet("static_p", "pfet_01v8", "0 0 source_static supply", area, perimeter),
+        "* output fall and rise into the load",
+        f"vfall step_fall 0 pwl(0 0 {EDGE:g} 0 {EDGE + RISE:g} {VDD:g})",
+        fet("fall", "nfet_01v8", "out_fall step_fall 0 0", area, perimeter),
+        f"cfall out_fall 0 {LOAD:g}",
+        f"vrise step_rise 0 pwl(0 {VDD:g} {EDGE:g} {VDD:g} {EDGE + RISE:g} 0)",
+        fet("rise", "pfet_01v8", "out_rise step_rise supply supply", area, perimeter),
+        f"crise out_rise 0 {LOAD:g}",
+        f".ic v(out_fall)={VDD:g} v(out_rise)=0",
+        ".end",
+    ])
+
+
+def delivered(time, current):
+    # into the device, against the source's branch current
+    return -float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(time)))
+
+
+def second_simulation(folder):
+    """Charges, static currents and t50 of the deck, one model load."""
+    text = deck()
+    (folder / "second.sp").write_text(text)
+    session = ngspice.Session()
+    session.load("second simulation", text, "tt")
+    session.command("op")
+    static = {"nfet_01v8": session.vector("i(vstatic_n)")[0], "pfet_01v8": session.vector("i(vstatic_p)")[0]}
+    session.command("destroy all")
+    session.command("save time i(vgate) i(vgate_p) i(vjunction_a) i(vjunction_b)")
+    session.command("save v(step_fall) v(out_fall) v(step_rise) v(out_rise)")
+    session.command(f"tran {STEP:g} {STOP:g} 0 {STEP:g}")
+    half = VDD / 2
+    session.command(f"meas tran fall trig v(step_fall) val={half:g} rise=1 targ v(out_fall) val={half:g} fall=1")
+    session.command(f"meas tran rise trig v(step_rise) val={half:g} fall=1 targ v(out_rise) val={half:g} rise=1")
+    time = session.vector("time")
+    return {"gate": {"nfet_01v8": delivered(time, session.vector("i(vgate)")),
+                     "pfet_01v8": delivered(time, session.vector("i(vgate_p)"))},
+            "junction": [delivered(time, session.vector(f"i(vjunction_{part})")) for part in "ab"],
+            "static": {device: abs(float(current)) for device, current in static.items()},
+            "fall": float(session.vector("fall")[0]), "rise": float(session.vector("rise")[0])}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("devices_sim")
+    arguments = ["devices", "--corner", "tt", "--vdd", "nom", "--temp", "27", "--devices", ",".join(DEVICES),
+                 "--jobs", "2", "--build", str(folder / "build")]
+    # the command and our deck load their models at once
+    with ThreadPoolExecutor(1) as pool:
+        command = pool.submit(zinc_pins, arguments, folder)
+        second = run_fresh(second_simulation, [folder])[0]
+        done = command.result()
+    if done.returncode:
+        raise RuntimeError(f"zinc-pins devices exited with {done.returncode}: {done.stderr[-2000:]}")
+    record = json.loads((folder / "build" / "devices" / "tt_nom_27.json").read_text())
+    return record["devices"], second
+
+
+def off_by(ours, second):
+    return 100 * (ours / second - 1)
+
+
+@pytest.mark.parametrize("device", [
+    "nfet_01v8",
+    pytest.param("pfet_01v8", marks=pytest.mark.xfail(strict=True, reason=(
+        "miss:devices:gate_fit_pfet_01v8, the fit over 1 to 4 um by 0.15 to 0.6 um gives 1.0618 fF at 1 by 0.15 um "
+        "against 1.0983 fF from the slow ramp, 3.32 % low"))),
+])
+def test_gate_fit_at_one_size(runs, device):
+    figures, second = runs
+    fitted = figures[device]["capga"] * WIDTH * LENGTH + figures[device]["capgp"] * 2 * WIDTH
+    ramp = second["gate"][device] / VDD * 1e12
+    assert abs(off_by(fitted, ramp)) < 2, (fitted, ramp)
+
+
+def gate_cap_at_zero(build):
+    import zinc_pins as api
+    session = api.open(pdk="sky130A", corner="tt", vdd="nom", temp=27, build=build, jobs=2)
+    return {device: session.gate_cap(device, w=WIDTH, l=LENGTH, vds=0.0) for device in DEVICES}
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_gate_cap_against_slow_ramp(runs, inverter_build, device):
+    figures, second = runs
+    tables = run_fresh(gate_cap_at_zero, [str(inverter_build.folder / "build")])[0]
+    ramp = second["gate"][device] / VDD
+    assert abs(off_by(tables[device], ramp)) < 2, (tables[device], ramp)
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_static_resistance(runs, device):
+    figures, second = runs
+    hand = VDD / second["static"][device]
+    assert abs(off_by(figures[device]["static"], hand)) < 0.5, (figures[device]["static"], hand)
+
+
+def test_drain_junction_difference(runs):
+    figures, second = runs
+    nfet = figures["nfet_01v8"]
+    (area_a, perimeter_a), (area_b, perimeter_b) = (irsim.diffusion(WIDTH, extent) for extent in irsim.JUNCTION)
+    solved = nfet["capda"] * (area_a - area_b) + nfet["capdp"] * (perimeter_a - perimeter_b)
+    charge_a, charge_b = second["junction"]
+    ramp = (charge_a - charge_b) / VDD * 1e12
+    assert abs(off_by(solved, ramp)) < 3, (solved, ramp)
+
+
+@pytest.mark.parametrize("device, figure, edge", [("nfet_01v8", "dynamic-low", "fall"),
+                                                  ("pfet_01v8", "dynamic-high", "rise")])
+def test_dynamic_resistance(runs, device, figure, edge):
+    figures, second = runs
+    measured = second[edge] / LOAD
+    assert abs(off_by(figures[device][figure], measured)) < 1, (figures[device][figure], measured)
