@@ -19,7 +19,7 @@ Findings
      - A pfet_01v8 pulling 250 fF low at tt_nom_27 is still at 0.711 V after 100 ns, so 80 % of its final voltage is never reached and no p-type device gets a dynamic-low figure.
      - high
      - Work on the distance from the start rail, take t80 at 0.8 of the final distance and extrapolate to half the supply. A waveform that never covers 80 % raises.
-     - Devices command part, not written yet (``extrapolate_half`` on rising and falling exponentials, a waveform short of 80 %, the pfet_01v8 point in the report).
+     - ``tests/test_devices.py`` (``extrapolate_half`` on rising and falling exponentials with t80 = tau ln 5, a pfet-like fall toward 0.711 V, a linear ramp, a waveform at 79.9 % of its swing until its last point, garbled waveforms). The pfet_01v8 point reads 25.72 kohm at tt_nom_27 in the devices table (run of 28917cb).
    * - 2, leakage that changes at the edge
      - An off pfet_01v8_lvt gate in zp_tgmux2_1 leaks about 25 nA before an A0 edge at ss_low_125 and nothing after it, so the charge grows with the window and never settles.
      - high
@@ -29,7 +29,7 @@ Findings
      - capga/Cox is 0.50 for a correct pfet_01v8 at tt_nom_27 because its channel is depleted over most of the swing, so a 0.6 floor rejects every pFET.
      - high
      - capga may not exceed Cox, with no lower bound. Cox is held to 8.32E-3 F/m^2 within 0.5 % for the nfet_01v8 card only, and capga of nfet_01v8 is held to a slow-ramp transient within 2 %.
-     - Devices command part, not written yet (all eight devices at tt_nom_27 and ss_low_n40, and the tox fault failing it).
+     - ``signoff run signoff/devices.toml`` (capga/Cox of all eight devices and Cox of nfet_01v8 at tt_nom_27, ss_low_125 and ff_high_n40, and the ``tox_nm_as_metres`` fault failing cox_nfet_01v8). ``tests/test_devices_sim.py`` holds nfet_01v8 against the slow ramp, and ``tests/test_devices.py`` a Cox just past 0.5 % on either side. The 27-corner run of Devices against the kit's IRSIM parameter files covers ss_low_n40.
    * - 4, NAND2 window exchange
      - Settled rise and fall charges of zp_nand2_1 between the same two states differ by 0.02 %, so exchanged windows give a plausible value.
      - high
@@ -74,7 +74,7 @@ Findings
      - The example asks for a pfet_01v8_lvt at L = 0.15 um, and every bin of that device starts at 0.35 um.
      - medium
      - The call raises ``GeometryError`` naming the 0.35 um minimum, and the README says why.
-     - Devices command part, not written yet (the exact call, expecting that error).
+     - ``tests/test_devices.py`` (the exact call, expecting the 0.35 um minimum in the error).
    * - 13, history of floating nodes
      - On zp_nand2_1 with B low, the first rising edge of A moves 2.527 fC and the edge after one cycle 2.616 fC, because the stack node starts from its leakage value.
      - medium

@@ -113,7 +113,8 @@ def devices_command(args):
     for path in kit_prm.histograms(every, Path(args.build, "devices", "kit")):
         progress(f"wrote {path}")
     if args.report:
-        Path(args.report).write_text(kit_prm.report(every, list(records), report_run(args)))
+        text = kit_prm.report(every, list(records), report_run(args))
+        Path(args.report).write_text(text + "\n".join(irsim.cox_summary(records)) + "\n")
         progress(f"wrote {args.report}")
     return 0
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cards, charge, corners, grids
+from . import cards, charge, corners, grids, ngspice
 from .resistance import crossing, extrapolate_half, t50
 from .simulator import CacheMiss, Simulator, fill, progress
 
@@ -303,7 +303,8 @@ def run(wanted, names, args):
         mine = [corner for corner in wanted if corner.process == process]
         if not mine:
             continue
-        raw = measure_process(process, mine, names, args)
+        # a second model load in one process takes several times as long as the first
+        raw = ngspice.isolated(measure_process, process, mine, names, args, label=f"devices at process {process}")
         for corner in mine:
             found = raw[corner.name]
             record = {"corner": corner.name, "process": corner.process, "level": corner.level, "temp": corner.temp,
@@ -363,3 +364,20 @@ def table(record, rows):
     for group in (NOT_RUN, LATER):
         out.append(f"not run, {next(iter(group.values()))}: {', '.join(group)}")
     return "\n".join(out)
+
+
+def cox_summary(records):
+    """Markdown lines: the least and greatest capga/Cox of each device over the corners run."""
+    out = ["", "capga/Cox over the corners run (the sign-off rows hold it at most 1 at three corners):", "",
+           "| device | Cox (F/m^2) | least capga/Cox | greatest capga/Cox |", "|---|---|---|---|"]
+    names = list(dict.fromkeys(name for record in records.values() for name in record["devices"]))
+    for name in names:
+        found = [(record["devices"][name]["capga_over_cox"], corner) for corner, record in records.items()
+                 if name in record["devices"] and record["devices"][name]["capga_over_cox"] is not None]
+        cox = next(iter(records.values()))["devices"][name]["cox"]
+        if not found:
+            out.append(f"| {name} | compared only | - | - |")
+            continue
+        low, high = min(found), max(found)
+        out.append(f"| {name} | {cox:.4e} | {low[0]:.3f} at {low[1]} | {high[0]:.3f} at {high[1]} |")
+    return out

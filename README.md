@@ -1,6 +1,6 @@
 # zinc-pins
 
-zinc-pins characterises our sky130A interface cells. It loads ngspice as a shared library, measures the terminal charge of each transistor over bias and geometry, and sums those charges into the pin capacitance of each cell. Delay and slew tables come from direct transient runs of the cell netlists. The output is Liberty with NLDM tables that OpenSTA times and Yosys maps to. A separate check runs fresh transistor-level charge runs on every pin and compares them with the summed capacitance.
+zinc-pins characterises our sky130A interface cells. It loads ngspice as a shared library, measures the terminal charge of each transistor over bias and geometry, and sums those charges into the pin capacitance of each cell. A devices command measures the figures of an IRSIM parameter file for eight sky130 devices at any of the 27 corners of the kit's parameter files. Delay and slew tables come from direct transient runs of the cell netlists. The output is Liberty with NLDM tables that OpenSTA times and Yosys maps to. A separate check runs fresh transistor-level charge runs on every pin and compares them with the summed capacitance.
 
 Each command loads the models once per process corner, in the parent process, into a deck that holds only the benches that command measures, and each analysis runs in a child forked from it. The device tables do not depend on any cell, so `zinc-pins tables` measures them into the cache and the cells and check commands read them from there. Raw simulator results are cached in build/cache/, and all post-processing runs afresh on every command. Pin method (sections One deck per command and corner, and Cache) explains the decks and the cache, and Cost of a corner gives the measured figures.
 
@@ -18,7 +18,7 @@ Each cell lives in cells/NAME/ with its SPICE netlist (kit pin names), a Verilog
 
 | tool | used for |
 |---|---|
-| Python 3.11 with numpy | the package |
+| Python 3.11 with numpy and matplotlib | the package, and the devices command's histograms |
 | ngspice built as a shared library (libngspice) | every simulation, found through ctypes or `ZINC_PINS_NGSPICE` |
 | sky130A in `$PDK_ROOT` | device models and the kit's Liberty header |
 | OpenSTA (`sta`) and Yosys | reading, timing and mapping the written Liberty |
@@ -36,15 +36,21 @@ against 9.4 s.
 
 ## Running
 
-The main job installs the package, measures the device tables at tt_nom_27, builds the library and checks it against direct runs:
+The main job installs the package, measures the device figures and the device tables at tt_nom_27, builds the library and checks it against direct runs:
 
 ```
-python3 -m pip install -e . && zinc-pins tables --corner tt --vdd nom --temp 27 && zinc-pins cells cells/ --corner tt --vdd nom --temp 27 -o lib/ && zinc-pins check lib/ --against direct
+python3 -m pip install -e . && zinc-pins devices --corner tt --vdd nom --temp 27 && zinc-pins tables --corner tt --vdd nom --temp 27 && zinc-pins cells cells/ --corner tt --vdd nom --temp 27 -o lib/ && zinc-pins check lib/ --against direct
 ```
 
 The cells and check commands stop with the tables command to run when a corner's tables are not in the cache. A cell that was built before is replayed from the cache, so adding a cell runs only the new cell's benches.
 
 The check compares the switching, held and Miller charge of every pin, edge and side state, and the values written in the library, with a bound of 5 % or 0.05 fF, whichever is larger. It reports under `gate:direct` and exits non-zero on any miss.
+
+The devices command prints a table of every figure at one corner, beside the kit's resistances, and writes build/devices/CORNER.json and histograms under build/devices/kit/. `--all-corners` runs the 27 corners with one model load per process corner. Device figures describes the benches, and Devices against the kit's IRSIM parameter files gives the comparison over the 27 corners.
+
+```
+zinc-pins devices --corner tt --vdd nom --temp 27
+```
 
 The tests install the test extra and run pytest:
 
@@ -54,7 +60,7 @@ python3 -m pip install -e '.[test]' && python3 -m pytest -q tests
 
 ## Sign-off
 
-We sign off with `signoff run signoff/zinc_pins.toml` from the repository root. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN failed only on rows of signoff/pending, which lists the cells, corners and parts that are not built yet.
+We sign off with `signoff run signoff/zinc_pins.toml` and `signoff run signoff/devices.toml` from the repository root. The second runs the devices command at the three locked corners and judges Cox and capga/Cox from what it prints. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN failed only on rows of signoff/pending, which lists the cells, corners and parts that are not built yet.
 
 The locked limits files in signoff/ must stay equal to their locked originals, and `signoff lock` compares them. Our own configuration adds the library, the netlists, the planted faults in tests/faults/ and a rebuilt view. That view compares the committed lib/zinc_pins__tt_027C_1v80.lib with the one that CI builds into build/lib/ from an empty cache, so the committed sample must be regenerated whenever its figures move by more than 1 %.
 
@@ -62,4 +68,14 @@ CI runs `.ci/run`, which installs what is missing, runs the tests, builds the li
 
 ## Python interface
 
-`zinc_pins.open` is not built yet.
+A session holds the device tables of one corner. It replays them from build/cache, where `zinc-pins tables` put them, or measures them with one model load.
+
+```python
+import zinc_pins
+s = zinc_pins.open(pdk="sky130A", corner="ff", vdd="high", temp=-40)
+c = s.gate_cap("pfet_01v8", w=1.0, l=0.15, vds=0.9)   # farads
+```
+
+`gate_cap` is the gate charge change of a gate swing over the whole supply at the given drain-source voltage, divided by the supply. Voltages are magnitudes for p-type devices. Only sky130A is supported, and any other kit name fails.
+
+`s.gate_cap("pfet_01v8_lvt", w=1.0, l=0.15, vds=0.9)` raises `GeometryError` naming the 0.35 um minimum. Every model bin of pfet_01v8_lvt starts at L = 0.35 um, so the models have nothing to say about a 0.15 um device, and we refuse the size rather than extrapolate. Sizes are checked against the lmin, lmax, wmin and wmax of the model cards, and then against the table's grid. Tables exist today for nfet_01v8 and pfet_01v8.
