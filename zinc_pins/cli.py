@@ -127,7 +127,7 @@ def report_run(args):
     except (OSError, subprocess.CalledProcessError):
         commit = "outside git"
     where = "--all-corners" if args.all_corners else f"--corner {args.corner} --vdd {args.vdd} --temp {args.temp}"
-    return f"`zinc-pins devices {where}` at {commit}, {args.jobs} jobs on {os.cpu_count()} cores"
+    return f"`zinc-pins devices {where}` at {commit}, {args.jobs} jobs on {len(os.sched_getaffinity(0))} cores"
 
 
 if __name__ == "__main__":
