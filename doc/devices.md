@@ -96,3 +96,9 @@ build/cache where `zinc-pins tables` put them, else measured with one model load
 vds)` returns farads: the gate charge change of a gate swing over the whole supply at that drain-source voltage,
 divided by the supply. Voltages are magnitudes for p-type devices. A size outside the device's model bins raises
 `GeometryError` naming the valid range, and a device with no table grid raises it too.
+
+## Cost
+
+The 27 corners took 319 s wall and 555 s of CPU on 2 cores, with three model loads (the run of bbd87c7 that made
+Devices against the kit's IRSIM parameter files). In .ci/run at bbd87c7 on 2 cores, the three sign-off
+corners took 77 s as three commands, each with one model load of 9 to 14 s.
