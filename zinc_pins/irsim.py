@@ -289,7 +289,7 @@ def measure_process(process, wanted, names, args):
             return raw
         except CacheMiss:
             pass
-    sim = Simulator(base, args.build, args.jobs, not args.no_cache, args.pdk, write_only=args.no_cache)
+    sim = Simulator(base, args.build, args.jobs, not args.no_cache, args.pdk)
     bench.add_to(sim)
     sim.load()
     progress(f"devices {', '.join(names)} at {', '.join(corner.name for corner in wanted)} in {sim.jobs} workers")
