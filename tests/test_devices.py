@@ -144,7 +144,7 @@ def test_gate_fit_recovers_known_figures():
 
 def test_junction_solve_recovers_known_figures():
     area, perimeter = 0.9e-15, 0.1e-15
-    pair = [area * ad + perimeter * pd for ad, pd in (irsim.diffusion(1.0, x) for x in irsim.JUNCTION)]
+    pair = [area * ad + perimeter * pd for ad, pd in irsim.junction_sets(1.0)]
     assert irsim.solve_junction(pair) == pytest.approx((area, perimeter), rel=1e-9)
 
 
@@ -274,3 +274,10 @@ def test_gate_cap_from_cached_tables(inverter_build):
     assert found["n"] == pytest.approx(found["by_hand"], rel=1e-12)
     # about 1 fF each for a 1 by 0.15 um device, positive in both senses
     assert 0.5e-15 < found["n"] < 2e-15 and 0.5e-15 < found["p"] < 2e-15
+
+
+def test_crossing_before_after_is_not_taken():
+    # the level is met exactly at 1 ns, before the search starts at 1.5 ns
+    time, volts = [0.0, 1e-9, 2e-9, 3e-9], [0.0, 0.9, 0.0, 1.8]
+    assert crossing(time, volts, 0.9, after=1.5e-9) == pytest.approx(2.5e-9)
+    assert crossing(time, volts, 0.9) == pytest.approx(1e-9)

@@ -27,7 +27,7 @@ def fet(name, device, nodes, area, perimeter):
 def deck():
     sizes = grids.diffusion(WIDTH)
     area, perimeter = sizes["ad"], sizes["pd"]
-    (area_a, perimeter_a), (area_b, perimeter_b) = (irsim.diffusion(WIDTH, extent) for extent in irsim.JUNCTION)
+    (area_a, perimeter_a), (area_b, perimeter_b) = irsim.junction_sets(WIDTH)
     ramp = f"pwl(0 0 {RAMP_START:g} 0 {RAMP_START + RAMP:g} {VDD:g})"
     return "\n".join([
         "* second simulations of the devices figures",
@@ -147,7 +147,7 @@ def test_static_resistance(runs, device):
 def test_drain_junction_difference(runs):
     figures, second = runs
     nfet = figures["nfet_01v8"]
-    (area_a, perimeter_a), (area_b, perimeter_b) = (irsim.diffusion(WIDTH, extent) for extent in irsim.JUNCTION)
+    (area_a, perimeter_a), (area_b, perimeter_b) = irsim.junction_sets(WIDTH)
     solved = nfet["capda"] * (area_a - area_b) + nfet["capdp"] * (perimeter_a - perimeter_b)
     charge_a, charge_b = second["junction"]
     ramp = (charge_a - charge_b) / VDD * 1e12

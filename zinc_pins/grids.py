@@ -15,10 +15,10 @@ BIAS_STEPS = 12
 BIAS_MARGIN_STEPS = 2
 
 
-def diffusion(w):
-    """ad, as, pd, ps for a single-finger device of width w (um)."""
-    area = round(w * DIFFUSION_UM, 6)
-    perimeter = round(2 * (w + DIFFUSION_UM), 6)
+def diffusion(w, extent=DIFFUSION_UM):
+    """ad, as, pd, ps for a single-finger device of width w (um), extent um of diffusion beyond the gate."""
+    area = round(w * extent, 6)
+    perimeter = round(2 * (w + extent), 6)
     return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
 
 

@@ -10,6 +10,7 @@ from . import cards, charge, corners, grids, ngspice
 from .resistance import crossing, extrapolate_half, t50
 from .simulator import CacheMiss, Simulator, fill, progress
 
+
 class DeviceError(ValueError):
     pass
 
@@ -98,8 +99,9 @@ def chosen(names):
     return list(dict.fromkeys(out))
 
 
-def diffusion(w, length):
-    return round(w * length, 6), round(2 * (w + length), 6)
+def junction_sets(width=WIDTH):
+    """(ad, pd) of the two junction sets."""
+    return [(sizes["ad"], sizes["pd"]) for sizes in (grids.diffusion(width, extent) for extent in JUNCTION)]
 
 
 def gate_sizes(device):
@@ -111,10 +113,10 @@ def device_text(device):
     rail = hi if device.ptype else "0"
     gates = []
     for index, (w, l) in enumerate(gate_sizes(device)):
-        area, perimeter = grids.diffusion(w)["ad"], grids.diffusion(w)["pd"]
+        sizes = grids.diffusion(w)
         gates.append(fill("irsim_gate.sp", device=d, index=index, rail=rail, w=f"{w:g}", l=f"{l:g}",
-                          ad=f"{area:g}", pd=f"{perimeter:g}").strip())
-    (ad_a, pd_a), (ad_b, pd_b) = (diffusion(WIDTH, length) for length in JUNCTION)
+                          ad=f"{sizes['ad']:g}", pd=f"{sizes['pd']:g}").strip())
+    (ad_a, pd_a), (ad_b, pd_b) = junction_sets()
     if device.ptype:
         fields = dict(junction=f"v({hi})*(1-v(jx))", step=f"v({hi})*(1-v(sx))", off_gate=hi,
                       static=f"0 0 st_{d} {hi}", well=f"ow_{d} sg_{d} {hi} {hi}", start_well="0",
@@ -225,8 +227,7 @@ def fit_gate(points):
 
 def solve_junction(pair, width=WIDTH):
     """capda (F/um^2) and capdp (F/um) from the two AD and PD sets."""
-    sets = [diffusion(width, length) for length in JUNCTION]
-    area, perimeter = np.linalg.solve(np.array(sets, dtype=float), np.array(pair, dtype=float))
+    area, perimeter = np.linalg.solve(np.array(junction_sets(width), dtype=float), np.array(pair, dtype=float))
     return float(area), float(perimeter)
 
 

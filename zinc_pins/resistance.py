@@ -19,18 +19,20 @@ def _checked(time, volts):
 
 
 def crossing(time, volts, level, after=None):
-    """First time the waveform reaches level at or after `after`, linear between points."""
+    """First time at or after `after` that the waveform reaches level, linear between points."""
     time, volts = _checked(time, volts)
-    start = 0 if after is None else int(np.searchsorted(time, after, side="left"))
+    begin = time[0] if after is None else after
     side = np.sign(volts - level)
-    if start > 0 and side[start - 1] == 0:
-        return float(time[start - 1])
-    for index in range(max(start, 1), len(time)):
-        if side[index] == 0:
+    for index in range(len(time)):
+        if time[index] < begin and (index + 1 == len(time) or time[index + 1] <= begin):
+            continue
+        if side[index] == 0 and time[index] >= begin:
             return float(time[index])
-        if side[index] != side[index - 1] and side[index - 1] != 0:
-            v0, v1 = volts[index - 1], volts[index]
-            return float(time[index - 1] + (level - v0) / (v1 - v0) * (time[index] - time[index - 1]))
+        if index + 1 < len(time) and side[index] != 0 and side[index + 1] != side[index]:
+            v0, v1 = volts[index], volts[index + 1]
+            at = float(time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index]))
+            if at >= begin:
+                return at
     where = "" if after is None else f" after {after:g} s"
     raise MeasurementError(f"the waveform never reaches {level:g} V{where}")
 
