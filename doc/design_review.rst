@@ -19,7 +19,7 @@ Findings
      - A pfet_01v8 pulling 250 fF low at tt_nom_27 is still at 0.711 V after 100 ns, so 80 % of its final voltage is never reached and no p-type device gets a dynamic-low figure.
      - high
      - Work on the distance from the start rail, take t80 at 0.8 of the final distance and extrapolate to half the supply. A waveform that never covers 80 % raises.
-     - ``tests/test_devices.py`` (``extrapolate_half`` on rising and falling exponentials with t80 = tau ln 5, a pfet-like fall toward 0.711 V, a linear ramp, a waveform at 79.9 % of its swing until its last point, garbled waveforms). The pfet_01v8 point reads 25.72 kohm at tt_nom_27 in the devices table (run of 28917cb).
+     - ``tests/test_devices.py`` (``extrapolate_half`` on rising and falling exponentials with t80 = tau ln 5, a pfet-like fall toward 0.711 V, a linear ramp, a waveform at 79.9 % of its swing until its last point, garbled waveforms). The pfet_01v8 point reads 25.72 kohm at tt_nom_27 in the devices table (devices step of .ci/run at d195411).
    * - 2, leakage that changes at the edge
      - An off pfet_01v8_lvt gate in zp_tgmux2_1 leaks about 25 nA before an A0 edge at ss_low_125 and nothing after it, so the charge grows with the window and never settles.
      - high

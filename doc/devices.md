@@ -56,7 +56,7 @@ device into (lmin <= L < lmax and wmin <= W < wmax). The nfet_01v8 card gives 4.
 0.06 % above the reference's 8.32E-3 F/m^2. That device is held within 0.5 %. The others are reported beside the
 reference figure: the pFET cards carry 4.23E-9 m (1.9 % below), and the thick-oxide cards 1.16E-8 and 1.175E-8 m.
 A card whose toxe is an expression or missing gets no Cox, and the report says "compared only" for it. No card of
-the eight devices does that today. capga/Cox lies between 0.51 (pfet_01v8) and 0.88 (nfet_g5v0d10v5) at tt_nom_27,
+the eight devices does that today. capga/Cox lies between 0.51 (pfet_01v8) and 0.88 (nfet_g5v0d10v5) at tt_nom_27 (devices step of .ci/run at d195411),
 well below 1, because the channel of a device spends part of the 0 to V swing in depletion.
 
 ## Against the kit's parameter files
@@ -66,10 +66,10 @@ the file for its corner at run time and prints ours beside the kit's. A missing 
 path. Each run writes a histogram of the relative errors per figure and type under build/devices/kit/, and
 `--report FILE` writes the summary that Devices against the kit's IRSIM parameter files holds.
 
-The pull resistances agree with the kit's at tt_nom_27 within 6 %. Two differences are known. The kit's files were
+The pull resistances agree with the kit's at tt_nom_27 within 6 % in the devices step of .ci/run at d195411. Two differences are known. The kit's files were
 generated with the models of libs.tech/ngspice (the reference, section NOTES), and we load libs.tech/combined as the
 sign-off tool does. The README gives how far those two sets differ for zp_inv_1. The kit's static figure is also
-not V / Ids at Vgs = Vds = V: ours for nfet_05v0_nvt is 9.55 kohm at tt_nom_27 against the kit's 2.05 kohm, below
+not V / Ids at Vgs = Vds = V: ours for nfet_05v0_nvt is 9.55 kohm at tt_nom_27 (the same run) against the kit's 2.05 kohm, below
 its own dynamic-low of 4.96 kohm. The sign-off figure kit_prm_median_error_pct takes the median |error| of the
 static and pull figures at one corner. It is a stretch row and gates nothing.
 
