@@ -11,8 +11,13 @@ from pathlib import Path
 
 from zinc_pins import cli, ngspice
 
+try:
+    from zinc_pins import models
+except ImportError:
+    models = None    # code before the cut model file
+
 ROOT = Path(__file__).resolve().parent.parent
-PHASES = ("load", "tables", "operating points", "direct", "delay")
+PHASES = ("cut", "load", "tables", "operating points", "direct", "delay")
 KEYWORDS = (("tables", ("device table", "junction sweep", "overlap ramp", "table ")),
             ("operating points", ("summation op",)),
             ("direct", ("direct op", "direct transient")),
@@ -71,7 +76,16 @@ def instrument(records):
                "points": self.points, "instances": decks.get(self.deck, -1), "name": name})
         return out
 
+    def timed_cut(*arguments, cut=models and models.write_cut):
+        wall, cpu = time.time(), time.process_time()
+        out = cut(*arguments)
+        write({"phase": "cut", "start": wall, "end": time.time(), "cpu": time.process_time() - cpu,
+               "points": 0, "instances": 0, "name": str(out)})
+        return out
+
     ngspice.Session.load, ngspice.Session.analysis = timed_load, timed_analysis
+    if models:
+        models.write_cut = timed_cut
 
 
 def summary(records, wall, keep=None):

@@ -8,7 +8,7 @@ import pytest
 
 from conftest import CELLS, zinc_pins
 from zinc_pins import cache, corners, grids, ngspice
-from zinc_pins.delay import DelayError
+from zinc_pins.delay import DelayBench, DelayError
 from zinc_pins.devices import BENCH, TableBench, group
 from zinc_pins.flow import FlowError, by_groups
 from zinc_pins.netlist import read_cell
@@ -88,13 +88,25 @@ def test_failed_run_is_not_cached(tmp_path, monkeypatch):
 
 # op bench
 
-def test_op_bench_is_two_instances_a_cell():
+def test_op_bench_is_one_host_a_cell():
     nand = read_cell(CELLS / "zp_nand2_1")
     bench = OpBench([nand], 1.8)
     lines = bench.lines().split("\n")
-    assert len([line for line in lines if line.startswith("xs")]) == 2
+    assert len([line for line in lines if line.startswith("xs")]) == 1
     assert "vop vop 0 dc 0" in lines
     assert all(line.endswith("dc 0") for line in lines if line.startswith("vs"))
+    assert "rs0_hold_y s0_y s0_hold_y 1e+18" in lines
+
+
+def test_cells_deck_is_a_delay_bench_an_arc_with_hosts():
+    # zp_inv_1 has one arc and zp_nand2_1 two; each cell's first bench hosts its operating points
+    cells = [read_cell(CELLS / "zp_inv_1"), read_cell(CELLS / "zp_nand2_1")]
+    bench = DelayBench(cells, 1.8, {}, [1e-11])
+    lines = bench.lines().split("\n")
+    assert [line.split()[0] for line in lines if line.startswith("x")] == ["xt0", "xt1", "xt2"]
+    assert [line.split()[0] for line in lines if line.startswith("r")] == ["rt0_hold_y", "rt1_hold_y"]
+    assert bench.hosts == {"zp_inv_1": "t0", "zp_nand2_1": "t1"}
+    assert OpBench(cells, 1.8, hosts=bench.hosts).lines() == ""
 
 
 # workers

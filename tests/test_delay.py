@@ -9,8 +9,8 @@ import pytest
 from conftest import CELLS, ROOT
 from zinc_pins import delay, kit, liberty
 from zinc_pins.corners import parse
-from zinc_pins.delay import (KINDS, SLOTS, Arc, DelayBench, DelayError, bilinear, characterise, chunks, crossing,
-                             crossing_loads, halfway, least_loads, refine, slew_index)
+from zinc_pins.delay import (KINDS, Arc, DelayBench, DelayError, bilinear, characterise, crossing_loads, crossings,
+                             edge_times, halfway, least_loads, refine, simulate, slew_index)
 from zinc_pins.liberty import KIT_SLEW_CELL, LibertyError, kit_slew_index
 from zinc_pins.netlist import read_cell
 
@@ -126,11 +126,45 @@ RAMP_TIME = np.linspace(0.0, 1e-9, 11)
     (1.8 * RAMP_TIME / 1e-9, 1.9, True, None),
 ])
 def test_crossing_on_a_sampled_ramp(volts, level, rising, expected):
-    found = crossing(RAMP_TIME, volts, level, rising)
+    found = crossings(RAMP_TIME, volts, level, rising)
     if expected is None:
-        assert found is None
+        assert len(found) == 0
     else:
-        assert found == pytest.approx(expected, rel=1e-9, abs=0)
+        assert found == pytest.approx([expected], rel=1e-9, abs=0)
+
+
+# a fall that dips past 1.44 V and back (0.2 to 0.4 ns), then falls through every threshold from 1.0 ns
+DIP_TIME = np.array([0.0, 0.2, 0.3, 0.4, 1.0, 1.6, 2.0]) * 1e-9
+DIP_VOLTS = np.array([1.8, 1.8, 1.2, 1.8, 1.8, 0.0, 0.0])
+
+
+def test_every_crossing_in_order():
+    assert crossings(DIP_TIME, DIP_VOLTS, 1.44, False) == pytest.approx([0.26e-9, 1.12e-9], rel=1e-9, abs=0)
+    assert crossings(DIP_TIME, DIP_VOLTS, 1.44, True) == pytest.approx([0.34e-9], rel=1e-9, abs=0)
+
+
+def test_edge_after_a_dip_across_the_first_threshold():
+    found = edge_times(DIP_TIME, DIP_VOLTS, (1.44, 0.9, 0.36), False, 0.1e-9, "dip", "fall")
+    assert found == pytest.approx([1.12e-9, 1.3e-9, 1.48e-9], rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("time, volts, match", [
+    (DIP_TIME, np.minimum(DIP_VOLTS + 0.5, 1.8), "never makes its fall past 0.36 V before 2 ns"),
+    (DIP_TIME[:0], DIP_VOLTS[:0], "never makes its fall past 1.44 V"),
+    (np.array([0.0, 1.0, 2.0, 3.0]) * 1e-9, np.array([1.8, 0.0, 1.8, 1.2]), "out of order"),
+])
+def test_edge_that_never_completes_raises(time, volts, match):
+    with pytest.raises(DelayError, match=match):
+        edge_times(time, volts, (1.44, 0.9, 0.36), False, 0.1e-9, "dip", "fall")
+
+
+def test_run_past_its_stop_raises():
+    bench = inverter_bench()
+    time = np.array([0.0, 0.2, 0.4, 0.6]) * 1e-9
+    volts = np.array([1.8, 1.8, 0.3, 0.2])
+    with pytest.raises(DelayError, match="ran on past its stop at 0.4 ns"):
+        bench.stopped(time, {ARC: volts}, True)
+    bench.stopped(time[:3], {ARC: volts[:3]}, True)
 
 
 ARC = Arc("zp_inv_1", "A", "Y", (), "negative_unate")
@@ -189,19 +223,29 @@ def test_least_load_over_arcs(order):
     assert found[("Y", "cell")] == pytest.approx(160e-15, rel=1e-9, abs=0)
 
 
-# bench and load limits
+# bench and transients
 
 class WaveSim:
-    """Stands in for ngspice: every output is its input ramp inverted, with no delay."""
+    """Stands in for ngspice: every output is its input ramp inverted, with no delay, cut at the stop."""
 
     corner = parse("tt")
 
-    def run(self, label, commands, saves):
-        pwl = [float(value) for value in re.search(r"= \[(.*)\]", commands[0])[1].split()]
+    def __init__(self):
+        self.commands = []
+
+    def run(self, label, commands, saves, complete=False):
+        self.commands.append(commands)
+        driven = [command for command in commands if "[pwl]" in command and "[ 0 0 1 0 ]" not in command]
+        pwl = [float(value) for value in re.search(r"= \[(.*)\]", driven[0])[1].split()]
         end = float(commands[-1].split()[2])
         time = np.linspace(0, end, 4001)
         wave = self.corner.vdd - np.interp(time, pwl[0::2], pwl[1::2])
-        return {"time": time} | {name: wave for name in saves[1:]}
+        stop = [command for command in commands if command.startswith("stop")][0]
+        past = np.ones(len(time), dtype=bool)
+        for node, sign, level in re.findall(r"when (v\(\S+\)) ([<>]) (\S+)", stop):
+            past &= (wave > float(level)) if sign == ">" else (wave < float(level))
+        last = int(np.argmax(past)) if past.any() else len(time) - 1
+        return {"time": time[:last + 1]} | {name: wave[:last + 1] for name in saves[1:]}
 
 
 def inverter_bench():
@@ -210,17 +254,78 @@ def inverter_bench():
     return DelayBench([read_cell(CELLS / "zp_inv_1")], corner.vdd, thresholds, [0.02e-9, 0.1e-9, 0.5e-9])
 
 
-def test_more_loads_than_slots_raises():
-    loads = {("Y", "zp_inv_1"): [(k + 1) * 1e-15 for k in range(SLOTS + 1)]}
-    with pytest.raises(DelayError, match=f"{SLOTS + 1} loads, more than {SLOTS} slots"):
-        inverter_bench().transient(WaveSim(), 0.1e-9, loads, 2e-9)
+def two_cell_bench():
+    corner = WaveSim.corner
+    thresholds = dict(liberty.kit_header(corner.process, corner.vdd, corner.temp).thresholds)
+    cells = [read_cell(CELLS / "zp_inv_1"), read_cell(CELLS / "zp_nand2_1")]
+    return DelayBench(cells, corner.vdd, thresholds, [0.02e-9, 0.1e-9, 0.5e-9])
 
 
-def test_as_many_loads_as_slots_pass():
-    loads = [(k + 1) * 1e-15 for k in range(SLOTS)]
-    found = inverter_bench().transient(WaveSim(), 0.1e-9, {("Y", "zp_inv_1"): loads}, 2e-9)
-    assert sorted(load for _, load in found) == loads
-    assert all(abs(value["cell_fall"]) < 1e-12 for value in found.values())
+@pytest.mark.parametrize("input_rises, kind", [(True, "fall"), (False, "rise")])
+def test_transient_measures_one_edge_and_stops(input_rises, kind):
+    sim = WaveSim()
+    found = inverter_bench().transient(sim, 0.1e-9, input_rises, {("Y", "zp_inv_1"): 5e-15}, 2e-9)
+    assert set(found) == {(ARC, 5e-15)}
+    assert set(found[(ARC, 5e-15)]) == {f"cell_{kind}", f"{kind}_transition"}
+    assert abs(found[(ARC, 5e-15)][f"cell_{kind}"]) < 1e-12
+    assert found[(ARC, 5e-15)][f"{kind}_transition"] == pytest.approx(0.1e-9, rel=1e-2)
+    stop = [command for command in sim.commands[0] if command.startswith("stop")]
+    sign, level = (">", 1.44) if kind == "rise" else ("<", 0.36)
+    assert stop == [f"stop when v(t0_y) {sign} {level:.9g}"]
+    # the input starts at its level before the edge, at the operating point, with no edge before it
+    start, finish = ("0", "1.8") if input_rises else ("1.8", "0")
+    assert f"alter @vt0_a[pwl] = [ 0 {start} 2e-10 {start} 3.66667e-10 {finish} ]" in sim.commands[0]
+
+
+def test_transient_sets_every_bench_and_drives_those_it_measures():
+    sim = WaveSim()
+    bench = two_cell_bench()
+    found = bench.transient(sim, 0.1e-9, True, {("Y", "zp_nand2_1"): 3e-15}, 2e-9)
+    assert {arc.cell for arc, _ in found} == {"zp_nand2_1"} and len(found) == 2
+    altered = [command for command in sim.commands[0] if command.startswith("alter")]
+    assert altered == ["alter @vt0_a[pwl] = [ 0 0 1 0 ]", "alter ct0_load = 1e-15",
+                       "alter @vt1_a[pwl] = [ 0 0 2e-10 0 3.66667e-10 1.8 ]", "alter ct1_load = 3e-15",
+                       "alter @vt2_b[pwl] = [ 0 0 2e-10 0 3.66667e-10 1.8 ]", "alter ct2_load = 3e-15"]
+
+
+def test_transient_with_no_load_raises():
+    with pytest.raises(DelayError, match="no load"):
+        inverter_bench().transient(WaveSim(), 0.1e-9, True, {}, 2e-9)
+
+
+class Recorder:
+    """Records simulate's transients: (slew, input edge, {output: load})."""
+
+    def __init__(self):
+        self.runs = []
+
+    def transient(self, sim, slew, input_rises, loads, settle):
+        self.runs.append((slew, input_rises, dict(loads)))
+        return {}
+
+
+def test_simulate_runs_a_transient_per_slew_edge_and_load_position():
+    # output a has three loads and b two at the fast slew; only b runs at the slow one
+    recorder = Recorder()
+    loads = {("Y", "a"): [1e-15, 2e-15, 3e-15], ("Y", "b"): [5e-15, 6e-15]}
+    simulate(None, recorder, lambda function, tasks: [function(task) for task in tasks],
+             {"a": [1e-11], "b": [1e-11, 2e-11]}, loads, 8e-9)
+    expected = [(1e-11, {("Y", "a"): 1e-15, ("Y", "b"): 5e-15}), (1e-11, {("Y", "a"): 2e-15, ("Y", "b"): 6e-15}),
+                (1e-11, {("Y", "a"): 3e-15}), (2e-11, {("Y", "b"): 5e-15}), (2e-11, {("Y", "b"): 6e-15})]
+    for edge in (True, False):
+        found = [(slew, part) for slew, input_rises, part in recorder.runs if input_rises == edge]
+        assert sorted(found, key=repr) == sorted(expected, key=repr)
+    assert len(recorder.runs) == 2 * len(expected)
+
+
+def test_simulate_skips_known_points():
+    recorder = Recorder()
+    loads = {("Y", "a"): [1e-15, 2e-15, 3e-15]}
+    known = {(1e-11, ("Y", "a"), 1e-15), (1e-11, ("Y", "a"), 3e-15)}
+    simulate(None, recorder, lambda function, tasks: [function(task) for task in tasks], {"a": [1e-11]}, loads,
+             8e-9, known)
+    assert sorted(recorder.runs, key=lambda run: run[1]) == [(1e-11, False, {("Y", "a"): 2e-15}),
+                                                            (1e-11, True, {("Y", "a"): 2e-15})]
 
 
 MAX_TRANSITION = 1e-9
@@ -264,14 +369,17 @@ class PlaneBench:
     arcs = [ARC]
     kit_slews = [0.02e-9, 0.1e-9, 0.5e-9]
 
-    def transient(self, sim, slew, loads, settle):
-        out = {}
-        for load in loads[("Y", "zp_inv_1")]:
-            value = 2e-12 + 0.3 * slew + 1e3 * load
-            out[(ARC, load)] = {"cell_rise": value, "cell_fall": value,
-                                "rise_transition": MAX_TRANSITION * load / 100e-15,
-                                "fall_transition": MAX_TRANSITION * load / 120e-15}
-        return out
+    def transient(self, sim, slew, input_rises, loads, settle):
+        load = loads[("Y", "zp_inv_1")]
+        return {(ARC, load): plane(slew, load, input_rises)}
+
+
+def plane(slew, load, input_rises):
+    """One edge's figures: delays planar in slew and load, transitions reaching MAX_TRANSITION at 100 and 120 fF."""
+    value = 2e-12 + 0.3 * slew + 1e3 * load
+    if input_rises:
+        return {"cell_fall": value, "fall_transition": MAX_TRANSITION * load / 120e-15}
+    return {"cell_rise": value, "rise_transition": MAX_TRANSITION * load / 100e-15}
 
 
 def missing_rounds(count, calls):
@@ -384,17 +492,10 @@ class TwoCellBench(PlaneBench):
     def __init__(self):
         self.runs = []
 
-    def transient(self, sim, slew, loads, settle):
-        self.runs.append((slew, {key: list(values) for key, values in loads.items()}))
-        out = {}
-        for (output, cell), values in loads.items():
-            arc = ARC if cell == "zp_inv_1" else OTHER
-            for load in values:
-                value = 2e-12 + 0.3 * slew + 1e3 * load
-                out[(arc, load)] = {"cell_rise": value, "cell_fall": value,
-                                    "rise_transition": MAX_TRANSITION * load / 100e-15,
-                                    "fall_transition": MAX_TRANSITION * load / 120e-15}
-        return out
+    def transient(self, sim, slew, input_rises, loads, settle):
+        self.runs.append((slew, dict(loads)))
+        return {(ARC if cell == "zp_inv_1" else OTHER, load): plane(slew, load, input_rises)
+                for (output, cell), load in loads.items()}
 
 
 @pytest.mark.parametrize("missing", ["zp_inv_1", "zp_nand2_1"])
@@ -413,7 +514,8 @@ def test_a_cells_miss_adds_slews_to_that_cell_alone(monkeypatch, missing):
     moved, kept = (ARC, OTHER) if missing == "zp_inv_1" else (OTHER, ARC)
     assert tables[kept]["slews"] == index
     assert tables[moved]["slews"] == sorted(index + [halfway(index)[0]])
-    first = 4 + len(set(index) | set(halfway(index)))    # two ladders of two transients, then round one
+    # two ladders of 24 loads, then round one at 17 loads, each load position at both edges
+    first = 2 * 2 * delay.LADDER_POINTS + 2 * 17 * len(set(index) | set(halfway(index)))
     assert all(set(loads) == {("Y", "zp_inv_1"), ("Y", "zp_nand2_1")} for slew, loads in bench.runs[:first])
     assert len(bench.runs) > first
     assert all(set(loads) == {(moved.output, moved.cell)} for slew, loads in bench.runs[first:])
@@ -432,16 +534,3 @@ def test_rounds_error_names_the_missing_cell(monkeypatch):
     bench = TwoCellBench()
     with pytest.raises(DelayError, match=r"tables of zp_inv_1 still miss .*zp_inv_1"):
         characterise(SimpleNamespace(corner=parse("tt")), bench, MAX_TRANSITION)
-
-
-def test_ladder_splits_over_slots_and_spare_slots_stay_still():
-    bench = inverter_bench()
-    sim = WaveSim()
-    sim.run = lambda label, commands, saves, run=sim.run: sim.__dict__.setdefault("commands", []).append(commands) or run(
-        label, commands, saves)
-    loads = [(k + 1) * 1e-15 for k in range(3)]
-    bench.transient(sim, 0.1e-9, {("Y", "zp_inv_1"): loads}, 2e-9)
-    altered = [command for command in sim.commands[0] if command.startswith("alter")]
-    assert len(altered) == 2 * len(loads)
-    parts = chunks({("Y", "zp_inv_1"): list(delay.LADDER)})
-    assert [len(part[("Y", "zp_inv_1")]) for part in parts] == [SLOTS, delay.LADDER_POINTS - SLOTS]

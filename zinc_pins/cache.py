@@ -4,44 +4,12 @@ import hashlib
 import io
 import json
 import os
-import re
 import tempfile
-from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
 FORMAT = 2
-
-
-@lru_cache(maxsize=None)
-def file_digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
-def included_files(library, section):
-    """Every file that `.lib library section` reads, in order."""
-    library = Path(library)
-    text = library.read_text(errors="replace")
-    found = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", text, re.S | re.M | re.I)
-    if not found:
-        raise FileNotFoundError(f"{library} has no section {section}")
-    files = [library]
-    for line in found[1].split("\n"):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".include":
-            files.append(library.parent / words[1].strip("\"'"))
-        elif words[0].lower() == ".lib" and len(words) >= 3:
-            files += included_files(library.parent / words[1].strip("\"'"), words[2])
-    return files
-
-
-@lru_cache(maxsize=None)
-def model_digest(library, section):
-    digests = [f"{path.name}:{file_digest(path)}" for path in included_files(library, section)]
-    return hashlib.sha256("\n".join(digests).encode()).hexdigest()
 
 
 def key(deck, commands, models, version):

@@ -6,14 +6,14 @@ import numpy as np
 
 from . import logic
 from .simulator import fill, progress
-from .summation import port_node
+from .summation import hold_lines, port_node
 
 LOAD_COUNT = 9
-SLOTS = 2 * LOAD_COUNT - 1    # a round's loads and their halfway points
 LIGHTEST = 0.5e-15
 LADDER_POINTS = 24
 LADDER = np.geomspace(1e-15, 600e-15, LADDER_POINTS)
 START = 0.2e-9
+STILL, LOADED = "0 0 1 0", 1e-15    # a bench's pin source and load as loaded
 ERROR_PCT, ERROR_S = 4.0, 1.6e-12     # inside the sign-off's 5 % or 2 ps between points
 ROUNDS = 3
 
@@ -58,91 +58,138 @@ def slew_index(kit_slews):
     return sorted(kit + [middles[k] for k in widest])
 
 
+def ramp_of(slew, thresholds):
+    return slew / ((thresholds["slew_upper_threshold_pct_rise"] - thresholds["slew_lower_threshold_pct_rise"]) / 100)
+
+
+def step_of(ramp):
+    return min(max(ramp / 10, 1e-12), 20e-12)
+
+
 class DelayBench:
-    """Arcs times load slots; every slot of every arc is driven in each transient."""
+    """One bench an arc; a transient drives every bench it measures at one slew and input edge.
+
+    The first bench of each cell also hosts the cell's summation operating points, with a hold element on each
+    output.
+    """
 
     def __init__(self, cells, vdd, thresholds, kit_slews):
         self.vdd, self.thresholds, self.kit_slews = vdd, thresholds, list(kit_slews)
         self.cells = {cell.name: cell for cell in cells}
         self.arcs = [arc for cell in cells for arc in arcs(cell)]
-        self.members = [(f"t{k}_{slot}", arc, slot) for k, arc in enumerate(self.arcs) for slot in range(SLOTS)]
+        self.benches = {arc: f"t{k}" for k, arc in enumerate(self.arcs)}
+        self.hosts = {}
+        for arc in self.arcs:
+            self.hosts.setdefault(arc.cell, self.benches[arc])
 
     def lines(self):
         out = []
-        for bench, arc, slot in self.members:
+        for arc, bench in self.benches.items():
             cell = self.cells[arc.cell]
             sources = [f"v{bench}_{pin.lower()} {port_node(bench, pin)} 0 dc {dict(arc.side)[pin] * self.vdd:g}"
                        for pin in cell.inputs if pin != arc.pin]
-            sources.append(f"v{bench}_{arc.pin.lower()} {port_node(bench, arc.pin)} 0 dc 0 pwl(0 0 1 0)")
+            sources.append(f"v{bench}_{arc.pin.lower()} {port_node(bench, arc.pin)} 0 dc 0 pwl({STILL})")
+            if self.hosts[arc.cell] == bench:
+                sources += hold_lines(bench, cell)
             out.append(fill("delay_bench.sp", bench=bench, cell=cell.name, sources="\n".join(sources),
-                            output=port_node(bench, arc.output),
+                            output=port_node(bench, arc.output), load=f"{LOADED:g}",
                             nodes=" ".join(port_node(bench, port) for port in cell.ports)).strip())
         return "\n".join(out)
 
-    def timing(self, slew, settle):
-        ramp = slew / ((self.thresholds["slew_upper_threshold_pct_rise"] - self.thresholds["slew_lower_threshold_pct_rise"]) / 100)
-        first = START
-        second = first + ramp + settle
-        return ramp, first, second, second + ramp + settle
+    def output_rises(self, arc, input_rises):
+        function = self.cells[arc.cell].functions[arc.output]
+        side = dict(arc.side)
+        low, high = logic.evaluate(function, side | {arc.pin: 0}), logic.evaluate(function, side | {arc.pin: 1})
+        if low == high:
+            raise DelayError(f"{arc.cell} {arc.pin}->{arc.output} when {arc.when}: the output does not follow the pin")
+        return (high > low) == input_rises
 
-    def transient(self, sim, slew, loads, settle):
-        """{(arc, load): {"cell_rise": s, ...}} for one input slew; loads is {(output, cell): [F]}.
+    def levels(self, kind):
+        """The output's thresholds (V) in the order an edge of that kind crosses them."""
+        t = self.thresholds
+        lower = self.vdd * t[f"slew_lower_threshold_pct_{kind}"] / 100
+        upper = self.vdd * t[f"slew_upper_threshold_pct_{kind}"] / 100
+        middle = self.vdd * t[f"output_threshold_pct_{kind}"] / 100
+        return (lower, middle, upper) if kind == "rise" else (upper, middle, lower)
 
-        A slot with no load of its own is left as loaded, with its input still, so it adds nothing to the time step.
+    def transient(self, sim, slew, input_rises, loads, settle):
+        """{(arc, load): {"cell_rise": s, "rise_transition": s} or the fall pair} of one slew and input edge.
+
+        loads is {(output, cell): F}; every arc on those outputs is measured, and the benches of other arcs keep
+        their inputs still. The run starts at its operating point and stops at the first accepted point where every
+        measured output is past its last threshold.
         """
-        ramp, first, second, end = self.timing(slew, settle)
-        vdd = sim.corner.vdd
-        wave = f"0 0 {first:.6g} 0 {first + ramp:.6g} {vdd:.6g} {second:.6g} {vdd:.6g} {second + ramp:.6g} 0"
-        commands, measured = [], []
-        for bench, arc, slot in self.members:
-            values = loads.get((arc.output, arc.cell), [])
-            if len(values) > SLOTS:
-                raise DelayError(f"{len(values)} loads, more than {SLOTS} slots")
-            if slot >= len(values):
-                continue
-            commands.append(f"alter @v{bench}_{arc.pin.lower()}[pwl] = [ {wave} ]")
-            commands.append(f"alter c{bench}_load = {values[slot]:.6g}")
-            measured.append((bench, arc, values[slot]))
+        ramp = ramp_of(slew, self.thresholds)
+        step = step_of(ramp)
+        start, finish = (0, self.vdd) if input_rises else (self.vdd, 0)
+        wave = f"0 {start:.6g} {START:.6g} {start:.6g} {START + ramp:.6g} {finish:.6g}"
+        measured = [(arc, loads[(arc.output, arc.cell)]) for arc in self.arcs if (arc.output, arc.cell) in loads]
         if not measured:
             raise DelayError("a delay transient with no load")
-        step = min(max(ramp / 10, 1e-12), 20e-12)
-        commands.append(f"tran {step:.6g} {end:.6g} 0 {step:.6g}")
-        saves = ["time"] + [f"v({port_node(bench, arc.output)})" for bench, arc, load in measured]
-        found = sim.run(f"delay transient slew {slew * 1e12:.4g} ps", commands, saves)
+
+        # every bench is set, so the run does not depend on what ran before it in the same process
+        commands, conditions = [], []
+        for arc, bench in self.benches.items():
+            load = loads.get((arc.output, arc.cell))
+            commands.append(f"alter @v{bench}_{arc.pin.lower()}[pwl] = [ {wave if load else STILL} ]")
+            commands.append(f"alter c{bench}_load = {load or LOADED:.6g}")
+            if load:
+                rises = self.output_rises(arc, input_rises)
+                last = self.levels("rise" if rises else "fall")[-1]
+                conditions.append(f"when v({port_node(bench, arc.output)}) {'>' if rises else '<'} {last:.9g}")
+        commands.append("stop " + " ".join(conditions))
+        commands.append(f"tran {step:.6g} {START + ramp + settle:.6g} 0 {step:.6g}")
+        saves = ["time"] + list(dict.fromkeys(f"v({port_node(self.benches[arc], arc.output)})" for arc, _ in measured))
+        edge = "rising" if input_rises else "falling"
+        found = sim.run(f"delay transient slew {slew * 1e12:.4g} ps, {edge} input, "
+                        f"{', '.join(f'{load * 1e15:.4g} fF' for load in sorted(set(loads.values())))}",
+                        commands, saves, complete=True)
         time = found["time"]
+        outputs = {arc: found[f"v({port_node(self.benches[arc], arc.output)})"] for arc, _ in measured}
+        half = START + ramp / 2
         out = {}
-        for bench, arc, load in measured:
-            volts = found[f"v({port_node(bench, arc.output)})"]
-            out[(arc, load)] = self.measure(time, volts, arc, vdd, (first, first + ramp / 2),
-                                            (second, second + ramp / 2), end, bench)
+        for arc, load in measured:
+            rises = self.output_rises(arc, input_rises)
+            kind = "rise" if rises else "fall"
+            label = f"{arc.cell} {arc.pin}->{arc.output} ({self.benches[arc]}, {load * 1e15:.4g} fF)"
+            first, middle, last = edge_times(time, outputs[arc], self.levels(kind), rises, START, label, kind)
+            out[(arc, load)] = {f"cell_{kind}": middle - half,
+                                f"{kind}_transition": abs(last - first) / self.thresholds.get("slew_derate", 1.0)}
+        self.stopped(time, outputs, input_rises)
         return out
 
-    def measure(self, time, volts, arc, vdd, first, second, end, bench):
-        """Input rises at first and falls at second: (ramp start, 50 % time) each. A delay may be negative."""
-        t = self.thresholds
-        out = {}
-        for (begin, at), stop, input_rises in ((first, second[0], True), (second, end, False)):
-            output_rises = input_rises == (arc.sense == "positive_unate")
-            kind = "rise" if output_rises else "fall"
-            window = (time >= begin - 1e-15) & (time <= stop)
-            middle = crossing(time[window], volts[window], vdd * t[f"output_threshold_pct_{kind}"] / 100, output_rises)
-            lower = crossing(time[window], volts[window], vdd * t[f"slew_lower_threshold_pct_{kind}"] / 100, output_rises)
-            upper = crossing(time[window], volts[window], vdd * t[f"slew_upper_threshold_pct_{kind}"] / 100, output_rises)
-            if None in (middle, lower, upper):
-                raise DelayError(f"{arc.cell} {arc.pin}->{arc.output} ({bench}): the output never makes its {kind} "
-                                 f"before {stop * 1e9:.3g} ns")
-            out[f"cell_{kind}"] = middle - at
-            out[f"{kind}_transition"] = abs(upper - lower) / self.thresholds.get("slew_derate", 1.0)
-        return out
+    def stopped(self, time, outputs, input_rises):
+        """The run must end where the stop first holds, not after it."""
+        past = np.ones(len(time), dtype=bool)
+        for arc, volts in outputs.items():
+            rises = self.output_rises(arc, input_rises)
+            last = self.levels("rise" if rises else "fall")[-1]
+            past &= (volts > last) if rises else (volts < last)
+        if len(time) > 1 and past[-2]:
+            raise DelayError(f"the transient ran on past its stop at {time[np.argmax(past)] * 1e9:.4g} ns")
 
 
-def crossing(time, volts, level, rising):
+def edge_times(time, volts, levels, rising, begin, label, kind):
+    """Times of the last crossing of each level at or after begin, in the order given; a level never crossed raises."""
+    found = []
+    for level in levels:
+        times = crossings(time, volts, level, rising)
+        times = times[times >= begin]
+        if not len(times):
+            end = time[-1] if len(time) else begin
+            raise DelayError(f"{label}: the output never makes its {kind} past {level:.4g} V before {end * 1e9:.4g} ns")
+        found.append(float(times[-1]))
+    if not (found[0] <= found[1] <= found[2]):
+        raise DelayError(f"{label}: the {kind} crosses its thresholds out of order at "
+                         f"{', '.join(f'{value * 1e9:.5g}' for value in found)} ns")
+    return found
+
+
+def crossings(time, volts, level, rising):
+    """Every time the waveform passes level in the given direction, linear between points."""
     over = (volts - level) if rising else (level - volts)
     found = np.flatnonzero((over[:-1] < 0) & (over[1:] >= 0))
-    if not len(found):
-        return None
-    k = found[0]
-    return float(time[k] + (time[k + 1] - time[k]) * over[k] / (over[k] - over[k + 1]))
+    return time[found] + (time[found + 1] - time[found]) * over[found] / (over[found] - over[found + 1])
 
 
 def bilinear(xs, ys, values, x, y):
@@ -175,30 +222,32 @@ def crossing_loads(arcs, ladder, loads, max_transition):
     return found
 
 
-def chunks(loads):
-    """The loads of every output split into transients of at most SLOTS each."""
-    count = max(-(-len(values) // SLOTS) for values in loads.values())
-    return [{key: values[k * SLOTS:(k + 1) * SLOTS] for key, values in loads.items() if values[k * SLOTS:(k + 1) * SLOTS]}
-            for k in range(count)]
-
-
-def points(slew, settle):
-    """Time points of a transient at its step limit, with a 20 to 80 % ramp, to start the longest first."""
+def length(slew, position):
+    """Sort key of a transient, longest first: time points to the ramp's end at the step limit, then load position."""
     ramp = slew / 0.6
-    return (START + 2 * (ramp + settle)) / min(max(ramp / 10, 1e-12), 20e-12)
+    return (-(START + ramp) / step_of(ramp), -position)
 
 
-def simulate(sim, bench, run, slews, loads, settle):
-    """{(slew, arc, load): measures} at the slews of each cell ({cell: [s]}), longest transients first."""
+def simulate(sim, bench, run, slews, loads, settle, known=frozenset()):
+    """{(slew, arc, load): measures} at the slews of each cell ({cell: [s]}) and the loads of each output.
+
+    One transient a slew, input edge and load position carries every output that has a load at that position.
+    Points in known, as (slew, (output, cell), load), are not simulated again.
+    """
     tasks = []
     for slew in sorted({slew for values in slews.values() for slew in values}):
-        at = {key: values for key, values in loads.items() if slew in slews.get(key[1], ())}
-        tasks += [(slew, part) for part in chunks(at)] if at else []
-    tasks.sort(key=lambda task: -points(task[0], settle))
+        lists = {key: [load for load in values if (slew, key, load) not in known]
+                 for key, values in loads.items() if slew in slews.get(key[1], ())}
+        lists = {key: values for key, values in lists.items() if values}
+        for position in range(max((len(values) for values in lists.values()), default=0)):
+            part = {key: values[position] for key, values in lists.items() if position < len(values)}
+            tasks += [(slew, input_rises, part, position) for input_rises in (True, False)]
+    tasks.sort(key=lambda task: length(task[0], task[3]))
     results = {}
-    for (slew, part), found in zip(tasks, run(lambda task: bench.transient(sim, task[0], task[1], settle), tasks)):
-        for (arc, load), value in found.items():
-            results[(slew, arc, load)] = value
+    found = run(lambda task: bench.transient(sim, task[0], task[1], task[2], settle), tasks)
+    for (slew, _, _, _), measured in zip(tasks, found):
+        for (arc, load), value in measured.items():
+            results.setdefault((slew, arc, load), {}).update(value)
     return results
 
 
@@ -237,7 +286,8 @@ def characterise(sim, bench, max_transition, map_function=None):
         wanted = {cell: sorted(set(slews[cell]) | set(halfway(slews[cell]))) for cell in remaining}
         progress(f"delay round {round_ + 1} at {sim.corner.name}: {', '.join(remaining)}, "
                  f"up to {max(len(values) for values in wanted.values())} slews and {max(len(values) for values in grid.values())} loads")
-        found = simulate(sim, bench, run, wanted, grid, 8e-9)
+        known = {(slew, (arc.output, arc.cell), load) for slew, arc, load in results}
+        found = simulate(sim, bench, run, wanted, grid, 8e-9, known)
         missed = []
         for cell in remaining:
             arcs = [arc for arc in bench.arcs if arc.cell == cell]

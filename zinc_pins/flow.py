@@ -193,8 +193,8 @@ def characterise(group, corner, args, tables, header, kit_slews, replay):
     """Summed pin figures and delay tables of one group of cells, in one deck."""
     thresholds = dict(header.thresholds) | {"slew_derate": float(header.slew_derate_from_library)}
     bench = delay.DelayBench(group, corner.vdd, thresholds, kit_slews)
-    ops = OpBench(group, corner.vdd)
-    sim = group_deck(group, [ops.lines(), bench.lines()], corner, args, replay, "cells")
+    ops = OpBench(group, corner.vdd, hosts=bench.hosts)
+    sim = group_deck(group, [bench.lines()], corner, args, replay, "cells")
     figures = summed(group, tables, ops.measure(sim), corner.vdd)
     arcs_tables, limits = delay.characterise(sim, bench, float(header.default_max_transition) * 1e-9, sim.map)
     return {cell.name: {"figures": {point: value for point, value in figures.items() if point.cell == cell.name},

@@ -23,8 +23,10 @@ ERROR = re.compile(
     r".*is not a valid .* line|.*undefined parameter|.*cannot open|.*not found|.*too (few|many) parameters)",
     re.I)
 HARMLESS = re.compile(r"(note|warning): (vg|v\w*): dc value used for op|no compatibility mode selected", re.I)
+STOPPED = re.compile(r"condition met: stop\b|doanalyses: pause requested|tran simulation interrupted", re.I)
 
 LOADS = {}
+STATE = {"worker": False, "ran": False}    # a fork_map worker; an analysis ran in this process
 STARTUP = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
 
 
@@ -89,6 +91,9 @@ class Session:
         self.deck, self.corner, self.loaded = None, None, []
         for line in STARTUP:
             self.command(line)
+        # numpy builds its ctypes views on first use, so a forked child would pay it in every analysis
+        cell = (ctypes.c_double * 1)()
+        np.ctypeslib.as_array(ctypes.cast(cell, ctypes.POINTER(ctypes.c_double)), shape=(1,))
         self.version = self._version()
         self.build = f"{self.version} {loaded_digest()} {'; '.join(STARTUP)}"
 
@@ -123,15 +128,16 @@ class Session:
             raise SimulationError(f"ngspice gave no version: {text[:200]}")
         return found[0]
 
-    def errors(self, lines):
-        return [line for line in lines if ERROR.search(line) and not HARMLESS.search(line)]
+    def errors(self, lines, expected=None):
+        return [line for line in lines if ERROR.search(line) and not HARMLESS.search(line)
+                and not (expected and expected.search(line))]
 
-    def command(self, text, name=None):
-        """Runs one ngspice command and returns its output lines; an error line raises."""
+    def command(self, text, name=None, expected=None):
+        """Runs one ngspice command and returns its output lines; an error line raises, unless expected matches it."""
         self.lines, self.exited = [], None
         status = self.lib.ngSpice_Command(text.encode())
         lines = self.lines
-        bad = self.errors(lines)
+        bad = self.errors(lines, expected)
         if status or bad or self.exited is not None:
             where = name or self.deck or "ngspice"
             raise SimulationError(f"{where}: {text.split()[0] if text.split() else text}: " + "; ".join((bad or lines)[-4:]))
@@ -173,15 +179,30 @@ class Session:
         return {name: self.vector(name) for name in names}
 
     def analysis(self, commands, saves, name=None, max_points=None):
-        """Runs commands (alters, options, then one analysis) and returns the saved vectors."""
+        """Runs commands (alters, options, stops, then one analysis) and returns the saved vectors.
+
+        A `stop when` among the commands pauses the analysis where it is met, and ngspice's pause lines are then
+        no error. Stops outlive `destroy all`, so every breakpoint is deleted first.
+        """
         self.command("destroy all", name)
+        self.command("delete all", name)
         # long command lines are cut inside ngspice, so saves go in short pieces
         for start in range(0, len(saves), 8):
             self.command("save " + " ".join(saves[start:start + 8]), name)
         self.points = 0
-        log = []
+        STATE["ran"] = True
+        expected = STOPPED if any(text.split()[:1] == ["stop"] for text in commands) else None
+        log, stops = [], []
         for text in commands:
-            log += self.command(text, name)
+            log += self.command(text, name, expected)
+            if text.split()[:1] == ["stop"]:
+                # ngspice cuts a command line of about 1 kB without a word, so the stop is read back
+                stops.append(" ".join(text.split()))
+                listed = [" ".join(found[1].split()) for found in
+                          (re.match(r"^(?:stdout\s+)?\d+\s+(stop\b.*)$", line.strip()) for line in self.command("status", name))
+                          if found]
+                if listed != stops:
+                    raise SimulationError(f"{name or self.deck}: ngspice did not take the stop of {len(text)} characters")
         if max_points is not None and self.points > max_points:
             raise SimulationError(f"{name or self.deck}: {self.points} time points, over the limit of {max_points}")
         found = self.vectors(saves)
@@ -265,6 +286,11 @@ def ended(status):
     return f"exit code {os.WEXITSTATUS(status)}"
 
 
+def in_worker():
+    """True in a fork_map worker, whose tasks may run analyses that set every value they depend on."""
+    return STATE["worker"]
+
+
 def isolated(function, *arguments, label=None):
     """function(*arguments) in a forked child, so that this process's ngspice is left as it was.
 
@@ -272,6 +298,9 @@ def isolated(function, *arguments, label=None):
     command also loads in a child of its own, because a second model load in one process takes several times as
     long as the first. The child's own loads are added to this process's count.
     """
+    if STATE["ran"]:
+        raise SimulationError(f"{label or 'a forked child'}: this process has run an analysis, so a child of it "
+                              "would not start from the deck as loaded")
     inherited = dict(LOADS)
 
     def work():
@@ -296,58 +325,110 @@ def isolated(function, *arguments, label=None):
     return value
 
 
-def fork_map(function, tasks, jobs, folder="build/runs", describe=repr):
-    """function(task) for every task, each in a child forked from this process, at most `jobs` at a time.
+def _worker(function, tasks, orders, replies):
+    """A worker's loop: a task index in, its result out, until the order pipe closes."""
+    STATE["worker"] = True
+    while True:
+        head = b""
+        while len(head) < 8:
+            chunk = os.read(orders, 8 - len(head))
+            if not chunk:
+                return
+            head += chunk
+        index = struct.unpack("<q", head)[0]
+        before = dict(LOADS)
+        try:
+            payload = (index, True, function(tasks[index]), _own_loads(before))
+        except Exception as error:
+            payload = (index, False, _portable(error), _own_loads(before))
+        sys.stdout.flush()
+        sys.stderr.flush()
+        _send(replies, payload)
 
-    A task starts as soon as a child ends, in the order given, so the caller puts the longest first. Results come
-    back in task order. After the first failure no task starts, and the failure of the earliest task is raised.
+
+def fork_map(function, tasks, jobs, folder="build/runs", describe=repr):
+    """function(task) for every task, in at most `jobs` workers forked from this process.
+
+    A worker takes the next task as soon as it is free, in the order given, so the caller puts the longest first.
+    A worker forks a child for each analysis, except an analysis that sets every value it depends on, which runs in
+    the worker itself, so one worker serves many tasks.
+    Results come back in task order. After the first failure no task starts, and the failure of the earliest task
+    is raised.
     """
     tasks = list(tasks)
     if not tasks:
         return []
     jobs = max(1, min(jobs, len(tasks)))
-    inherited = dict(LOADS)
-    free, running, buffers = list(range(jobs))[::-1], {}, {}
+    workers = {}
+    for worker in range(jobs):
+        Path(folder, str(worker)).mkdir(parents=True, exist_ok=True)
+        orders_read, orders_write = os.pipe()
+        replies_read, replies_write = os.pipe()
+        sys.stdout.flush()
+        sys.stderr.flush()
+        pid = os.fork()
+        if pid == 0:
+            code = 0
+            try:
+                for other in workers.values():
+                    os.close(other["orders"])
+                    os.close(other["replies"])
+                os.close(orders_write)
+                os.close(replies_read)
+                _worker(function, tasks, orders_read, replies_write)
+            except BaseException:
+                code = 1
+            finally:
+                os._exit(code)
+        os.close(orders_read)
+        os.close(replies_write)
+        workers[replies_read] = {"pid": pid, "orders": orders_write, "replies": replies_read, "task": None}
+
     results, failures, started = {}, {}, 0
 
-    def work(index, worker):
-        Path(folder, str(worker)).mkdir(parents=True, exist_ok=True)
-        try:
-            return index, True, function(tasks[index]), _own_loads(inherited)
-        except Exception as error:
-            return index, False, _portable(error), _own_loads(inherited)
+    def give(entry):
+        nonlocal started
+        entry["task"] = started
+        os.write(entry["orders"], struct.pack("<q", started))
+        started += 1
 
-    while started < len(tasks) or running:
-        while started < len(tasks) and free and not failures:
-            worker = free.pop()
-            pid, read = _fork(lambda index=started, worker=worker: work(index, worker))
-            running[read] = (pid, started, worker)
-            buffers[read] = []
-            started += 1
-        if not running:
-            break
-        ready, _, _ = select.select(list(running), [], [])
-        for read in ready:
-            chunk = os.read(read, 1 << 20)
-            if chunk:
-                buffers[read].append(chunk)
-                continue
-            pid, index, worker = running.pop(read)
-            os.close(read)
-            _, status = os.waitpid(pid, 0)
-            free.append(worker)
-            data = b"".join(buffers.pop(read))
-            if len(data) < 8 or len(data) - 8 != struct.unpack("<Q", data[:8])[0]:
-                failures[index] = SimulationError(f"task {index} ({describe(tasks[index])[:200]}): a worker ended "
-                                                  f"without a whole result ({ended(status)})")
-                continue
-            _, ok, value, loads = pickle.loads(data[8:])
-            for key, count in loads.items():
-                LOADS[key] = LOADS.get(key, 0) + count
-            if ok:
-                results[index] = value
-            else:
-                failures[index] = value
+    try:
+        for entry in workers.values():
+            if started < len(tasks):
+                give(entry)
+        while any(entry["task"] is not None for entry in workers.values()):
+            busy = [read for read, entry in workers.items() if entry["task"] is not None]
+            ready, _, _ = select.select(busy, [], [])
+            for read in ready:
+                entry = workers[read]
+                index = entry["task"]
+                try:
+                    got, ok, value, loads = _receive(read)
+                except SimulationError:
+                    os.close(entry["orders"])
+                    _, status = os.waitpid(entry["pid"], 0)
+                    entry["pid"] = None
+                    failures[index] = SimulationError(f"task {index} ({describe(tasks[index])[:200]}): a worker ended "
+                                                      f"without a whole result ({ended(status)})")
+                    entry["task"] = None
+                    continue
+                for key, count in loads.items():
+                    LOADS[key] = LOADS.get(key, 0) + count
+                if ok:
+                    results[got] = value
+                else:
+                    failures[got] = value
+                entry["task"] = None
+                if started < len(tasks) and not failures:
+                    give(entry)
+    finally:
+        for entry in workers.values():
+            if entry["pid"] is not None:
+                os.close(entry["orders"])
+        for entry in workers.values():
+            os.close(entry["replies"])
+            if entry["pid"] is not None:
+                os.waitpid(entry["pid"], 0)
     if failures:
         raise failures[min(failures)]
     return [results[index] for index in range(len(tasks))]

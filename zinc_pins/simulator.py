@@ -5,7 +5,7 @@ import time
 from importlib import resources
 from pathlib import Path
 
-from . import cache, kit, ngspice
+from . import cache, kit, models, ngspice
 
 OPTIONS = "itl1=300 itl2=200 itl4=60 klu method=gear reltol=1e-4 chgtol=1e-17 trtol=1 gmin=1e-15"
 MAX_POINTS = 400000
@@ -44,7 +44,7 @@ class Simulator:
         self.cache = cache.Cache(self.build / "cache", read=replay or (use_cache and not write_only),
                                  write=not replay and (use_cache or write_only))
         self.groups, self.deck, self.session, self.points = {}, None, None, 0
-        self.digest = cache.model_digest(str(self.models), self.corner.process)
+        self.digest = models.section_digest(str(self.models), self.corner.process)
         self.version = ngspice.Session().build
         self.header = fill("corner.sp", title="", process=self.corner.process, models="", options=OPTIONS,
                            temp=f"{self.corner.temp:g}", vdd=f"{self.corner.vdd:g}", benches="")
@@ -68,10 +68,11 @@ class Simulator:
         if self.replay:
             raise RuntimeError("a replay loads no deck")
         benches = self.deck_text()
-        self.deck = fill("corner.sp", title=self.corner.name, process=self.corner.process, models=self.models,
+        started = time.time()
+        cut = models.write_cut(self.models, self.corner.process, benches, self.build / "models")
+        self.deck = fill("corner.sp", title=self.corner.name, process=self.corner.process, models=cut.resolve(),
                          options=OPTIONS, temp=f"{self.corner.temp:g}", vdd=f"{self.corner.vdd:g}", benches=benches)
         self.session = ngspice.Session()
-        started = time.time()
         self.name = f"deck {self.corner.name} {len(self.session.loaded) + 1}"
         self.session.load(self.name, self.deck, self.corner.process)
         shown = [group for group, lines in self.groups.items() if any(in_deck for _, in_deck in lines)]
@@ -87,9 +88,13 @@ class Simulator:
     def key(self, group, commands, saves):
         return cache.key(self.group_text(group), list(commands) + ["save " + " ".join(saves)], self.digest, self.version)
 
-    def run(self, name, commands, saves, temp=None, vdd=None, max_points=MAX_POINTS, group=None):
+    def run(self, name, commands, saves, temp=None, vdd=None, max_points=MAX_POINTS, group=None, complete=False):
         """Vectors of one analysis. saves is a list for one group (the deck's only group by default), or
-        {group: saves}, each part cached on its own."""
+        {group: saves}, each part cached on its own.
+
+        complete says the commands set every value of the deck that any analysis alters, so that in a worker the
+        analysis runs in the worker itself rather than in a child forked for it.
+        """
         commands = self.setup(temp, vdd) + list(commands)
         if group is None and not isinstance(saves, dict):
             if len(self.groups) != 1:
@@ -108,7 +113,10 @@ class Simulator:
             raise RuntimeError("the deck is not loaded")
         wanted = list(dict.fromkeys(name for names in parts.values() for name in names))
         label = f"{name} ({self.corner.name})"
-        vectors, self.points = ngspice.isolated(self._analysis, commands, wanted, label, max_points, label=label)
+        if complete and ngspice.in_worker():
+            vectors, self.points = self._analysis(commands, wanted, label, max_points)
+        else:
+            vectors, self.points = ngspice.isolated(self._analysis, commands, wanted, label, max_points, label=label)
         for part, names in parts.items():
             self.cache.put(keys[part], {name: vectors[name] for name in names})
         return vectors

@@ -66,49 +66,67 @@ def node_probe(bench, cell, node):
     return f"v({port_node(bench, node)})" if node in cell.ports else f"v(x{bench}.{node.lower()})"
 
 
+HOLD_OFF, HOLD_ON = 1e18, 1e-3     # ohm
+
+
+def hold_lines(bench, cell):
+    """A hold element on every output of an instance: a resistor to a source, open until a held op alters it."""
+    out = []
+    for port in cell.outputs:
+        node = f"{bench}_hold_{port.lower()}"
+        out += [f"r{node} {port_node(bench, port)} {node} {HOLD_OFF:g}", f"v{node} {node} 0 dc 0"]
+    return out
+
+
 class OpBench:
     """Operating points at each state give the driven nodes of every summation point.
 
-    Owned, the bench is two instances per cell, one free and one with its outputs held, and each point and state
-    is its own `op`. Otherwise the points are taken on another bench's instances, one per point, in one `op` a state.
+    The points of a cell are taken on one host instance, whose inputs have sources and whose outputs have hold
+    elements: the cells command hosts them on a delay bench of the cell. Owned, the bench is one host instance a
+    cell of its own. With members, the points are taken on another bench's instances, one per point, in one `op`
+    a state.
     """
 
-    def __init__(self, cells, vdd, members=None):
-        self.vdd, self.owned = vdd, members is None
+    def __init__(self, cells, vdd, members=None, hosts=None):
+        self.vdd = vdd
         self.members = list(members) if members is not None else []
-        self.instances = {}
-        for cell in cells if self.owned else []:
-            for held in (False, True):
-                self.instances[(cell.name, held)] = f"s{len(self.instances)}"
+        self.owned = members is None and hosts is None
+        self.hosts = dict(hosts) if hosts is not None else {}
+        if self.owned:
+            self.hosts = {cell.name: f"s{k}" for k, cell in enumerate(cells)}
         self.cells = {cell.name: cell for cell in cells}
 
     def lines(self):
-        """Benches on their own supply, which stays at 0 V with every level in the loaded deck.
+        """Owned hosts on their own supply, which stays at 0 V with every level in the loaded deck.
 
-        An op bench is idle in every other analysis of the deck, and with all nodes at 0 V it has no floating node
+        An owned host is idle in every other analysis of the deck, and with all nodes at 0 V it has no floating node
         to slow the Newton iterations of the benches that run.
         """
         if not self.owned:
             return ""
         out = ["vop vop 0 dc 0"]
-        for (name, held), bench in self.instances.items():
+        for name, bench in self.hosts.items():
             cell = self.cells[name]
             sources = [f"v{bench}_{pin.lower()} {port_node(bench, pin)} 0 dc 0" for pin in cell.inputs]
-            sources += [f"v{bench}_{out.lower()} {port_node(bench, out)} 0 dc 0" for out in cell.outputs if held]
             nodes = " ".join("vop" if port in POWER else port_node(bench, port) for port in cell.ports)
             out.append(fill("op_bench.sp", bench=bench, cell=cell.name, sources="\n".join(sources), nodes=nodes).strip())
+            out += hold_lines(bench, cell)
         return "\n".join(out)
 
-    def levels(self, bench, cell, point, state):
+    def levels(self, bench, cell, point, state, hold=False):
         commands = [f"alter v{bench}_{pin.lower()} dc = {level * self.vdd:.9g}" for pin, level in point.levels(state).items()]
-        commands += [f"alter v{bench}_{out.lower()} dc = {level * self.vdd:.9g}"
-                     for out, level in held_outputs(cell, point).items()]
+        for out, level in held_outputs(cell, point).items():
+            if hold:
+                node = f"{bench}_hold_{out.lower()}"
+                commands += [f"alter r{node} = {HOLD_ON:g}", f"alter v{node} dc = {level * self.vdd:.9g}"]
+            else:
+                commands.append(f"alter v{bench}_{out.lower()} dc = {level * self.vdd:.9g}")
         return commands
 
     def measure(self, sim):
         """{point: {state: {node: volts}}}."""
-        if self.owned:
-            return self.measure_owned(sim)
+        if self.hosts:
+            return self.measure_hosted(sim)
         saves = [node_probe(bench, cell, node) for bench, cell, point in self.members
                  for node in cell.nodes() if node not in POWER + GROUND]
 
@@ -124,14 +142,18 @@ class OpBench:
                           for state in STATES}
         return out
 
-    def measure_owned(self, sim):
+    def measure_hosted(self, sim):
         tasks = [(cell, point, state) for cell in self.cells.values() for point in points(cell) for state in STATES]
+        missing = [name for name in self.cells if name not in self.hosts]
+        if missing:
+            raise SummationError(f"no host instance for {', '.join(missing)}")
 
         def run(task):
             cell, point, state = task
-            bench = self.instances[(cell.name, point.held)]
+            bench = self.hosts[cell.name]
             saves = [node_probe(bench, cell, node) for node in cell.nodes() if node not in POWER + GROUND]
-            commands = [f"alter vop dc = {self.vdd:.9g}"] + self.levels(bench, cell, point, state)
+            commands = [f"alter vop dc = {self.vdd:.9g}"] if self.owned else []
+            commands += self.levels(bench, cell, point, state, hold=True)
             found = sim.run(f"summation op {state}", commands + ["op"], saves)
             return {node: float(found[node_probe(bench, cell, node)][0]) for node in cell.nodes() if node not in POWER + GROUND}
 

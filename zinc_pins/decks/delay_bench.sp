@@ -1,3 +1,3 @@
 x{bench} {nodes} {cell}
 {sources}
-c{bench}_load {output} 0 1f
+c{bench}_load {output} 0 {load}

@@ -2,7 +2,7 @@
 
 zinc-pins characterises our sky130A interface cells. It loads ngspice as a shared library, measures the terminal charge of each transistor over bias and geometry, and sums those charges into the pin capacitance of each cell. A devices command measures the figures of an IRSIM parameter file for eight sky130 devices at any of the 27 corners of the kit's parameter files. Delay and slew tables come from direct transient runs of the cell netlists. The output is Liberty with NLDM tables that OpenSTA times and Yosys maps to. A separate check runs fresh transistor-level charge runs on every pin and compares them with the summed capacitance.
 
-Each command loads the models once per process corner, in the parent process, into a deck that holds only the benches that command measures, and each analysis runs in a child forked from it. The device tables do not depend on any cell, so `zinc-pins tables` measures them into the cache and the cells and check commands read them from there. Raw simulator results are cached in build/cache/, and all post-processing runs afresh on every command. Pin method (sections One deck per command and corner, and Cache) explains the decks and the cache, and Cost of a corner gives the measured figures.
+Each command loads the models once per process corner, in the parent process, into a deck that holds only the benches that command measures, and each analysis runs in a child forked from it. The model file it loads is cut at run time from the kit's library to the devices that the deck instantiates, so a load takes well under a second. The device tables do not depend on any cell, so `zinc-pins tables` measures them into the cache and the cells and check commands read them from there. Raw simulator results are cached in build/cache/, and all post-processing runs afresh on every command. Pin method (sections One deck per command and corner, and Cache) explains the decks and the cache, and Cost of a corner gives the measured figures.
 
 ## Cells
 
@@ -26,9 +26,12 @@ Each cell lives in cells/NAME/ with its SPICE netlist (kit pin names), a Verilog
 
 ## Models
 
-Every simulation loads the kit's combined model library, libs.tech/combined/sky130.lib.spice, with the process
+Every simulation uses the kit's combined model library, libs.tech/combined/sky130.lib.spice, with the process
 corner (tt, ss or ff) as its section. The sign-off tool simulates with the same file, so its fresh ngspice runs and
-our tables see one set of models. The kit also ships libs.tech/ngspice/sky130.lib.spice. We do not load it,
+our tables see one set of models. A deck does not load the whole section. It loads a file cut from it at run time
+under build/models/, holding the cards of the devices that the deck instantiates and every parameter and option
+they name, and a test holds the cut file's results bit-identical to the whole section's. A device that the section
+does not define stops the command with its name. Pin method (section Model file) describes the cut. The kit also ships libs.tech/ngspice/sky130.lib.spice. We do not load it,
 because it gives other delays and loads more slowly. benchmarks/model_sets.py times zp_inv_1 with both sets at
 tt, 27 C and 1.8 V in plain ngspice batch runs. Run with ngspice-45 on the kit here, it gave delays from 40 %
 below to 4 % above the combined set's at the 18 points (3 slews, 3 loads, both edges), and batch runs of 31.8 s

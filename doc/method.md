@@ -15,14 +15,38 @@ and check commands read them back from the cache.
 | command | benches in its deck | analyses |
 |---|---|---|
 | `zinc-pins tables` | device tables of every device with a grid (table_device.sp, table_sources.sp) | DC sweeps of vd and vg at each vs, a fine vd and vs sweep for the junctions, two slow drain ramps for the overlaps |
-| `zinc-pins cells` | summation operating points (op_bench.sp), two instances a cell; delay (delay_bench.sp), 17 load slots an arc | one `op` a point and state; a load ladder at the slowest slew, then one transient a slew |
+| `zinc-pins cells` | delay (delay_bench.sp), one bench an arc, the first bench of each cell with a hold element on each output | one `op` a point and state on the cell's first bench; load ladders at the slowest slew, then one transient a slew, input edge and load position |
 | `zinc-pins check --against direct` | direct charge (direct_bench.sp), one instance a point, which also gives the operating points | 33 `op` runs for the DC currents along the edge, then the shared transient with its window and step refinements |
 
 An idle sub-network costs its whole device evaluation at every Newton iteration, and an idle bench with a
 floating node (the NAND2 stack with both inputs low) multiplies the iterations of everything beside it, so a bench
-that one analysis measures must not sit in the deck of another's. The op benches run from their own supply, which
-is 0 V in the loaded deck, so they are idle with every node at 0 V during the delay transients. A delay slot with no
-load of its own in a transient is left still.
+that one analysis measures must not sit in the deck of another's. The cells command therefore has no op benches of
+its own. Its operating points are taken on the first delay bench of each cell, whose outputs carry a hold element
+(1e18 ohm to a 0 V source). A held point alters the resistor to 1e-3 ohm and the source to the output's start
+level, and a free point leaves it open. The open hold element adds 1e-18 S to a node that gmin already loads with
+1e-15 S.
+
+## Model file
+
+The deck does not load the kit's whole library section. At load time we cut a model file from it
+(zinc_pins/models.py) that holds only what the deck's devices need, and the deck reads that file with `.lib`.
+The section is read with every `.include` and `.lib` followed, and split into top-level blocks (`.param`
+statements, `.model` cards, `.subckt` bodies and `.option` lines). The roots are the subcircuits and models that
+the deck's X and M lines name and the deck does not define itself. A block is kept when one of its names appears as
+a word in a kept block, until nothing more is added, and every `.option` line is kept. Kept blocks keep their raw
+lines and their order. The file goes to build/models/ under a name made from its text, and is never committed.
+
+| what is loaded | load time at tt (nfet_01v8 and pfet_01v8) |
+|---|---|
+| the whole tt section of libs.tech/combined/sky130.lib.spice | 9.5 s |
+| the cut file | 0.15 s, and 0.5 s to cut it |
+
+These are single runs of a two-device deck on this machine. tests/test_models.py loads the eight devices of the
+devices command at tt and ss both ways and requires bit-identical vectors from an `op` and a transient, and loads
+each device alone with its own cut. A device that the section does not define, a missing file or section, a
+section that is not ended and a statement that a model file should not hold each stop the command with the file
+and line. The cache key names the kit's files (every file the section reads, and the cut's format number), not the
+cut file, so a group's runs stay valid when another group adds a device to the deck.
 
 The parent loads the deck and runs no analysis. Each analysis runs in a child forked for it alone, so it starts
 from the deck as loaded, whatever ran before it. Workers take the next analysis as soon as one ends, the longest
@@ -41,7 +65,7 @@ analysis's bench group, and every command of the analysis (alters, options, the 
 |---|---|---|
 | one device's tables | the shared sources and the device's geometries | any cell is added; the DC sweeps drive every device at once and each device's vectors are stored apart, since a terminal held by a source does not feel the other devices |
 | the overlap ramps | the whole table bench | no device grid changes; with only the nfet_01v8 geometries on the ramp, the -0.3 V gate run stops on a time step too small |
-| a set of cells | their op and delay benches (or direct benches) and their netlists | the same cells are asked for again |
+| a set of cells | their delay benches (or direct benches) and their netlists | the same cells are asked for again |
 
 Each cell has a record in build/cache/groups/ naming the group it was last simulated in. A command first replays
 each wanted cell's group from the cache alone, with the same code and no deck. The cells left are simulated as
@@ -118,3 +142,31 @@ then a fine one across the crossing, and the load index runs
 geometrically from 0.5 fF to it in nine points. Every table is then simulated at each halfway point along both
 axes and at the cell centres. Where the bilinear value misses by more than 4 % or 1.6 ps, the halfway point joins
 the index and the round is repeated, at most three times.
+
+Each transient measures one input slew and one input edge at one load position. Every output of the group that has
+a load at that position in its own list takes it, and every arc on those outputs is driven at once, so in the
+ladders and the first round each bench of the deck measures something in every transient. The transient starts at
+its operating point, with the input at its start level, and the ramp starts at 0.2 ns. The step limit is a tenth
+of the 0 to 100 % ramp, held between 1 and 20 ps, and the transient's end (8 ns after the ramp in the rounds, 40 ns
+in the ladders) is only a cap, because the run stops earlier:
+
+```
+stop when time > 2e-10 when v(t0_y) < 0.36 when v(t1_y) < 0.36 when v(t2_y) < 0.36
+```
+
+The `when` clauses of one `stop` must all hold together, so ngspice pauses at the first accepted point after the
+ramp's start where every measured output is past its last threshold (20 % of VDD for a falling output, 80 % for a
+rising one). Its step control looks only backwards, so the points up to the stop are those of the run to the full
+cap. Whether an output rises is read from the cell's function with the arc's side state, so a mux select arc gets
+the right direction on each side.
+
+Each threshold is read at its last crossing in the output's direction at or after the ramp's start, linear between
+the two points around it. An output that glitches across its first threshold and back before its edge is therefore
+measured at the edge. A threshold that is never crossed, thresholds crossed out of order, or a run that went on
+past the first point where its stop held raise an error and give no number. tests/test_stop.py runs behavioural RC
+cells (tau = 1 ns) through the same bench and holds the delay and the 80 to 20 % time to the hand values
+(tau ln 4 for the transition) within 0.02 %.
+
+In a refinement round only the cells that missed are simulated, and only the points not simulated before. The
+benches of the other cells of the group stay in the deck with their inputs still, the one place where a transient
+evaluates instances it does not measure.
