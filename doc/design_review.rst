@@ -198,3 +198,72 @@ scripts on a copy of 5c25291 with the proposed decks, except the last three, whi
      - low
      - The vectors are cached only after the child returns them whole. The corner's process, temperature and supply are in every key.
      - ``tests/test_cost.py`` (a failing run leaves no file; ss, low supply and 125 C each move every table key).
+
+Fourth review: transients and model loads sized to what they measure
+---------------------------------------------------------------------
+
+A reviewer who had no part in the design read the proposal (one delay bench an arc, one transient a slew, input
+edge and load position, ended by ngspice's ``stop when``, operating points on the delay benches, and a model file
+cut from the kit's section) and the requirements, and tried to break it with runs of its own on ngspice-45 and
+sky130A, on a copy of 4bba606 with scripts of the proposed decks. The cut model file and a first version of the
+delay bench were already written when it read the proposal, and were changed for its findings as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1, falling-input delays from the operating point
+     - Today's falling input follows a rising edge and 8 ns of settling. From the operating point, a21oi_2 A1 (A2 high, B1 low) at 100 ps and 5 fF takes 117.680 ps against 115.553 ps (+1.84 %), xor2_1 B with A high 157.487 against 154.962 ps, and mux2i_1 S 174.615 against 173.288 ps. zp_inv_1 and zp_nand2_1 move by 0.002 ps or less, so the acceptance run cannot see it. The xor2_1 value also moves with the settle time, from 153.47 ps after 0.5 ns to 155.50 ps after 40 ns, so today's tables (8 ns) and ladders (40 ns) already disagree by about 0.5 ps.
+     - high
+     - Both edges now start from the operating point, the state a cell reaches once it has sat at its inputs long enough for every node to settle, and this is the stated convention (Pin method, Delay tables). The reviewer's other proposal, a conditioning edge before the measured one, would run time points that measure nothing. The kit cells, which come with a later issue, are built by this convention.
+     - ``tests/test_delay.py`` (the falling input starts at 1.8 V at the operating point, with no edge before it). zp_inv_1 and zp_nand2_1 against the committed library in Cost of a corner.
+   * - 2, a glitch past the last threshold
+     - A buffer with a hazard pulse (tests/cases/hazard_buf, 50 ps, 0.5 fF) passes 80 % at 0.318 ns, falls back and rises for good later. The stop fires on the pulse and the bench reports 66.55 ps with no error, where the full window read at the last crossing gives 423.14 ps. A glitch across the first and 50 % thresholds only is measured at the edge.
+     - medium
+     - Not fixed. The reviewer's fix resumes the run for a confirmation window after the stop, which is the time after every output has passed its last threshold that the requirement rules out, at up to half the points of a transient. The case is listed as ``miss:delay:hazard_past_last_threshold``. zp_inv_1 and zp_nand2_1 are single stages.
+     - ``tests/test_stop.py`` (the hazard case under a strict xfail, and its figure held to the listed one). The sign-off tool's arcs check simulates the grid points afresh.
+   * - 3, a long stop line
+     - With 38 ``when`` clauses (1048 characters) ngspice cut the command line, printed nothing and ran to the 8.45 ns cap. Here a line of 1284 characters was stored cut short, with garbage at its end, and never fired.
+     - medium
+     - The session reads the stop back with ``status`` after issuing it and raises unless the stored text equals the one sent. A run that goes on past the first point where every output is past its last threshold also raises.
+     - ``tests/test_stop.py`` (a stop of 1284 characters raises, one of 164 fires), ``tests/test_delay.py`` (a run past its stop raises).
+   * - 4, a fork for every transient
+     - Round one of zp_inv_1 and zp_nand2_1 (646 transients) on two workers took 22.3 and 27.0 s with a child forked for each transient, 14.4 s with each worker running its share in turn with bit-identical measures, and 7.3 s for the fork machinery alone with empty tasks.
+     - medium
+     - A delay transient sets the PWL source and load of every bench of the deck, so it depends on nothing that ran before it. Workers are forked once per map and run such complete analyses in turn. Every other analysis still runs in a child forked for it alone, and a process that has run an analysis refuses to fork one.
+     - ``tests/test_stop.py`` (four transients of zp_inv_1 and zp_nand2_1 with different slews, edges, loads and idle benches give equal measures in one worker and with a fork each), ``tests/test_delay.py`` (every bench is set in every transient), and the benchmark in Cost of a corner.
+   * - 5, the time clause of the stop
+     - ``stop when time > X`` is also a breakpoint. At X = 0.3 ns it added 137 time points and the run stopped being a prefix of the full run. At the ramp's start it did no harm, it fired at 0.2 ns and not after, and in a process that had run an analysis ngspice ignored it with a warning.
+     - low
+     - The clause is dropped. An output that starts past its last threshold stops the run at once, and the measure then finds no crossing after the ramp's start and raises.
+     - ``tests/test_delay.py`` (the stop command has no time clause), ``tests/test_stop.py`` (a buffer read as an inverter raises).
+   * - 6, results depend on the benches beside them
+     - The worst entry against the committed library used 0.51 of the allowance (0.5 % or 0.2 ps) with both cells in one deck, and 0.74 with either cell alone. The inverter alone and beside zp_nand2_1 differed by 0.41 ps, against 0.14 ps in today's batching.
+     - low
+     - The acceptance comparison includes libraries built from one-cell groups.
+     - Cost of a corner (the library built as zp_inv_1 and then zp_nand2_1 added, against the committed one).
+   * - 7, idle benches in refinement rounds
+     - 40 zp_inv_1 transients took 1.35 s alone and 2.31 s with two idle zp_nand2_1 arc benches in the deck, with values changed by 0.0025 fs or less.
+     - low
+     - Not fixed, because only a new deck for the cells that missed would leave them out, and that is a second model load. The case is listed as ``miss:performance:idle_benches_in_refinement``.
+     - signoff/pending.
+   * - 8, the cut's reading of decks and libraries
+     - An X line written ``w = 2`` gave "no card of 2"; an M line naming a ``.model`` of the deck, a ``.lib tt ; comment`` header and a ``.func`` each gave an error; an ``.include`` inside a ``.subckt`` failed at load; a missing include was named without the file and line that include it, and an unterminated ``.subckt`` without its line. None of these occurs in sky130A.
+     - low
+     - Parameters are read with spaces around ``=``, the deck's own models count as defined, a section line may carry a comment, ``.func`` is a named block, an include inside a body is read in place, and every error names the file and line.
+     - ``tests/test_models.py`` (tests/cases/cut_library).
+
+The reviewer found no fault in these cases: the cut against the whole library for the eight devices at tt, ss and
+ff (also at 125 C and -40 C), in DC sweeps and device internals, and for the kit cells dfrtp_1, conb_1, diode_2,
+a21oi_2 and ebufn_4, all bit-identical; a parameter removed from the cut, which fails the load; comments that
+hide names; a stopped run against the full run (1080 of 1080 values bit-identical, the stop on the first accepted
+point that meets every condition); ``delete all`` clearing stops (and saves, so it goes first); the hold element
+(delays moved by 0.00024 fs, held operating points within 0.5 uV of today's); positive-unate and non-unate arcs of
+buf_1, mux2_1 and xor2_1 (today's code raised on the positive side of a non-unate arc); an output that never
+crosses; ss_low_125 and ff_high_n40 against today's batching (0.47 and 0.43 of the allowance); the halfway check
+(no misses); max_capacitance (within 0.0013 %); and the transient's start from the PWL value at time 0.
