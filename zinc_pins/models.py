@@ -50,6 +50,16 @@ def section_text(path, section):
     return found[2], text[:found.start(2)].count("\n")
 
 
+def file_text(path, section=None):
+    """The text of a file, or of one section of it, and the number of lines before it."""
+    if section is not None:
+        return section_text(path, section)
+    try:
+        return Path(path).read_text(errors="replace"), 0
+    except OSError as error:
+        raise CutError(f"model file {path} cannot be read ({error.strerror})") from None
+
+
 def statements(path, text, offset=0):
     """(line number, [raw lines]) of each statement, a continuation joined to the line it continues."""
     out = []
@@ -80,7 +90,7 @@ def body_lines(path, seen):
     if path in seen:
         raise CutError(f"{path} includes itself")
     out = []
-    for number, lines in statements(path, path.read_text(errors="replace")):
+    for number, lines in statements(path, *file_text(path)):
         words = lines[0].split()
         if words[0].lower() in (".include", ".inc"):
             out += body_lines(source(path, number, words[1]), seen + (path,))
@@ -94,13 +104,7 @@ def read(path, section=None, seen=()):
     path = Path(path).resolve()
     if path in seen:
         raise CutError(f"{path} includes itself")
-    if section is None:
-        try:
-            text, offset = path.read_text(errors="replace"), 0
-        except OSError as error:
-            raise CutError(f"model file {path} cannot be read ({error.strerror})") from None
-    else:
-        text, offset = section_text(path, section)
+    text, offset = file_text(path, section)
     blocks, open_block, depth, opened = [], None, 0, 0
     for number, lines in statements(path, text, offset):
         words = lines[0].split()
@@ -168,34 +172,18 @@ def library_blocks(library, section):
     return tuple(read(library, section))
 
 
-def section_files(library, section):
-    """Every file that `.lib library section` reads, includes followed to any depth, in order."""
-    library = Path(library).resolve()
-    files = [library]
-    for number, lines in statements(library, *section_text(library, section)):
-        words = lines[0].split()
-        first = words[0].lower()
-        if first in (".include", ".inc") and len(words) >= 2:
-            files += included(library.parent / words[1].strip("\"'"))
-        elif first == ".lib" and len(words) >= 3:
-            files += section_files(library.parent / words[1].strip("\"'"), words[2])
-    return files
-
-
-def included(path):
+def files_read(path, section=None):
+    """Every file that the file (or its section) reads, includes followed to any depth, in order."""
     path = Path(path).resolve()
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise CutError(f"model file {path} cannot be read ({error.strerror})") from None
+    text, offset = file_text(path, section)
     files = [path]
-    for number, lines in statements(path, text):
+    for number, lines in statements(path, text, offset):
         words = lines[0].split()
         first = words[0].lower()
         if first in (".include", ".inc") and len(words) >= 2:
-            files += included(path.parent / words[1].strip("\"'"))
+            files += files_read(source(path, number, words[1]))
         elif first == ".lib" and len(words) >= 3:
-            files += section_files(path.parent / words[1].strip("\"'"), words[2])
+            files += files_read(source(path, number, words[1]), words[2])
     return files
 
 
@@ -203,7 +191,7 @@ def included(path):
 def section_digest(library, section):
     """SHA-256 over the name and content of every file the section reads, and the cut's format."""
     parts = [f"cut format {FORMAT}"]
-    for path in section_files(library, section):
+    for path in files_read(library, section):
         parts.append(f"{path.name}:{hashlib.sha256(path.read_bytes()).hexdigest()}")
     return hashlib.sha256("\n".join(parts).encode()).hexdigest()
 

@@ -26,6 +26,15 @@ its own. Its operating points are taken on the first delay bench of each cell, w
 level, and a free point leaves it open. The open hold element adds 1e-18 S to a node that gmin already loads with
 1e-15 S.
 
+The parent loads the deck and runs no analysis. Each analysis runs in a child forked for it alone, so it starts
+from the deck as loaded, whatever ran before it. The delay transients are the exception: each one sets the PWL
+source and load of every bench in the deck, so it depends on nothing that ran before it, and the workers of a map,
+forked once from the parent, run them in turn without a fork each. A process that has run an analysis refuses to
+fork one. Workers take the next task as soon as one ends, the longest delay transients first. The check loads each
+library's corner in a forked child of its own, because a second model load in one process takes several times as
+long as the first. Temperature and supply are set by `option temp=` and `alter vsupply` before every analysis, so
+a corner of another temperature or supply needs no reload.
+
 ## Model file
 
 The deck does not load the kit's whole library section. At load time we cut a model file from it
@@ -36,29 +45,23 @@ the deck's X and M lines name and the deck does not define itself. A block is ke
 a word in a kept block, until nothing more is added, and every `.option` line is kept. Kept blocks keep their raw
 lines and their order. The file goes to build/models/ under a name made from its text, and is never committed.
 
-| what is loaded | load time at tt (nfet_01v8 and pfet_01v8) |
+| what is loaded | load time of the cells command's deck at tt_nom_27 (nfet_01v8 and pfet_01v8) |
 |---|---|
-| the whole tt section of libs.tech/combined/sky130.lib.spice | 9.5 s |
-| the cut file | 0.15 s, and 0.5 s to cut it |
+| the whole tt section of libs.tech/combined/sky130.lib.spice (4bba606) | 11.6 s |
+| the cut file (dcd21c2) | 0.1 s, and 0.5 s to cut it |
 
-These are single runs of a two-device deck on this machine. tests/test_models.py loads the eight devices of the
+Both figures are from the benchmark runs in Cost of a corner. tests/test_models.py loads the eight devices of the
 devices command at tt and ss both ways and requires bit-identical vectors from an `op` and a transient, and loads
 each device alone with its own cut. A device that the section does not define, a missing file or section, a
 section that is not ended and a statement that a model file should not hold each stop the command with the file
 and line. The cache key names the kit's files (every file the section reads, and the cut's format number), not the
 cut file, so a group's runs stay valid when another group adds a device to the deck.
 
-The parent loads the deck and runs no analysis. Each analysis runs in a child forked for it alone, so it starts
-from the deck as loaded, whatever ran before it. Workers take the next analysis as soon as one ends, the longest
-delay transients first. The check loads each library's corner in a forked child of its own, because a second model
-load in one process takes several times as long as the first. Temperature and supply are set by `option temp=`
-and `alter vsupply` before every analysis, so a corner of another temperature or supply needs no reload.
-
 ## Cache
 
 Only raw vectors are cached, in build/cache/, and all post-processing runs afresh. The key of an analysis is the
 SHA-256 of a format number, the ngspice version with the SHA-256 of the loaded libngspice and its start-up
-commands, the model files' digests, the corner's header (process, options, temperature, supply), the text of the
+commands, the kit's model files' digest, the corner's header (process, options, temperature, supply), the text of the
 analysis's bench group, and every command of the analysis (alters, options, the analysis itself, the saves).
 
 | bench group | its text | so it is reused when |

@@ -1,145 +1,143 @@
 # Cost of a corner
 
-A command loads the models once per process corner into a deck that holds only the benches it measures, and runs
-each analysis in a child forked for it alone. The device tables have a command of their own, `zinc-pins tables`,
-because they depend on no cell, and the cells and check commands read them back from the cache. A cell that was
-built before is replayed from the cache, so adding a cell runs only the new cell's benches. Pin method (sections
-One deck per command and corner, and Cache) gives the details.
+A command loads the models once per process corner into a deck that holds only the benches it measures. The
+model file is cut at load time from the kit's section to the devices the deck instantiates, so a load takes a
+fraction of a second. The cells command's deck has one delay bench an arc, and each delay transient measures one
+input slew and one input edge at one load position for every output of the group. It starts at its operating
+point and stops at the first accepted point where every measured output is past its last threshold. A transient
+sets the PWL source and load of every bench, so the workers of a map run their transients in turn without a fork
+each. Every other analysis still runs in a child forked for it alone. Pin method (sections One deck per command
+and corner, Model file, Cache and Delay tables) gives the details.
 
-Before this, one deck per command held the table bench, the op benches and the delay benches together, and every
-DC point and transient time point evaluated all of them. An idle bench costs its whole device evaluation at every
-Newton iteration, and the zp_nand2_1 op benches, idle with both inputs low, left a floating stack node that raised
-the iterations of each table sweep from 5 to 29 a point.
+Before this, one transient a slew carried 17 load slots an arc through a rising and a falling edge, each in an
+8 ns window (40 ns in the load ladders), and every slot was evaluated at every time point whether it held a load
+or not. The whole tt section of the kit's library took about 11 s to load, once per command and corner.
 
 ## Benchmark
 
 `benchmarks/corner_cost.py` runs the commands at one corner from an empty cache, each in a forked child as from the
-shell, and wraps ngspice's load and analysis calls to time them in whichever process runs them. It prints, per
-phase, the wall time, the CPU time of the processes that ran the analyses, the number of analyses and of points
-(DC points or transient time points), and the number of top-level instances in the deck that each analysis
-evaluates. It runs outside CI.
+shell, and wraps the model cut, ngspice's load and its analysis calls to time them in whichever process runs them.
+It prints, per phase, the wall time, the CPU time of the processes that ran the analyses, the number of analyses
+and of points (DC points or transient time points), and the number of top-level instances in the deck. It runs
+outside CI.
 
 ```
 taskset -c 0,1 python3 benchmarks/corner_cost.py --jobs 2 --tables
-taskset -c 2,3 python3 benchmarks/corner_cost.py --jobs 2 --tables --cells zp_inv_1 --added zp_nand2_1 --no-check
+taskset -c 0,1 python3 benchmarks/corner_cost.py --jobs 2 --tables --cells zp_inv_1 --added zp_nand2_1 --no-check
 ```
 
-Code before the change runs without `--tables` (it has no tables command), with `PYTHONPATH` set to a worktree of
-5c25291.
+Code before the change runs the same script with `PYTHONPATH` set to a worktree of it, and prints no cut phase.
 
 ## Results
 
 Both sets of runs were made on this machine's 8-core Xeon at 2.0 GHz, tt_nom_27, `--jobs 2`, each benchmark
-pinned to 2 cores with taskset. The two benchmarks of a set ran at the same time on cores 0-1 and 2-3, with nothing
-else running. The code is 5c25291 before the change and 9dca705 after it. The same delay code gave 244 s of delay
-CPU in this run and 192 s in an earlier run of 21fe518 (with a pytest run on cores 4-5 beside it), so the figures
-are good to about a quarter.
+pinned to 2 cores with taskset. The code is 4bba606 before the change and dcd21c2 after it, and the two
+benchmarks of a set ran at the same time, the new code on cores 0-1 and the old on cores 2-3, with nothing else
+running. The old code's delay phase took 77.1 s in a run of its own earlier the same day and 83.4 s beside the new
+code, and 126.7 s in the run of 9dca705 behind the targets, so wall times here move by a third or more between
+runs. Two earlier versions of the change, which forked a child for each transient, took 18.3 and 19.9 s for the
+same delay phase.
 
 Cells command for zp_inv_1 and zp_nand2_1 from an empty cache:
 
-| phase | 5c25291 wall | 5c25291 CPU | 5c25291 instances | 9dca705 wall | 9dca705 CPU | 9dca705 instances |
+| phase | 4bba606 wall | 4bba606 CPU | 4bba606 instances | dcd21c2 wall | dcd21c2 CPU | dcd21c2 instances |
 |---|---|---|---|---|---|---|
-| load | 15.5 s | | 137 | 11.4 s + 13.3 s | | 45, then 55 |
-| tables (21 analyses, 9615 points) | 297.9 s | 508.8 s | 137 | 5.5 s | 9.4 s | 45 |
-| operating points | 0.3 s | | 137 | 2.1 s (27 analyses) | 1.8 s | 55 |
-| delay (5c25291: 21 analyses, 58872 points; 9dca705: 23 analyses, 67564 points) | 320.3 s | 507.3 s | 137 | 126.7 s | 244.5 s | 55 |
-| whole | 636.7 s | | | 17.3 s (tables command) + 147.7 s (cells command) | | |
+| model cut | | | | 0.5 s | 0.5 s | |
+| load | 11.6 s | 11.6 s | 55 | 0.1 s | 0.1 s | 3 |
+| operating points | 1.7 s (28 analyses) | 1.4 s | 55 | 0.3 s (29 analyses) | 0.2 s | 3 |
+| delay | 83.4 s (23 analyses, 67564 points) | 158.3 s | 55 | 16.2 s (740 analyses, 152763 points) | 29.6 s | 3 |
+| whole | 99.3 s | | | 20.1 s | | |
 
-The direct check of the same library after it:
+The tables command and the direct check of the same library:
 
-| phase | 5c25291 | 9dca705 |
+| command | 4bba606 | dcd21c2 |
 |---|---|---|
-| load | 12.2 s | 13.8 s |
-| tables | 59.0 s, measured again in a deck with the direct benches | read from the cache |
-| direct (35 analyses, 1884 points) | 6.3 s | 3.9 s |
-| whole | 78.9 s | 20.1 s |
+| tables command | 16.8 s (load 10.9 s, tables 5.4 s) | 6.9 s (cut 0.4 s, load 0.2 s, tables 5.7 s) |
+| direct check | 14.6 s (load 10.1 s, direct 2.9 s) | 5.3 s (cut 0.5 s, load 0.3 s, direct 2.5 s) |
 
-A second cells command after zp_nand2_1 is added to a build of zp_inv_1 (same cache):
+A cells command of zp_inv_1 alone, then a second one after zp_nand2_1 is added (same cache):
 
-| | 5c25291 | 9dca705 |
+| | 4bba606 | dcd21c2 |
 |---|---|---|
-| tables | 279.2 s, all again | none, read from the cache |
-| instances in the deck | 137 | 36 (zp_nand2_1's two op benches and 34 delay benches) |
-| zp_inv_1 | simulated again | replayed from the cache |
-| whole | 611.5 s | 99.1 s |
+| zp_inv_1 alone | 19.9 s (load 7.4 s, delay 11.3 s, 19 instances) | 5.9 s (delay 4.3 s, 738 analyses, 1 instance) |
+| zp_nand2_1 added | 54.8 s (load 8.8 s, delay 43.1 s, 36 instances) | 13.0 s (delay 9.6 s, 738 analyses, 2 instances) |
 
 ## Figures after the change
 
-Every number of the library built by 9dca705 lies within 6.0e-4 of the one committed at 5c25291 (a rise
-transition of zp_nand2_1, 115.90 against 115.97 ps), compared number by number with the templates matched by first
-use. The rebuilt check still failed on that committed file, because a template was named by a digest of its index
-text and one load index point moved from 0.009373 to 0.00937299. Templates are now named by their first use
-(3f386a1). With only its two template names mapped that way, the 5c25291 library passed
-`signoff run signoff/zinc_pins.toml --only rebuilt` against a build of 3f386a1, and the committed sample was then
-rebuilt (9dca705).
+Every entry of the library (1097 numbers: tables, capacitances and max_capacitance) against the one committed at
+4bba606, with the allowance of 0.5 % or 0.2 ps, whichever is larger:
 
-gate:direct on the two libraries, each checked by its own code (`zinc-pins check --against direct`, worst point per
-pin, summed and direct charge over the swing):
+| library | entries past the allowance | worst entry | 4bba606 | new | share of the allowance |
+|---|---|---|---|---|---|
+| dcd21c2, both cells in one group (the committed sample) | 0 | zp_nand2_1 B fall_transition | 104.373 ps | 104.640 ps | 0.51 |
+| dcd21c2, zp_inv_1 alone, then zp_nand2_1 alone | 0 | zp_nand2_1 B fall_transition | 192.158 ps | 192.872 ps | 0.74 |
+| 4bba606 rebuilt, both cells in one group | 0 | | | | 0.00 |
+| 4bba606 rebuilt, one cell at a time | 0 | zp_inv_1 A rise_transition | 48.4633 ps | 48.5194 ps | 0.23 |
 
-| cell | pin | worst point at 5c25291 | summed | direct | worst point at 9dca705 | summed | direct |
-|---|---|---|---|---|---|---|---|
-| zp_inv_1 | A | fall when 1, held | -1.820945 fF | -1.828874 fF | the same | -1.820913 fF | -1.828874 fF |
-| zp_nand2_1 | A | fall when !B, switching | -1.571235 fF | -1.588269 fF | the same | -1.571217 fF | -1.588269 fF |
-| zp_nand2_1 | B | fall when A, Miller | -0.291430 fF | -0.254869 fF | library, miller_fall | 0.291426 fF | 0.254869 fF |
-
-The direct figures did not move, and the summed ones moved by at most 1.7e-5. The worst row of pin B changed
-because two rows were within 1e-5 of each other: the written miller_fall is the same point's Miller part, and is
-now over its bound by 0.731148 against 0.731143 for the point's own row (0.731221 before).
+The pin capacitances did not move in their sixth digit, and max_capacitance moved by at most 0.0011 %. The
+library built with `--jobs 4` equals the one built with `--jobs 2` number for number. gate:direct on the new
+library gives the same worst point per pin, with summed and direct figures equal to the four decimals it prints
+(zp_inv_1 A fall when 1, held, -1.8209 against -1.8289 fF; zp_nand2_1 A fall when !B, switching, -1.5712 against
+-1.5883 fF; zp_nand2_1 B, the library's miller_fall, 0.2914 against 0.2549 fF). The devices command at tt_nom_27,
+ss_low_125 and ff_high_n40 printed the same figures and wrote byte-identical build/devices/*.json with 4bba606
+and with dcd21c2.
 
 ## Where the delay time goes
 
-The delay phase of the 9dca705 run, by transient:
+The delay phase of the dcd21c2 run, by transient:
 
-| transients | count | points | share of the delay CPU |
+| transients | count | points | CPU |
 |---|---|---|---|
-| input slews of 10 to 53 ps | 5 | 27685 | 44 % |
-| 1.5 ns slew: the two load ladders (two transients each, 40 ns windows) and the round's slowest slew | 5 | 19286 | 24 % |
-| the other 13 slews | 13 | 20593 | 32 % |
+| input slews of 10 to 53 ps | 170 | 52805 | 9.2 s |
+| 1.5 ns slew: the two load ladders and the round's slowest slew | 128 | 28109 | 5.1 s |
+| the other 13 slews | 442 | 71849 | 15.3 s |
 
-A transient's maximum step is a tenth of its input ramp, so the 10 ps slew takes 10165 time points over its two
-8 ns windows. Every delay slot of the deck is evaluated at each of them, whether it holds a load in that transient
-or not. The step limit, the windows and the load and slew grids are as before.
+The wall time is now within a tenth of half the CPU time, so the fork and hand-over overhead is small, and the
+cost is the transients themselves: their time points, set by the step limit and the stop, times the Newton
+iterations at each point, times the devices of the deck. A point costs 59 us with zp_inv_1's one bench alone,
+120 us with zp_nand2_1's two, and 194 us with the three together (the same runs), more than the sum, because every
+point takes as many iterations as the slowest bench needs.
 
 ## Targets
 
-| figure | 5c25291 | 9dca705 | target | met |
-|---|---|---|---|---|
-| cells command, zp_inv_1 and zp_nand2_1, one corner, empty cache | 636.7 s | 165 s (tables command 17.3 s, cells command 147.7 s) | 60 s | no, `miss:performance:cells_command` |
-| device tables, nfet_01v8 and pfet_01v8, one corner | 297.9 s | 5.5 s (17.3 s with the tables command's load) | 20 s | yes |
-| second cells command after a new cell is added | 611.5 s, all again | tables and zp_inv_1 from the cache, only zp_nand2_1's benches run | tables reused, only the new cell's benches run | yes |
-| .ci/run projected for the whole library | over 60 min | about 4 h 20 min (below) | under 40 min | no, `miss:performance:ci_projection` |
+| figure | 9dca705 (the issue's) | 4bba606 (this run) | dcd21c2 | target | met |
+|---|---|---|---|---|---|
+| delay phase, zp_inv_1 and zp_nand2_1, tt_nom_27 | 126.7 s | 83.4 s | 16.2 s | 15 s | no, `miss:performance:delay_phase` |
+| model load, one corner | 11 to 13 s | 10.9 to 11.6 s | 0.1 to 0.2 s, and 0.3 to 0.5 s to cut | 1 s | yes |
+| tables and cells commands for those two cells | 165 s | 116.1 s | 27.0 s | 30 s | yes |
+| .ci/run projected for the first release | about 220 min | | about 37 min (below) | under 40 min | yes |
 
 ## Projection of .ci/run
 
 The cells not built yet are counted from their descriptions in the plan, and the kit cells from the kit's SPICE.
-Delay time is taken as 0.75 s of wall time on 2 cores per transistor of the delay bench (126.7 s for zp_inv_1's
-34 and zp_nand2_1's 136: an arc has 17 load slots), the same at every corner.
+A corner's cells run as one group, so every transient of the corner carries every arc bench of the group, and the
+number of transients stays at about 740 a corner. Delay CPU is taken as 2.96 s a corner per transistor of the arc
+benches (29.6 s for zp_inv_1's 2 and zp_nand2_1's 8), the same at every corner, on 2 cores.
 
-| cell | arcs | transistors | delay-bench transistors |
+| cell | arcs | transistors | arc-bench transistors |
 |---|---|---|---|
-| zp_inv_1 | 1 | 2 | 34 |
-| zp_nand2_1 | 2 | 4 | 136 |
-| zp_inv_4 | 1 | 2 | 34 |
-| zp_rx_1 | 1 | 4 | 68 |
-| zp_tgmux2_1 | 6 (A0 and A1 at two side states each, S at two) | about 10 | 1020 |
-| zp_iobuf_1 | 4 (A to PAD, OE to PAD at two levels of A, PAD to Y) | about 14 | 952 |
-| sky130_fd_sc_hd__a21oi_2 | 5 | 12 | 1020 |
-| sky130_fd_sc_hd__mux2i_1 | 6 | 10 | 1020 |
-| sky130_fd_sc_hd__ebufn_4 | 3 | 20 | 1020 |
+| zp_inv_1 | 1 | 2 | 2 |
+| zp_nand2_1 | 2 | 4 | 8 |
+| zp_inv_4 | 1 | 2 | 2 |
+| zp_rx_1 | 1 | 4 | 4 |
+| zp_tgmux2_1 | 6 (A0 and A1 at two side states each, S at two) | about 10 | 60 |
+| zp_iobuf_1 | 4 (A to PAD, OE to PAD at two levels of A, PAD to Y) | about 14 | 56 |
+| sky130_fd_sc_hd__a21oi_2 | 5 | 12 | 60 |
+| sky130_fd_sc_hd__mux2i_1 | 6 | 10 | 60 |
+| sky130_fd_sc_hd__ebufn_4 | 3 | 20 | 60 |
 
 | step | basis | projected | share |
 |---|---|---|---|
-| installs | measured | 0.3 min | 0 % |
-| pytest | its budget | 5 min | 2 % |
-| tables, three cell corners (7 devices) and three kit corners (2 devices) | 17.3 s a corner for 2 devices, tables phase scaled by geometry count | 2.5 min | 1 % |
-| cells, six cells at three corners | 2244 delay-bench transistors a corner | 85 min | 39 % |
-| kit cells, three cells at three corners | 3060 delay-bench transistors a corner | 115 min | 52 % |
-| check against direct, both libraries, three corners each | 20 s a corner today, scaled by points | 4 min | 2 % |
-| devices command, three corners | its budget in the plan | 3 min | 1 % |
-| signoff, both configurations, four faults | 15 s at 4d54045 with two faults, whose builds replay from the copied cache; its own arcs run took 1.6 s for zp_nand2_1 | 5 min | 2 % |
-| total | | about 220 min | |
+| installs | CI run below | 0.2 min | 1 % |
+| pytest | its budget (87 s in the CI run below) | 5 min | 13 % |
+| tables, three cell corners (7 devices) and three kit corners (2 devices) | 6.9 s a corner for 2 devices, scaled by device count | 1.6 min | 4 % |
+| cells, six cells at three corners | 132 arc-bench transistors a corner | 9.8 min | 26 % |
+| kit cells, three cells at three corners | 180 arc-bench transistors a corner | 13.3 min | 36 % |
+| check against direct, both libraries, three corners each | 5.3 s a corner for 3 pins, scaled to 11 pins (our cells) and 8 (kit cells) | 1.7 min | 5 % |
+| devices command, three corners | CI run below | 0.7 min | 2 % |
+| signoff, both configurations, four faults | its earlier projection (29 s in the CI run below, two configurations and three faults) | 5 min | 13 % |
+| total | | about 37 min | |
 
-The delay transients are nine tenths of it. What limits them is the number of time points (set by the step limit
-and the windows, which stay) times the transistors of every delay bench. Two parts of that product measure nothing:
-the last 8 ns window runs on after every output has crossed its last threshold, and a slot with no load in a
-transient is evaluated like a busy one. Neither is cut yet.
+The CI run is `.ci/run` on a clean clone of 5f276de, pinned to 2 cores with taskset: installs 8 s, pytest 87 s, tables 6 s, devices 44 s, cells 16 s, check 5 s, signoff 29 s. The delay transients of the two libraries are about three fifths of the total. What limits
+them is what a transient costs (its points, iterations and devices), not overhead, so the projection scales with
+the arcs and transistors of the cells still to come.
