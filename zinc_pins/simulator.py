@@ -92,8 +92,8 @@ class Simulator:
         """Vectors of one analysis. saves is a list for one group (the deck's only group by default), or
         {group: saves}, each part cached on its own.
 
-        complete says the commands set every value of the deck that any analysis alters, so that in a worker the
-        analysis runs in the worker itself rather than in a child forked for it.
+        complete says the commands set every value that the other analyses of its map alter, so that in a worker
+        the analysis runs in the worker itself rather than in a child forked for it.
         """
         commands = self.setup(temp, vdd) + list(commands)
         if group is None and not isinstance(saves, dict):
