@@ -35,8 +35,7 @@ pinned to 2 cores with taskset. The code is 4bba606 before the change and dcd21c
 benchmarks of a set ran at the same time, the new code on cores 0-1 and the old on cores 2-3, with nothing else
 running. The old code's delay phase took 77.1 s in a run of its own earlier the same day and 83.4 s beside the new
 code, and 126.7 s in the run of 9dca705 behind the targets, so wall times here move by a third or more between
-runs. Two earlier versions of the change, which forked a child for each transient, took 18.3 and 19.9 s for the
-same delay phase.
+runs.
 
 Cells command for zp_inv_1 and zp_nand2_1 from an empty cache:
 
