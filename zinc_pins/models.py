@@ -35,11 +35,14 @@ def uncommented(line):
     return line.lower()
 
 
-def section_text(path, section):
+def file_text(path, section=None):
+    """The text of a file, or of one section of it, and the number of lines before it."""
     try:
         text = Path(path).read_text(errors="replace")
     except OSError as error:
         raise CutError(f"model file {path} cannot be read ({error.strerror})") from None
+    if section is None:
+        return text, 0
     found = re.search(rf"^[ \t]*\.lib[ \t]+{re.escape(section)}[ \t]*(;[^\n]*)?$(.*?)^[ \t]*\.endl\b", text,
                       re.S | re.M | re.I)
     if not found:
@@ -48,16 +51,6 @@ def section_text(path, section):
     if other:
         raise CutError(f"{path}: section {section} is not ended before section {other[1]} starts")
     return found[2], text[:found.start(2)].count("\n")
-
-
-def file_text(path, section=None):
-    """The text of a file, or of one section of it, and the number of lines before it."""
-    if section is not None:
-        return section_text(path, section)
-    try:
-        return Path(path).read_text(errors="replace"), 0
-    except OSError as error:
-        raise CutError(f"model file {path} cannot be read ({error.strerror})") from None
 
 
 def statements(path, text, offset=0):
