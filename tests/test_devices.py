@@ -136,16 +136,50 @@ def test_size_outside_every_card_raises():
 def test_gate_fit_recovers_known_figures():
     area, edge = 6e-15, 0.2e-15
     points = [(w, l, area * w * l + edge * 2 * w) for w in (1, 2, 4) for l in (0.15, 0.3, 0.6)]
-    fitted_area, fitted_edge, misfit = irsim.fit_gate(points)
+    fitted_area, fitted_edge, misfits = irsim.fit_gate(points)
     assert fitted_area == pytest.approx(area, rel=1e-9)
     assert fitted_edge == pytest.approx(edge, rel=1e-9)
-    assert misfit < 1e-9
+    assert len(misfits) == 9 and max(map(abs, misfits)) < 1e-9
+
+
+def test_gate_fit_weighs_relative_residuals():
+    # the 1 by 0.15 um point 3 % high; at the optimum of sum (fit/C - 1)^2 the relative residuals are orthogonal to
+    # W L / C and 2 W / C, which the plain least squares leaves them not
+    area, edge = 6e-15, 0.2e-15
+    points = [(w, l, area * w * l + edge * 2 * w) for w in (1, 2, 4) for l in (0.15, 0.3, 0.6)]
+    points[0] = (1, 0.15, points[0][2] * 1.03)
+    fitted_area, fitted_edge, misfits = irsim.fit_gate(points)
+    w, l, c = np.array(points).T
+    residuals = np.array(misfits)
+    assert abs(np.dot(residuals, w * l / c)) < 1e-12 * np.sum(w * l / c)
+    assert abs(np.dot(residuals, 2 * w / c)) < 1e-12 * np.sum(2 * w / c)
+    plain, *_ = np.linalg.lstsq(np.column_stack([w * l, 2 * w]), c, rcond=None)
+    assert abs(np.dot((np.column_stack([w * l, 2 * w]) @ plain) / c - 1, w * l / c)) > 1e-4
+    assert misfits[0] == pytest.approx((fitted_area * 0.15 + fitted_edge * 2) / points[0][2] - 1, rel=1e-12)
+
+
+@pytest.mark.parametrize("misfits, worst", [([-0.03, 0.02], -0.03), ([0.02, -0.03], -0.03),
+                                            ([0.031, -0.03], 0.031), ([-0.03, 0.031], 0.031)])
+def test_worst_misfit_in_both_orders(misfits, worst):
+    assert irsim.worst_misfit(misfits) == worst
+
+
+@pytest.mark.parametrize("points", [[(1, 0.15, 1e-15)], [(1, 0.15, 1e-15), (2, 0.3, -1e-15)],
+                                    [(1, 0.15, 1e-15), (2, 0.3, float("nan"))], [(1, 0.15), (2, 0.3)]])
+def test_garbled_gate_points_raise(points):
+    with pytest.raises(MeasurementError):
+        irsim.fit_gate(points)
 
 
 def test_junction_solve_recovers_known_figures():
     area, perimeter = 0.9e-15, 0.1e-15
-    pair = [area * ad + perimeter * pd for ad, pd in irsim.junction_sets(1.0)]
+    pair = [area * ad + perimeter * pd for ad, pd in irsim.junction_sets()]
     assert irsim.solve_junction(pair) == pytest.approx((area, perimeter), rel=1e-9)
+
+
+def test_junction_sets_are_on_the_diffusion_rule():
+    # 1 and 4 um wide, 0.29 um of diffusion beyond the gate, perimeter counting the gate edge
+    assert irsim.junction_sets() == [(0.29, 2.58), (1.16, 8.58)]
 
 
 # devices and corners

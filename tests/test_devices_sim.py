@@ -17,17 +17,34 @@ RAMP_START, RAMP = 1e-9, 20e-9
 EDGE, RISE = 0.5e-9, 1e-12
 STEP, STOP = 10e-12, 25e-9
 DEVICES = ("nfet_01v8", "pfet_01v8")
+JUNCTION_WIDTHS = (0.42, 1.0, 4.0)
+JUNCTION_STEP = 0.01
 
 
-def fet(name, device, nodes, area, perimeter):
-    return (f"x{name} {nodes} sky130_fd_pr__{device} w={WIDTH:g} l={LENGTH:g} "
+def fet(name, device, nodes, area, perimeter, width=WIDTH):
+    return (f"x{name} {nodes} sky130_fd_pr__{device} w={width:g} l={LENGTH:g} "
             f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+
+
+def junction_name(device, width):
+    return f"junction_{device}_{round(width * 100)}"
+
+
+def junction_lines():
+    # drains on one swept source: 0 to 1.8 V of reverse bias for the nFETs, 1.8 to 0 V for the pFETs
+    lines = []
+    for device in DEVICES:
+        rail = "supply" if grids.ptype(device) else "0"
+        for width in JUNCTION_WIDTHS:
+            sizes = grids.diffusion(width)
+            lines.append(fet(junction_name(device, width), device, f"drain_sweep {rail} {rail} {rail}", sizes["ad"],
+                             sizes["pd"], width))
+    return lines
 
 
 def deck():
     sizes = grids.diffusion(WIDTH)
     area, perimeter = sizes["ad"], sizes["pd"]
-    (area_a, perimeter_a), (area_b, perimeter_b) = irsim.junction_sets(WIDTH)
     ramp = f"pwl(0 0 {RAMP_START:g} 0 {RAMP_START + RAMP:g} {VDD:g})"
     return "\n".join([
         "* second simulations of the devices figures",
@@ -39,11 +56,9 @@ def deck():
         fet("gate", "nfet_01v8", "0 gate 0 0", area, perimeter),
         f"vgate_p gate_p 0 {ramp}",
         fet("gate_p", "pfet_01v8", "supply gate_p supply supply", area, perimeter),
-        "* slow drain ramps, two diffusions",
-        f"vjunction_a drain_a 0 {ramp}",
-        f"vjunction_b drain_b 0 {ramp}",
-        fet("junction_a", "nfet_01v8", "drain_a 0 0 0", area_a, perimeter_a),
-        fet("junction_b", "nfet_01v8", "drain_b 0 0 0", area_b, perimeter_b),
+        "* drain junctions on the diffusion rule",
+        "vdrain_sweep drain_sweep 0 dc 0",
+        *junction_lines(),
         "* static, fully on",
         f"vsupply supply 0 dc {VDD:g}",
         f"vstatic_n drain_static 0 dc {VDD:g}",
@@ -76,7 +91,18 @@ def second_simulation(folder):
     session.command("op")
     static = {"nfet_01v8": session.vector("i(vstatic_n)")[0], "pfet_01v8": session.vector("i(vstatic_p)")[0]}
     session.command("destroy all")
-    session.command("save time i(vgate) i(vgate_p) i(vjunction_a) i(vjunction_b)")
+    probes = {(device, width): f"@m.x{junction_name(device, width)}.msky130_fd_pr__{device}[capbd]"
+              for device in DEVICES for width in JUNCTION_WIDTHS}
+    session.command("save " + " ".join(probes.values()))
+    session.command(f"dc vdrain_sweep 0 {VDD + JUNCTION_STEP / 4:g} {JUNCTION_STEP:g}")
+    junction = {}
+    for member, probe in probes.items():
+        farads = session.vector(probe)
+        if len(farads) != round(VDD / JUNCTION_STEP) + 1:
+            raise RuntimeError(f"{probe}: {len(farads)} points")
+        junction[member] = float(np.sum((farads[1:] + farads[:-1]) / 2) * JUNCTION_STEP / VDD)
+    session.command("destroy all")
+    session.command("save time i(vgate) i(vgate_p)")
     session.command("save v(step_fall) v(out_fall) v(step_rise) v(out_rise)")
     session.command(f"tran {STEP:g} {STOP:g} 0 {STEP:g}")
     half = VDD / 2
@@ -85,7 +111,7 @@ def second_simulation(folder):
     time = session.vector("time")
     return {"gate": {"nfet_01v8": delivered(time, session.vector("i(vgate)")),
                      "pfet_01v8": delivered(time, session.vector("i(vgate_p)"))},
-            "junction": [delivered(time, session.vector(f"i(vjunction_{part})")) for part in "ab"],
+            "junction": junction,
             "static": {device: abs(float(current)) for device, current in static.items()},
             "fall": float(session.vector("fall")[0]), "rise": float(session.vector("rise")[0])}
 
@@ -113,8 +139,8 @@ def off_by(ours, second):
 @pytest.mark.parametrize("device", [
     "nfet_01v8",
     pytest.param("pfet_01v8", marks=pytest.mark.xfail(strict=True, reason=(
-        "miss:devices:gate_fit_pfet_01v8, the fit over 1 to 4 um by 0.15 to 0.6 um gives 1.0618 fF at 1 by 0.15 um "
-        "against 1.0983 fF from the slow ramp, 3.32 % low"))),
+        "miss:devices:gate_fit_pfet_01v8, the fit on relative residuals over 1 to 4 um by 0.15 to 0.6 um gives "
+        "1.0726 fF at 1 by 0.15 um against 1.0983 fF from the slow ramp, 2.33 % low"))),
 ])
 def test_gate_fit_at_one_size(runs, device):
     figures, second = runs
@@ -144,14 +170,16 @@ def test_static_resistance(runs, device):
     assert abs(off_by(figures[device]["static"], hand)) < 0.5, (figures[device]["static"], hand)
 
 
-def test_drain_junction_difference(runs):
+@pytest.mark.parametrize("device", DEVICES)
+@pytest.mark.parametrize("width", JUNCTION_WIDTHS)
+def test_drain_junction_on_the_rule(runs, device, width):
+    # mean capbd over the swing of a device drawn to the diffusion rule; 0.42 um is a width the fit never saw
     figures, second = runs
-    nfet = figures["nfet_01v8"]
-    (area_a, perimeter_a), (area_b, perimeter_b) = irsim.junction_sets(WIDTH)
-    solved = nfet["capda"] * (area_a - area_b) + nfet["capdp"] * (perimeter_a - perimeter_b)
-    charge_a, charge_b = second["junction"]
-    ramp = (charge_a - charge_b) / VDD * 1e12
-    assert abs(off_by(solved, ramp)) < 3, (solved, ramp)
+    prefix = "capp" if grids.ptype(device) else "cap"
+    sizes = grids.diffusion(width)
+    solved = figures[device][prefix + "da"] * sizes["ad"] + figures[device][prefix + "dp"] * sizes["pd"]
+    swept = second["junction"][(device, width)] * 1e12
+    assert abs(off_by(solved, swept)) < 2, (solved, swept)
 
 
 @pytest.mark.parametrize("device, figure, edge", [("nfet_01v8", "dynamic-low", "fall"),

@@ -13,6 +13,7 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 def models_file(pdk="sky130A"):
+    # the combined set's cards, whichever set a run loads: the ngspice set writes toxe as an expression
     return kit.model_library(pdk).parent / "continuous" / "models_fet.spice"
 
 

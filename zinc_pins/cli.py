@@ -51,6 +51,8 @@ def main(argv=None):
     devices.add_argument("--all-corners", action="store_true", help="ss, tt, ff; low, nom, high; -40, 27, 125")
     devices.add_argument("--devices", help="comma-separated devices (default: all eight)")
     devices.add_argument("--figures", action="store_true", help="print the sign-off figures as name = number")
+    devices.add_argument("--models", default="combined",
+                         help="model sets, comma-separated: combined (default), ngspice (the kit's parameter files')")
     devices.add_argument("--report", help="also write the comparison with the kit's parameter files here")
     common(devices)
 
@@ -98,28 +100,38 @@ def main(argv=None):
 def devices_command(args):
     from . import irsim, kit_prm
     names = irsim.chosen(args.devices.split(",") if args.devices else None)
+    sets = list(dict.fromkeys(args.models.split(",")))
+    for model_set in sets:
+        kit.model_library(args.pdk, model_set)
+    if args.figures and len(sets) > 1:
+        raise irsim.DeviceError("--figures prints the sign-off figures of one model set")
     if args.all_corners:
         wanted = irsim.all_corners()
     else:
         wanted = [irsim.corner_of(args.corner, args.vdd, args.temp)]
-    records = irsim.run(wanted, names, args)
-    rows = {name: kit_prm.compare(record, args.pdk) for name, record in records.items()}
-    for name, record in records.items():
-        if args.figures:
-            print("\n".join(irsim.signoff_figures(record, rows[name])))
-        else:
-            print(irsim.table(record, rows[name]))
-    every = [row for group in rows.values() for row in group]
-    for path in kit_prm.histograms(every, Path(args.build, "devices", "kit")):
-        progress(f"wrote {path}")
+    every, runs, recorded = {}, {}, {}
+    for model_set in sets:
+        started = time.time()
+        records = recorded[model_set] = irsim.run(wanted, names, args, model_set)
+        rows = {name: kit_prm.compare(record, args.pdk) for name, record in records.items()}
+        for name, record in records.items():
+            if args.figures:
+                print("\n".join(irsim.signoff_figures(record, rows[name])))
+            else:
+                print(irsim.table(record, rows[name]))
+        every[model_set] = [row for group in rows.values() for row in group]
+        folder = irsim.record_folder(args.build, model_set) / "kit"
+        for path in kit_prm.histograms(every[model_set], folder):
+            progress(f"wrote {path}")
+        runs[model_set] = f"{report_run(args, model_set)}, {time.time() - started:.0f} s"
     if args.report:
-        text = kit_prm.report(every, list(records), report_run(args))
-        Path(args.report).write_text(text + "\n".join(irsim.cox_summary(records)) + "\n")
+        text = kit_prm.report(every, [corner.name for corner in wanted], runs)
+        Path(args.report).write_text(text + "\n".join(irsim.cox_summary(recorded) + irsim.fit_summary(recorded)) + "\n")
         progress(f"wrote {args.report}")
     return 0
 
 
-def report_run(args):
+def report_run(args, model_set):
     import subprocess
     try:
         commit = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True,
@@ -127,7 +139,8 @@ def report_run(args):
     except (OSError, subprocess.CalledProcessError):
         commit = "outside git"
     where = "--all-corners" if args.all_corners else f"--corner {args.corner} --vdd {args.vdd} --temp {args.temp}"
-    return f"`zinc-pins devices {where}` at {commit}, {args.jobs} jobs on {len(os.sched_getaffinity(0))} cores"
+    return (f"`zinc-pins devices {where} --models {model_set}` at {commit}, {args.jobs} jobs on "
+            f"{len(os.sched_getaffinity(0))} cores")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cards, charge, corners, grids, ngspice
+from . import cards, charge, corners, grids, kit, ngspice
 from .resistance import crossing, extrapolate_half, t50
 from .simulator import CacheMiss, Simulator, fill, progress
 
@@ -58,7 +58,7 @@ COX_HELD = ("nfet_01v8",)
 WIDTH = 1.0                   # um, resistance and junction runs
 GATE_WIDTHS = (1.0, 2.0, 4.0)
 GATE_LENGTHS = (1, 2, 4)      # times the device's length
-JUNCTION = (0.29, 2.0)        # um of diffusion beyond the gate: the two AD and PD sets
+JUNCTION_WIDTHS = (1.0, 4.0)  # um, the two AD and PD sets, both on the diffusion rule
 JUNCTION_STEPS = 96
 LOAD = 250e-15
 WINDOW = 100e-9               # resistance runs, from the gate step
@@ -99,9 +99,9 @@ def chosen(names):
     return list(dict.fromkeys(out))
 
 
-def junction_sets(width=WIDTH):
-    """(ad, pd) of the two junction sets."""
-    return [(sizes["ad"], sizes["pd"]) for sizes in (grids.diffusion(width, extent) for extent in JUNCTION)]
+def junction_sets(widths=JUNCTION_WIDTHS):
+    """(ad, pd) of the two junction sets, each a single finger drawn to the diffusion rule."""
+    return [(sizes["ad"], sizes["pd"]) for sizes in (grids.diffusion(width) for width in widths)]
 
 
 def gate_sizes(device):
@@ -117,6 +117,7 @@ def device_text(device):
         gates.append(fill("irsim_gate.sp", device=d, index=index, rail=rail, w=f"{w:g}", l=f"{l:g}",
                           ad=f"{sizes['ad']:g}", pd=f"{sizes['pd']:g}").strip())
     (ad_a, pd_a), (ad_b, pd_b) = junction_sets()
+    (w_a, w_b), sizes = JUNCTION_WIDTHS, grids.diffusion(WIDTH)
     if device.ptype:
         fields = dict(junction=f"v({hi})*(1-v(jx))", step=f"v({hi})*(1-v(sx))", off_gate=hi,
                       static=f"0 0 st_{d} {hi}", well=f"ow_{d} sg_{d} {hi} {hi}", start_well="0",
@@ -126,8 +127,9 @@ def device_text(device):
                       static=f"st_{d} {hi} 0 0", well=f"ow_{d} sg_{d} 0 0", start_well=hi,
                       exception=f"{hi} sg_{d} ox_{d} 0", start_exception="0")
     return fill("irsim_device.sp", device=d, vdd=f"{device.vdd('nom'):g}", gate=f"v({hi})*v(gx)", rail=rail,
-                gates="\n".join(gates), w=f"{WIDTH:g}", l=f"{device.length:g}", ad_a=f"{ad_a:g}", pd_a=f"{pd_a:g}",
-                ad_b=f"{ad_b:g}", pd_b=f"{pd_b:g}", load=f"{LOAD:g}", **fields).strip()
+                gates="\n".join(gates), w=f"{WIDTH:g}", l=f"{device.length:g}", w_a=f"{w_a:g}", ad_a=f"{ad_a:g}",
+                pd_a=f"{pd_a:g}", w_b=f"{w_b:g}", ad_b=f"{ad_b:g}", pd_b=f"{pd_b:g}", ad=f"{sizes['ad']:g}", pd=f"{sizes['pd']:g}",
+                load=f"{LOAD:g}", **fields).strip()
 
 
 def probe(bench, device, what):
@@ -214,26 +216,39 @@ class FigureBench:
 
 
 def fit_gate(points):
-    """capga (F/um^2) and capgp (F/um) from C = capga W L + capgp 2W, least squares, and the worst misfit."""
+    """capga (F/um^2) and capgp (F/um) from C = capga W L + capgp 2W, and each size's misfit (fit over measured, less 1).
+
+    Each row is divided by its own C, so the least squares are on relative residuals and a small size weighs as
+    much as a large one.
+    """
     points = np.asarray(points, dtype=float)
     if points.ndim != 2 or points.shape[1] != 3 or len(points) < 2:
         raise charge.MeasurementError(f"the gate fit needs at least two (w, l, C) points, got shape {points.shape}")
     w, l, c = points.T
+    if not (np.all(np.isfinite(points)) and np.all(c > 0)):
+        raise charge.MeasurementError("a gate point is not finite or its capacitance is not positive")
     matrix = np.column_stack([w * l, 2 * w])
-    (area, edge), *_ = np.linalg.lstsq(matrix, c, rcond=None)
-    misfit = float(np.max(np.abs(matrix @ [area, edge] - c) / np.abs(c)))
-    return float(area), float(edge), misfit
+    (area, edge), *_ = np.linalg.lstsq(matrix / c[:, None], np.ones_like(c), rcond=None)
+    misfits = matrix @ [area, edge] / c - 1
+    return float(area), float(edge), [float(value) for value in misfits]
 
 
-def solve_junction(pair, width=WIDTH):
+def worst_misfit(misfits):
+    """The misfit of largest magnitude."""
+    if not len(misfits):
+        raise charge.MeasurementError("no gate fit misfit to pick from")
+    return max(misfits, key=abs)
+
+
+def solve_junction(pair, widths=JUNCTION_WIDTHS):
     """capda (F/um^2) and capdp (F/um) from the two AD and PD sets."""
-    area, perimeter = np.linalg.solve(np.array(junction_sets(width), dtype=float), np.array(pair, dtype=float))
+    area, perimeter = np.linalg.solve(np.array(junction_sets(widths), dtype=float), np.array(pair, dtype=float))
     return float(area), float(perimeter)
 
 
 def figures(device, level, gate_points, junction_pair, ohms, pdk="sky130A"):
     """One device's figures at one corner, in the parameter file's units (pF/um^2, pF/um, ohm)."""
-    area, edge, misfit = fit_gate(gate_points)
+    area, edge, misfits = fit_gate(gate_points)
     drain_area, drain_perimeter = solve_junction(junction_pair)
     prefix = "capp" if device.ptype else "cap"
     oxide = cards.oxide(cards.selected(device.name, WIDTH, device.length, pdk))
@@ -249,8 +264,8 @@ def figures(device, level, gate_points, junction_pair, ohms, pdk="sky130A"):
         "toxe": oxide.toxe, "cox": oxide.cox, "cox_note": oxide.note,
         # pF/um^2 and F/m^2 are one unit
         "capga_over_cox": capga / oxide.cox if oxide.cox else None,
-        "gate_fit_worst_pct": 100 * misfit,
-        "gate_points": [list(point) for point in gate_points],
+        "gate_fit_worst_pct": 100 * worst_misfit(misfits),
+        "gate_points": [list(point) + [100 * misfit] for point, misfit in zip(gate_points, misfits)],
     }
     if device.name in COX_HELD and oxide.cox:
         out["cox_error_pct"] = 100 * (oxide.cox / REFERENCE_COX - 1)
@@ -268,7 +283,7 @@ def cox_status(record):
     return f"{error:+.2f} % from the reference, {'within' if inside else 'outside'} {100 * COX_BOUND:g} %"
 
 
-def measure_process(process, wanted, names, args):
+def measure_process(process, wanted, names, args, model_set="combined"):
     """{corner name: {device: raw results}} for the corners of one process, from one load or from the cache."""
     base = corners.parse(process, "nom", 27)
     bench = FigureBench(names)
@@ -282,7 +297,7 @@ def measure_process(process, wanted, names, args):
         return raw
 
     if not args.no_cache:
-        sim = Simulator(base, args.build, args.jobs, True, args.pdk, replay=True)
+        sim = Simulator(base, args.build, args.jobs, True, args.pdk, replay=True, model_set=model_set)
         bench.add_to(sim)
         try:
             raw = work(sim)
@@ -290,25 +305,35 @@ def measure_process(process, wanted, names, args):
             return raw
         except CacheMiss:
             pass
-    sim = Simulator(base, args.build, args.jobs, not args.no_cache, args.pdk)
+    sim = Simulator(base, args.build, args.jobs, not args.no_cache, args.pdk, model_set=model_set)
     bench.add_to(sim)
     sim.load()
-    progress(f"devices {', '.join(names)} at {', '.join(corner.name for corner in wanted)} in {sim.jobs} workers")
+    progress(f"devices {', '.join(names)} at {', '.join(corner.name for corner in wanted)} with the {model_set} "
+             f"models in {sim.jobs} workers")
     return work(sim)
 
 
-def run(wanted, names, args):
-    """{corner name: record} for every wanted corner; records are written to build/devices/CORNER.json."""
+def record_folder(build, model_set="combined"):
+    folder = Path(build, "devices")
+    return folder if model_set == "combined" else folder / model_set
+
+
+def run(wanted, names, args, model_set="combined"):
+    """{corner name: record} for every wanted corner; records are written to build/devices/CORNER.json, or
+    build/devices/SET/CORNER.json for a model set other than combined."""
     records = {}
+    library = kit.model_library(args.pdk, model_set)
     for process in corners.PROCESSES:
         mine = [corner for corner in wanted if corner.process == process]
         if not mine:
             continue
         # a second model load in one process takes several times as long as the first
-        raw = ngspice.isolated(measure_process, process, mine, names, args, label=f"devices at process {process}")
+        raw = ngspice.isolated(measure_process, process, mine, names, args, model_set,
+                               label=f"devices at process {process}")
         for corner in mine:
             found = raw[corner.name]
             record = {"corner": corner.name, "process": corner.process, "level": corner.level, "temp": corner.temp,
+                      "models": model_set, "library": str(library.relative_to(kit.kit_root(args.pdk))),
                       "supplies": {name: round(corners.LEVELS[corner.level] * volts, 6)
                                    for name, volts in corners.NOMINAL.items()},
                       "load_f": LOAD, "window_s": WINDOW,
@@ -317,7 +342,7 @@ def run(wanted, names, args):
                                   for name in names},
                       "not_run": NOT_RUN, "later": LATER}
             records[corner.name] = record
-    folder = Path(args.build, "devices")
+    folder = record_folder(args.build, model_set)
     folder.mkdir(parents=True, exist_ok=True)
     for name, record in records.items():
         (folder / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -345,7 +370,8 @@ def table(record, rows):
     """Short text table of one corner."""
     kit = {(row.device, row.figure): row for row in rows}
     supplies = ", ".join(f"{name} class {volts:g} V" for name, volts in record["supplies"].items())
-    out = [f"devices at {record['corner']} ({supplies}, {record['temp']:g} C); resistances in kohm, ours/kit",
+    out = [f"devices at {record['corner']} ({supplies}, {record['temp']:g} C, {record['models']} models); "
+           f"resistances in kohm, ours/kit",
            f"{'device':16} {'capga':>8} {'capgp':>8} {'capda':>8} {'capdp':>8} {'Cox':>8} {'capga/Cox':>9}"
            f" {'static':>15} {'dynamic-high':>15} {'dynamic-low':>15}"]
     for name, figures in record["devices"].items():
@@ -362,23 +388,55 @@ def table(record, rows):
                "* by the exception rule")
     for name, figures in record["devices"].items():
         out.append(f"Cox of {name}: {cox_status(figures)}")
+    out.append("gate fit, fitted over measured less one, per size (W by L in um):")
+    for name, figures in record["devices"].items():
+        sizes = ", ".join(f"{w:g}x{l:g} {misfit:+.2f} %" for w, l, _, misfit in figures["gate_points"])
+        out.append(f"  {name}: {sizes}")
     for group in (NOT_RUN, LATER):
         out.append(f"not run, {next(iter(group.values()))}: {', '.join(group)}")
     return "\n".join(out)
 
 
-def cox_summary(records):
-    """Markdown lines: the least and greatest capga/Cox of each device over the corners run."""
-    out = ["", "capga/Cox over the corners run (the sign-off rows hold it at most 1 at three corners):", "",
-           "| device | Cox (F/m^2) | least capga/Cox | greatest capga/Cox |", "|---|---|---|---|"]
-    names = list(dict.fromkeys(name for record in records.values() for name in record["devices"]))
+def cox_summary(recorded):
+    """Markdown lines: the least and greatest capga/Cox of each device over the corners run, per model set."""
+    sets = list(recorded)
+    out = ["", "capga/Cox over the corners run (the sign-off rows hold it between 0.3 and 1 at three corners, with "
+               "the combined models). Cox is read from the combined set's cards for both sets.", "",
+           "| device | Cox (F/m^2) | " + " | ".join(f"least, {name} | greatest, {name}" for name in sets) + " |",
+           "|---|---|" + "---|---|" * len(sets)]
+    names = list(dict.fromkeys(name for records in recorded.values() for record in records.values()
+                               for name in record["devices"]))
     for name in names:
-        found = [(record["devices"][name]["capga_over_cox"], corner) for corner, record in records.items()
-                 if name in record["devices"] and record["devices"][name]["capga_over_cox"] is not None]
-        cox = next(iter(records.values()))["devices"][name]["cox"]
-        if not found:
-            out.append(f"| {name} | compared only | - | - |")
-            continue
-        low, high = min(found), max(found)
-        out.append(f"| {name} | {cox:.4e} | {low[0]:.3f} at {low[1]} | {high[0]:.3f} at {high[1]} |")
+        cells, cox = [], None
+        for records in recorded.values():
+            found = [(record["devices"][name]["capga_over_cox"], corner) for corner, record in records.items()
+                     if name in record["devices"] and record["devices"][name]["capga_over_cox"] is not None]
+            cox = cox or next(iter(records.values()))["devices"][name]["cox"]
+            if not found:
+                cells += ["compared only", "-"]
+                continue
+            low, high = min(found), max(found)
+            cells += [f"{low[0]:.3f} at {low[1]}", f"{high[0]:.3f} at {high[1]}"]
+        out.append(f"| {name} | {f'{cox:.4e}' if cox else '-'} | " + " | ".join(cells) + " |")
+    return out
+
+
+def fit_summary(recorded):
+    """Markdown lines: the gate fit's worst size of each device over the corners run, per model set."""
+    sets = list(recorded)
+    out = ["", "Gate fit, capga W L + capgp 2W over the nine sizes, fitted over measured less one; the size and corner "
+               "furthest off:", "", "| device | " + " | ".join(sets) + " |", "|---|" + "---|" * len(sets)]
+    names = list(dict.fromkeys(name for records in recorded.values() for record in records.values()
+                               for name in record["devices"]))
+    for name in names:
+        cells = []
+        for records in recorded.values():
+            found = [(abs(misfit), misfit, w, l, corner) for corner, record in records.items()
+                     if name in record["devices"] for w, l, _, misfit in record["devices"][name]["gate_points"]]
+            if not found:
+                cells.append("-")
+                continue
+            _, misfit, w, l, corner = max(found)
+            cells.append(f"{misfit:+.2f} % at {w:g} by {l:g} um, {corner}")
+        out.append(f"| {name} | " + " | ".join(cells) + " |")
     return out

@@ -31,8 +31,14 @@ def _existing(path):
     return path
 
 
-def model_library(pdk="sky130A"):
-    return _existing(kit_root(pdk) / "libs.tech" / "combined" / "sky130.lib.spice")
+# the cells and the sign-off load combined; the kit's IRSIM parameter files were made with ngspice
+MODEL_SETS = ("combined", "ngspice")
+
+
+def model_library(pdk="sky130A", models="combined"):
+    if models not in MODEL_SETS:
+        raise KitError(f"model set {models!r} is not one of {', '.join(MODEL_SETS)}")
+    return _existing(kit_root(pdk) / "libs.tech" / models / "sky130.lib.spice")
 
 
 def cell_spice(pdk="sky130A"):

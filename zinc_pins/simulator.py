@@ -36,10 +36,11 @@ class Simulator:
     analysis must come from the cache.
     """
 
-    def __init__(self, corner, build="build", jobs=1, use_cache=True, pdk="sky130A", replay=False, write_only=False):
+    def __init__(self, corner, build="build", jobs=1, use_cache=True, pdk="sky130A", replay=False, write_only=False,
+                 model_set="combined"):
         """use_cache false reads and writes nothing; write_only simulates afresh and writes; replay only reads."""
         self.corner, self.build, self.jobs = corner, Path(build), max(1, int(jobs))
-        self.models = kit.model_library(pdk)
+        self.models = kit.model_library(pdk, model_set)
         self.replay = replay
         self.cache = cache.Cache(self.build / "cache", read=replay or (use_cache and not write_only),
                                  write=not replay and (use_cache or write_only))
