@@ -18,15 +18,28 @@ class DeviceError(ValueError):
 REFERENCE = "Script to generate valid IRSIM .prm files for the sky130 process"
 
 
+GATE_WIDTHS = (1.0, 2.0, 4.0)
+GATE_FACTORS = (1, 2, 4)      # times the device's length
+JUNCTION_WIDTHS = (1.0, 4.0)  # um, the two AD and PD sets, both on the diffusion rule
+
+
 @dataclass(frozen=True)
 class Device:
     name: str
     supply: str      # class: 1v8 or 3v3
     length: float    # um, of the resistance runs and the Cox card, as in the kit's parameter files
+    gate_widths: tuple = GATE_WIDTHS
+    gate_lengths: tuple = ()      # um; by default GATE_FACTORS times the length
+    junction_widths: tuple = JUNCTION_WIDTHS
 
     @property
     def ptype(self):
         return grids.ptype(self.name)
+
+    @property
+    def gate_sizes(self):
+        lengths = self.gate_lengths or tuple(round(self.length * factor, 6) for factor in GATE_FACTORS)
+        return [(w, l) for w in self.gate_widths for l in lengths]
 
     def vdd(self, level):
         return round(corners.LEVELS[level] * corners.NOMINAL[self.supply], 6)
@@ -40,7 +53,9 @@ DEVICES = {device.name: device for device in (
     Device("pfet_01v8_hvt", "1v8", 0.45),
     Device("nfet_g5v0d10v5", "3v3", 0.5),
     Device("pfet_g5v0d10v5", "3v3", 0.5),
-    Device("nfet_05v0_nvt", "3v3", 0.9),
+    # the ngspice set models this device only at listed sizes, W of 1 and 10 um at L of 0.9, 2 and 4 um among them
+    Device("nfet_05v0_nvt", "3v3", 0.9, gate_widths=(1.0, 10.0), gate_lengths=(0.9, 2.0, 4.0),
+           junction_widths=(1.0, 10.0)),
 )}
 
 LATER = {name: "characterised by the reference; a later step of our plan"
@@ -55,10 +70,7 @@ REFERENCE_COX = 8.32e-3
 COX_BOUND = 0.005
 COX_HELD = ("nfet_01v8",)
 
-WIDTH = 1.0                   # um, resistance and junction runs
-GATE_WIDTHS = (1.0, 2.0, 4.0)
-GATE_LENGTHS = (1, 2, 4)      # times the device's length
-JUNCTION_WIDTHS = (1.0, 4.0)  # um, the two AD and PD sets, both on the diffusion rule
+WIDTH = 1.0                   # um, resistance runs
 JUNCTION_STEPS = 96
 LOAD = 250e-15
 WINDOW = 100e-9               # resistance runs, from the gate step
@@ -104,20 +116,16 @@ def junction_sets(widths=JUNCTION_WIDTHS):
     return [(sizes["ad"], sizes["pd"]) for sizes in (grids.diffusion(width) for width in widths)]
 
 
-def gate_sizes(device):
-    return [(w, round(device.length * factor, 6)) for w in GATE_WIDTHS for factor in GATE_LENGTHS]
-
-
 def device_text(device):
     d, hi = device.name, f"hi_{device.name}"
     rail = hi if device.ptype else "0"
     gates = []
-    for index, (w, l) in enumerate(gate_sizes(device)):
+    for index, (w, l) in enumerate(device.gate_sizes):
         sizes = grids.diffusion(w)
         gates.append(fill("irsim_gate.sp", device=d, index=index, rail=rail, w=f"{w:g}", l=f"{l:g}",
                           ad=f"{sizes['ad']:g}", pd=f"{sizes['pd']:g}").strip())
-    (ad_a, pd_a), (ad_b, pd_b) = junction_sets()
-    (w_a, w_b), sizes = JUNCTION_WIDTHS, grids.diffusion(WIDTH)
+    (ad_a, pd_a), (ad_b, pd_b) = junction_sets(device.junction_widths)
+    (w_a, w_b), sizes = device.junction_widths, grids.diffusion(WIDTH)
     if device.ptype:
         fields = dict(junction=f"v({hi})*(1-v(jx))", step=f"v({hi})*(1-v(sx))", off_gate=hi,
                       static=f"0 0 st_{d} {hi}", well=f"ow_{d} sg_{d} {hi} {hi}", start_well="0",
@@ -155,7 +163,7 @@ class FigureBench:
 
     def gate(self, sim, corner):
         """{device: [(w, l, C)]}: gate charge over the swing, 0 to V with drain, source and bulk on the off rail."""
-        names = [(device, index) for device in self.devices for index in range(len(gate_sizes(device)))]
+        names = [(device, index) for device in self.devices for index in range(len(device.gate_sizes))]
         currents = [f"i(vgi_{device.name}_{index})" for device, index in names]
         end = self.run(sim, corner, "gate end state", ["alter vgx dc = 1", "op"], currents)
 
@@ -170,7 +178,7 @@ class FigureBench:
 
         results = charge.converge(run, currents, GATE_WINDOW, GATE_STEP)
         return {device.name: [(w, l, results[f"i(vgi_{device.name}_{index})"].capacitance)
-                              for index, (w, l) in enumerate(gate_sizes(device))] for device in self.devices}
+                              for index, (w, l) in enumerate(device.gate_sizes)] for device in self.devices}
 
     def junction(self, sim, corner):
         """{device: (C of set a, C of set b)}: drain junction charge over the swing, gate off, 0 to V reverse."""
@@ -249,7 +257,7 @@ def solve_junction(pair, widths=JUNCTION_WIDTHS):
 def figures(device, level, gate_points, junction_pair, ohms, pdk="sky130A"):
     """One device's figures at one corner, in the parameter file's units (pF/um^2, pF/um, ohm)."""
     area, edge, misfits = fit_gate(gate_points)
-    drain_area, drain_perimeter = solve_junction(junction_pair)
+    drain_area, drain_perimeter = solve_junction(junction_pair, device.junction_widths)
     prefix = "capp" if device.ptype else "cap"
     oxide = cards.oxide(cards.selected(device.name, WIDTH, device.length, pdk))
     capga = area * 1e12
@@ -257,6 +265,7 @@ def figures(device, level, gate_points, junction_pair, ohms, pdk="sky130A"):
         "class": device.supply, "vdd": device.vdd(level), "w": WIDTH, "l": device.length,
         "capga": capga, "capgp": edge * 1e12,
         f"{prefix}da": drain_area * 1e12, f"{prefix}dp": drain_perimeter * 1e12,
+        "junction_widths": list(device.junction_widths),
         "static": ohms["static"],
         "dynamic-high": ohms["exception" if not device.ptype else "well"],
         "dynamic-low": ohms["well" if not device.ptype else "exception"],
