@@ -225,3 +225,14 @@ def test_garbled_ramp_raises():
     for ramp in ((times[::-1], currents), (times, currents[:-1]), (times - 1e-9, currents), (times, currents * np.nan)):
         with pytest.raises(MeasurementError):
             integrate(dataclasses.replace(trace, ramp=ramp), 1.5e-9)
+
+
+def test_repeated_ramp_time_raises():
+    # the coarse ramp above with 1.05 ns sampled twice
+    level = 400e-6
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    current = np.array([0.0, 0.0, level, level, level])
+    samples = np.array([1e-9, 1.05e-9, 1.05e-9, 1.1e-9])
+    trace = Trace(time, current, 1e-9, 0.0, level, SWING, 1e-9, (samples, level * (samples - 1e-9) / 0.1e-9))
+    with pytest.raises(MeasurementError, match="increasing"):
+        integrate(trace, 2e-9)

@@ -45,6 +45,16 @@ def test_linear_ramp_is_exact():
     assert extrapolate_half(time, slope * time, 0.0, VDD) == pytest.approx(VDD / 2 / slope, rel=1e-9)
 
 
+@pytest.mark.parametrize("rising", [True, False])
+def test_t80_inside_an_uneven_interval(rising):
+    # 0.8 of the 1 V swing falls 0.6 / 0.8 of the way through the 1 to 4 ns step, at 3.25 ns,
+    # so t_half = (3.25 - 0.5) ns * 0.9 V / 0.8 V = 3.09375 ns
+    time = [0.0, 1e-9, 4e-9, 6e-9]
+    distance = np.array([0.0, 0.2, 1.0, 1.0])
+    volts = distance if rising else VDD - distance
+    assert extrapolate_half(time, volts, 0.5e-9, VDD) == pytest.approx(3.09375e-9, rel=1e-12)
+
+
 def test_short_of_80_percent_raises():
     # 79.9 % of the final distance until the window's last point
     time = np.linspace(0, 100e-9, 101)
@@ -84,6 +94,24 @@ def test_t50_on_both_senses():
 def test_crossing_never_reached_raises():
     with pytest.raises(MeasurementError, match="never reaches"):
         crossing([0.0, 1.0], [0.0, 0.5], 0.9)
+
+
+def test_crossing_in_the_first_interval():
+    # a quarter of the way up the first 1 ns, at 0.25 ns; the fall and rise after it cross at 2.5 and 3.25 ns
+    assert crossing([0.0, 1e-9, 3e-9, 4e-9], [0.0, VDD, 0.0, VDD], 0.45) == pytest.approx(0.25e-9, rel=1e-12)
+
+
+def test_crossing_exactly_at_after_inside_an_interval():
+    # halfway up the 1 to 4 ns step is 2.5 ns, the search start itself; the fall crosses again at 4.5 ns.
+    # These times give 2.5e-9 to the last bit, where 1 to 3 ns would put the midpoint one ulp below 2e-9.
+    volts = [0.0, 0.0, VDD, 0.0]
+    assert crossing([0.0, 1e-9, 4e-9, 5e-9], volts, 0.9, after=2.5e-9) == pytest.approx(2.5e-9, rel=1e-12)
+
+
+def test_crossing_exactly_at_after_on_a_grid_point():
+    # the 1 ns sample sits on the level and is the search start; the fall crosses again at 2.5 ns
+    volts = [0.0, 0.9, VDD, 0.0]
+    assert crossing([0.0, 1e-9, 2e-9, 3e-9], volts, 0.9, after=1e-9) == pytest.approx(1e-9, rel=1e-12)
 
 
 # Cox from the card
