@@ -108,6 +108,19 @@ def test_crossing_exactly_at_after_inside_an_interval():
     assert crossing([0.0, 1e-9, 4e-9, 5e-9], volts, 0.9, after=2.5e-9) == pytest.approx(2.5e-9, rel=1e-12)
 
 
+def test_crossing_at_after_rounded_below_it():
+    # 1 ns + 0.5 (3 ns - 1 ns) rounds to the double below 2 ns; the crossing is at 2 ns, after = 2 ns
+    volts = [0.0, 0.0, VDD, 0.0]
+    assert 1e-9 + 0.5 * (3e-9 - 1e-9) < 2e-9
+    assert crossing([0.0, 1e-9, 3e-9, 4e-9], volts, 0.9, after=2e-9) == 2e-9
+
+
+def test_crossing_just_before_after_is_not_taken():
+    # after 1e-9 past the crossing at 2 ns, relative; the next crossing, on the fall, is at 3.5 ns
+    volts = [0.0, 0.0, VDD, 0.0]
+    assert crossing([0.0, 1e-9, 3e-9, 4e-9], volts, 0.9, after=2e-9 * (1 + 1e-9)) == pytest.approx(3.5e-9, rel=1e-12)
+
+
 def test_crossing_exactly_at_after_on_a_grid_point():
     # the 1 ns sample sits on the level and is the search start; the fall crosses again at 2.5 ns
     volts = [0.0, 0.9, VDD, 0.0]

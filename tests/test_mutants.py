@@ -14,7 +14,9 @@ KILLED_BY = {
     "t80_interval_reversed": ["tests/test_devices.py::test_t80_inside_an_uneven_interval"],
     "t80_counted_back": ["tests/test_devices.py::test_t80_inside_an_uneven_interval"],
     "crossing_from_second_point": ["tests/test_devices.py::test_crossing_in_the_first_interval"],
-    "crossing_at_after_skipped": ["tests/test_devices.py::test_crossing_exactly_at_after_inside_an_interval"],
+    "crossing_at_after_skipped": ["tests/test_devices.py::test_crossing_exactly_at_after_inside_an_interval",
+                                  "tests/test_devices.py::test_crossing_at_after_rounded_below_it"],
+    "rounding_allowance_dropped": ["tests/test_devices.py::test_crossing_at_after_rounded_below_it"],
     "grid_point_at_after_skipped": ["tests/test_devices.py::test_crossing_exactly_at_after_on_a_grid_point"],
     "ramp_repeated_time": ["tests/test_charge.py::test_repeated_ramp_time_raises"],
 }

@@ -1,10 +1,13 @@
 """Switching resistance of one device from a waveform: t50 over C, and the reference's exception rule."""
 
+import math
+
 import numpy as np
 
 from .charge import MeasurementError
 
 SHARE = 0.8   # exception rule: t80 at this share of the final distance
+ROUNDING = 1e-12
 
 
 def _checked(time, volts):
@@ -31,8 +34,9 @@ def crossing(time, volts, level, after=None):
         if index + 1 < len(time) and side[index] != 0 and side[index + 1] != side[index]:
             v0, v1 = volts[index], volts[index + 1]
             at = float(time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index]))
-            if at >= begin:
-                return at
+            # a crossing exactly at begin can come out one rounding step below it
+            if at >= begin or math.isclose(at, begin, rel_tol=ROUNDING):
+                return max(at, begin)
     where = "" if after is None else f" after {after:g} s"
     raise MeasurementError(f"the waveform never reaches {level:g} V{where}")
 
