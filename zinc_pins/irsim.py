@@ -76,7 +76,7 @@ LOAD = 250e-15
 WINDOW = 100e-9               # resistance runs, from the gate step
 OPEN = 0.2e-9                 # precharge released
 EDGE = 0.5e-9                 # gate step of the resistance runs
-RISE = 1e-12
+RISE = 5e-12
 RES_STEP = 10e-12
 GATE_EDGE, GATE_RAMP, GATE_WINDOW, GATE_STEP = 0.1e-9, 20e-12, 1e-9, 10e-12
 GROUP = "irsim"
@@ -433,7 +433,7 @@ def cox_summary(recorded):
 def fit_summary(recorded):
     """Markdown lines: the gate fit's worst size of each device over the corners run, per model set."""
     sets = list(recorded)
-    out = ["", "Gate fit, capga W L + capgp 2W over the nine sizes, fitted over measured less one; the size and corner "
+    out = ["", "Gate fit, capga W L + capgp 2W over each device's sizes, fitted over measured less one; the size and corner "
                "furthest off:", "", "| device | " + " | ".join(sets) + " |", "|---|" + "---|" * len(sets)]
     names = list(dict.fromkeys(name for records in recorded.values() for record in records.values()
                                for name in record["devices"]))

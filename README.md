@@ -49,7 +49,7 @@ The cells and check commands stop with the tables command to run when a corner's
 
 The check compares the switching, held and Miller charge of every pin, edge and side state, and the values written in the library, with a bound of 5 % or 0.05 fF, whichever is larger. It reports under `gate:direct` and exits non-zero on any miss.
 
-The devices command prints a table of every figure at one corner, beside the kit's resistances, and writes build/devices/CORNER.json and histograms under build/devices/kit/. `--all-corners` runs the 27 corners with one model load per process corner. Device figures describes the benches, and Devices against the kit's IRSIM parameter files gives the comparison over the 27 corners.
+The devices command prints a table of every figure at one corner, beside the kit's resistances, and writes build/devices/CORNER.json and histograms under build/devices/kit/. `--all-corners` runs the 27 corners with one model load per process corner. The command loads the kit's combined models, as the cells command and the sign-off do. `--models ngspice` loads libs.tech/ngspice/sky130.lib.spice instead, the set that the kit's parameter files were made with, and writes under build/devices/ngspice/; `--models combined,ngspice` runs both in turn and `--report` then puts them side by side. Device figures describes the benches, and Devices against the kit's IRSIM parameter files gives the comparison over the 27 corners.
 
 ```
 zinc-pins devices --corner tt --vdd nom --temp 27
