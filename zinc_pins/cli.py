@@ -111,7 +111,7 @@ def devices_command(args):
         wanted = [irsim.corner_of(args.corner, args.vdd, args.temp)]
     every, runs, recorded = {}, {}, {}
     for model_set in sets:
-        started = time.time()
+        started, run = time.time(), report_run(args, model_set)
         records = recorded[model_set] = irsim.run(wanted, names, args, model_set)
         rows = {name: kit_prm.compare(record, args.pdk) for name, record in records.items()}
         for name, record in records.items():
@@ -123,7 +123,7 @@ def devices_command(args):
         folder = irsim.record_folder(args.build, model_set) / "kit"
         for path in kit_prm.histograms(every[model_set], folder):
             progress(f"wrote {path}")
-        runs[model_set] = f"{report_run(args, model_set)}, {time.time() - started:.0f} s"
+        runs[model_set] = f"{run}, {time.time() - started:.0f} s"
     if args.report:
         text = kit_prm.report(every, [corner.name for corner in wanted], runs)
         Path(args.report).write_text(text + "\n".join(irsim.cox_summary(recorded) + irsim.fit_summary(recorded)) + "\n")

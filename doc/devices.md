@@ -5,7 +5,10 @@ per area and per gate edge, drain junction capacitance per area and per perimete
 resistances. It loads the kit's combined models once per process corner into a deck that holds every device's
 benches, and runs every corner of that process on the loaded deck. Temperature is set with `option temp=`, and
 each device's class supply with `alter`. A corner is named as the reference names its files (tt_nom_27,
-ss_low_n40), and each device runs at the low, nom or high level of its own class.
+ss_low_n40), and each device runs at the low, nom or high level of its own class. `--models ngspice` loads
+libs.tech/ngspice/sky130.lib.spice in place of the combined set. That is the set the kit's parameter files were
+made with (the reference, section NOTES), and the combined set stays the default because the cells command and the
+sign-off load it.
 
 | device | class | nominal supply | L of the resistance runs (um) |
 |---|---|---|---|
@@ -31,16 +34,32 @@ B-source scaled by that device's class supply, so one deck serves both classes a
 
 | bench | instances per device | analysis | figures |
 |---|---|---|---|
-| gate | W of 1, 2 and 4 um by L of 1, 2 and 4 times the device's length; drain, source and bulk on the off rail | `op` at the end state, then a gate step from 0 to V (20 ps at 0.1 ns), with the window and step refined as for pin charges | capga, capgp |
-| junction | two at W = 1 um, with 0.29 and 2.0 um of diffusion beyond the gate; gate off, source on its rail | DC sweep of the drain from 0 to V of reverse bias in 96 steps | capda, capdp (cappda, cappdp for p-type) |
+| gate | W of 1, 2 and 4 um by L of 1, 2 and 4 times the device's length (nfet_05v0_nvt: W of 1 and 10 um by L of 0.9, 2 and 4 um); drain, source and bulk on the off rail | `op` at the end state, then a gate step from 0 to V (20 ps at 0.1 ns), with the window and step refined as for pin charges | capga, capgp |
+| junction | two single fingers at W = 1 and 4 um (1 and 10 um for nfet_05v0_nvt), each with 0.29 um of diffusion beyond the gate; gate off, source on its rail | DC sweep of the drain from 0 to V of reverse bias in 96 steps | capda, capdp (cappda, cappdp for p-type) |
 | static | one, Vgs = Vds = V (magnitudes for p-type) | first point of the resistance transient | static |
-| pull | one into 250 fF, precharged to the far rail through a switch opened at 0.2 ns | gate stepped on at 0.5 ns in 1 ps, 100 ns window, 10 ps maximum step | dynamic-low (n), dynamic-high (p) |
+| pull | one into 250 fF, precharged to the far rail through a switch opened at 0.2 ns | gate stepped on at 0.5 ns in 5 ps, 100 ns window, 10 ps maximum step | dynamic-low (n), dynamic-high (p) |
 | exception | one into 250 fF, pulling the load from the near rail toward the rail that it passes badly | the same transient | dynamic-high (n), dynamic-low (p) |
 
 The gate charge is the integral of the gate current, so it holds the overlap and fringe charge that the model's
-reported qg leaves out. C = capga W L + capgp 2W is fitted by least squares over the nine sizes. The junction
-charge is capbd integrated over the drain voltage, and the two diffusion sets give capda and capdp exactly. Both are
-in the parameter file's units, pF/um^2 and pF/um.
+reported qg leaves out. C = capga W L + capgp 2W is fitted by least squares on relative residuals: each size's row
+is divided by its own C, so a 1 um device weighs as much as a 4 um one. The command prints each size's misfit (the
+fit over the measured C, less one), and the report gives the size and corner furthest off for each device. The
+ngspice set models nfet_05v0_nvt only at listed sizes, so its gate and junction sizes are ones that both sets
+model.
+
+The junction charge is capbd integrated over the drain voltage, divided by the swing. Both junction devices are
+drawn to our diffusion rule, AD = 0.29 W and PD = 2 (W + 0.29), at two widths. Under perMod = 1, capbd holds an area
+term, a sidewall term on the perimeter away from the gate and a gate-edge term per unit of W (cjswg), so a device
+on the rule has C linear in W. The two widths give capda and capdp exactly, and together they reproduce every
+single-finger device drawn to the rule at any width, with the gate-edge term folded into them. A device drawn with
+another extent of diffusion is not described exactly. Figures are in the parameter file's units, pF/um^2 and pF/um.
+
+PD counts the whole diffusion perimeter, gate edge included, both in our netlists (zinc_pins/grids.py) and in
+these figures. BSIM4 reads PD that way under perMod = 1, which the combined cards set and the ngspice set leaves at
+its default of 1. The kit's parameter files set `diffperim 0`, and IRSIM then takes a terminal's perimeter as the
+netlist gives it. With diffperim set, IRSIM takes W capdp off each terminal (add_trans in IRSIM 9.7's net-change
+reader, the only part of IRSIM's source read for this). A .sim file of our netlists read with a parameter file
+that carries these figures and `diffperim 0` therefore gets capda AD + capdp PD as measured here.
 
 A pull resistance is t50 over the load, where t50 runs from the gate's 50 % crossing to the output's crossing of
 half the supply. An nFET pulling high and a pFET pulling low end in deep subthreshold, so the exception rule
@@ -49,6 +68,10 @@ distance d_f is d at the end of the 100 ns window, t80 is the first time d reach
 50 % crossing, and t_half = t80 (V/2) / (0.8 d_f). A waveform that covers 80 % of its final distance only at its last
 point is still moving, and raises `MeasurementError`, as does one that never moves.
 
+The gate step takes 5 ps. With 1 ps, the transient of the ngspice set at ss_nom_125 stopped at the end of the step
+on a time step too small, with any one of several devices. At tt_nom_27 with the combined set, 5 ps moves the pull
+and exception figures by +0.18 % at most (nfet_01v8 dynamic-low) and leaves static as it was.
+
 ## Cox
 
 Cox is 3.9 eps0 / toxe, with toxe read from the text of the model card that ngspice bins the W = 1 um resistance
@@ -56,8 +79,10 @@ device into (lmin <= L < lmax and wmin <= W < wmax). The nfet_01v8 card gives 4.
 0.06 % above the reference's 8.32E-3 F/m^2. That device is held within 0.5 %. The others are reported beside the
 reference figure: the pFET cards carry 4.23E-9 m (1.9 % below), and the thick-oxide cards 1.16E-8 and 1.175E-8 m.
 A card whose toxe is an expression or missing gets no Cox, and the report says "compared only" for it. No card of
-the eight devices does that today. capga/Cox lies between 0.51 (pfet_01v8) and 0.88 (nfet_g5v0d10v5) at tt_nom_27 (devices step of .ci/run at d195411),
-well below 1, because the channel of a device spends part of the 0 to V swing in depletion.
+the eight devices does that today, with the combined set. The ngspice set writes toxe as an expression, so Cox is
+read from the combined set's cards for runs of either set. capga/Cox lies between 0.51 (pfet_01v8) and 0.88
+(nfet_g5v0d10v5) at tt_nom_27 with the combined set (the run of c600254 named in Devices against the kit's IRSIM
+parameter files), well below 1, because the channel of a device spends part of the 0 to V swing in depletion.
 
 ## Against the kit's parameter files
 
@@ -66,12 +91,30 @@ the file for its corner at run time and prints ours beside the kit's. A missing 
 path. Each run writes a histogram of the relative errors per figure and type under build/devices/kit/, and
 `--report FILE` writes the summary that Devices against the kit's IRSIM parameter files holds.
 
-The pull resistances agree with the kit's at tt_nom_27 within 6 % in the devices step of .ci/run at d195411. Two differences are known. The kit's files were
-generated with the models of libs.tech/ngspice (the reference, section NOTES), and we load libs.tech/combined as the
-sign-off tool does. The README gives how far those two sets differ for zp_inv_1. The kit's static figure is also
-not V / Ids at Vgs = Vds = V: ours for nfet_05v0_nvt is 9.55 kohm at tt_nom_27 (the same run) against the kit's 2.05 kohm, below
-its own dynamic-low of 4.96 kohm. The sign-off figure kit_prm_median_error_pct takes the median |error| of the
-static and pull figures at one corner. It is a stretch row and gates nothing.
+The kit's files were generated with the ngspice set, and most of the distance in the pull figures comes from the
+model set. Over the 27 corners (the runs of c600254 in Devices against the kit's IRSIM parameter files), the median
+pull errors are these:
+
+| figure | combined | ngspice |
+|---|---|---|
+| dynamic-high, p-type: median, median abs, worst | +2.2 %, 5.5 %, +37.6 % (pfet_01v8 at ff_low_n40) | -2.9 %, 2.9 %, -3.4 % (pfet_01v8_lvt at ff_nom_n40) |
+| dynamic-low, n-type: median, median abs, worst | -1.1 %, 2.0 %, -8.9 % (nfet_g5v0d10v5 at ss_low_125) | -3.7 %, 3.7 %, -6.5 % (nfet_01v8_lvt at ff_low_n40) |
+
+With the ngspice set, all 216 held pull figures lie between -6.5 % and -1.9 % of the kit's. With the combined set
+they span -19.1 % to +37.6 %.
+
+The kit's static figure is not V / Ids at Vgs = Vds = V, and no reading of "static" that we tried reproduces it.
+benchmarks/static_reading.py measures two cases at tt, 27 C with both sets (run at c600254 on 2 cores):
+
+| figure | combined | ngspice | kit |
+|---|---|---|---|
+| nfet_05v0_nvt, W = 1, L = 0.9 um, Vgs = 3.3 V: least Vds/Ids over Vds from 1 mV to 3.3 V | 2984 ohm | 2835 ohm | 2054 ohm (static) |
+| nfet_01v8, W = 1, L = 0.15 um: n in V/Ids ~ V^n at Vgs = Vds = 1.62, 1.8, 1.98 V | -1.12 | -1.12 | -3.21 (static, tt_low/nom/high_27) |
+
+The kit's nfet_05v0_nvt figure lies below the least Vds/Ids the device reaches anywhere on its output curve, and
+its nfet_01v8 figure falls with supply far faster than any V/I of the device, while the kit's pull figures track
+ours across supply. Our definition stays, and the sign-off figure kit_prm_median_error_pct, the median |error| of
+the static and pull figures at one corner, stays a stretch row that gates nothing.
 
 ## Second simulations
 
@@ -82,12 +125,16 @@ tests/test_devices_sim.py holds one point of each kind of figure against a deck 
 | capga W L + capgp 2W of nfet_01v8, 1 by 0.15 um | a 20 ns gate ramp integrated in a transient | 2 % |
 | the same for pfet_01v8 | the same | 2 %, a listed miss (miss:devices:gate_fit_pfet_01v8) |
 | static of nfet_01v8 and pfet_01v8 | 1.8 V over Ids from an `op` of one device | 0.5 % |
-| capda, capdp of nfet_01v8 | the difference of two drain ramps of the two diffusion sets | 3 % |
+| capda AD + capdp PD of nfet_01v8 and pfet_01v8 at W = 0.42, 1 and 4 um on the diffusion rule | the mean of capbd over a 0 to 1.8 V DC sweep of single devices, 0.01 V steps | 2 % |
 | dynamic-low of nfet_01v8, dynamic-high of pfet_01v8 | `meas tran` from gate to output | 1 % |
 | `gate_cap` of nfet_01v8 and pfet_01v8 at vds = 0 | the gate ramps above | 2 % |
 
-The pfet_01v8 fit misses at its smallest size because the nine sizes weigh the large devices most. On the code of
-28917cb it gave 1.0618 fF against 1.0983 fF (3.32 % low), and the nfet_01v8 point 1.55 % high.
+At c600254 the junction figures give the swept means to 0.001 % at all three widths of both devices (nfet_01v8
+0.2189, 0.4919 and 1.9036 fF; pfet_01v8 0.2162, 0.4505 and 1.6629 fF), where the earlier sets of two extents at
+W = 1 um were 8.5 % off at 0.42 um and 5.2 % off at 4 um. The pfet_01v8 gate fit still misses at 1 by 0.15 um:
+1.0726 fF against 1.0983 fF, 2.33 % low, where the plain least squares gave 3.32 % low. The fit's own misfits for
+pfet_01v8 run from -2.62 % to +1.07 % over the nine sizes, and two of them (1 by 0.15 um and 1 by 0.6 um) lie more
+than 2 % off. The nfet_01v8 point is 0.95 % high.
 
 ## Python interface
 
