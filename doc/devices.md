@@ -81,7 +81,7 @@ reference figure: the pFET cards carry 4.23E-9 m (1.9 % below), and the thick-ox
 A card whose toxe is an expression or missing gets no Cox, and the report says "compared only" for it. No card of
 the eight devices does that today, with the combined set. The ngspice set writes toxe as an expression, so Cox is
 read from the combined set's cards for runs of either set. capga/Cox lies between 0.51 (pfet_01v8) and 0.88
-(nfet_g5v0d10v5) at tt_nom_27 with the combined set (the run of c600254 named in Devices against the kit's IRSIM
+(nfet_g5v0d10v5) at tt_nom_27 with the combined set (the run of 6ec76ae named in Devices against the kit's IRSIM
 parameter files), well below 1, because the channel of a device spends part of the 0 to V swing in depletion.
 
 ## Against the kit's parameter files
@@ -92,7 +92,7 @@ path. Each run writes a histogram of the relative errors per figure and type und
 `--report FILE` writes the summary that Devices against the kit's IRSIM parameter files holds.
 
 The kit's files were generated with the ngspice set, and most of the distance in the pull figures comes from the
-model set. Over the 27 corners (the runs of c600254 in Devices against the kit's IRSIM parameter files), the median
+model set. Over the 27 corners (the runs of 6ec76ae in Devices against the kit's IRSIM parameter files), the median
 pull errors are these:
 
 | figure | combined | ngspice |
@@ -129,9 +129,10 @@ tests/test_devices_sim.py holds one point of each kind of figure against a deck 
 | dynamic-low of nfet_01v8, dynamic-high of pfet_01v8 | `meas tran` from gate to output | 1 % |
 | `gate_cap` of nfet_01v8 and pfet_01v8 at vds = 0 | the gate ramps above | 2 % |
 
-At c600254 the junction figures give the swept means to 0.001 % at all three widths of both devices (nfet_01v8
-0.2189, 0.4919 and 1.9036 fF; pfet_01v8 0.2162, 0.4505 and 1.6629 fF), where the earlier sets of two extents at
-W = 1 um were 8.5 % off at 0.42 um and 5.2 % off at 4 um. The pfet_01v8 gate fit still misses at 1 by 0.15 um:
+At 6ec76ae the junction figures give the swept means within 0.001 % at all three widths of both devices (nfet_01v8
+0.2189, 0.4919 and 1.9036 fF; pfet_01v8 0.2162, 0.4505 and 1.6629 fF). The figures of fba74d8, from two extents
+(0.29 and 2.0 um) at W = 1 um, gave the same sweeps +8.65 % and -5.14 % (nfet_01v8) and +6.24 % and -4.19 %
+(pfet_01v8) at 0.42 and 4 um, and held only at 1 um. The pfet_01v8 gate fit still misses at 1 by 0.15 um:
 1.0726 fF against 1.0983 fF, 2.33 % low, where the plain least squares gave 3.32 % low. The fit's own misfits for
 pfet_01v8 run from -2.62 % to +1.07 % over the nine sizes, and two of them (1 by 0.15 um and 1 by 0.6 um) lie more
 than 2 % off. The nfet_01v8 point is 0.95 % high.
@@ -146,6 +147,6 @@ divided by the supply. Voltages are magnitudes for p-type devices. A size outsid
 
 ## Cost
 
-The 27 corners took 319 s wall and 555 s of CPU on 2 cores, with three model loads (the run of bbd87c7 that made
-Devices against the kit's IRSIM parameter files). In .ci/run at bbd87c7 on 2 cores, the three sign-off
-corners took 77 s as three commands, each with one model load of 9 to 14 s.
+The 27 corners took 73 s wall with the combined set and 63 s with the ngspice set, 10.7 min of CPU for both, with
+6 jobs on 6 cores and three model loads a set (the runs of 6ec76ae that made Devices against the kit's IRSIM
+parameter files).
