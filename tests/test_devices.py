@@ -356,3 +356,27 @@ def test_crossing_before_after_is_not_taken():
     time, volts = [0.0, 1e-9, 2e-9, 3e-9], [0.0, 0.9, 0.0, 1.8]
     assert crossing(time, volts, 0.9, after=1.5e-9) == pytest.approx(2.5e-9)
     assert crossing(time, volts, 0.9) == pytest.approx(1e-9)
+
+
+def test_unknown_model_set_fails():
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.model_library("sky130A", "nokit")
+
+
+def test_unknown_model_set_fails_on_the_command_line(tmp_path):
+    done = zinc_pins(["devices", "--models", "combined,nokit", "--build", str(tmp_path / "build")], tmp_path)
+    assert done.returncode == 2 and "nokit" in done.stderr
+
+
+def test_report_puts_the_sets_side_by_side():
+    # combined +10 and -20 %: median -5 %, median abs 15 %; ngspice -2 and -4 %: median -3 %, median abs 3 %
+    every = {"combined": [row("pfet_01v8", "dynamic-high", 1100.0), row("pfet_01v8_hvt", "dynamic-high", 800.0)],
+             "ngspice": [row("pfet_01v8", "dynamic-high", 980.0), row("pfet_01v8_hvt", "dynamic-high", 960.0)]}
+    text = kit_prm.report(every, ["tt_nom_27"], {"combined": "run a", "ngspice": "run b"})
+    assert "| dynamic-high, p-type | yes | 2 | -5.0 % | -3.0 % | 15.0 % | 3.0 % |" in text
+    assert "- combined: run a" in text and "- ngspice: run b" in text
+    with pytest.raises(ValueError):
+        kit_prm.report({"combined": every["combined"], "ngspice": []}, ["tt_nom_27"], {"combined": "", "ngspice": ""})
+    with pytest.raises(ValueError, match="missing"):
+        kit_prm.report({"combined": every["combined"], "ngspice": [row("pfet_01v8", "static", 1000.0)]},
+                       ["tt_nom_27"], {"combined": "", "ngspice": ""})

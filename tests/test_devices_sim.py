@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import run_fresh, zinc_pins
-from zinc_pins import grids, irsim, kit, ngspice
+from zinc_pins import grids, irsim, kit, kit_prm, ngspice
 from zinc_pins.simulator import OPTIONS
 
 VDD = 1.8
@@ -117,19 +117,30 @@ def second_simulation(folder):
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("devices_sim")
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("devices_sim")
+
+
+@pytest.fixture(scope="module")
+def runs(folder):
     arguments = ["devices", "--corner", "tt", "--vdd", "nom", "--temp", "27", "--devices", ",".join(DEVICES),
                  "--jobs", "2", "--build", str(folder / "build")]
-    # the command and our deck load their models at once
-    with ThreadPoolExecutor(1) as pool:
-        command = pool.submit(zinc_pins, arguments, folder)
+    # the command in both model sets and our deck load their models at once
+    with ThreadPoolExecutor(2) as pool:
+        commands = [pool.submit(zinc_pins, arguments + ["--models", models], folder)
+                    for models in ("combined", "ngspice")]
         second = run_fresh(second_simulation, [folder])[0]
-        done = command.result()
-    if done.returncode:
-        raise RuntimeError(f"zinc-pins devices exited with {done.returncode}: {done.stderr[-2000:]}")
+        done = [command.result() for command in commands]
+    for finished in done:
+        if finished.returncode:
+            raise RuntimeError(f"zinc-pins devices exited with {finished.returncode}: {finished.stderr[-2000:]}")
     record = json.loads((folder / "build" / "devices" / "tt_nom_27.json").read_text())
     return record["devices"], second
+
+
+@pytest.fixture(scope="module")
+def ngspice_record(runs, folder):
+    return json.loads((folder / "build" / "devices" / "ngspice" / "tt_nom_27.json").read_text())
 
 
 def off_by(ours, second):
@@ -188,3 +199,14 @@ def test_dynamic_resistance(runs, device, figure, edge):
     figures, second = runs
     measured = second[edge] / LOAD
     assert abs(off_by(figures[device][figure], measured)) < 1, (figures[device][figure], measured)
+
+
+def test_ngspice_set_is_loaded(runs, ngspice_record):
+    # the two sets give pfet_01v8 dynamic-high 5517 and 5051 ohm at 6ec76ae, against 5211 ohm in the kit's file
+    figures, second = runs
+    assert ngspice_record["models"] == "ngspice"
+    assert ngspice_record["library"] == "libs.tech/ngspice/sky130.lib.spice"
+    ours = ngspice_record["devices"]["pfet_01v8"]["dynamic-high"]
+    assert abs(off_by(ours, figures["pfet_01v8"]["dynamic-high"])) > 5
+    shipped = kit_prm.read(kit_prm.prm_path("tt_nom_27"))["pfet_01v8"]["dynamic-high"][2]
+    assert abs(off_by(ours, shipped)) < abs(off_by(figures["pfet_01v8"]["dynamic-high"], shipped))

@@ -135,9 +135,9 @@ def device_text(device):
                       static=f"st_{d} {hi} 0 0", well=f"ow_{d} sg_{d} 0 0", start_well=hi,
                       exception=f"{hi} sg_{d} ox_{d} 0", start_exception="0")
     return fill("irsim_device.sp", device=d, vdd=f"{device.vdd('nom'):g}", gate=f"v({hi})*v(gx)", rail=rail,
-                gates="\n".join(gates), w=f"{WIDTH:g}", l=f"{device.length:g}", w_a=f"{w_a:g}", ad_a=f"{ad_a:g}",
-                pd_a=f"{pd_a:g}", w_b=f"{w_b:g}", ad_b=f"{ad_b:g}", pd_b=f"{pd_b:g}", ad=f"{sizes['ad']:g}", pd=f"{sizes['pd']:g}",
-                load=f"{LOAD:g}", **fields).strip()
+                gates="\n".join(gates), w=f"{WIDTH:g}", l=f"{device.length:g}", ad=f"{sizes['ad']:g}",
+                pd=f"{sizes['pd']:g}", w_a=f"{w_a:g}", ad_a=f"{ad_a:g}", pd_a=f"{pd_a:g}", w_b=f"{w_b:g}",
+                ad_b=f"{ad_b:g}", pd_b=f"{pd_b:g}", load=f"{LOAD:g}", **fields).strip()
 
 
 def probe(bench, device, what):
