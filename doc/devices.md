@@ -149,4 +149,4 @@ divided by the supply. Voltages are magnitudes for p-type devices. A size outsid
 
 The 27 corners took 73 s wall with the combined set and 63 s with the ngspice set, 10.7 min of CPU for both, with
 6 jobs on 6 cores and three model loads a set (the runs of 6ec76ae that made Devices against the kit's IRSIM
-parameter files).
+parameter files). In .ci/run at e50ddc7 on 2 cores, the three sign-off corners took 50 s as three commands.
