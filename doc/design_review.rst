@@ -24,7 +24,7 @@ Findings
      - An off pfet_01v8_lvt gate in zp_tgmux2_1 leaks about 25 nA before an A0 edge at ss_low_125 and nothing after it, so the charge grows with the window and never settles.
      - high
      - Subtract the start state's DC current before the edge and the end state's after it, and settle on the corrected current with a 0.001 fC floor.
-     - ``tests/test_charge.py`` (a 25 nA step at the edge with a known charge). The zp_tgmux2_1 A0 and A1 case at ss_low_125 comes with the tgmux2 part and is not written yet.
+     - ``tests/test_charge.py`` (a 25 nA step at the edge with a known charge), and ``tests/test_tgmux.py`` (zp_tgmux2_1 A0 and A1 at ss_low_125, every side state, both edges, held and free, each settled in the first window).
    * - 3, capga/Cox band
      - capga/Cox is 0.50 for a correct pfet_01v8 at tt_nom_27 because its channel is depleted over most of the swing, so a 0.6 floor rejects every pFET.
      - high
@@ -44,7 +44,7 @@ Findings
      - A selected mux data pin draws 5.26 fF in a direct run, of which 3.06 fF passes the on gate, while summing its own net gives at most 2.19 fF.
      - high
      - Sum over the pin's channel-connected group after the edge, stopping at rails and at nodes driven by other stages.
-     - ``tests/test_summation.py`` (one transmission gate into 2 fF, summed against direct). zp_tgmux2_1 A0 and A1 come with the tgmux2 part and are not written yet.
+     - ``tests/test_summation.py`` (one transmission gate into 2 fF, and two in series into an inverter, summed against direct), and zp_tgmux2_1 A0 and A1 at every side state in ``zinc-pins check --against direct`` at the three cell corners.
    * - 7, idle testbenches in one deck
      - An inverter bench takes 0.165 s alone and 5.02 s with 60 idle inverters beside it in the deck.
      - high
@@ -69,7 +69,7 @@ Findings
      - Doubling the pad driver's length from 0.5 to 1.0 um moves the PAD capacitance from 8.931 to 8.936 fF.
      - medium
      - The fault doubles the length of the zp_inv_4 nFET on A in the summation's reading of the netlist, to 0.30 um, which lies inside the table grid.
-     - iobuf and zp_inv_4 parts, not written yet (the ``driver_length_doubled`` fault run). The interpolation between grid points that the fault relies on is tested off grid in ``tests/test_tables.py``.
+     - The ``driver_length_doubled`` fault run in ``signoff run signoff/zinc_pins.toml``, whose check on zp_inv_4 must print ``gate:direct FAIL``. The interpolation between grid points that the fault relies on is tested off grid in ``tests/test_tables.py``.
    * - 12, gate_cap example with no model
      - The example asks for a pfet_01v8_lvt at L = 0.15 um, and every bin of that device starts at 0.35 um.
      - medium
@@ -79,7 +79,7 @@ Findings
      - On zp_nand2_1 with B low, the first rising edge of A moves 2.527 fC and the edge after one cycle 2.616 fC, because the stack node starts from its leakage value.
      - medium
      - Every direct bench applies the opposite edge first and measures the second, the summation follows the same sequence, and a floating node keeps its charge over the edge.
-     - ``tests/test_summation.py`` (the B-low bench run twice gives the same charge), and the B-low points in ``zinc-pins check --against direct``.
+     - ``tests/test_summation.py`` (the B-low bench run twice gives the same charge), and the B-low points in ``zinc-pins check --against direct`` at the three cell corners.
 
 Second review
 -------------

@@ -102,17 +102,31 @@ def test_garbled_corner_value_fails(tmp_path, option, value):
     assert not list(tmp_path.glob("*.lib"))
 
 
-def test_check_on_unknown_conditions_name_fails(tmp_path):
+@pytest.mark.parametrize("named", ["folder", "file"])
+def test_check_on_unknown_conditions_name_fails(tmp_path, named):
     text = COMMITTED.read_text()
     assert 'operating_conditions ("tt_027C_1v80")' in text
     path = tmp_path / "lib" / COMMITTED.name
     path.parent.mkdir()
     path.write_text(text.replace('"tt_027C_1v80"', '"typical"'))
-    done = zinc_pins(["check", str(path.parent), "--against", "direct", "--build", str(tmp_path / "build"),
-                      "--jobs", "2"], tmp_path)
+    done = zinc_pins(["check", str(path.parent if named == "folder" else path), "--against", "direct",
+                      "--build", str(tmp_path / "build"), "--jobs", "2"], tmp_path)
     line = one_line_error(done)
     assert str(path) in line
     assert "typical" in line
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--corners", "tt_nom_27,nokit"], "corner name 'nokit' is not like tt_nom_27"),
+    (["--corners", "tt_nom_27", "--temp", "125"], "--corners takes no --corner, --vdd or --temp"),
+    (["--corners", ","], "--corners names no corner"),
+])
+@pytest.mark.parametrize("command", ["tables", "cells"])
+def test_garbled_corner_list_fails(tmp_path, command, arguments, message):
+    head = ["cells", "cells/", "-o", str(tmp_path)] if command == "cells" else ["tables"]
+    done = zinc_pins([*head, *arguments, "--build", str(tmp_path / "build"), "--jobs", "2"], tmp_path)
+    assert message in one_line_error(done)
+    assert not list(tmp_path.glob("*.lib"))
 
 
 @pytest.mark.parametrize("liberty_folder", ["empty", "absent"])
@@ -201,3 +215,13 @@ def test_evaluate(function, levels, expected):
 def test_garbled_function_fails(function):
     with pytest.raises(FunctionError):
         evaluate(function, {"A": 1, "B": 0})
+
+
+def test_corner_list_keeps_its_order():
+    from types import SimpleNamespace
+    from zinc_pins.cli import chosen_corners
+    args = SimpleNamespace(corners="ss_low_125,tt_nom_27,ss_low_125", corner=None, vdd=None, temp=None)
+    assert [(corner.name, corner.vdd, corner.temp) for corner in chosen_corners(args)] == [
+        ("ss_low_125", 1.62, 125.0), ("tt_nom_27", 1.8, 27.0)]
+    alone = SimpleNamespace(corners=None, corner="ff", vdd="high", temp="-40")
+    assert [corner.name for corner in chosen_corners(alone)] == ["ff_high_n40"]

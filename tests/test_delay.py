@@ -20,14 +20,14 @@ SPECIFY_LOAD = 3
 
 
 def timing_tables(path, cell_name):
-    """{(related pin, output): {kind: Table}} of one cell in a Liberty file."""
+    """{(related pin, output): [{kind: Table} a timing group]} of one cell in a Liberty file."""
     cells = [group for group in liberty.find_groups(liberty.read_library(path), "cell") if group["names"] == [cell_name]]
     assert len(cells) == 1, f"{path.name} has {len(cells)} cells named {cell_name}"
     out = {}
     for pin in liberty.find_groups(cells[0], "pin"):
         for timing in liberty.find_groups(pin, "timing"):
             key = (timing["attributes"]["related_pin"], pin["names"][0])
-            out[key] = {group["kind"]: liberty.read_table(group) for group in timing["groups"]}
+            out.setdefault(key, []).append({group["kind"]: liberty.read_table(group) for group in timing["groups"]})
     return out
 
 
@@ -70,7 +70,7 @@ def run_plain(deck, folder, names=("fall_delay", "rise_delay")):
 
 
 def test_cell_fall_against_plain_deck(inverter_build, tmp_path):
-    table = timing_tables(inverter_build.library, "zp_inv_1")[("A", "Y")]["cell_fall"]
+    table = timing_tables(inverter_build.library, "zp_inv_1")[("A", "Y")][0]["cell_fall"]
     row, column = slew_row(table, SPECIFY_SLEW), 4
     slew, load = table.index_1[row] * 1e-9, table.index_2[column] * 1e-12
     expected = table.values[row][column] * 1e-9
@@ -210,8 +210,9 @@ def test_specify_delays_match_committed_library(cell_name):
     assert sorted((pin, output) for pin, output, _, _ in delays) == sorted(tables)
     for pin, output, rise, fall in delays:
         for kind, written in (("cell_rise", float(rise)), ("cell_fall", float(fall))):
-            table = tables[(pin, output)][kind]
-            entry = table.values[slew_row(table, SPECIFY_SLEW)][SPECIFY_LOAD]
+            # the slowest of a pin's timing groups, one a side state on a mux select
+            entry = max(group[kind].values[slew_row(group[kind], SPECIFY_SLEW)][SPECIFY_LOAD]
+                        for group in tables[(pin, output)])
             assert abs(written - entry) <= 0.01 * entry, f"{pin}->{output} {kind}: Verilog {written}, library {entry:.6g}"
 
 
@@ -339,8 +340,22 @@ def ladder(kind, slow):
 
 
 @pytest.mark.parametrize("kind", ["rise_transition", "fall_transition"])
+def test_transition_under_to_the_top_is_left_out(kind):
+    # the other edge crosses between 20 and 30 fF, so the output's limit stands without this one
+    found = crossing_loads([ARC], ladder(kind, [0.4e-9, 0.6e-9, 0.8e-9, 0.999e-9]), {("Y", "zp_inv_1"): LADDER_LOADS},
+                           MAX_TRANSITION)
+    assert found == {("Y", "zp_inv_1"): [(20e-15, 30e-15, 0.9e-9, 1.1e-9)]}
+
+
+def test_every_transition_under_to_the_top_raises():
+    slow = [0.4e-9, 0.6e-9, 0.8e-9, 0.999e-9]
+    found = {(ARC, load): {"rise_transition": value, "fall_transition": value / 2} for load, value in zip(LADDER_LOADS, slow)}
+    with pytest.raises(DelayError, match="every transition stays under 1 ns up to 40 fF"):
+        crossing_loads([ARC], found, {("Y", "zp_inv_1"): LADDER_LOADS}, MAX_TRANSITION)
+
+
+@pytest.mark.parametrize("kind", ["rise_transition", "fall_transition"])
 @pytest.mark.parametrize("slow, match", [
-    ([0.4e-9, 0.6e-9, 0.8e-9, 0.999e-9], "{kind} stays under 1 ns up to 40 fF"),
     ([1.001e-9, 1.2e-9, 1.4e-9, 1.6e-9], "{kind} passes 1 ns at 10 fF"),
     ([1.0e-9, 1.2e-9, 1.4e-9, 1.6e-9], "{kind} passes 1 ns at 10 fF"),
 ])
@@ -431,9 +446,12 @@ def test_committed_slew_index_follows_kit():
     cells = liberty.find_groups(liberty.read_library(COMMITTED), "cell")
     assert cells
     for cell in cells:
-        for tables in timing_tables(COMMITTED, cell["names"][0]).values():
-            for table in tables.values():
-                assert table.index_1 == pytest.approx(expected, rel=1e-5)
+        for groups in timing_tables(COMMITTED, cell["names"][0]).values():
+            for table in (table for group in groups for table in group.values()):
+                # refinement adds halfway points, so the kit's split index is a part of each index
+                kept = [value for value in table.index_1 if any(abs(value - slew) <= 1e-5 * slew for slew in expected)]
+                assert kept == pytest.approx(expected, rel=1e-5)
+                assert expected[0] * (1 - 1e-5) <= min(table.index_1) and max(table.index_1) <= expected[-1] * (1 + 1e-5)
 
 
 @pytest.mark.parametrize("kit_slews, expected", [

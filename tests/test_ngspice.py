@@ -227,3 +227,24 @@ def test_shared_deck_costs_no_more_than_its_parts(tmp_path):
     shared, *alone = run_fresh(transient_seconds, tasks[:2]) + run_fresh(transient_seconds, tasks[2:])
     ratio = shared / sum(alone)
     assert ratio <= 1.5, f"shared {shared:.3f} s, alone {' + '.join(f'{value:.3f}' for value in alone)} s, ratio {ratio:.2f}"
+
+
+# a stop's pause reported as an iteration limit
+
+MET = "1 : condition met: stop  when time > 2e-10 when v(t0_y) > 1.584"
+LIMIT = "doAnalyses: Too many iterations without convergence"
+
+
+@pytest.mark.parametrize("lines, accepted", [
+    ([MET, LIMIT, "tran simulation interrupted"], True),
+    ([LIMIT, MET, "tran simulation interrupted"], False),
+    ([LIMIT], False),
+    (["doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-21: trouble with node", MET], False),
+])
+def test_iteration_limit_counts_only_after_a_met_stop(lines, accepted):
+    bad = ngspice.Session.errors(None, lines, ngspice.STOPPED)
+    assert (not bad) == accepted, bad
+
+
+def test_iteration_limit_without_a_stop_is_an_error():
+    assert ngspice.Session.errors(None, [MET, LIMIT]) != []

@@ -6,26 +6,28 @@ from conftest import CASES, CELLS, run_fresh
 from zinc_pins import corners
 from zinc_pins.delay import KINDS, Arc
 from zinc_pins.direct import DirectBench, figures as direct_figures
-from zinc_pins.flow import FlowError, pin_figures, worst_of_sides
+from zinc_pins.flow import FlowError, pin_figures, slowest, timing_groups
 from zinc_pins.netlist import read_cell
 from zinc_pins.simulator import Simulator
-from zinc_pins.summation import OpBench, Point, Summation, points
+from zinc_pins.summation import OpBench, Point, Summation, moves_output, points
 from zinc_pins.tables import DeviceTable
 
 VDD = 1.8
 INVERTER = read_cell(CELLS / "zp_inv_1")
 NAND = read_cell(CELLS / "zp_nand2_1")
 TGATE = read_cell(CASES / "tgate_2f")
+SERIES = read_cell(CASES / "series_tgate")
+MUX = read_cell(CELLS / "zp_tgmux2_1")
 
 
 def deck_runs(build):
     """Operating points of the summed cells and two direct measures of every cell, cache off."""
     sim = Simulator(corners.parse("tt"), build, jobs=2, use_cache=False)
-    ops = OpBench([INVERTER, TGATE], VDD)
-    direct = DirectBench([INVERTER, TGATE, NAND], VDD)
+    ops = OpBench([INVERTER, TGATE, SERIES], VDD)
+    direct = DirectBench([INVERTER, TGATE, NAND, SERIES], VDD)
     sim.add(ops.lines())
     sim.add(direct.lines())
-    for cell in (INVERTER, TGATE, NAND):
+    for cell in (INVERTER, TGATE, NAND, SERIES):
         sim.add(cell.spice.read_text())
     sim.load()
     return {"ops": ops.measure(sim), "direct": direct.measure(sim), "again": direct.measure(sim)}
@@ -110,6 +112,43 @@ def test_tgate_group_holds_input_and_output(tables, runs):
         assert summed(TGATE, tables, runs["ops"])[free_point(TGATE, "A", edge)]["group"] == ["A", "Y"]
 
 
+# two transmission gates in series
+
+@pytest.mark.parametrize("figure", ["switching", "held", "miller"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_series_tgates_against_direct(tables, runs, edge, figure):
+    point = free_point(SERIES, "A", edge)
+    mine = summed(SERIES, tables, runs["ops"])[point][figure] / VDD
+    direct = direct_figures(runs["direct"], list(points(SERIES)))[point][figure] / VDD
+    assert within_direct(mine, direct), f"summed {mine * 1e15:.4f} fF, direct {direct * 1e15:.4f} fF"
+
+
+def test_series_group_reaches_both_nodes(tables, runs):
+    for edge in ("rise", "fall"):
+        figures = summed(SERIES, tables, runs["ops"])[free_point(SERIES, "A", edge)]
+        assert figures["group"] == ["A", "n1", "n2"]
+
+
+def test_series_charge_beyond_the_first_node(tables, runs):
+    # the inverter's gate on n2 is reached only through both gates
+    point = free_point(SERIES, "A", "rise")
+    volts = runs["ops"][held(point)]
+    summation = Summation(SERIES, tables, VDD)
+    states = summation.states(runs["ops"][held(point)], held(point))
+    beyond = summation.node_charge("n2", states["C"]) - summation.node_charge("n2", states["B"])
+    assert volts["C"]["n2"] > 0.95 * VDD
+    assert beyond / VDD > 1e-15
+
+
+# unselected mux data pin
+
+@pytest.mark.parametrize("side, moves", [((("A1", 0), ("S", 0)), True), ((("A1", 0), ("S", 1)), False),
+                                         ((("A1", 1), ("S", 1)), False), ((("A1", 1), ("S", 0)), True)])
+def test_mux_data_pin_moves_output_only_when_selected(side, moves):
+    for edge in ("rise", "fall"):
+        assert moves_output(MUX, Point(MUX.name, "A0", edge, side, False)) == moves
+
+
 # repeated direct bench
 
 def test_nand2_direct_repeats_with_b_low(runs):
@@ -167,16 +206,54 @@ SIDES = [Arc("zp_mux", "A", "Y", (("B", 0),), "negative_unate"), Arc("zp_mux", "
 
 
 @pytest.mark.parametrize("order", [SIDES, SIDES[::-1]])
-def test_worst_of_sides_takes_each_larger_entry(order):
+def test_unate_pin_takes_each_larger_entry(order):
     arcs_tables = {SIDES[0]: side_tables([[1.0, 4.0], [5.0, 2.0]]), SIDES[1]: side_tables([[3.0, 2.0], [1.0, 6.0]])}
-    merged = worst_of_sides(arcs_tables, order)[("A", "Y")]
+    groups = timing_groups(arcs_tables, order)
+    assert [(pin, output, merged["when"]) for pin, output, merged in groups] == [("A", "Y", None)]
+    merged = groups[0][2]
     for kind in KINDS:
         assert merged[kind] == [[3.0, 4.0], [5.0, 6.0]]
     assert merged["sense"] == "negative_unate"
 
 
-def test_worst_of_sides_with_different_indexes_fail():
+def test_sides_with_different_indexes_fail():
     arcs_tables = {SIDES[0]: side_tables([[1.0, 4.0], [5.0, 2.0]]),
                    SIDES[1]: side_tables([[3.0, 2.0], [1.0, 6.0]], loads=(1e-15, 3e-15))}
     with pytest.raises(FlowError, match="different indexes"):
-        worst_of_sides(arcs_tables, SIDES)
+        timing_groups(arcs_tables, SIDES)
+
+
+# mux select: non_unate, a when per side state
+SELECT = [Arc("zp_tgmux2_1", "S", "Y", (("A0", 0), ("A1", 1)), "non_unate"),
+          Arc("zp_tgmux2_1", "S", "Y", (("A0", 1), ("A1", 0)), "non_unate")]
+SLOW, FAST = [[4.0, 5.0], [6.0, 9.0]], [[3.0, 2.0], [1.0, 8.0]]
+
+
+@pytest.mark.parametrize("values", [(SLOW, FAST), (FAST, SLOW)])
+@pytest.mark.parametrize("order", [SELECT, SELECT[::-1]])
+def test_non_unate_pin_has_a_group_per_side_state(values, order):
+    arcs_tables = {arc: side_tables(value) for arc, value in zip(SELECT, values)}
+    groups = {merged["when"]: merged for pin, output, merged in timing_groups(arcs_tables, order)}
+    assert sorted(groups) == ["!A0&A1", "A0&!A1"]
+    for arc, value in zip(SELECT, values):
+        assert groups[arc.when]["sense"] == "non_unate"
+        for kind in KINDS:
+            assert groups[arc.when][kind] == value
+
+
+@pytest.mark.parametrize("values", [(SLOW, FAST), (FAST, SLOW)])
+@pytest.mark.parametrize("order", [SELECT, SELECT[::-1]])
+def test_when_takes_the_slowest_side_state_it_allows(values, order):
+    arcs_tables = {arc: side_tables(value) for arc, value in zip(SELECT, values)}
+    merged = slowest(arcs_tables, order, "A0|A1")
+    for kind in KINDS:
+        assert merged[kind] == [[4.0, 5.0], [6.0, 9.0]]
+    alone = slowest(arcs_tables, order, "A1")
+    for kind in KINDS:
+        assert alone[kind] == values[0]
+
+
+def test_when_that_allows_no_side_state_fails():
+    arcs_tables = {arc: side_tables(SLOW) for arc in SELECT}
+    with pytest.raises(FlowError, match="no side state meets when A0&A1"):
+        slowest(arcs_tables, SELECT, "A0&A1")

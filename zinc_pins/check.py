@@ -177,7 +177,8 @@ def markdown(rows, corner, command, built):
 
 
 def check_direct(folder, args):
-    libraries = sorted(Path(folder).glob("zinc_pins__*.lib"))
+    folder = Path(folder)
+    libraries = [folder] if folder.is_file() else sorted(folder.glob("zinc_pins__*.lib"))
     if not libraries:
         raise CheckError(f"{folder}: no zinc_pins__*.lib")
     names = args.cells.split(",") if args.cells else None

@@ -26,22 +26,49 @@ def common(parser):
     parser.add_argument("--pdk", default="sky130A")
 
 
+def corner_options(parser):
+    parser.add_argument("--corner", help="process: ss, tt or ff (default tt)")
+    parser.add_argument("--vdd", help="low, nom, high or volts (default nom)")
+    parser.add_argument("--temp", help="degrees C (default 27)")
+    parser.add_argument("--corners", help="comma-separated corner names such as tt_nom_27,ss_low_125, in turn")
+
+
+def chosen_corners(args):
+    if args.corners:
+        if any(value is not None for value in (args.corner, args.vdd, args.temp)):
+            raise corners.CornerError("--corners takes no --corner, --vdd or --temp")
+        names = [name for name in args.corners.split(",") if name]
+        if not names:
+            raise corners.CornerError("--corners names no corner")
+        return [corners.from_name(name) for name in dict.fromkeys(names)]
+    return [corners.parse(args.corner or "tt", args.vdd or "nom", args.temp or "27")]
+
+
+def each_corner(function, chosen, *arguments):
+    """function(corner, ...) at each corner; with several, each loads its models in a child of its own."""
+    if len(chosen) == 1:
+        function(chosen[0], *arguments)
+        return
+    for corner in chosen:
+        ngspice.isolated(run_at, function, corner, arguments, label=corner.name)
+
+
+def run_at(function, corner, arguments):
+    function(corner, *arguments)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="zinc-pins", description="pin capacitance and NLDM timing of interface cells")
     commands = parser.add_subparsers(dest="command", required=True)
 
     cells = commands.add_parser("cells", help="characterise cells and write Liberty")
     cells.add_argument("folder", help="cells folder, one subfolder a cell")
-    cells.add_argument("--corner", default="tt", help="process: ss, tt or ff")
-    cells.add_argument("--vdd", default="nom", help="low, nom, high or volts")
-    cells.add_argument("--temp", default="27", help="degrees C")
+    corner_options(cells)
     cells.add_argument("-o", "--output", default="lib", help="Liberty folder")
     common(cells)
 
     tables = commands.add_parser("tables", help="measure the device tables of every device with a grid into the cache")
-    tables.add_argument("--corner", default="tt", help="process: ss, tt or ff")
-    tables.add_argument("--vdd", default="nom", help="low, nom, high or volts")
-    tables.add_argument("--temp", default="27", help="degrees C")
+    corner_options(tables)
     common(tables)
 
     devices = commands.add_parser("devices", help="IRSIM figures of each device at one corner or all 27")
@@ -57,7 +84,7 @@ def main(argv=None):
     common(devices)
 
     check = commands.add_parser("check", help="check written libraries")
-    check.add_argument("folder", help="folder of zinc_pins__*.lib")
+    check.add_argument("folder", help="a library, or a folder of zinc_pins__*.lib")
     check.add_argument("--against", required=True, choices=["direct"])
     check.add_argument("--cell-folder", default="cells")
     check.add_argument("--report", help="also write the worst-point table to this Markdown file")
@@ -72,13 +99,13 @@ def main(argv=None):
             status = devices_command(args)
         elif args.command == "tables":
             from .flow import build_tables
-            build_tables(corners.parse(args.corner, args.vdd, args.temp), args)
+            each_corner(build_tables, chosen_corners(args), args)
             status = 0
         elif args.command == "cells":
             from .flow import build_library
-            corner = corners.parse(args.corner, args.vdd, args.temp)
+            chosen = chosen_corners(args)
             names = args.cells.split(",") if args.cells else None
-            build_library(read_cells(args.folder, names), corner, Path(args.output), args)
+            each_corner(build_library, chosen, read_cells(args.folder, names), Path(args.output), args)
             status = 0
         else:
             from .check import check_direct

@@ -12,6 +12,7 @@ LOAD_COUNT = 9
 LIGHTEST = 0.5e-15
 LADDER_POINTS = 24
 LADDER = np.geomspace(1e-15, 600e-15, LADDER_POINTS)
+EXTENSIONS, EXTENSION_POINTS = 4, 4   # a ladder that ends under max_transition goes on, four points at a time
 START = 0.2e-9
 STILL, LOADED = "0 0 1 0", 1e-15    # a bench's pin source and load as loaded
 ERROR_PCT, ERROR_S = 4.0, 1.6e-12     # inside the sign-off's 5 % or 2 ps between points
@@ -205,21 +206,40 @@ KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def crossing_loads(arcs, ladder, loads, max_transition):
-    """Per output, the two ladder loads around each arc's max_transition crossing, with the transitions there."""
+    """Per output, the two ladder loads around each arc's max_transition crossing, with the transitions there.
+
+    A transition that stays under max_transition to the ladder's top has no bracket, since the output's limit is the
+    least crossing; an output with no crossing at all raises.
+    """
     found = {}
     for arc in arcs:
         key = (arc.output, arc.cell)
         for kind in ("rise_transition", "fall_transition"):
             slow = np.array([ladder[(arc, load)][kind] for load in loads[key]])
             if slow[-1] < max_transition:
-                raise DelayError(f"{arc.cell} {arc.output}: {kind} stays under {max_transition * 1e9:g} ns "
-                                 f"up to {loads[key][-1] * 1e15:g} fF")
+                continue
             k = int(np.flatnonzero(slow >= max_transition)[0])
             if k == 0:
                 raise DelayError(f"{arc.cell} {arc.output}: {kind} passes {max_transition * 1e9:g} ns "
                                  f"at {loads[key][0] * 1e15:g} fF")
             found.setdefault(key, []).append((loads[key][k - 1], loads[key][k], slow[k - 1], slow[k]))
+    for key in dict.fromkeys((arc.output, arc.cell) for arc in arcs):
+        if key not in found:
+            raise DelayError(f"{key[1]} {key[0]}: every transition stays under {max_transition * 1e9:g} ns "
+                             f"up to {loads[key][-1] * 1e15:g} fF")
     return found
+
+
+def stays_under(ladder, arcs, key, load, max_transition):
+    """Whether every transition of the output is still under max_transition at the load."""
+    return all(ladder[(arc, load)][kind] < max_transition for arc in arcs if (arc.output, arc.cell) == key
+               for kind in ("rise_transition", "fall_transition"))
+
+
+def extension(top):
+    """The next loads past the top of a ladder, at its own ratio."""
+    ratio = LADDER[1] / LADDER[0]
+    return [float(top * ratio ** k) for k in range(1, EXTENSION_POINTS + 1)]
 
 
 def length(slew, position):
@@ -269,6 +289,16 @@ def characterise(sim, bench, max_transition, map_function=None):
     # max_capacitance from a coarse load ladder at the slowest input slew, then a fine one across the crossing
     coarse = {key: list(LADDER) for key in keys}
     ladder = at_slew(simulate(sim, bench, run, slowest, coarse, 40e-9), index[-1])
+    for _ in range(EXTENSIONS):
+        short = [key for key in keys if stays_under(ladder, bench.arcs, key, coarse[key][-1], max_transition)]
+        if not short:
+            break
+        extra = {key: extension(coarse[key][-1]) for key in short}
+        progress(f"load ladder of {', '.join(f'{cell} {output}' for output, cell in short)} "
+                 f"extended to {max(values[-1] for values in extra.values()) * 1e12:.3g} pF")
+        ladder.update(at_slew(simulate(sim, bench, run, slowest, extra, 40e-9), index[-1]))
+        for key in short:
+            coarse[key] += extra[key]
     brackets = crossing_loads(bench.arcs, ladder, coarse, max_transition)
     fine = {key: [float(value) for value in np.linspace(min(low for low, _, _, _ in found), max(high for _, high, _, _ in found),
                                                         LADDER_POINTS)]

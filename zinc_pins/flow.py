@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cache, delay, grids, liberty
+from . import cache, delay, grids, liberty, logic
 from .devices import TableBench, save_tables
 from .netlist import NetlistError, read_cells
 from .simulator import CacheMiss, Simulator, progress
@@ -130,21 +130,30 @@ def pin_figures(cell, figures):
     return out
 
 
-def worst_of_sides(arcs_tables, arc_list):
-    """One table per (pin, output): the slowest side state at each entry."""
+def slowest(arcs_tables, members, when=None):
+    """The arcs' tables merged at each entry over the side states that when allows (every one with no when)."""
+    allowed = [arc for arc in members if when is None or logic.evaluate(when, dict(arc.side))]
+    if not allowed:
+        raise FlowError(f"{members[0].pin} to {members[0].output}: no side state meets when {when}")
+    first = arcs_tables[allowed[0]]
+    for other in allowed[1:]:
+        if arcs_tables[other]["slews"] != first["slews"] or arcs_tables[other]["loads"] != first["loads"]:
+            raise FlowError(f"{members[0].pin} to {members[0].output}: side states have different indexes")
+    merged = {"slews": first["slews"], "loads": first["loads"], "sense": allowed[0].sense, "when": when}
+    for kind in delay.KINDS:
+        merged[kind] = np.max([arcs_tables[arc][kind] for arc in allowed], axis=0).tolist()
+    return merged
+
+
+def timing_groups(arcs_tables, arc_list):
+    """[(pin, output, merged tables)]: a unate pin once over its side states, a non_unate pin once a side state."""
     grouped = {}
     for arc in arc_list:
         grouped.setdefault((arc.pin, arc.output), []).append(arc)
-    out = {}
-    for key, members in grouped.items():
-        first = arcs_tables[members[0]]
-        for other in members[1:]:
-            if arcs_tables[other]["slews"] != first["slews"] or arcs_tables[other]["loads"] != first["loads"]:
-                raise FlowError(f"{key}: side states have different indexes")
-        merged = {"slews": first["slews"], "loads": first["loads"], "sense": members[0].sense}
-        for kind in delay.KINDS:
-            merged[kind] = np.max([arcs_tables[arc][kind] for arc in members], axis=0).tolist()
-        out[key] = merged
+    out = []
+    for (pin, output), members in grouped.items():
+        whens = [arc.when for arc in members] if members[0].sense == "non_unate" else [None]
+        out += [(pin, output, slowest(arcs_tables, members, when)) for when in whens]
     return out
 
 
@@ -157,10 +166,10 @@ def liberty_cell(cell, figures, arcs_tables, limits, arc_list):
                                 rise_capacitance=value["rise_capacitance"] * 1e12,
                                 fall_capacitance=value["fall_capacitance"] * 1e12,
                                 miller_rise=value["miller_rise"] * 1e12, miller_fall=value["miller_fall"] * 1e12))
-    tables = worst_of_sides(arcs_tables, [arc for arc in arc_list if arc.cell == cell.name])
+    groups = timing_groups(arcs_tables, [arc for arc in arc_list if arc.cell == cell.name])
     for output in cell.outputs:
         timing = []
-        for (pin, out), merged in tables.items():
+        for pin, out, merged in groups:
             if out != output:
                 continue
             slews = [value * 1e9 for value in merged["slews"]]
@@ -169,8 +178,9 @@ def liberty_cell(cell, figures, arcs_tables, limits, arc_list):
             def table(kind):
                 return liberty.Table(slews, loads, [[value * 1e9 for value in row] for row in merged[kind]])
 
-            timing.append(liberty.Arc(pin, merged["sense"], cell_rise=table("cell_rise"), cell_fall=table("cell_fall"),
-                                      rise_transition=table("rise_transition"), fall_transition=table("fall_transition")))
+            timing.append(liberty.Arc(pin, merged["sense"], when=merged["when"], cell_rise=table("cell_rise"),
+                                      cell_fall=table("cell_fall"), rise_transition=table("rise_transition"),
+                                      fall_transition=table("fall_transition")))
         pins.append(liberty.Pin(output, "output", function=cell.functions[output],
                                 max_capacitance=limits[(output, cell.name)] * 1e12, timing=timing))
     return liberty.Cell(cell.name, round(cell.area, 4), pins), capacitance
@@ -204,7 +214,7 @@ def characterise(group, corner, args, tables, header, kit_slews, replay):
             for cell in group}
 
 
-def build_library(cells, corner, output, args):
+def build_library(corner, cells, output, args):
     kit_file = liberty.nearest_kit_file(corner.process, corner.vdd, corner.temp, args.pdk)
     header = liberty.read_header(kit_file)
     kit_slews = liberty.kit_slew_index(kit_file)

@@ -5,9 +5,13 @@ import numpy as np
 # single-finger diffusion: 0.29 um from gate edge to diffusion edge on each side
 DIFFUSION_UM = 0.29
 
+# The wide points keep zp_inv_4 and zp_rx_1's 2.6 and 4.0 um devices between points of their own model bin.
 GEOMETRY = {
-    "nfet_01v8": {"w": [0.42, 0.84, 1.26, 2.0], "l": [0.15, 0.18, 0.25, 0.30, 0.50]},
-    "pfet_01v8": {"w": [0.42, 0.84, 1.26, 2.0, 4.0], "l": [0.15, 0.18, 0.25, 0.30, 0.50]},
+    "nfet_01v8": {"w": [0.42, 0.84, 1.26, 2.0, 2.9], "l": [0.15, 0.18, 0.25, 0.30, 0.50]},
+    "pfet_01v8": {"w": [0.42, 0.84, 1.26, 2.0, 3.2, 4.8], "l": [0.15, 0.18, 0.25, 0.30, 0.50]},
+    "pfet_01v8_hvt": {"w": [0.42, 0.84, 1.26, 2.0, 3.2, 4.8], "l": [0.15, 0.25, 0.50]},
+    "nfet_01v8_lvt": {"w": [0.42, 0.84, 1.26], "l": [0.15, 0.25, 0.50]},
+    "pfet_01v8_lvt": {"w": [0.42, 0.84, 1.26, 2.0], "l": [0.35, 0.50, 1.0]},
 }
 
 # a table spans two steps past each rail, so coupled nodes stay inside

@@ -412,7 +412,7 @@ def conditions_name(process, vdd, temp):
 # writer
 
 def _number(value, digits=6):
-    value = float(value)
+    value = float(value) + 0.0   # -0.0 becomes 0.0
     if not math.isfinite(value):
         raise LibertyError(f"cannot write {value} in Liberty")
     return f"{value:.{digits}g}"

@@ -24,6 +24,9 @@ ERROR = re.compile(
     re.I)
 HARMLESS = re.compile(r"(note|warning): (vg|v\w*): dc value used for op|no compatibility mode selected", re.I)
 STOPPED = re.compile(r"condition met: stop\b|doanalyses: pause requested|tran simulation interrupted", re.I)
+STOP_MET = re.compile(r"condition met: stop\b", re.I)
+# ngspice-45 at times reports the pause of a met stop as this, with the vectors ending at the stop's point
+PAUSE_AS_LIMIT = re.compile(r"doanalyses: too many iterations without convergence", re.I)
 
 LOADS = {}
 STATE = {"worker": False, "ran": False}    # a fork_map worker; an analysis ran in this process
@@ -129,8 +132,16 @@ class Session:
         return found[0]
 
     def errors(self, lines, expected=None):
-        return [line for line in lines if ERROR.search(line) and not HARMLESS.search(line)
-                and not (expected and expected.search(line))]
+        """Error lines; with a stop expected, an iteration limit after the stop is met counts as its pause."""
+        bad, met = [], False
+        for line in lines:
+            met |= bool(expected and STOP_MET.search(line))
+            if not ERROR.search(line) or HARMLESS.search(line) or (expected and expected.search(line)):
+                continue
+            if met and PAUSE_AS_LIMIT.search(line):
+                continue
+            bad.append(line)
+        return bad
 
     def command(self, text, name=None, expected=None):
         """Runs one ngspice command and returns its output lines; an error line raises, unless expected matches it."""

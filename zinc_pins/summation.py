@@ -58,6 +58,12 @@ def held_outputs(cell, point):
     return {out: logic.evaluate(cell.functions[out], point.levels("B")) for out in cell.outputs}
 
 
+def moves_output(cell, point):
+    """Whether the measured edge changes any output; an unselected mux data pin's does not."""
+    return any(logic.evaluate(cell.functions[out], point.levels("B")) != logic.evaluate(cell.functions[out], point.levels("C"))
+               for out in cell.outputs)
+
+
 def port_node(bench, port):
     return "vpwr" if port in POWER else "0" if port in GROUND else f"{bench}_{port.lower()}"
 
@@ -311,6 +317,8 @@ class Summation:
             raise SummationError(f"{point.label}: the held and free groups differ beyond the outputs")
         held = self.group_charge(group_held, fixed["C"]) - self.group_charge(group_held, fixed["B"])
         miller = (self.group_charge(group_free, free["C"]) - self.group_charge(group_free, free["B"])) - held
+        if not moves_output(self.cell, point):
+            miller = 0.0
         switching = held + miller
         return {"switching": switching, "held": held, "miller": miller, "group": sorted(group_free),
                 "swing": (EDGES[point.edge][1] - EDGES[point.edge][0]) * self.vdd}

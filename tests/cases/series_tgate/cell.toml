@@ -1,0 +1,6 @@
+name = "series_tgate"
+inputs = ["A"]
+outputs = ["Y"]
+
+[function]
+Y = "!A"

@@ -6,13 +6,16 @@ Each command loads the models once per process corner, in the parent process, in
 
 ## Cells
 
-| cell | function | built |
-|---|---|---|
-| zp_inv_1 | Y = !A | tt_nom_27 |
-| zp_nand2_1 | Y = !(A & B) | tt_nom_27 |
-| zp_inv_4, zp_tgmux2_1, zp_rx_1, zp_iobuf_1 | | not yet |
+| cell | function | devices | built |
+|---|---|---|---|
+| zp_inv_1 | Y = !A | nfet_01v8, pfet_01v8 | tt_nom_27, ss_low_125, ff_high_n40 |
+| zp_inv_4 | Y = !A | nfet_01v8, pfet_01v8 | tt_nom_27, ss_low_125, ff_high_n40 |
+| zp_nand2_1 | Y = !(A & B) | nfet_01v8, pfet_01v8 | tt_nom_27, ss_low_125, ff_high_n40 |
+| zp_rx_1 | X = A | nfet_01v8, pfet_01v8_hvt | tt_nom_27, ss_low_125, ff_high_n40 |
+| zp_tgmux2_1 | Y = S ? A1 : A0 | nfet_01v8_lvt, pfet_01v8_lvt | tt_nom_27, ss_low_125, ff_high_n40 |
+| zp_iobuf_1 | PAD = A when OE; Y = PAD | | not yet |
 
-Each cell lives in cells/NAME/ with its SPICE netlist (kit pin names), a Verilog model and a cell.toml. The library for tt_nom_27 is lib/zinc_pins__tt_027C_1v80.lib, named after the kit's operating conditions.
+Each cell lives in cells/NAME/ with its SPICE netlist (kit pin names), a Verilog model and a cell.toml. There is one library per corner, named after the kit's operating conditions: lib/zinc_pins__tt_027C_1v80.lib, lib/zinc_pins__ss_125C_1v62.lib and lib/zinc_pins__ff_n40C_1v98.lib.
 
 ## Requirements
 
@@ -39,11 +42,13 @@ against 9.4 s.
 
 ## Running
 
-The main job installs the package, measures the device figures and the device tables at tt_nom_27, builds the library and checks it against direct runs:
+The main job installs the package, measures the device figures at tt_nom_27 and the device tables at the three cell corners, builds the three libraries and checks them against direct runs:
 
 ```
-python3 -m pip install -e . && zinc-pins devices --corner tt --vdd nom --temp 27 && zinc-pins tables --corner tt --vdd nom --temp 27 && zinc-pins cells cells/ --corner tt --vdd nom --temp 27 -o lib/ && zinc-pins check lib/ --against direct
+python3 -m pip install -e . && zinc-pins devices --corner tt --vdd nom --temp 27 && zinc-pins tables --corners tt_nom_27,ss_low_125,ff_high_n40 && zinc-pins cells cells/ --corners tt_nom_27,ss_low_125,ff_high_n40 -o lib/ && zinc-pins check lib/ --against direct
 ```
+
+`--corners` takes corner names and runs them in turn, each with its own model load. `--corner`, `--vdd` and `--temp` name one corner instead.
 
 The cells and check commands stop with the tables command to run when a corner's tables are not in the cache. A cell that was built before is replayed from the cache, so adding a cell runs only the new cell's benches.
 
@@ -65,7 +70,7 @@ python3 -m pip install -e '.[test]' && python3 -m pytest -q tests
 
 We sign off with `signoff run signoff/zinc_pins.toml` and `signoff run signoff/devices.toml` from the repository root. The second runs the devices command at the three locked corners and judges Cox and capga/Cox from what it prints. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN failed only on rows of signoff/pending, which lists the cells, corners and parts that are not built yet.
 
-The locked limits files in signoff/ must stay equal to their locked originals, and `signoff lock` compares them. Our own configuration adds the library, the netlists, the planted faults in tests/faults/ and a rebuilt view. That view compares the committed lib/zinc_pins__tt_027C_1v80.lib with the one that CI builds into build/lib/ from an empty cache, so the committed sample must be regenerated whenever its figures move by more than 1 %.
+The locked limits files in signoff/ must stay equal to their locked originals, and `signoff lock` compares them. Our own configuration adds the three libraries, the netlists, the planted faults in tests/faults/ and a rebuilt view per corner. Each view compares a committed library in lib/ with the one that CI builds into build/lib/ from an empty cache, so the committed samples must be regenerated whenever their figures move by more than 1 %.
 
 CI runs `.ci/run`, which installs what is missing, runs the tests, builds the library, runs the direct check and the whole sign-off, and prints each step's wall time beside its budget. It fails if any pending row covers arcs, reference or a `gate:` check.
 
@@ -81,4 +86,4 @@ c = s.gate_cap("pfet_01v8", w=1.0, l=0.15, vds=0.9)   # farads
 
 `gate_cap` is the gate charge change of a gate swing over the whole supply at the given drain-source voltage, divided by the supply. Voltages are magnitudes for p-type devices. Only sky130A is supported, and any other kit name fails.
 
-`s.gate_cap("pfet_01v8_lvt", w=1.0, l=0.15, vds=0.9)` raises `GeometryError` naming the 0.35 um minimum. Every model bin of pfet_01v8_lvt starts at L = 0.35 um, so the models have nothing to say about a 0.15 um device, and we refuse the size rather than extrapolate. Sizes are checked against the lmin, lmax, wmin and wmax of the model cards, and then against the table's grid. Tables exist today for nfet_01v8 and pfet_01v8.
+`s.gate_cap("pfet_01v8_lvt", w=1.0, l=0.15, vds=0.9)` raises `GeometryError` naming the 0.35 um minimum. Every model bin of pfet_01v8_lvt starts at L = 0.35 um, so the models have nothing to say about a 0.15 um device, and we refuse the size rather than extrapolate. Sizes are checked against the lmin, lmax, wmin and wmax of the model cards, and then against the table's grid. Tables exist for nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt and pfet_01v8_hvt.

@@ -84,10 +84,22 @@ simulates afresh and writes.
 ## Device tables
 
 The bias grid runs from two steps below ground to two steps above the supply in steps of VPWR/12, so both rails
-are grid points and a node coupled past a rail stays inside. The geometry grids are in zinc_pins/grids.py. Every
-cell device lies between W points, so the direct check covers sizes that no table saw. Diffusion follows one
-rule for single-finger devices: 0.29 um from the gate edge to the diffusion edge, so ad = as = 0.29 W and
-pd = ps = 2 (W + 0.29).
+are grid points and a node coupled past a rail stays inside. Every cell device lies between W points, so the
+direct check covers sizes that no table saw. Diffusion follows one rule for single-finger devices: 0.29 um from the
+gate edge to the diffusion edge, so ad = as = 0.29 W and pd = ps = 2 (W + 0.29).
+
+| device | W points (um) | L points (um) | cell devices |
+|---|---|---|---|
+| nfet_01v8 | 0.42, 0.84, 1.26, 2.0, 2.9 | 0.15, 0.18, 0.25, 0.30, 0.50 | 0.5, 0.65, 2.6 by 0.15 |
+| pfet_01v8 | 0.42, 0.84, 1.26, 2.0, 3.2, 4.8 | 0.15, 0.18, 0.25, 0.30, 0.50 | 1.0, 4.0 by 0.15 |
+| pfet_01v8_hvt | 0.42, 0.84, 1.26, 2.0, 3.2, 4.8 | 0.15, 0.25, 0.50 | 0.75, 4.0 by 0.15 |
+| nfet_01v8_lvt | 0.42, 0.84, 1.26 | 0.15, 0.25, 0.50 | 0.5, 0.65 by 0.15 |
+| pfet_01v8_lvt | 0.42, 0.84, 1.26, 2.0 | 0.35, 0.50, 1.0 | 0.75, 1.0, 1.5 by 0.35 |
+
+The 2.6 um nFET lies between 2.0 and 2.9 um, both in the model bin from 1 to 3 um, and the 4.0 um pFETs between
+3.2 and 4.8 um, both in the bin from 3 to 5 um. pfet_01v8_lvt has no model below L = 0.35 um and nfet_01v8_lvt none
+below W = 0.42 um, so their grids start there. The nfet_01v8 L points hold 0.30 um, twice the drawn length, so the
+planted fault that doubles a length reads a table value.
 
 The charges that ngspice reports for a BSIM4 instance (`@m...[qg]`, `[qd]`, `[qs]`) need two corrections, which
 we found by integrating the gate current of a transient and comparing it with the reported charge:
@@ -122,7 +134,12 @@ it is a figure of the whole device, so it is linear in 1/W itself and never scal
 The pin's group is its net and every node joined to it through devices that are on after the edge, stopping at
 rails and at nodes that other stages drive. The held charge is the group's charge change with the outputs held at
 their start level. The Miller part is what the output swing adds, so the switching charge is built as held plus
-Miller.
+Miller. An edge that moves no output, such as that of an unselected mux data pin, has a Miller part of exactly
+zero, and the switching charge is then the held charge.
+
+On zp_tgmux2_1 a selected data pin's group is the pin and the internal node mid, so the summed charge holds the
+transmission gate's channel and both gates' diffusions on mid as well as the output buffer's input gate. An
+unselected pin's group is the pin alone.
 
 ## Direct benches
 
@@ -162,6 +179,19 @@ ramp's start where every measured output is past its last threshold (20 % of VDD
 rising one). Its step control looks only backwards, so the points up to the stop are those of the run to the full
 cap. Whether an output rises is read from the cell's function with the arc's side state, so a mux select arc gets
 the right direction on each side.
+
+ngspice-45 sometimes reports the pause at a met stop as `doAnalyses: Too many iterations without convergence`,
+printed right after the `condition met` line, with the vectors ending at the point where the stop first held. We
+accept that line only after a met stop, and the bench then checks that the run ended where its stop first held
+(tests/test_ngspice.py). It appeared on zp_inv_4 at ff_high_n40 with a falling input at the slowest slew.
+
+A unate pin's tables are the slowest of its side states at each entry and carry no `when`. A non_unate pin (the mux
+select) gets a timing group for each side state that moves the output, with that state as its `when` and the tables
+of that state alone.
+
+max_capacitance is the least load at which any transition of the output reaches the limit, so a transition that
+is still faster at the ladder's top is left out. When every transition is still faster there, as for zp_inv_4, the
+ladder goes on at its own ratio, four loads at a time and at most four times.
 
 Each threshold is read at its last crossing in the output's direction at or after the ramp's start, linear between
 the two points around it. An output that glitches across its first threshold and back before its edge is therefore
