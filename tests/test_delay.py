@@ -552,3 +552,59 @@ def test_rounds_error_names_the_missing_cell(monkeypatch):
     bench = TwoCellBench()
     with pytest.raises(DelayError, match=r"tables of zp_inv_1 still miss .*zp_inv_1"):
         characterise(SimpleNamespace(corner=parse("tt")), bench, MAX_TRANSITION)
+
+
+# load ladder past its top
+
+class StrongBench(TwoCellBench):
+    """TwoCellBench whose zp_nand2_1 output reaches MAX_TRANSITION only at the reach given (F)."""
+
+    def __init__(self, reach):
+        super().__init__()
+        self.reach = reach
+
+    def transient(self, sim, slew, input_rises, loads, settle):
+        self.runs.append((slew, dict(loads)))
+        out = {}
+        for (output, cell), load in loads.items():
+            if cell == "zp_inv_1":
+                out[(ARC, load)] = plane(slew, load, input_rises)
+            else:
+                kind = "fall" if input_rises else "rise"
+                out[(OTHER, load)] = {f"cell_{kind}": 2e-12 + 1e3 * load, f"{kind}_transition": MAX_TRANSITION * load / self.reach}
+        return out
+
+
+def test_ladder_goes_on_for_a_strong_output_alone():
+    bench = StrongBench(1000e-15)
+    _, limits = characterise(SimpleNamespace(corner=parse("tt")), bench, MAX_TRANSITION)
+    assert limits[("Y", "zp_inv_1")] == pytest.approx(100e-15, rel=1e-9)
+    assert limits[("Y", "zp_nand2_1")] == pytest.approx(1000e-15, rel=1e-9)
+    # the coarse ladder at both edges, then the first extension for zp_nand2_1 alone
+    extra = bench.runs[2 * delay.LADDER_POINTS:2 * (delay.LADDER_POINTS + delay.EXTENSION_POINTS)]
+    assert all(set(loads) == {("Y", "zp_nand2_1")} for slew, loads in extra)
+    assert sorted({loads[("Y", "zp_nand2_1")] for slew, loads in extra}) == pytest.approx(delay.extension(600e-15))
+
+
+def test_ladder_that_never_reaches_the_limit_raises():
+    reach = 600e-15 * (delay.LADDER[1] / delay.LADDER[0]) ** (delay.EXTENSIONS * delay.EXTENSION_POINTS) * 1.01
+    with pytest.raises(DelayError, match="zp_nand2_1 Y: every transition stays under"):
+        characterise(SimpleNamespace(corner=parse("tt")), StrongBench(reach), MAX_TRANSITION)
+
+
+def test_extension_keeps_the_ladder_ratio():
+    ratio = delay.LADDER[1] / delay.LADDER[0]
+    found = delay.extension(600e-15)
+    assert len(found) == delay.EXTENSION_POINTS
+    assert found[0] == pytest.approx(600e-15 * ratio, rel=1e-12)
+    assert np.allclose(np.diff(np.log(found)), np.log(ratio), rtol=1e-12, atol=0)
+
+
+@pytest.mark.parametrize("values, under", [
+    ((0.9e-9, 0.999e-9), True),
+    ((0.9e-9, 1.0e-9), False),
+    ((1.0e-9, 0.9e-9), False),
+])
+def test_stays_under_needs_every_transition_under(values, under):
+    ladder = {(ARC, 40e-15): {"rise_transition": values[0], "fall_transition": values[1]}}
+    assert delay.stays_under(ladder, [ARC], ("Y", "zp_inv_1"), 40e-15, MAX_TRANSITION) == under

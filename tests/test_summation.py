@@ -96,14 +96,15 @@ def test_inverter_held_edges_have_opposite_signs(tables, runs):
     assert rise > 0 > fall
 
 
-# transmission gate into 2 fF
+# transmission gates: one into 2 fF, two in series into an inverter
 
 @pytest.mark.parametrize("figure", ["switching", "held", "miller"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_tgate_against_direct(tables, runs, edge, figure):
-    point = free_point(TGATE, "A", edge)
-    mine = summed(TGATE, tables, runs["ops"])[point][figure] / VDD
-    direct = direct_figures(runs["direct"], list(points(TGATE)))[point][figure] / VDD
+@pytest.mark.parametrize("cell", [TGATE, SERIES], ids=["one", "two_in_series"])
+def test_tgates_against_direct(tables, runs, cell, edge, figure):
+    point = free_point(cell, "A", edge)
+    mine = summed(cell, tables, runs["ops"])[point][figure] / VDD
+    direct = direct_figures(runs["direct"], list(points(cell)))[point][figure] / VDD
     assert within_direct(mine, direct), f"summed {mine * 1e15:.4f} fF, direct {direct * 1e15:.4f} fF"
 
 
@@ -113,15 +114,6 @@ def test_tgate_group_holds_input_and_output(tables, runs):
 
 
 # two transmission gates in series
-
-@pytest.mark.parametrize("figure", ["switching", "held", "miller"])
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_series_tgates_against_direct(tables, runs, edge, figure):
-    point = free_point(SERIES, "A", edge)
-    mine = summed(SERIES, tables, runs["ops"])[point][figure] / VDD
-    direct = direct_figures(runs["direct"], list(points(SERIES)))[point][figure] / VDD
-    assert within_direct(mine, direct), f"summed {mine * 1e15:.4f} fF, direct {direct * 1e15:.4f} fF"
-
 
 def test_series_group_reaches_both_nodes(tables, runs):
     for edge in ("rise", "fall"):

@@ -4,12 +4,22 @@ import hashlib
 import io
 import json
 import os
+import subprocess
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
 FORMAT = 2
+
+
+def commit():
+    """The work tree's commit as git describes it, marked dirty where it holds changes."""
+    try:
+        return subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "outside git"
 
 
 def key(deck, commands, models, version):

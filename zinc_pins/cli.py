@@ -159,14 +159,9 @@ def devices_command(args):
 
 
 def report_run(args, model_set):
-    import subprocess
-    try:
-        commit = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True,
-                                text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit = "outside git"
+    from .cache import commit
     where = "--all-corners" if args.all_corners else f"--corner {args.corner} --vdd {args.vdd} --temp {args.temp}"
-    return (f"`zinc-pins devices {where} --models {model_set}` at {commit}, {args.jobs} jobs on "
+    return (f"`zinc-pins devices {where} --models {model_set}` at {commit()}, {args.jobs} jobs on "
             f"{len(os.sched_getaffinity(0))} cores")
 
 

@@ -183,7 +183,8 @@ the right direction on each side.
 ngspice-45 sometimes reports the pause at a met stop as `doAnalyses: Too many iterations without convergence`,
 printed right after the `condition met` line, with the vectors ending at the point where the stop first held. We
 accept that line only after a met stop, and the bench then checks that the run ended where its stop first held
-(tests/test_ngspice.py). It appeared on zp_inv_4 at ff_high_n40 with a falling input at the slowest slew.
+(tests/test_ngspice.py). It first came up in the cells command at ff_high_n40, on zp_inv_4 with a falling input at
+the slowest slew, and a plain ngspice-45 batch run of the same deck printed the same two lines.
 
 A unate pin's tables are the slowest of its side states at each entry and carry no `when`. A non_unate pin (the mux
 select) gets a timing group for each side state that moves the output, with that state as its `when` and the tables

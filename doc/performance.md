@@ -137,6 +137,15 @@ benches (29.6 s for zp_inv_1's 2 and zp_nand2_1's 8), the same at every corner, 
 | signoff, both configurations, four faults | its earlier projection (29 s in the CI run below, two configurations and three faults) | 5 min | 13 % |
 | total | | about 37 min | |
 
+The first measurement of the cells step at three corners came with zp_inv_4, zp_rx_1 and zp_tgmux2_1: `.ci/run` on a
+clean clone of 90bb1f6, pinned to 2 cores, built the five cells at the three corners in 762 s against the 9.8 min
+projected for six cells and the 540 s budget line, and the whole run took 20 min 54 s (pytest 136 s, tables 34 s,
+devices 50 s, check 177 s, signoff 87 s). The projection took 2.96 s a corner per arc-bench
+transistor. The tgmux benches carry 60 of the 76 arc-bench transistors, the ladder of zp_inv_4 goes on past
+600 fF, and the refinement rounds at ss_low_125 and ff_high_n40 ran with the tgmux and receiver benches idle. How
+much each of these adds was not measured. The miss stands on signoff/pending as
+`miss:performance:cells_step`.
+
 The CI run is `.ci/run` on a clean clone of 5f276de, pinned to 2 cores with taskset: installs 8 s, pytest 87 s, tables 6 s, devices 44 s, cells 16 s, check 5 s, signoff 29 s. The delay transients of the two libraries are about three fifths of the total. What limits
 them is what a transient costs (its points, iterations and devices), not overhead, so the projection scales with
 the arcs and transistors of the cells still to come.
