@@ -23,11 +23,11 @@ MUX = read_cell(CELLS / "zp_tgmux2_1")
 def deck_runs(build):
     """Operating points of the summed cells and two direct measures of every cell, cache off."""
     sim = Simulator(corners.parse("tt"), build, jobs=2, use_cache=False)
-    ops = OpBench([INVERTER, TGATE, SERIES], VDD)
+    ops = OpBench([INVERTER, TGATE, SERIES, MUX], VDD)
     direct = DirectBench([INVERTER, TGATE, NAND, SERIES], VDD)
     sim.add(ops.lines())
     sim.add(direct.lines())
-    for cell in (INVERTER, TGATE, NAND, SERIES):
+    for cell in (INVERTER, TGATE, NAND, SERIES, MUX):
         sim.add(cell.spice.read_text())
     sim.load()
     return {"ops": ops.measure(sim), "direct": direct.measure(sim), "again": direct.measure(sim)}
@@ -41,7 +41,7 @@ def runs(tmp_path_factory):
 @pytest.fixture(scope="module")
 def tables(inverter_build):
     out = {}
-    for device in ("nfet_01v8", "pfet_01v8"):
+    for device in ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"):
         out[device] = DeviceTable.load(inverter_build.tables / f"{device}.npz")
     return out
 
@@ -139,6 +139,29 @@ def test_series_charge_beyond_the_first_node(tables, runs):
 def test_mux_data_pin_moves_output_only_when_selected(side, moves):
     for edge in ("rise", "fall"):
         assert moves_output(MUX, Point(MUX.name, "A0", edge, side, False)) == moves
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("a1", [0, 1])
+def test_mux_data_pin_group_and_miller(tables, runs, edge, a1):
+    figures = summed(MUX, tables, runs["ops"])
+    selected = figures[free_point(MUX, "A0", edge, (("A1", a1), ("S", 0)))]
+    unselected = figures[free_point(MUX, "A0", edge, (("A1", a1), ("S", 1)))]
+    assert selected["group"] == ["A0", "mid"]
+    assert unselected["group"] == ["A0"]
+    assert unselected["miller"] == 0.0
+    assert unselected["switching"] == unselected["held"]
+    assert abs(selected["switching"]) > 2 * abs(unselected["switching"])
+
+
+def test_unselected_miller_is_zero_where_the_runs_differ(tables, runs):
+    # mid moved 0.1 V in the free run alone, which without the rule would leave a Miller part
+    point = free_point(MUX, "A0", "rise", (("A1", 1), ("S", 1)))
+    free = {state: dict(volts) for state, volts in runs["ops"][point].items()}
+    free["C"]["mid"] -= 0.1
+    figures = Summation(MUX, tables, VDD).pin(free, runs["ops"][held(point)], point)
+    assert figures["miller"] == 0.0
+    assert figures["switching"] == figures["held"]
 
 
 # repeated direct bench
