@@ -267,3 +267,59 @@ point that meets every condition); ``delete all`` clearing stops (and saves, so 
 buf_1, mux2_1 and xor2_1 (today's code raised on the positive side of a non-unate arc); an output that never
 crosses; ss_low_125 and ff_high_n40 against today's batching (0.47 and 0.43 of the allowance); the halfway check
 (no misses); max_capacitance (within 0.0013 %); and the transient's start from the PWL value at time 0.
+
+Fifth review: what a run must show before it is accepted
+--------------------------------------------------------
+
+The review after issues 17, 18 and 4, as filed in issue 23, built the five cells at tt_high_100 and ss_nom_n40,
+corners no build had used: gate:direct held at all 154 figures of each, the sign-off tool's arcs check passed 160 of
+160, the worst capacitance point was -1.06 %, and zp_nand2_1 B's fall Miller part was 15.9 % of 0.23 fF, inside the
+floor. It then read the change from 4bba606 to 43889d3 and ran a random draw of 16 one-line changes over the delay,
+model, simulator, summation, flow, Liberty and device code. Neither gave a wrong number today; they found places
+where a wrong run or a wrong line would pass unseen. Each test below was run against the code with the fix taken
+out (or the drawn change put back) and failed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test, and how it was shown failing
+   * - 1, the pause rule
+     - The iteration-limit line was taken as a stop's pause whenever a ``condition met`` line came before it, with no ``simulation interrupted`` line. A run that ended before every output was past its last threshold passed ``DelayBench.stopped``.
+     - medium
+     - The line is taken as the pause only when, after the met stop, the same command's output also says the simulation was interrupted. ``DelayBench.stopped`` raises when the last point is not past every output's last threshold.
+     - ``tests/test_ngspice.py`` (met and limit with no interruption, and an interruption before the met stop, both raise): 2 cases fail with the old rule. ``tests/test_delay.py`` (a run ending back above, still on its way, or at the threshold; one of two outputs short, in both orders): 4 cases fail without the end check.
+   * - 2, runs accepted under an older rule
+     - The checks of a raw run (error lines, the stop read back, the point limit, equal vector lengths) ran only on a cache miss, and nothing of them was in the key, so runs passed by an older check were replayed.
+     - medium
+     - The key holds ``ngspice.ACCEPTANCE``, raised whenever one of those checks changes; it is 2 with this change, so every earlier run misses (Pin method, Cache).
+     - ``tests/test_cost.py`` (a cached run misses once the version is raised): fails with the version left out of the key.
+   * - 3, the stop line shown
+     - Pin method (Delay tables) showed ``stop when time > 2e-10 when ...``, a time clause the code no longer writes (fourth review, finding 5).
+     - low
+     - The line shown is the stop of the cells command's bench for zp_inv_1 and zp_nand2_1 at tt_nom_27.
+     - ``tests/test_delay.py`` (builds that bench's first ladder transient and compares its stop with the document's): fails on the old document.
+   * - 4, a header with no ``process``
+     - With ``or`` changed to ``and`` in the header's operating-conditions test, a kit header with no ``process`` raised a bare KeyError later.
+     - low
+     - None needed; the test was missing.
+     - ``tests/test_liberty.py`` (a copy of the kit's tt_025C_1v80 header without its ``process`` line raises the LibertyError naming it): fails with ``and``.
+   * - 5, a tail at its settle bound
+     - With ``<`` changed to ``<=`` in ``settled``, a tail equal to its bound was settled; the limit tests sat 0.5 % either side.
+     - low
+     - None needed; the test was missing.
+     - ``tests/test_charge.py`` (a tail equal in floating point to the fraction of the charge, and one equal to the floor, are not settled; one ulp more is): each fails with its ``<=``.
+   * - 6, the unit of Cox
+     - The devices table's legend could give Cox in F/m^3 with every test passing.
+     - low
+     - None needed; the test was missing.
+     - ``tests/test_devices.py`` (the legend gives Cox in F/m^2 beside a Cox of 0.00832): fails with F/m^3.
+   * - 7, transients outside the map
+     - With its map function dropped, ``delay.characterise`` ran every transient in the parent: a byte-identical library at 3.4 times the time (35.5 s against 10.4 s, two cells at tt_nom_27, 2 cores).
+     - low
+     - None needed; the test was missing.
+     - ``tests/test_delay.py`` (every transient of a characterisation runs inside the map it is given): fails with the map dropped.

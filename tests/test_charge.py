@@ -3,6 +3,7 @@ import dataclasses
 import numpy as np
 import pytest
 
+import zinc_pins.charge as charge_module
 from zinc_pins.charge import (ConvergenceError, MeasurementError, Trace, capacitance, converge, corrected,
                               integrate, settled)
 
@@ -76,6 +77,29 @@ def test_settled_limits(level, charge, expected):
     time = np.linspace(-1e-9, 12e-9, 1301)
     trace = Trace(time, level * (time >= 0), 0.0, 0.0, 0.0, SWING, 1e-9)
     assert settled(trace, 10e-9, charge) is expected
+
+
+def test_tail_equal_to_its_bound_is_not_settled():
+    time = np.linspace(-1e-9, 12e-9, 1301)
+    trace = Trace(time, 2e-9 * (time >= 0), 0.0, 0.0, 0.0, SWING, 1e-9)
+    tail = abs(charge_module._area(trace, 0.9 * 10e-9, 10e-9))
+    assert tail > charge_module.SETTLE_FLOOR
+    # the charge whose fraction is the tail itself, in floating point
+    equal = [value for value in (tail / charge_module.SETTLE_FRACTION * (1 + k * 2.0 ** -52) for k in range(-8, 9))
+             if charge_module.SETTLE_FRACTION * value == tail]
+    assert equal
+    assert all(settled(trace, 10e-9, value) is False for value in equal)
+    assert settled(trace, 10e-9, float(np.nextafter(equal[-1], np.inf))) is True
+
+
+def test_tail_equal_to_the_floor_is_not_settled(monkeypatch):
+    time = np.linspace(-1e-9, 12e-9, 1301)
+    trace = Trace(time, 1e-9 * (time >= 0), 0.0, 0.0, 0.0, SWING, 1e-9)
+    tail = abs(charge_module._area(trace, 0.9 * 10e-9, 10e-9))
+    monkeypatch.setattr(charge_module, "SETTLE_FLOOR", tail)
+    assert settled(trace, 10e-9, 0.0) is False
+    monkeypatch.setattr(charge_module, "SETTLE_FLOOR", float(np.nextafter(tail, np.inf)))
+    assert settled(trace, 10e-9, 0.0) is True
 
 
 # window doubling

@@ -4,6 +4,7 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from conftest import CELLS, zinc_pins
@@ -54,6 +55,17 @@ def test_key_holds_the_ngspice_build():
     assert hashlib.sha256(Path(mapped).read_bytes()).hexdigest() in session.build
     assert all(line in session.build for line in ngspice.STARTUP)
     assert cache.key("deck", ["op"], "models", session.build) != cache.key("deck", ["op"], "models", session.version)
+
+
+def test_changed_acceptance_misses_the_cache(tmp_path, monkeypatch):
+    sim = Simulator(TT, tmp_path, replay=True)
+    sim.add("x1 a 0 zp_inv_1")
+    only = next(iter(sim.groups))
+    cache.Cache(sim.cache.folder).put(sim.key(only, sim.setup() + ["op"], ["v(a)"]), {"v(a)": np.array([0.25])})
+    assert sim.run("small op", ["op"], ["v(a)"])["v(a)"] == pytest.approx([0.25])
+    monkeypatch.setattr(ngspice, "ACCEPTANCE", ngspice.ACCEPTANCE + 1)
+    with pytest.raises(CacheMiss, match="no cached run"):
+        sim.run("small op", ["op"], ["v(a)"])
 
 
 @pytest.mark.parametrize("use_cache, write_only, replay, read, write", [

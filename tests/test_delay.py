@@ -167,6 +167,49 @@ def test_run_past_its_stop_raises():
     bench.stopped(time[:3], {ARC: volts[:3]}, True)
 
 
+class Captured(Exception):
+    pass
+
+
+def test_method_shows_the_stop_line_the_cells_command_writes():
+    corner = parse("tt")
+    header = liberty.kit_header(corner.process, corner.vdd, corner.temp)
+    thresholds = dict(header.thresholds) | {"slew_derate": float(header.slew_derate_from_library)}
+    bench = DelayBench([read_cell(CELLS / name) for name in ("zp_inv_1", "zp_nand2_1")], corner.vdd, thresholds,
+                       [0.02e-9])
+
+    def capture(name, commands, saves, **keywords):
+        raise Captured(commands)
+
+    loads = {(arc.output, arc.cell): float(delay.LADDER[0]) for arc in bench.arcs}
+    with pytest.raises(Captured) as found:
+        bench.transient(SimpleNamespace(corner=corner, run=capture), 0.1e-9, True, loads, 40e-9)
+    written = [command for command in found.value.args[0] if command.startswith("stop ")]
+    shown = re.findall(r"^stop .*$", (ROOT / "doc" / "method.md").read_text(), re.M)
+    assert shown == written
+
+
+@pytest.mark.parametrize("volts", [
+    np.array([1.8, 1.8, 0.3, 0.5]),     # back above after a dip
+    np.array([1.8, 1.8, 1.0, 0.5]),     # still on its way
+    np.array([1.8, 1.8, 0.3, 0.36]),    # at the threshold, not past
+])
+def test_run_ended_before_its_stop_raises(volts):
+    time = np.array([0.0, 0.2, 0.4, 0.6]) * 1e-9
+    with pytest.raises(DelayError, match="ended at 0.6 ns with an output not past its last threshold"):
+        inverter_bench().stopped(time, {ARC: volts}, True)
+
+
+def test_run_stopped_with_one_of_two_outputs_not_past_raises():
+    bench = two_cell_bench()
+    time = np.array([0.0, 0.2, 0.4]) * 1e-9
+    done, short = np.array([1.8, 1.8, 0.3]), np.array([1.8, 1.8, 0.5])
+    other = Arc("zp_nand2_1", "A", "Y", (("B", 1),), "negative_unate")
+    for outputs in ({ARC: done, other: short}, {ARC: short, other: done}):
+        with pytest.raises(DelayError, match="not past its last threshold"):
+            bench.stopped(time, outputs, True)
+
+
 ARC = Arc("zp_inv_1", "A", "Y", (), "negative_unate")
 SLEWS = [0.1e-9, 0.3e-9]
 LOADS = [1e-15, 5e-15]
@@ -395,6 +438,25 @@ def plane(slew, load, input_rises):
     if input_rises:
         return {"cell_fall": value, "fall_transition": MAX_TRANSITION * load / 120e-15}
     return {"cell_rise": value, "rise_transition": MAX_TRANSITION * load / 100e-15}
+
+
+def test_characterise_runs_every_transient_through_its_map():
+    state = {"mapping": False, "inside": 0, "outside": 0}
+
+    class Counted(PlaneBench):
+        def transient(self, sim, slew, input_rises, loads, settle):
+            state["inside" if state["mapping"] else "outside"] += 1
+            return super().transient(sim, slew, input_rises, loads, settle)
+
+    def mapped(function, tasks):
+        state["mapping"] = True
+        try:
+            return [function(task) for task in tasks]
+        finally:
+            state["mapping"] = False
+
+    characterise(SimpleNamespace(corner=parse("tt")), Counted(), MAX_TRANSITION, mapped)
+    assert state["inside"] > 0 and state["outside"] == 0
 
 
 def missing_rounds(count, calls):

@@ -1,5 +1,6 @@
 import math
 import re
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -152,6 +153,19 @@ def test_cox_compared_only(line, note):
 
 def record_with_cox(cox):
     return {"cox": cox, "cox_note": "", "cox_error_pct": 0.0}
+
+
+def test_table_gives_cox_in_farads_per_square_metre():
+    figures = {"capga": 0.00832 * 0.98, "capgp": 2e-4, "capda": 1e-3, "capdp": 1e-4, "cox": 8.32e-3, "cox_note": "",
+               "cox_error_pct": 0.0, "capga_over_cox": 0.98, "static": 5e3, "dynamic-high": 4e3, "dynamic-low": 6e3,
+               "exception": "dynamic-high", "gate_points": [(1.0, 0.15, 0.0, 0.1)]}
+    record = {"corner": "tt_nom_27", "supplies": {"1v8": 1.8}, "temp": 27.0, "models": "combined",
+              "devices": {"nfet_01v8": figures}}
+    rows = [SimpleNamespace(device="nfet_01v8", figure=figure, kit=5e3)
+            for figure in ("static", "dynamic-high", "dynamic-low")]
+    lines = irsim.table(record, rows).split("\n")
+    assert lines[2].split()[5] == "0.00832"
+    assert "Cox in F/m^2;" in lines[3]
 
 
 def test_cox_just_past_half_percent_is_outside():

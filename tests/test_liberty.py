@@ -75,6 +75,16 @@ def test_header_missing_attribute_fails(tmp_path, name):
         read_header(path)
 
 
+def test_header_without_process_names_it(tmp_path):
+    lines = kit_file("tt_025C_1v80").read_text().splitlines(keepends=True)
+    kept = [line for line in lines if line.split(":")[0].strip() != "process"]
+    assert len(kept) == len(lines) - 1
+    path = tmp_path / "no_process.lib"
+    path.write_text("".join(kept))
+    with pytest.raises(LibertyError, match="header has no operating_conditions process"):
+        read_header(path)
+
+
 def test_garbled_header_names_line(tmp_path):
     lines = kit_file().read_text().splitlines(keepends=True)
     number = next(n for n, line in enumerate(lines, 1) if line.strip().startswith("time_unit"))

@@ -231,17 +231,21 @@ def test_shared_deck_costs_no_more_than_its_parts(tmp_path):
 
 # a stop's pause reported as an iteration limit
 
-MET = "1 : condition met: stop  when time > 2e-10 when v(t0_y) > 1.584"
+MET = "1 : condition met: stop  when v(t0_y) > 1.584"
 LIMIT = "doAnalyses: Too many iterations without convergence"
+INTERRUPTED = "tran simulation interrupted"
 
 
 @pytest.mark.parametrize("lines, accepted", [
-    ([MET, LIMIT, "tran simulation interrupted"], True),
-    ([LIMIT, MET, "tran simulation interrupted"], False),
+    ([MET, LIMIT, INTERRUPTED], True),
+    ([MET, INTERRUPTED, LIMIT], True),
+    ([LIMIT, MET, INTERRUPTED], False),
+    ([MET, LIMIT], False),
+    ([INTERRUPTED, MET, LIMIT], False),
     ([LIMIT], False),
     (["doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-21: trouble with node", MET], False),
 ])
-def test_iteration_limit_counts_only_after_a_met_stop(lines, accepted):
+def test_iteration_limit_counts_only_after_a_met_stop_and_an_interruption(lines, accepted):
     bad = ngspice.Session.errors(None, lines, ngspice.STOPPED)
     assert (not bad) == accepted, bad
 

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from zinc_pins import ngspice
+
 FORMAT = 2
 
 
@@ -23,8 +25,10 @@ def commit():
 
 
 def key(deck, commands, models, version):
-    """SHA-256 of the bench group's deck text, the analysis commands (alters, options, temperature), models, ngspice and format."""
-    text = "\n".join([f"format {FORMAT}", f"ngspice {version}", f"models {models}", "deck", deck, "commands", *commands])
+    """SHA-256 of the bench group's deck text, the analysis commands (alters, options, temperature), models, ngspice,
+    the version of ngspice.Session's checks of a raw run, and format."""
+    text = "\n".join([f"format {FORMAT}", f"ngspice {version}", f"acceptance {ngspice.ACCEPTANCE}", f"models {models}",
+                      "deck", deck, "commands", *commands])
     return hashlib.sha256(text.encode()).hexdigest()
 
 

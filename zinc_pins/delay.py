@@ -160,12 +160,15 @@ class DelayBench:
         return out
 
     def stopped(self, time, outputs, input_rises):
-        """The run must end where the stop first holds, not after it."""
+        """The run must end where the stop first holds: not after it, and not before it."""
         past = np.ones(len(time), dtype=bool)
         for arc, volts in outputs.items():
             rises = self.output_rises(arc, input_rises)
             last = self.levels("rise" if rises else "fall")[-1]
             past &= (volts > last) if rises else (volts < last)
+        if not len(time) or not past[-1]:
+            end = time[-1] * 1e9 if len(time) else 0.0
+            raise DelayError(f"the transient ended at {end:.4g} ns with an output not past its last threshold")
         if len(time) > 1 and past[-2]:
             raise DelayError(f"the transient ran on past its stop at {time[np.argmax(past)] * 1e9:.4g} ns")
 

@@ -25,8 +25,13 @@ ERROR = re.compile(
 HARMLESS = re.compile(r"(note|warning): (vg|v\w*): dc value used for op|no compatibility mode selected", re.I)
 STOPPED = re.compile(r"condition met: stop\b|doanalyses: pause requested|tran simulation interrupted", re.I)
 STOP_MET = re.compile(r"condition met: stop\b", re.I)
+INTERRUPTED = re.compile(r"simulation interrupted", re.I)
 # ngspice-45 at times reports the pause of a met stop as this, with the vectors ending at the stop's point
 PAUSE_AS_LIMIT = re.compile(r"doanalyses: too many iterations without convergence", re.I)
+
+# version of the checks that judge a raw run before it is cached (error lines, the stop read back, the point limit,
+# equal vector lengths); raised whenever one of them changes, so that no run passed by an older check is replayed
+ACCEPTANCE = 2
 
 LOADS = {}
 STATE = {"worker": False, "ran": False}    # a fork_map worker; an analysis ran in this process
@@ -132,13 +137,15 @@ class Session:
         return found[0]
 
     def errors(self, lines, expected=None):
-        """Error lines; with a stop expected, an iteration limit after the stop is met counts as its pause."""
-        bad, met = [], False
-        for line in lines:
-            met |= bool(expected and STOP_MET.search(line))
+        """Error lines. With a stop expected, an iteration limit counts as its pause only after the stop is met, in
+        output that also says, after the met stop, that the simulation was interrupted."""
+        met = next((n for n, line in enumerate(lines) if expected and STOP_MET.search(line)), None)
+        interrupted = met is not None and any(INTERRUPTED.search(line) for line in lines[met + 1:])
+        bad = []
+        for n, line in enumerate(lines):
             if not ERROR.search(line) or HARMLESS.search(line) or (expected and expected.search(line)):
                 continue
-            if met and PAUSE_AS_LIMIT.search(line):
+            if interrupted and n > met and PAUSE_AS_LIMIT.search(line):
                 continue
             bad.append(line)
         return bad

@@ -61,7 +61,7 @@ cut file, so a group's runs stay valid when another group adds a device to the d
 
 Only raw vectors are cached, in build/cache/, and all post-processing runs afresh. The key of an analysis is the
 SHA-256 of a format number, the ngspice version with the SHA-256 of the loaded libngspice and its start-up
-commands, the kit's model files' digest, the corner's header (process, options, temperature, supply), the text of the
+commands, the version of the acceptance checks (`ngspice.ACCEPTANCE`), the kit's model files' digest, the corner's header (process, options, temperature, supply), the text of the
 analysis's bench group, and every command of the analysis (alters, options, the analysis itself, the saves).
 
 | bench group | its text | so it is reused when |
@@ -69,6 +69,12 @@ analysis's bench group, and every command of the analysis (alters, options, the 
 | one device's tables | the shared sources and the device's geometries | any cell is added; the DC sweeps drive every device at once and each device's vectors are stored apart, since a terminal held by a source does not feel the other devices |
 | the overlap ramps | the whole table bench | no device grid changes; with only the nfet_01v8 geometries on the ramp, the -0.3 V gate run stops on a time step too small |
 | a set of cells | their delay benches (or direct benches) and their netlists | the same cells are asked for again |
+
+A raw run is judged once, before it is cached: no error line (the pause rules below aside), the stop read back as
+ngspice took it, the point limit, and saved vectors of equal length. `ngspice.ACCEPTANCE` is raised whenever one of
+these checks changes, so a run passed by an older check misses and is simulated again. It is 2 since the pause
+rule asked for the interruption line. The checks on measured vectors (crossings, the stop held at the last point
+only, settling) run on every read, cached or not.
 
 Each cell has a record in build/cache/groups/ naming the group it was last simulated in. A command first replays
 each wanted cell's group from the cache alone, with the same code and no deck. The cells left are simulated as
@@ -171,19 +177,22 @@ of the 0 to 100 % ramp, held between 1 and 20 ps, and the transient's end (8 ns 
 in the ladders) is only a cap, because the run stops earlier:
 
 ```
-stop when time > 2e-10 when v(t0_y) < 0.36 when v(t1_y) < 0.36 when v(t2_y) < 0.36
+stop when v(t0_y) < 0.36 when v(t1_y) < 0.36 when v(t2_y) < 0.36
 ```
 
-The `when` clauses of one `stop` must all hold together, so ngspice pauses at the first accepted point after the
-ramp's start where every measured output is past its last threshold (20 % of VDD for a falling output, 80 % for a
-rising one). Its step control looks only backwards, so the points up to the stop are those of the run to the full
+That is the stop of the cells command's bench for zp_inv_1 and zp_nand2_1 at tt_nom_27, rising input, at the
+first load of the coarse ladder; tests/test_delay.py builds it again and compares it with this line. The `when`
+clauses of one `stop` must all hold together, so ngspice pauses at the first accepted point where every measured
+output is past its last threshold (20 % of VDD for a falling output, 80 % for a rising one); every output starts at
+its other rail. The bench checks that the last point is past every last threshold and the one before it is not. Its step control looks only backwards, so the points up to the stop are those of the run to the full
 cap. Whether an output rises is read from the cell's function with the arc's side state, so a mux select arc gets
 the right direction on each side.
 
 ngspice-45 sometimes reports the pause at a met stop as `doAnalyses: Too many iterations without convergence`,
-printed right after the `condition met` line, with the vectors ending at the point where the stop first held. We
-accept that line only after a met stop, and the bench then checks that the run ended where its stop first held
-(tests/test_ngspice.py). It first came up in the cells command at ff_high_n40, on zp_inv_4 with a falling input at
+printed right after the `condition met` line and followed by `tran simulation interrupted`, with the vectors ending
+at the point where the stop first held. That line is taken as the pause only when it comes after a met stop in
+output that also says, after the met stop, that the simulation was interrupted; otherwise the run raises. The bench
+then checks that the run ended where its stop first held (tests/test_ngspice.py, tests/test_delay.py). It first came up in the cells command at ff_high_n40, on zp_inv_4 with a falling input at
 the slowest slew, and a plain ngspice-45 batch run of the same deck printed the same two lines.
 
 A unate pin's tables are the slowest of its side states at each entry and carry no `when`. A non_unate pin (the mux
