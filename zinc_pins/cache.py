@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from zinc_pins import ngspice
+from . import ngspice
 
 FORMAT = 2
 

@@ -61,8 +61,9 @@ cut file, so a group's runs stay valid when another group adds a device to the d
 
 Only raw vectors are cached, in build/cache/, and all post-processing runs afresh. The key of an analysis is the
 SHA-256 of a format number, the ngspice version with the SHA-256 of the loaded libngspice and its start-up
-commands, the version of the acceptance checks (`ngspice.ACCEPTANCE`), the kit's model files' digest, the corner's header (process, options, temperature, supply), the text of the
-analysis's bench group, and every command of the analysis (alters, options, the analysis itself, the saves).
+commands, the version of the acceptance checks (`ngspice.ACCEPTANCE`), the kit's model files' digest, the corner's
+header (process, options, temperature, supply), the text of the analysis's bench group, and every command of the
+analysis (alters, options, the analysis itself, the saves).
 
 | bench group | its text | so it is reused when |
 |---|---|---|
@@ -184,16 +185,17 @@ That is the stop of the cells command's bench for zp_inv_1 and zp_nand2_1 at tt_
 first load of the coarse ladder; tests/test_delay.py builds it again and compares it with this line. The `when`
 clauses of one `stop` must all hold together, so ngspice pauses at the first accepted point where every measured
 output is past its last threshold (20 % of VDD for a falling output, 80 % for a rising one); every output starts at
-its other rail. The bench checks that the last point is past every last threshold and the one before it is not. Its step control looks only backwards, so the points up to the stop are those of the run to the full
-cap. Whether an output rises is read from the cell's function with the arc's side state, so a mux select arc gets
+its other rail. The bench checks that the last point is past every last threshold and the one before it is not.
+Its step control looks only backwards, so the points up to the stop are those of the run to the full cap. Whether an output rises is read from the cell's function with the arc's side state, so a mux select arc gets
 the right direction on each side.
 
 ngspice-45 sometimes reports the pause at a met stop as `doAnalyses: Too many iterations without convergence`,
-printed right after the `condition met` line and followed by `tran simulation interrupted`, with the vectors ending
-at the point where the stop first held. That line is taken as the pause only when it comes after a met stop in
-output that also says, after the met stop, that the simulation was interrupted; otherwise the run raises. The bench
-then checks that the run ended where its stop first held (tests/test_ngspice.py, tests/test_delay.py). It first came up in the cells command at ff_high_n40, on zp_inv_4 with a falling input at
-the slowest slew, and a plain ngspice-45 batch run of the same deck printed the same two lines.
+printed right after the `condition met` line, with the vectors ending at the point where the stop first held. That
+line is taken as the pause only when it comes after a met stop in output that also says, after the met stop, that
+the simulation was interrupted; otherwise the run raises. The bench then checks that the run ended where its stop
+first held (tests/test_ngspice.py, tests/test_delay.py). It first came up in the cells command at ff_high_n40, on
+zp_inv_4 with a falling input at the slowest slew, and a plain ngspice-45 batch run of the same deck printed the
+same two lines.
 
 A unate pin's tables are the slowest of its side states at each entry and carry no `when`. A non_unate pin (the mux
 select) gets a timing group for each side state that moves the output, with that state as its `when` and the tables
