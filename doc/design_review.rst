@@ -24,7 +24,7 @@ Findings
      - An off pfet_01v8_lvt gate in zp_tgmux2_1 leaks about 25 nA before an A0 edge at ss_low_125 and nothing after it, so the charge grows with the window and never settles.
      - high
      - Subtract the start state's DC current before the edge and the end state's after it, and settle on the corrected current with a 0.001 fC floor.
-     - ``tests/test_charge.py`` (a 25 nA step at the edge with a known charge), and ``tests/test_tgmux.py`` (zp_tgmux2_1 A0 and A1 at ss_low_125, every side state, both edges, held and free, each settled in the first window).
+     - ``tests/test_charge.py`` (a 25 nA step at the edge with a known charge), ``tests/test_tgmux.py`` (zp_tgmux2_1 A0 and A1 at ss_low_125, every side state, both edges, held and free, each settled in the first window), and ``tests/test_iobuf.py`` (zp_iobuf_1 PAD with the driver off at ss_low_125, both levels of A, both edges, held and free, each settled in the first window with the DC current stepping at the edge).
    * - 3, capga/Cox band
      - capga/Cox is 0.50 for a correct pfet_01v8 at tt_nom_27 because its channel is depleted over most of the swing, so a 0.6 floor rejects every pFET.
      - high
@@ -64,7 +64,7 @@ Findings
      - With only a capacitor on PAD, PAD keeps its level when the driver turns off and never crosses 50 %.
      - medium
      - Measure disable arcs with a 10 kohm pull to the opposite rail beside the load, to a 10 % move of PAD.
-     - iobuf part, not written yet (OE to PAD disable arcs at the three corners).
+     - The OE to PAD disable arcs of zp_iobuf_1 in the cells command at the three cell corners. ``tests/test_inout.py`` runs the disable measure on waveforms that move 10 % and 9.9 % (the second must raise), and ``tests/test_iobuf.py`` holds a disable and an enable entry of the committed tt_nom_27 library against a plain ngspice deck with the pull.
    * - 11, length fault on the pad driver
      - Doubling the pad driver's length from 0.5 to 1.0 um moves the PAD capacitance from 8.931 to 8.936 fF.
      - medium
@@ -97,8 +97,8 @@ A second review of the plan found four more cases.
      - fixed here
      - The key holds every ``alter``, option and analysis command of the run. ``tests/test_ngspice.py`` runs two temperatures and two supplies on one loaded deck with the cache on.
    * - The PAD pin's charge is counted twice.
-     - not built yet
-     - The iobuf's A-to-PAD tables are to be indexed by total net capacitance, its added load plus PAD's written capacitance. The case stands on signoff/pending as ``part:iobuf:pad_net_capacitance``.
+     - fixed here, A to PAD left out
+     - PAD's tables and max_capacitance are indexed by total net capacitance, the bench's added load plus PAD's written capacitance. ``tests/test_iobuf.py`` runs OpenSTA on the committed tt_nom_27 library and requires the load on PAD to be the set load plus PAD's capacitance, and ``tests/test_inout.py`` checks the shifted index. The sign-off's arcs check places the index on PAD as an added capacitor, so A to PAD is left out of the libraries and stands on signoff/pending as ``miss:iobuf:a_to_pad_arc`` (Pin method, Inout pins and three-state arcs).
    * - A floating node conserves charge that in fact leaves through the closing transistor.
      - fixed here
      - A node that loses its drive keeps its charge only from the point where its last conducting device turns off, found against the device's own threshold from the tables, and the bias grids reach two steps (0.3 V at 1.8 V) beyond both rails. The zp_nand2_1 point B falling with A low is in every direct check, and ``tests/test_floating.py`` holds its summed stack node within 0.05 V of a 100 ps transient. The thresholds are interpolated per device (``tests/test_tables.py``).

@@ -5,7 +5,7 @@ import pytest
 
 import zinc_pins.charge as charge_module
 from zinc_pins.charge import (ConvergenceError, MeasurementError, Trace, capacitance, converge, corrected,
-                              integrate, settled)
+                              integrate, settled, started)
 
 BEFORE = 0.1e-9
 STEP = 10e-12
@@ -100,6 +100,49 @@ def test_tail_equal_to_the_floor_is_not_settled(monkeypatch):
     assert settled(trace, 10e-9, 0.0) is False
     monkeypatch.setattr(charge_module, "SETTLE_FLOOR", float(np.nextafter(tail, np.inf)))
     assert settled(trace, 10e-9, 0.0) is True
+
+
+# settled start
+
+def lead_trace(level):
+    """A current at level over the second before the edge, then none."""
+    time = np.linspace(-2e-9, 12e-9, 1401)
+    return Trace(time, level * (time < 0), 0.0, 0.0, 0.0, SWING, 1e-9)
+
+
+@pytest.mark.parametrize("level, charge, swing, expected", [
+    (10e-9, 1.001e-15, 0.5, True),    # 10 aC against 1 % of the charge, over the 5 aC floor
+    (10e-9, 0.999e-15, 0.5, False),
+    (-10e-9, 1.001e-15, 0.5, True),
+    (10e-9, -0.999e-15, 0.5, False),
+    (17.9e-9, 1e-16, 1.8, True),      # against the floor, 0.01 fF of 1.8 V
+    (18.1e-9, 1e-16, 1.8, False),
+])
+def test_started_limits(level, charge, swing, expected):
+    assert started(dataclasses.replace(lead_trace(level), swing=swing), charge) is expected
+
+
+def test_started_takes_the_larger_bound_in_both_orders():
+    # 10 aC of lead: past 1 % of 0.8 fC but inside the floor of a 2.5 V swing (25 aC), and the other way round
+    trace = lead_trace(10e-9)
+    assert started(dataclasses.replace(trace, swing=2.5), 0.8e-15) is True
+    assert started(dataclasses.replace(trace, swing=0.5), 1.2e-15) is True
+    assert started(dataclasses.replace(trace, swing=0.5), 0.8e-15) is False
+
+
+def test_started_with_a_garbled_charge_fails():
+    with pytest.raises(MeasurementError, match="not finite"):
+        started(lead_trace(10e-9), float("nan"))
+
+
+def test_tail_of_the_opposite_edge_raises():
+    # about 270 aC still flowing before an 18 fC edge, as the pad predrive's opposite edge left 280 aC in the
+    # direct bench of zp_iobuf_1 A at ss_low_125 when the edges were 1.5 ns apart
+    def shape(time, step, call):
+        return triangle(time, 18e-15) + 4e-6 * np.exp(-(time + BEFORE) / 0.12e-9) * (time < 0)
+
+    with pytest.raises(ConvergenceError, match="'pin'.*before the edge.*has not settled"):
+        converge(fake({"pin": shape}), ["pin"], 1e-9, STEP)
 
 
 # window doubling

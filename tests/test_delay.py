@@ -27,7 +27,11 @@ def timing_tables(path, cell_name):
     for pin in liberty.find_groups(cells[0], "pin"):
         for timing in liberty.find_groups(pin, "timing"):
             key = (timing["attributes"]["related_pin"], pin["names"][0])
-            out.setdefault(key, []).append({group["kind"]: liberty.read_table(group) for group in timing["groups"]})
+            # a disable arc's transitions are scalar zeros, with no index
+            tables = {group["kind"]: liberty.read_table(group) for group in timing["groups"]
+                      if group["names"] != ["scalar"]}
+            tables["timing_type"] = timing["attributes"].get("timing_type", "combinational")
+            out.setdefault(key, []).append(tables)
     return out
 
 
@@ -242,21 +246,48 @@ def test_refine_limits(base, moved, missed):
 
 # Verilog specify blocks
 
-SPECIFY = re.compile(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([-+\d.eE]+)\s*,\s*([-+\d.eE]+)\s*\)\s*;")
+SPECIFY = re.compile(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(([-+\d.eE,\s]+)\)\s*;")
+
+# the six delays of a three-state path (01, 10, 0z, z1, 1z, z0) by timing type and table
+THREE_STATE_DELAYS = [("three_state_enable", "cell_rise"), ("three_state_enable", "cell_fall"),
+                      ("three_state_disable", "cell_rise"), ("three_state_enable", "cell_rise"),
+                      ("three_state_disable", "cell_fall"), ("three_state_enable", "cell_fall")]
+
+
+def specify_delays(text):
+    """{(pin, output): [(timing type, table kind, ns)]} of a Verilog specify block."""
+    out = {}
+    for pin, output, values in SPECIFY.findall(re.search(r"specify(.*?)endspecify", text, re.S)[1]):
+        numbers = [float(value) for value in values.split(",")]
+        if len(numbers) == 2:
+            kinds = [("combinational", "cell_rise"), ("combinational", "cell_fall")]
+        elif len(numbers) == 6:
+            kinds = THREE_STATE_DELAYS
+        else:
+            raise ValueError(f"({pin} => {output}) has {len(numbers)} delays")
+        out[(pin, output)] = [(timing_type, kind, number) for (timing_type, kind), number in zip(kinds, numbers)]
+    return out
 
 
 @pytest.mark.parametrize("cell_name", sorted(path.name for path in CELLS.iterdir() if (path / "cell.toml").exists()))
 def test_specify_delays_match_committed_library(cell_name):
-    text = (CELLS / cell_name / f"{cell_name}.v").read_text()
-    delays = SPECIFY.findall(re.search(r"specify(.*?)endspecify", text, re.S)[1])
+    delays = specify_delays((CELLS / cell_name / f"{cell_name}.v").read_text())
     tables = timing_tables(COMMITTED, cell_name)
-    assert sorted((pin, output) for pin, output, _, _ in delays) == sorted(tables)
-    for pin, output, rise, fall in delays:
-        for kind, written in (("cell_rise", float(rise)), ("cell_fall", float(fall))):
-            # the slowest of a pin's timing groups, one a side state on a mux select
-            entry = max(group[kind].values[slew_row(group[kind], SPECIFY_SLEW)][SPECIFY_LOAD]
-                        for group in tables[(pin, output)])
-            assert abs(written - entry) <= 0.01 * entry, f"{pin}->{output} {kind}: Verilog {written}, library {entry:.6g}"
+    assert sorted(delays) == sorted(tables)
+    for (pin, output), written in delays.items():
+        for timing_type, kind, value in written:
+            # the slowest of a pin's timing groups of that type, one a side state on a mux select
+            groups = [group for group in tables[(pin, output)] if group["timing_type"] == timing_type]
+            assert groups, f"{pin}->{output}: no {timing_type} group"
+            entry = max(group[kind].values[slew_row(group[kind], SPECIFY_SLEW)][SPECIFY_LOAD] for group in groups)
+            assert abs(value - entry) <= 0.01 * entry, \
+                f"{pin}->{output} {timing_type} {kind}: Verilog {value}, library {entry:.6g}"
+
+
+@pytest.mark.parametrize("values, count", [("0.1, 0.2, 0.3", 3), ("0.1", 1)])
+def test_specify_with_a_wrong_count_fails(values, count):
+    with pytest.raises(ValueError, match=f"has {count} delays"):
+        specify_delays(f"specify\n  (A => Y) = ({values});\nendspecify\n")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -509,7 +540,7 @@ def test_committed_slew_index_follows_kit():
     assert cells
     for cell in cells:
         for groups in timing_tables(COMMITTED, cell["names"][0]).values():
-            for table in (table for group in groups for table in group.values()):
+            for table in (table for group in groups for kind, table in group.items() if kind != "timing_type"):
                 # refinement adds halfway points, so the kit's split index is a part of each index
                 kept = [value for value in table.index_1 if any(abs(value - slew) <= 1e-5 * slew for slew in expected)]
                 assert kept == pytest.approx(expected, rel=1e-5)

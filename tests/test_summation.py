@@ -195,7 +195,7 @@ def pin_a_figures(rise, fall):
      {"rise": (2.2, 0.03, "!B"), "fall": (2.0, 0.33, "B"), "capacitance": 2.2}),
 ])
 def test_pin_figures_pick_larger_side(rise, fall, expected):
-    cell = SimpleNamespace(name="zp_nand2_1", inputs=["A"])
+    cell = SimpleNamespace(name="zp_nand2_1", inputs=["A"], pins=["A"])
     entry = pin_figures(cell, pin_a_figures(rise, fall))["A"]
     for edge in ("rise", "fall"):
         capacitance, miller, side = expected[edge]
@@ -206,7 +206,7 @@ def test_pin_figures_pick_larger_side(rise, fall, expected):
 
 
 def test_pin_figures_without_an_edge_fail():
-    cell = SimpleNamespace(name="zp_nand2_1", inputs=["A"])
+    cell = SimpleNamespace(name="zp_nand2_1", inputs=["A"], pins=["A"])
     figures = {point: value for point, value in pin_a_figures({0: (1, 0), 1: (2, 0)}, {0: (1, 0), 1: (2, 0)}).items()
                if point.edge == "rise"}
     with pytest.raises(FlowError, match="no fall point"):

@@ -6,6 +6,9 @@ SETTLE_FRACTION = 1e-3
 SETTLE_FLOOR = 1e-18
 STEP_FRACTION = 2e-3
 STEP_FLOOR = 0.005e-15
+# a fifth of gate:direct's bound (5 % or 0.05 fF), so that no tail of the opposite edge decides the gate
+LEAD_FRACTION = 1e-2
+LEAD_FLOOR = 0.01e-15
 
 
 class ConvergenceError(RuntimeError):
@@ -130,6 +133,15 @@ def settled(trace, window, charge):
     return tail < SETTLE_FRACTION * abs(charge) or tail < SETTLE_FLOOR
 
 
+def started(trace, charge):
+    """Whether the current before the edge sits near the start state's DC level, so that no tail of the opposite
+    edge is counted as the edge's charge."""
+    if not np.isfinite(charge):
+        raise MeasurementError(f"charge = {charge} C is not finite")
+    lead = abs(_area(trace, trace.edge - trace.before, trace.edge))
+    return lead < max(LEAD_FRACTION * abs(charge), LEAD_FLOOR * abs(trace.swing))
+
+
 def capacitance(charge, swing):
     if not (np.isfinite(charge) and np.isfinite(swing)):
         raise MeasurementError(f"charge = {charge} C or swing = {swing} V is not finite")
@@ -163,6 +175,10 @@ def converge(run, names, window, max_step, doublings=4, halvings=3):
         for name in pending:
             trace = _trace(found, name)
             charge = integrate(trace, windows[name])
+            if not started(trace, charge):
+                lead = _area(trace, trace.edge - trace.before, trace.edge)
+                raise ConvergenceError(f"bench {name!r}: {lead:.4g} C flows in the {trace.before:g} s before the edge, "
+                                       f"against {charge:.4g} C over the edge, so the opposite edge has not settled")
             if settled(trace, windows[name], charge):
                 charges[name] = charge
             elif doubled[name] == doublings:

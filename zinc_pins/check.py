@@ -107,11 +107,11 @@ def compare(cells, library, summed_figures, direct_results):
         written = written_pins(library, cell.name)
         if written is None:
             raise CheckError(f"{cell.name} is not in the library")
-        for pin in cell.inputs:
+        for pin in cell.pins:
             if pin not in written:
                 raise CheckError(f"{cell.name} {pin}: no input or inout pin {pin} in the library")
         for pin in written:
-            if pin not in cell.inputs:
+            if pin not in cell.pins:
                 raise CheckError(f"{cell.name} {pin}: an input or inout pin of the library that the netlist does not drive")
 
         points = [point for point in direct_results if point.cell == cell.name]

@@ -1,5 +1,6 @@
 """NLDM delay and transition tables from batched transients."""
 
+import itertools
 from dataclasses import dataclass
 
 import numpy as np
@@ -15,6 +16,9 @@ LADDER = np.geomspace(1e-15, 600e-15, LADDER_POINTS)
 EXTENSIONS, EXTENSION_POINTS = 4, 4   # a ladder that ends under max_transition goes on, four points at a time
 START = 0.2e-9
 STILL, LOADED = "0 0 1 0", 1e-15    # a bench's pin source and load as loaded
+PULL = 10e3                          # ohm, to the opposite rail beside a three-state output's load
+MOVE = 0.1                           # a disable arc ends at this share of the supply away from the driven rail
+THREE_STATE = ("three_state_enable", "three_state_disable")
 ERROR_PCT, ERROR_S = 4.0, 1.6e-12     # inside the sign-off's 5 % or 2 ps between points
 ROUNDS = 3
 
@@ -30,6 +34,7 @@ class Arc:
     output: str
     side: tuple
     sense: str
+    timing_type: str = "combinational"
 
     @property
     def when(self):
@@ -37,18 +42,51 @@ class Arc:
 
 
 def arcs(cell):
+    """Combinational arcs a side state where the output is driven and follows the pin (an inout pin only where it is
+    disabled), then the three-state arcs of each input that enables an output."""
+    names = cell.inputs + cell.inouts
     found = []
     for output in cell.outputs:
         function = cell.functions[output]
-        for pin in cell.inputs:
-            sense = logic.sense(function, cell.inputs, pin)
-            if sense is None:
+        for pin in names:
+            if pin == output:
                 continue
-            for side in logic.side_states(cell.inputs, pin):
-                low, high = logic.evaluate(function, side | {pin: 0}), logic.evaluate(function, side | {pin: 1})
+            others = [name for name in names if name not in (pin, output)]
+            moving = []
+            for values in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, values))
+                levels = [side | {pin: level} for level in (0, 1)]
+                sources = [name for name in cell.inouts if name in side or name == pin]
+                if any(logic.enabled(cell, name, state) for name in sources for state in levels):
+                    continue
+                if not all(logic.enabled(cell, output, state) for state in levels):
+                    continue
+                low, high = (logic.evaluate(function, state) for state in levels)
                 if low != high:
-                    found.append(Arc(cell.name, pin, output, tuple(sorted(side.items())), sense))
+                    moving.append((side, high > low))
+            rising = {rises for _, rises in moving}
+            sense = "non_unate" if len(rising) == 2 else "positive_unate" if True in rising else "negative_unate"
+            found += [Arc(cell.name, pin, output, tuple(sorted(side.items())), sense) for side, _ in moving]
+        if output not in cell.three_state:
+            continue
+        for pin in cell.inputs:
+            others = [name for name in cell.inputs if name != pin]
+            for values in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, values))
+                on = [logic.enabled(cell, output, side | {pin: level}) for level in (0, 1)]
+                if on[0] == on[1]:
+                    continue
+                key = tuple(sorted(side.items()))
+                found.append(Arc(cell.name, pin, output, key, "positive_unate" if on[1] else "negative_unate",
+                                 "three_state_enable"))
+                found.append(Arc(cell.name, pin, output, key, "negative_unate" if on[1] else "positive_unate",
+                                 "three_state_disable"))
     return found
+
+
+def bench_key(arc):
+    """An arc's bench: its own, or for a three-state arc the one of its pin, output and side state."""
+    return (arc.cell, arc.pin, arc.output, arc.side) if arc.timing_type in THREE_STATE else arc
 
 
 def slew_index(kit_slews):
@@ -78,18 +116,34 @@ class DelayBench:
         self.vdd, self.thresholds, self.kit_slews = vdd, thresholds, list(kit_slews)
         self.cells = {cell.name: cell for cell in cells}
         self.arcs = [arc for cell in cells for arc in arcs(cell)]
-        self.benches = {arc: f"t{k}" for k, arc in enumerate(self.arcs)}
+        # an enable arc and the disable arc of the same side state share a bench: the same pull and load, the
+        # enabling edge measuring one and the other edge the other
+        names = {}
+        for arc in self.arcs:
+            names.setdefault(bench_key(arc), f"t{len(names)}")
+        self.benches = {arc: names[bench_key(arc)] for arc in self.arcs}
+        # a cell's summation operating points go on its first combinational bench driven from inputs alone, which
+        # has no pull and no source on an inout
         self.hosts = {}
         for arc in self.arcs:
-            self.hosts.setdefault(arc.cell, self.benches[arc])
+            cell = self.cells[arc.cell]
+            if arc.timing_type == "combinational" and arc.pin in cell.inputs and not set(dict(arc.side)) & set(cell.inouts):
+                self.hosts.setdefault(arc.cell, self.benches[arc])
+        missing = [name for name in self.cells if name not in self.hosts]
+        if missing:
+            raise DelayError(f"{', '.join(missing)}: no combinational arc from an input to host the operating points")
 
     def lines(self):
         out = []
-        for arc, bench in self.benches.items():
+        for bench, arc in self.first_arcs().items():
             cell = self.cells[arc.cell]
-            sources = [f"v{bench}_{pin.lower()} {port_node(bench, pin)} 0 dc {dict(arc.side)[pin] * self.vdd:g}"
-                       for pin in cell.inputs if pin != arc.pin]
+            side = dict(arc.side)
+            sources = [f"v{bench}_{pin.lower()} {port_node(bench, pin)} 0 dc {side[pin] * self.vdd:g}"
+                       for pin in cell.pins if pin in side]
             sources.append(f"v{bench}_{arc.pin.lower()} {port_node(bench, arc.pin)} 0 dc 0 pwl({STILL})")
+            if arc.timing_type in THREE_STATE:
+                opposite = "0" if self.driven_level(arc) else "vpwr"
+                sources.append(f"r{bench}_pull {port_node(bench, arc.output)} {opposite} {PULL:g}")
             if self.hosts[arc.cell] == bench:
                 sources += hold_lines(bench, cell)
             out.append(fill("delay_bench.sp", bench=bench, cell=cell.name, sources="\n".join(sources),
@@ -97,13 +151,59 @@ class DelayBench:
                             nodes=" ".join(port_node(bench, port) for port in cell.ports)).strip())
         return "\n".join(out)
 
+    def first_arcs(self):
+        """{bench: its first arc}."""
+        out = {}
+        for arc, bench in self.benches.items():
+            out.setdefault(bench, arc)
+        return out
+
+    def driven_level(self, arc):
+        """A three-state arc's output level while enabled."""
+        cell = self.cells[arc.cell]
+        side = dict(arc.side)
+        level = next(level for level in (0, 1) if logic.enabled(cell, arc.output, side | {arc.pin: level}))
+        return logic.evaluate(cell.functions[arc.output], side | {arc.pin: level})
+
+    def measures(self, arc, input_rises):
+        """Whether a transient with this input edge measures the arc: an enable arc on its enabling edge, a disable
+        arc on the other, a combinational arc on both."""
+        if arc.timing_type == "combinational":
+            return True
+        enabling_rises = logic.enabled(self.cells[arc.cell], arc.output, dict(arc.side) | {arc.pin: 1})
+        return (enabling_rises == input_rises) == (arc.timing_type == "three_state_enable")
+
     def output_rises(self, arc, input_rises):
+        """Whether the output moves up: for an enable arc to its driven level, for a disable arc away from it."""
+        if arc.timing_type in THREE_STATE:
+            if not self.measures(arc, input_rises):
+                raise DelayError(f"{arc.cell} {arc.pin}->{arc.output} {arc.timing_type} when {arc.when}: "
+                                 f"not measured on a {'rising' if input_rises else 'falling'} input")
+            driven = self.driven_level(arc)
+            return bool(driven) if arc.timing_type == "three_state_enable" else not driven
         function = self.cells[arc.cell].functions[arc.output]
         side = dict(arc.side)
         low, high = logic.evaluate(function, side | {arc.pin: 0}), logic.evaluate(function, side | {arc.pin: 1})
         if low == high:
             raise DelayError(f"{arc.cell} {arc.pin}->{arc.output} when {arc.when}: the output does not follow the pin")
         return (high > low) == input_rises
+
+    def arc_levels(self, arc, kind):
+        """The levels the output crosses in order: the three thresholds, or for a disable arc its 10 % move."""
+        if arc.timing_type == "three_state_disable":
+            return (MOVE * self.vdd,) if kind == "rise" else ((1 - MOVE) * self.vdd,)
+        return self.levels(kind)
+
+    def measure(self, arc, time, volts, input_rises, half, label):
+        """{cell_kind: s, kind_transition: s} of one output waveform; a disable arc has its delay alone."""
+        rises = self.output_rises(arc, input_rises)
+        kind = "rise" if rises else "fall"
+        found = edge_times(time, volts, self.arc_levels(arc, kind), rises, START, label, kind)
+        if arc.timing_type == "three_state_disable":
+            return {f"cell_{kind}": found[0] - half}
+        first, middle, last = found
+        return {f"cell_{kind}": middle - half,
+                f"{kind}_transition": abs(last - first) / self.thresholds.get("slew_derate", 1.0)}
 
     def levels(self, kind):
         """The output's thresholds (V) in the order an edge of that kind crosses them."""
@@ -124,19 +224,22 @@ class DelayBench:
         step = step_of(ramp)
         start, finish = (0, self.vdd) if input_rises else (self.vdd, 0)
         wave = f"0 {start:.6g} {START:.6g} {start:.6g} {START + ramp:.6g} {finish:.6g}"
-        measured = [(arc, loads[(arc.output, arc.cell)]) for arc in self.arcs if (arc.output, arc.cell) in loads]
+        measured = [(arc, loads[(arc.output, arc.cell)]) for arc in self.arcs
+                    if (arc.output, arc.cell) in loads and self.measures(arc, input_rises)]
         if not measured:
             raise DelayError("a delay transient with no load")
 
         # every bench is set, so the run does not depend on what ran before it in the same process
         commands, conditions = [], []
-        for arc, bench in self.benches.items():
-            load = loads.get((arc.output, arc.cell))
-            commands.append(f"alter @v{bench}_{arc.pin.lower()}[pwl] = [ {wave if load else STILL} ]")
+        for bench, first in self.first_arcs().items():
+            arc = next((arc for arc, name in self.benches.items() if name == bench and self.measures(arc, input_rises)),
+                       None)
+            load = loads.get((arc.output, arc.cell)) if arc else None
+            commands.append(f"alter @v{bench}_{first.pin.lower()}[pwl] = [ {wave if load else STILL} ]")
             commands.append(f"alter c{bench}_load = {load or LOADED:.6g}")
             if load:
                 rises = self.output_rises(arc, input_rises)
-                last = self.levels("rise" if rises else "fall")[-1]
+                last = self.arc_levels(arc, "rise" if rises else "fall")[-1]
                 conditions.append(f"when v({port_node(bench, arc.output)}) {'>' if rises else '<'} {last:.9g}")
         commands.append("stop " + " ".join(conditions))
         commands.append(f"tran {step:.6g} {START + ramp + settle:.6g} 0 {step:.6g}")
@@ -150,12 +253,8 @@ class DelayBench:
         half = START + ramp / 2
         out = {}
         for arc, load in measured:
-            rises = self.output_rises(arc, input_rises)
-            kind = "rise" if rises else "fall"
             label = f"{arc.cell} {arc.pin}->{arc.output} ({self.benches[arc]}, {load * 1e15:.4g} fF)"
-            first, middle, last = edge_times(time, outputs[arc], self.levels(kind), rises, START, label, kind)
-            out[(arc, load)] = {f"cell_{kind}": middle - half,
-                                f"{kind}_transition": abs(last - first) / self.thresholds.get("slew_derate", 1.0)}
+            out[(arc, load)] = self.measure(arc, time, outputs[arc], input_rises, half, label)
         self.stopped(time, outputs, input_rises)
         return out
 
@@ -164,7 +263,7 @@ class DelayBench:
         past = np.ones(len(time), dtype=bool)
         for arc, volts in outputs.items():
             rises = self.output_rises(arc, input_rises)
-            last = self.levels("rise" if rises else "fall")[-1]
+            last = self.arc_levels(arc, "rise" if rises else "fall")[-1]
             past &= (volts > last) if rises else (volts < last)
         if not len(time) or not past[-1]:
             end = time[-1] * 1e9 if len(time) else 0.0
@@ -183,7 +282,7 @@ def edge_times(time, volts, levels, rising, begin, label, kind):
             end = time[-1] if len(time) else begin
             raise DelayError(f"{label}: the output never makes its {kind} past {level:.4g} V before {end * 1e9:.4g} ns")
         found.append(float(times[-1]))
-    if not (found[0] <= found[1] <= found[2]):
+    if any(later < earlier for earlier, later in zip(found, found[1:])):
         raise DelayError(f"{label}: the {kind} crosses its thresholds out of order at "
                          f"{', '.join(f'{value * 1e9:.5g}' for value in found)} ns")
     return found
@@ -218,6 +317,8 @@ def crossing_loads(arcs, ladder, loads, max_transition):
     for arc in arcs:
         key = (arc.output, arc.cell)
         for kind in ("rise_transition", "fall_transition"):
+            if kind not in ladder[(arc, loads[key][0])]:
+                continue
             slow = np.array([ladder[(arc, load)][kind] for load in loads[key]])
             if slow[-1] < max_transition:
                 continue
@@ -236,7 +337,7 @@ def crossing_loads(arcs, ladder, loads, max_transition):
 def stays_under(ladder, arcs, key, load, max_transition):
     """Whether every transition of the output is still under max_transition at the load."""
     return all(ladder[(arc, load)][kind] < max_transition for arc in arcs if (arc.output, arc.cell) == key
-               for kind in ("rise_transition", "fall_transition"))
+               for kind in ("rise_transition", "fall_transition") if kind in ladder[(arc, load)])
 
 
 def extension(top):
@@ -348,7 +449,7 @@ def characterise(sim, bench, max_transition, map_function=None):
     for arc in bench.arcs:
         key = (arc.output, arc.cell)
         tables[arc] = {"slews": slews[arc.cell], "loads": loads[key]}
-        for kind in KINDS:
+        for kind in measured_kinds(results, arc, slews[arc.cell][0], loads[key][0]):
             tables[arc][kind] = [[results[(slew, arc, load)][kind] for load in loads[key]] for slew in slews[arc.cell]]
     return tables, limits
 
@@ -371,13 +472,18 @@ def misses_at(results, slews, loads, arc, kind, x, y):
     return abs(table - truth) > max(ERROR_PCT / 100 * abs(truth), ERROR_S)
 
 
+def measured_kinds(results, arc, slew, load):
+    """The tables an arc has, read off one of its points: a three-state arc has only its own edge's."""
+    return [kind for kind in KINDS if kind in results[(slew, arc, load)]]
+
+
 def refine(results, slews, loads, arcs):
     """Axis points to add where a halfway point misses the simulation: (key, axis, value)."""
     misses = []
     for arc in arcs:
         key = (arc.output, arc.cell)
         index = loads[key]
-        for kind in KINDS:
+        for kind in measured_kinds(results, arc, slews[0], index[0]):
             for i in range(len(slews) - 1):
                 for j in range(len(index) - 1):
                     slew, load = halfway(slews[i:i + 2])[0], halfway(index[j:j + 2])[0]

@@ -6,10 +6,15 @@ from .simulator import fill, progress
 
 RAMP = 100e-12
 OPPOSITE = 100e-12      # start of the opposite edge
-GAP = 1.5e-9            # opposite edge to measured edge
+GAP = 3e-9              # opposite edge to measured edge, long enough for the pad predrive to settle
 WINDOW = 1e-9
 MAX_STEP = 10e-12
 RAMP_STEPS = 32         # operating points along the measured edge
+
+
+def source_pins(cell, point):
+    """The pins the bench drives, in the cell's order: every input and the sourced inouts."""
+    return [pin for pin in cell.pins if pin in point.levels("C")]
 
 
 class DirectBench:
@@ -34,7 +39,7 @@ class DirectBench:
         out = []
         for bench, cell, point in self.members:
             sources = [f"v{bench}_{pin.lower()} {port_node(bench, pin)} 0 {self.pwl(point, pin, self.vdd)}"
-                       for pin in cell.inputs]
+                       for pin in source_pins(cell, point)]
             sources += [f"v{bench}_{out.lower()} {port_node(bench, out)} 0 dc {level * self.vdd:g}"
                         for out, level in held_outputs(cell, point).items()]
             out.append(fill("direct_bench.sp", bench=bench, cell=cell.name, sources="\n".join(sources),
@@ -46,7 +51,7 @@ class DirectBench:
         commands = []
         for bench, cell, point in self.members:
             start, end = EDGES[point.edge]
-            for pin in cell.inputs:
+            for pin in source_pins(cell, point):
                 level = start + share * (end - start) if pin == point.pin else dict(point.side)[pin]
                 commands.append(f"alter v{bench}_{pin.lower()} dc = {level * sim.corner.vdd:.9g}")
         saves = [f"i(v{bench}_{point.pin.lower()})" for bench, cell, point in self.members]

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cache, delay, grids, liberty, logic
+from . import cache, delay, grids, liberty, logic, ngspice
 from .devices import TableBench, save_tables
 from .netlist import NetlistError, read_cells
 from .simulator import CacheMiss, Simulator, progress
@@ -84,19 +84,24 @@ def by_groups(cells, folder, corner, args, kind, run):
         out.update({other: found[other] for other in covered})
 
     rest = [cell for cell in cells if cell.name not in out]
-    if not rest:
-        return out
-    shared = {tuple(records.get(cell.name) or ()) for cell in rest}
-    group = rest
-    if len(shared) == 1 and next(iter(shared)) in dropped:
-        try:
-            group = read_cells(folder, list(next(iter(shared))))
-        except NetlistError:
-            group = rest
-    found = run(group, False)
-    if not args.no_cache:
-        cache.record_group(store, corner.name, kind, [cell.name for cell in group])
-    out.update({cell.name: found[cell.name] for cell in rest})
+    classes = list(dict.fromkeys(cell.deck for cell in rest))
+    for deck in classes:
+        part = [cell for cell in rest if cell.deck == deck]
+        shared = {tuple(records.get(cell.name) or ()) for cell in part}
+        group = part
+        if len(shared) == 1 and next(iter(shared)) in dropped:
+            try:
+                group = read_cells(folder, list(next(iter(shared))))
+            except NetlistError:
+                group = part
+        # each deck class loads in a child of its own, since a second load in one process is slow
+        if len(classes) > 1:
+            found = ngspice.isolated(run, group, False, label=f"{kind} of the {deck} cells at {corner.name}")
+        else:
+            found = run(group, False)
+        if not args.no_cache:
+            cache.record_group(store, corner.name, kind, [cell.name for cell in group])
+        out.update({cell.name: found[cell.name] for cell in part})
     return out
 
 
@@ -115,7 +120,7 @@ def summed(cells, tables, volts, vdd):
 def pin_figures(cell, figures):
     """Liberty's capacitance figures per input pin (F), with the side state of each worst pick."""
     out = {}
-    for pin in cell.inputs:
+    for pin in cell.pins:
         entry = {}
         for edge in EDGES:
             candidates = [(point, value) for point, value in figures.items() if point.pin == pin and point.edge == edge]
@@ -139,51 +144,74 @@ def slowest(arcs_tables, members, when=None):
     for other in allowed[1:]:
         if arcs_tables[other]["slews"] != first["slews"] or arcs_tables[other]["loads"] != first["loads"]:
             raise FlowError(f"{members[0].pin} to {members[0].output}: side states have different indexes")
-    merged = {"slews": first["slews"], "loads": first["loads"], "sense": allowed[0].sense, "when": when}
+    merged = {"slews": first["slews"], "loads": first["loads"], "sense": allowed[0].sense, "when": when,
+              "timing_type": allowed[0].timing_type}
+    # a three-state arc has only its own edge's tables, so each kind is the slowest of the arcs that have it
     for kind in delay.KINDS:
-        merged[kind] = np.max([arcs_tables[arc][kind] for arc in allowed], axis=0).tolist()
+        having = [arcs_tables[arc][kind] for arc in allowed if kind in arcs_tables[arc]]
+        if having:
+            merged[kind] = np.max(having, axis=0).tolist()
     return merged
 
 
 def timing_groups(arcs_tables, arc_list):
-    """[(pin, output, merged tables)]: a unate pin once over its side states, a non_unate pin once a side state."""
+    """[(pin, output, merged tables)]: a unate pin once over its side states, a non_unate pin once a side state,
+    each timing type apart."""
     grouped = {}
     for arc in arc_list:
-        grouped.setdefault((arc.pin, arc.output), []).append(arc)
+        grouped.setdefault((arc.pin, arc.output, arc.timing_type), []).append(arc)
     out = []
-    for (pin, output), members in grouped.items():
+    for (pin, output, _), members in grouped.items():
         whens = [arc.when for arc in members] if members[0].sense == "non_unate" else [None]
         out += [(pin, output, slowest(arcs_tables, members, when)) for when in whens]
     return out
 
 
+def three_state_note(cell):
+    return (f"{cell.name}: three_state_disable runs from the enable pin's threshold crossing to a "
+            f"{delay.MOVE * 100:g} % move of the output, with a {delay.PULL / 1e3:g} kohm pull to the opposite rail "
+            "beside the load; three_state_enable starts at the opposite rail with the same pull. Tables of an inout "
+            "output are indexed by total net capacitance, the added load plus the pin's own capacitance.")
+
+
 def liberty_cell(cell, figures, arcs_tables, limits, arc_list):
     capacitance = pin_figures(cell, figures)
-    pins = []
-    for pin in cell.inputs:
+
+    def pin_capacitance(pin):
         value = capacitance[pin]
-        pins.append(liberty.Pin(pin, "input", capacitance=value["capacitance"] * 1e12,
-                                rise_capacitance=value["rise_capacitance"] * 1e12,
-                                fall_capacitance=value["fall_capacitance"] * 1e12,
-                                miller_rise=value["miller_rise"] * 1e12, miller_fall=value["miller_fall"] * 1e12))
+        return dict(capacitance=value["capacitance"] * 1e12, rise_capacitance=value["rise_capacitance"] * 1e12,
+                    fall_capacitance=value["fall_capacitance"] * 1e12, miller_rise=value["miller_rise"] * 1e12,
+                    miller_fall=value["miller_fall"] * 1e12)
+
+    pins = [liberty.Pin(pin, "input", **pin_capacitance(pin)) for pin in cell.inputs]
     groups = timing_groups(arcs_tables, [arc for arc in arc_list if arc.cell == cell.name])
     for output in cell.outputs:
+        # OpenSTA adds an inout's own capacitance to its net, so its tables' loads carry it
+        own = capacitance[output]["capacitance"] if output in cell.inouts else 0.0
         timing = []
         for pin, out, merged in groups:
-            if out != output:
+            if out != output or f"{pin}-{out}" in cell.left_out:
                 continue
             slews = [value * 1e9 for value in merged["slews"]]
-            loads = [value * 1e12 for value in merged["loads"]]
+            loads = [(value + own) * 1e12 for value in merged["loads"]]
 
             def table(kind):
+                if kind not in merged:
+                    return None
                 return liberty.Table(slews, loads, [[value * 1e9 for value in row] for row in merged[kind]])
 
-            timing.append(liberty.Arc(pin, merged["sense"], when=merged["when"], cell_rise=table("cell_rise"),
-                                      cell_fall=table("cell_fall"), rise_transition=table("rise_transition"),
+            timing.append(liberty.Arc(pin, merged["sense"], merged["timing_type"], when=merged["when"],
+                                      cell_rise=table("cell_rise"), cell_fall=table("cell_fall"),
+                                      rise_transition=table("rise_transition"),
                                       fall_transition=table("fall_transition")))
-        pins.append(liberty.Pin(output, "output", function=cell.functions[output],
-                                max_capacitance=limits[(output, cell.name)] * 1e12, timing=timing))
-    return liberty.Cell(cell.name, round(cell.area, 4), pins), capacitance
+        extra = pin_capacitance(output) if output in cell.inouts else {}
+        pins.append(liberty.Pin(output, "inout" if output in cell.inouts else "output", function=cell.functions[output],
+                                three_state=cell.three_state.get(output),
+                                max_capacitance=(limits[(output, cell.name)] + own) * 1e12, timing=timing, **extra))
+    notes = [three_state_note(cell)] if cell.three_state else []
+    notes += [f"{cell.name}: {arc.replace('-', ' to ')} is left out: {' '.join(str(reason).split())}"
+              for arc, reason in cell.left_out.items()]
+    return liberty.Cell(cell.name, round(cell.area, 4), pins, notes), capacitance
 
 
 def group_deck(group, benches, corner, args, replay, name):

@@ -12,6 +12,9 @@ GEOMETRY = {
     "pfet_01v8_hvt": {"w": [0.42, 0.84, 1.26, 2.0, 3.2, 4.8], "l": [0.15, 0.25, 0.50]},
     "nfet_01v8_lvt": {"w": [0.42, 0.84, 1.26], "l": [0.15, 0.25, 0.50]},
     "pfet_01v8_lvt": {"w": [0.42, 0.84, 1.26, 2.0], "l": [0.35, 0.50, 1.0]},
+    # zp_iobuf_1's pad driver, 24 and 60 um at L = 0.5 um, inside the model bin that starts at 20 um
+    "nfet_g5v0d10v5": {"w": [20.0, 32.0], "l": [0.50, 1.0]},
+    "pfet_g5v0d10v5": {"w": [40.0, 80.0], "l": [0.50, 1.0]},
 }
 
 # a table spans two steps past each rail, so coupled nodes stay inside

@@ -21,6 +21,7 @@ POWER_PINS = ("VPWR", "VGND", "VPB", "VNB")
 PROCESSES = ("tt", "ss", "ff")
 DIRECTIONS = ("input", "output", "inout", "internal")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
 KIT_SLEW_CELL = f"{kit.LIBRARY}__inv_1"
@@ -486,7 +487,14 @@ def _arc_lines(arc, pin, names, where, templates):
     tables = [(kind, getattr(arc, kind)) for kind in TABLES if getattr(arc, kind) is not None]
     if not tables:
         raise LibertyError(f"{where}: arc {arc.related_pin} to {pin.name} has no table")
+    if arc.timing_type not in TIMING_TYPES:
+        raise LibertyError(f"{where}: timing_type {arc.timing_type!r} is not one of {', '.join(TIMING_TYPES)}")
+    disable = arc.timing_type == "three_state_disable"
     for edge in ("rise", "fall"):
+        if disable:
+            if getattr(arc, f"{edge}_transition") is not None:
+                raise LibertyError(f"{where}: disable arc {arc.related_pin} to {pin.name} has a {edge}_transition")
+            continue
         if (getattr(arc, f"cell_{edge}") is None) != (getattr(arc, f"{edge}_transition") is None):
             raise LibertyError(f"{where}: arc {arc.related_pin} to {pin.name} "
                                f"needs both cell_{edge} and {edge}_transition")
@@ -494,6 +502,11 @@ def _arc_lines(arc, pin, names, where, templates):
         table_lines, indices = _table_lines(kind, table, f"{where} {arc.related_pin} to {pin.name}")
         templates.add(indices)
         lines += table_lines
+    if disable:
+        # a move to Z has no slew, and OpenSTA asks for the tables, so they are written as a scalar 0
+        for edge in ("rise", "fall"):
+            if getattr(arc, f"cell_{edge}") is not None:
+                lines += [f'{edge}_transition ("scalar") {{', '    values ("0");', "}"]
     return ["timing () {", *_indent(lines), "}"]
 
 

@@ -58,6 +58,14 @@ class Cell:
     three_state: dict = field(default_factory=dict)
     notes: str = ""
     capacitors: list = field(default_factory=list)
+    inouts: list = field(default_factory=list)
+    deck: str = "core"
+    left_out: dict = field(default_factory=dict)
+
+    @property
+    def pins(self):
+        """Pins with a capacitance: inputs, then inouts."""
+        return self.inputs + self.inouts
 
     @property
     def spice(self):
@@ -161,9 +169,27 @@ def read_cell(folder):
     for port in ports:
         if port not in data["inputs"] + data["outputs"] + list(POWER + GROUND):
             raise NetlistError(f"{config}: port {port} of {name} is no pin, supply or well")
+    for output in data["outputs"]:
+        if output not in data["function"]:
+            raise NetlistError(f"{config}: output {output} has no function")
+    three_state = dict(data.get("three_state", {}))
+    inouts = list(data.get("inouts", []))
+    for pin in inouts:
+        if pin not in data["outputs"]:
+            raise NetlistError(f"{config}: inout {pin} is not among the outputs")
+        if pin not in three_state:
+            raise NetlistError(f"{config}: inout {pin} has no three_state")
+    for pin in three_state:
+        if pin not in inouts:
+            raise NetlistError(f"{config}: three_state {pin} is not an inout")
+    left_out = dict(data.get("left_out", {}))
+    for arc, reason in left_out.items():
+        pin, _, output = arc.partition("-")
+        if pin not in data["inputs"] + inouts or output not in data["outputs"] or pin == output or not str(reason).strip():
+            raise NetlistError(f"{config}: left_out {arc} is not PIN-OUTPUT of {name} with a reason")
     return Cell(name, ports, devices, list(data["inputs"]), list(data["outputs"]), dict(data["function"]),
-                float(data.get("sites", 0)) * SITE_UM2, folder, dict(data.get("three_state", {})), data.get("notes", ""),
-                capacitors)
+                float(data.get("sites", 0)) * SITE_UM2, folder, three_state, data.get("notes", ""),
+                capacitors, inouts, str(data.get("deck", "core")), left_out)
 
 
 def read_cells(folder, names=None):

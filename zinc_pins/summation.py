@@ -44,24 +44,28 @@ class Point:
 
 
 def points(cell):
-    for pin in cell.inputs:
-        for side in logic.side_states(cell.inputs, pin):
+    for pin in cell.pins:
+        for side in logic.pin_sides(cell, pin):
             for edge in EDGES:
                 for held in (False, True):
                     yield Point(cell.name, pin, edge, tuple(sorted(side.items())), held)
 
 
 def held_outputs(cell, point):
-    """Each output at its level before the measured edge."""
+    """Each driven output at its level before the measured edge."""
     if not point.held:
         return {}
-    return {out: logic.evaluate(cell.functions[out], point.levels("B")) for out in cell.outputs}
+    return logic.driven(cell, point.levels("B"))
+
+
+def sourced(cell, point):
+    """The inouts that the bench drives at this point: the measured pin or a side state's."""
+    return [pin for pin in cell.inouts if pin in point.levels("C")]
 
 
 def moves_output(cell, point):
-    """Whether the measured edge changes any output; an unselected mux data pin's does not."""
-    return any(logic.evaluate(cell.functions[out], point.levels("B")) != logic.evaluate(cell.functions[out], point.levels("C"))
-               for out in cell.outputs)
+    """Whether the measured edge changes any driven output; an unselected mux data pin's does not."""
+    return logic.driven(cell, point.levels("B")) != logic.driven(cell, point.levels("C"))
 
 
 def port_node(bench, port):
@@ -120,7 +124,14 @@ class OpBench:
         return "\n".join(out)
 
     def levels(self, bench, cell, point, state, hold=False):
-        commands = [f"alter v{bench}_{pin.lower()} dc = {level * self.vdd:.9g}" for pin, level in point.levels(state).items()]
+        commands = []
+        for pin, level in point.levels(state).items():
+            if hold and pin in cell.inouts:
+                # a hosted inout has no source of its own, so its hold element drives it
+                node = f"{bench}_hold_{pin.lower()}"
+                commands += [f"alter r{node} = {HOLD_ON:g}", f"alter v{node} dc = {level * self.vdd:.9g}"]
+            else:
+                commands.append(f"alter v{bench}_{pin.lower()} dc = {level * self.vdd:.9g}")
         for out, level in held_outputs(cell, point).items():
             if hold:
                 node = f"{bench}_hold_{out.lower()}"
@@ -288,9 +299,13 @@ class Summation:
                 volts[node] = self.solve(node, volts, targets[node])
         return volts
 
+    def forced(self, point):
+        """Outputs held and inouts driven by the bench, as sources beside the inputs."""
+        return held_outputs(self.cell, point) | {pin: None for pin in sourced(self.cell, point)}
+
     def states(self, ops, point):
         """Node volts at A, B and C, rails included, floating nodes by charge."""
-        held = held_outputs(self.cell, point)
+        held = self.forced(point)
         full = {state: dict(ops[state]) | self.rails for state in STATES}
         a = full["A"]
         b = self.settle(a, full["B"], held)
@@ -308,11 +323,10 @@ class Summation:
 
     def pin(self, ops_free, ops_held, point):
         """Switching, held and Miller charge of one pin, edge and side state (C)."""
-        held_levels = held_outputs(self.cell, point.fixed())
         free = self.states(ops_free, point.free())
         fixed = self.states(ops_held, point.fixed())
-        group_free = self.group(point.pin, free["C"], {})
-        group_held = self.group(point.pin, fixed["C"], held_levels)
+        group_free = self.group(point.pin, free["C"], self.forced(point.free()))
+        group_held = self.group(point.pin, fixed["C"], self.forced(point.fixed()))
         if group_free - set(self.cell.outputs) != group_held - set(self.cell.outputs):
             raise SummationError(f"{point.label}: the held and free groups differ beyond the outputs")
         held = self.group_charge(group_held, fixed["C"]) - self.group_charge(group_held, fixed["B"])

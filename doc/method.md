@@ -35,6 +35,14 @@ library's corner in a forked child of its own, because a second model load in on
 long as the first. Temperature and supply are set by `option temp=` and `alter vsupply` before every analysis, so
 a corner of another temperature or supply needs no reload.
 
+Each cell has a deck class in its cell.toml (`deck`, core unless named), and the cells and check commands build one
+deck a class at each corner, each loaded in a forked child of its own. zp_iobuf_1 is the one cell of the pad class.
+Its five delay benches hold 80 transistors, two of them 24 and 60 um wide, and in the core deck they sat idle in
+every core transient and slowed them. The cells command at tt_nom_27 from an empty cache on 6 workers, run on the
+tree of this change with zp_iobuf_1's `deck` set to core and then to pad, took 33.4 CPU-minutes in one deck and
+22.4 in two (11.2 of them the pad deck's). A corner with the pad cell therefore pays a second model load, well
+under a second with the cut file.
+
 ## Model file
 
 The deck does not load the kit's whole library section. At load time we cut a model file from it
@@ -151,9 +159,15 @@ unselected pin's group is the pin alone.
 ## Direct benches
 
 Each pin, edge, side state and held or free output is a bench of its own. The pin's source starts at the end
-level, makes the opposite edge at 0.1 ns and the measured edge 1.5 ns later, both 100 ps ramps. The charge is the
-trapezoid integral of the pin current with the start state's DC current subtracted before the edge and the end
-state's after it. Along the edge itself we subtract the DC current at the pin's momentary level, taken from 33
+level, makes the opposite edge at 0.1 ns and the measured edge 3 ns later, both 100 ps ramps. The charge is the
+trapezoid integral of the pin current, from 1.5 ns before the edge, with the start state's DC current subtracted
+before the edge and the end state's after it. The gap was 1.5 ns until zp_iobuf_1: its predrive charges the pad
+driver's gates for about a nanosecond, and at ss_low_125 the tail of the opposite edge put 0.28 fC into A's
+measured charge with PAD free and 0.10 fC with PAD held (plain ngspice runs of the bench), a Miller part of
+-0.11 fF where there is none. A run whose current in the 1.5 ns before the edge, less the DC level, carries more
+than 1 % of the edge's charge or 0.01 fF of its swing (a fifth of gate:direct's bound) raises. With the 3 ns gap
+the largest such lead at the three cell corners is 0.48 of that bound, on zp_iobuf_1 A with OE low at
+ss_low_125. Along the edge itself we subtract the DC current at the pin's momentary level, taken from 33
 operating points along the ramp. For a gate this changes nothing. A pass gate into a held output carries several
 hundred microamperes once it is on, and a step at the edge would leave tens of femtocoulombs of that in the charge. It must settle within four doublings of a 1 ns window and hold within 0.2 % or 0.005 fF over
 three halvings of a 10 ps step. A capacitance is the charge over the signed swing.
@@ -215,3 +229,46 @@ cells (tau = 1 ns) through the same bench and holds the delay and the 80 to 20 %
 In a refinement round only the cells that missed are simulated, and only the points not simulated before. The
 benches of the other cells of the group stay in the deck with their inputs still, the one place where a transient
 evaluates instances it does not measure.
+
+## Inout pins and three-state arcs
+
+zp_iobuf_1 drives PAD from A while OE is high and receives PAD into Y. cell.toml lists PAD under `inouts`, with
+its function (A) and its three_state condition (!OE), and the library writes PAD as an inout pin with both.
+
+An inout pin has a capacitance, taken only in the side states where its driver is off, and there the bench drives
+it like an input. PAD's capacitance is therefore that of OE low: the pad driver's drain junctions and overlaps and
+the receiver's input gate. For the other pins, an inout whose driver is off on both sides of the edge is a source
+in the side state at either level, one driven on both sides is an output, and one whose enable changes with the
+pin is held by its source at the level it is driven to. OE's capacitance is thus taken with PAD held at A's level,
+so the driver turns on and off with no swing on PAD.
+
+| pin | side states | what the charge holds |
+|---|---|---|
+| A | OE low with PAD at 0 and 1, OE high | predrive gates; with OE high PAD and Y move as well |
+| OE | A at 0 and 1, PAD held at A | OE inverter and predrive gates, the driver turning on and off |
+| PAD | OE low, A at 0 and 1 | driver drains, receiver gates |
+
+A combinational arc is built where its output is driven and, for an inout pin, where the pin's own driver is off:
+A to PAD with OE high and PAD to Y with OE low. A reaches Y only through PAD, so it has no arc of its own. OE to
+PAD has a three_state_enable and a three_state_disable arc at each level of A, and the two of one level share a
+bench. That bench has a 10 kohm resistor beside the load, from PAD to the rail opposite the level that A drives,
+because a disabled PAD with only a capacitor on it keeps its level and never moves. The enable arc starts with PAD
+at that opposite rail and is measured like any other, from OE's 50 % to PAD's 50 %, with a transition. The disable
+arc runs from OE's 50 % to a move of PAD by 10 % of the supply from its driven rail (to 0.18 V or 1.62 V at 1.8 V).
+It has no transition, and the library writes its rise_transition and fall_transition as scalar zeros, because
+OpenSTA warns about a timing group without them. The convention is a comment in the library and in the cell's
+notes.
+
+OpenSTA adds an inout pin's own capacitance to the load of its net (`report_net` gives 0.551 pF on PAD with
+`set_load 0.5`). PAD's tables are therefore indexed by total net capacitance, the bench's added load plus PAD's
+written capacitance, and its max_capacitance likewise, so the smallest index at tt_nom_27 is 51.6 fF.
+
+The sign-off tool's arcs check places the table's load index on PAD as an added capacitor, beside PAD's own
+capacitance in the netlist, so it does not take tables of total net capacitance. A to PAD is left out of the
+written libraries for that reason (cell.toml's `[left_out]`, and a note in the library) and stands on
+signoff/pending as `miss:iobuf:a_to_pad_arc` with the errors the check gave. The same libraries written with
+PAD's index as the added load passed all 89 arcs items at tt_nom_27, A to PAD among them. The arcs check does not
+simulate OE to PAD, PAD to Y or OE's capacitance. tests/test_iobuf.py holds an enable, a disable and a PAD to Y
+entry of the committed tt_nom_27 library against a plain ngspice deck, and gate:direct holds every pin's
+capacitance.
+
