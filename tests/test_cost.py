@@ -1,6 +1,7 @@
 import argparse
 import hashlib
 import os
+import time
 import re
 from pathlib import Path
 
@@ -123,6 +124,39 @@ def test_cells_deck_is_a_delay_bench_an_arc_with_hosts():
 
 # workers
 
+def meet(mine, other, polls=4000):
+    """Writes mine, then waits for other by a count of 5 ms polls: True when the other child is running too."""
+    Path(mine).write_text("up")
+    for _ in range(polls):
+        if Path(other).exists():
+            return True
+        time.sleep(0.005)
+    return False
+
+
+def test_isolated_all_runs_children_at_once(tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    found = ngspice.isolated_all([(meet, (first, second), "core"), (meet, (second, first), "pad")])
+    assert found == [True, True]
+
+
+def refuse(text):
+    raise ValueError(text)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_isolated_all_raises_the_first_failure_in_call_order(order):
+    calls = [(refuse, ("core failed",), "core"), (refuse, ("pad failed",), "pad")][::order]
+    with pytest.raises(ValueError, match=f"^{calls[0][1][0]}$"):
+        ngspice.isolated_all(calls + [(str, (1,), "third")])
+
+
+def test_isolated_all_names_a_child_that_died():
+    calls = [(str, (1,), "core"), (os._exit, (3,), "pad")]
+    with pytest.raises(ngspice.SimulationError, match=r"^pad: .*exit code 3"):
+        ngspice.isolated_all(calls)
+
+
 def test_dead_worker_names_task_and_signal():
     with pytest.raises(ngspice.SimulationError, match=r"task 1 \('slew 10 ps'\).*killed by signal 9"):
         ngspice.fork_map(lambda task: os.kill(os.getpid(), 9) if task == "slew 10 ps" else task,
@@ -188,6 +222,19 @@ def test_missed_group_runs_whole(tmp_path):
     runs = Runs(missing=[("zp_inv_1", "zp_nand2_1")])
     grouped(tmp_path, ["zp_nand2_1"], runs)
     assert runs.calls == [(("zp_inv_1", "zp_nand2_1"), True), (("zp_inv_1", "zp_nand2_1"), False)]
+
+
+def test_deck_classes_run_apart(tmp_path):
+    # the two classes run in children, so their groups show in the results and records, not in runs.calls
+    found = grouped(tmp_path, ["zp_inv_1", "zp_iobuf_1"], Runs())
+    assert found == {"zp_inv_1": "zp_inv_1 from zp_inv_1", "zp_iobuf_1": "zp_iobuf_1 from zp_iobuf_1"}
+    store = Path(tmp_path, "cache")
+    assert cache.group_record(store, TT.name, "cells", "zp_inv_1") == ["zp_inv_1"]
+    assert cache.group_record(store, TT.name, "cells", "zp_iobuf_1") == ["zp_iobuf_1"]
+
+    runs = Runs()
+    grouped(tmp_path, ["zp_inv_1", "zp_iobuf_1"], runs)
+    assert runs.calls == [(("zp_inv_1",), True), (("zp_iobuf_1",), True)]
 
 
 def test_replay_error_other_than_a_miss_raises(tmp_path):

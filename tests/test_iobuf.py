@@ -319,7 +319,7 @@ report_checks -unconstrained -from [get_ports oe] -to [get_ports pad] -fields {{
     assert done.returncode == 0, log
     assert "warning" not in log.lower() and "error" not in log.lower(), log
     total = re.search(r"Total capacitance: (\S+)", log)
-    on_path = re.search(r"^\s*(\S+)\s+\S+\s+\S+\s+\S+\s+[v^] u/PAD \(zp_iobuf_1\)", log, re.M)
+    on_path = re.search(r"^\s*(\S+)\s+\S+\s+\S+\s+[v^] u/PAD \(zp_iobuf_1\)", log, re.M)
     assert total and on_path, log
     assert float(total[1]) == pytest.approx(0.5 + pad * 1e12, abs=2e-5)
     assert float(on_path[1]) == pytest.approx(float(total[1]), abs=2e-5)

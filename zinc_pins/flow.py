@@ -84,8 +84,8 @@ def by_groups(cells, folder, corner, args, kind, run):
         out.update({other: found[other] for other in covered})
 
     rest = [cell for cell in cells if cell.name not in out]
-    classes = list(dict.fromkeys(cell.deck for cell in rest))
-    for deck in classes:
+    groups = []
+    for deck in dict.fromkeys(cell.deck for cell in rest):
         part = [cell for cell in rest if cell.deck == deck]
         shared = {tuple(records.get(cell.name) or ()) for cell in part}
         group = part
@@ -94,11 +94,15 @@ def by_groups(cells, folder, corner, args, kind, run):
                 group = read_cells(folder, list(next(iter(shared))))
             except NetlistError:
                 group = part
-        # each deck class loads in a child of its own, since a second load in one process is slow
-        if len(classes) > 1:
-            found = ngspice.isolated(run, group, False, label=f"{kind} of the {deck} cells at {corner.name}")
-        else:
-            found = run(group, False)
+        groups.append((deck, part, group))
+
+    # deck classes run at once, each loaded in a child of its own, since a second load in one process is slow
+    if len(groups) > 1:
+        founds = ngspice.isolated_all([(run, (group, False), f"{kind} of the {deck} cells at {corner.name}")
+                                       for deck, _, group in groups])
+    else:
+        founds = [run(group, False) for _, _, group in groups]
+    for (deck, part, group), found in zip(groups, founds):
         if not args.no_cache:
             cache.record_group(store, corner.name, kind, [cell.name for cell in group])
         out.update({cell.name: found[cell.name] for cell in part})
@@ -216,7 +220,8 @@ def liberty_cell(cell, figures, arcs_tables, limits, arc_list):
 
 def group_deck(group, benches, corner, args, replay, name):
     """The deck of one group of cells: its benches and netlists, loaded unless replayed."""
-    sim = Simulator(corner, args.build, args.jobs, not args.no_cache, args.pdk, replay=replay)
+    sim = Simulator(corner, args.build, args.jobs, not args.no_cache, args.pdk, replay=replay,
+                    runs=Path("runs", group[0].deck))
     for text in benches:
         sim.add(text, name)
     # netlists go in whole, so the cache key follows their text

@@ -316,31 +316,48 @@ def isolated(function, *arguments, label=None):
     command also loads in a child of its own, because a second model load in one process takes several times as
     long as the first. The child's own loads are added to this process's count.
     """
+    return isolated_all([(function, arguments, label)])[0]
+
+
+def isolated_all(calls):
+    """[function(*arguments)] of each (function, arguments, label), each in a forked child of its own, all running
+    at once. Every child is waited for, and the first failure in call order is raised."""
     if STATE["ran"]:
+        label = calls[0][2] if calls else None
         raise SimulationError(f"{label or 'a forked child'}: this process has run an analysis, so a child of it "
                               "would not start from the deck as loaded")
     inherited = dict(LOADS)
+    children = []
+    for function, arguments, label in calls:
+        def work(function=function, arguments=arguments):
+            try:
+                return True, function(*arguments), _own_loads(inherited)
+            except Exception as error:
+                return False, _portable(error), _own_loads(inherited)
 
-    def work():
+        pid, read = _fork(work)
+        children.append((pid, read, label))
+
+    results, failure = [], None
+    for pid, read, label in children:
         try:
-            return True, function(*arguments), _own_loads(inherited)
-        except Exception as error:
-            return False, _portable(error), _own_loads(inherited)
-
-    pid, read = _fork(work)
-    try:
-        ok, value, loads = _receive(read)
-    except SimulationError as error:
+            ok, value, loads = _receive(read)
+        except SimulationError as error:
+            os.close(read)
+            _, status = os.waitpid(pid, 0)
+            failure = failure or SimulationError(f"{label or 'a forked child'}: {error} ({ended(status)})")
+            results.append(None)
+            continue
         os.close(read)
-        _, status = os.waitpid(pid, 0)
-        raise SimulationError(f"{label or 'a forked child'}: {error} ({ended(status)})") from None
-    os.close(read)
-    os.waitpid(pid, 0)
-    for key, count in loads.items():
-        LOADS[key] = LOADS.get(key, 0) + count
-    if not ok:
-        raise value
-    return value
+        os.waitpid(pid, 0)
+        for key, count in loads.items():
+            LOADS[key] = LOADS.get(key, 0) + count
+        if not ok:
+            failure = failure or value
+        results.append(value)
+    if failure is not None:
+        raise failure
+    return results
 
 
 def _worker(function, tasks, orders, replies):

@@ -37,9 +37,11 @@ class Simulator:
     """
 
     def __init__(self, corner, build="build", jobs=1, use_cache=True, pdk="sky130A", replay=False, write_only=False,
-                 model_set="combined"):
-        """use_cache false reads and writes nothing; write_only simulates afresh and writes; replay only reads."""
+                 model_set="combined", runs="runs"):
+        """use_cache false reads and writes nothing; write_only simulates afresh and writes; replay only reads.
+        runs is the workers' folder under build."""
         self.corner, self.build, self.jobs = corner, Path(build), max(1, int(jobs))
+        self.runs = self.build / runs
         self.models = kit.model_library(pdk, model_set)
         self.replay = replay
         self.cache = cache.Cache(self.build / "cache", read=replay or (use_cache and not write_only),
@@ -78,8 +80,8 @@ class Simulator:
         self.session.load(self.name, self.deck, self.corner.process)
         shown = [group for group, lines in self.groups.items() if any(in_deck for _, in_deck in lines)]
         progress(f"loaded {self.corner.process} models and {', '.join(shown)} in {time.time() - started:.1f} s")
-        Path(self.build, "runs").mkdir(parents=True, exist_ok=True)
-        (self.build / "runs" / f"deck_{self.corner.name}.sp").write_text(self.deck)
+        self.runs.mkdir(parents=True, exist_ok=True)
+        (self.runs / f"deck_{self.corner.name}.sp").write_text(self.deck)
 
     def setup(self, temp=None, vdd=None):
         temp = self.corner.temp if temp is None else temp
@@ -130,4 +132,4 @@ class Simulator:
     def map(self, function, tasks):
         if self.replay:
             return [function(task) for task in tasks]
-        return ngspice.fork_map(function, tasks, self.jobs, self.build / "runs")
+        return ngspice.fork_map(function, tasks, self.jobs, self.runs)
