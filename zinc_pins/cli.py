@@ -90,6 +90,13 @@ def main(argv=None):
     check.add_argument("--report", help="also write the worst-point table to this Markdown file")
     common(check)
 
+    stand_in = commands.add_parser("arcs-bench", help="the sign-off's stand-in bench: a cell's arcs against ngspice, "
+                                                      "at the corner the sign-off names")
+    stand_in.add_argument("cell")
+    stand_in.add_argument("--lib-folder", default="build/lib")
+    stand_in.add_argument("--cell-folder", default="cells")
+    common(stand_in)
+
     args = parser.parse_args(argv)
     os.environ["ZINC_PINS_BUILD"] = args.build
     started = time.time()
@@ -107,6 +114,9 @@ def main(argv=None):
             names = args.cells.split(",") if args.cells else None
             each_corner(build_library, chosen, read_cells(args.folder, names), Path(args.output), args)
             status = 0
+        elif args.command == "arcs-bench":
+            from .standin import main as stand_in_main
+            status = stand_in_main(args.cell, args.lib_folder, args.cell_folder)
         else:
             from .check import check_direct
             status = check_direct(Path(args.folder), args)

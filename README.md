@@ -70,6 +70,8 @@ python3 -m pip install -e '.[test]' && python3 -m pytest -q tests
 
 We sign off with `signoff run signoff/zinc_pins.toml` and `signoff run signoff/devices.toml` from the repository root. The second runs the devices command at the three locked corners and judges Cox and capga/Cox from what it prints. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN failed only on rows of signoff/pending, which lists the cells, corners and parts that are not built yet.
 
+The sign-off's arcs check cannot simulate the arcs that zp_iobuf_1 keeps, so `zinc-pins arcs-bench zp_iobuf_1` stands in for it as a bench of signoff/zinc_pins.toml, as Pin method (Inout pins and three-state arcs) describes.
+
 The locked limits files in signoff/ must stay equal to their locked originals, and `signoff lock` compares them. Our own configuration adds the three libraries, the netlists, the planted faults in tests/faults/ and a rebuilt view per corner. Each view compares a committed library in lib/ with the one that CI builds into build/lib/ from an empty cache, so the committed samples must be regenerated whenever their figures move by more than 1 %.
 
 CI runs `.ci/run`, which installs what is missing, runs the tests, builds the library, runs the direct check and the whole sign-off, and prints each step's wall time beside its budget. It fails if any pending row covers arcs, reference or a `gate:` check.

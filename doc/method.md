@@ -267,8 +267,17 @@ The sign-off tool's arcs check places the table's load index on PAD as an added 
 capacitance in the netlist, so it does not take tables of total net capacitance. A to PAD is left out of the
 written libraries for that reason (cell.toml's `[left_out]`, and a note in the library) and stands on
 signoff/pending as `miss:iobuf:a_to_pad_arc` with the errors the check gave. The same libraries written with
-PAD's index as the added load passed all 89 arcs items at tt_nom_27, A to PAD among them. The arcs check does not
-simulate OE to PAD, PAD to Y or OE's capacitance. tests/test_iobuf.py holds an enable, a disable and a PAD to Y
-entry of the committed tt_nom_27 library against a plain ngspice deck, and gate:direct holds every pin's
-capacitance.
+PAD's index as the added load passed all 89 arcs items at tt_nom_27, A to PAD among them.
+
+The arcs check simulates none of the arcs that the libraries keep for zp_iobuf_1. It finds no input sequence that
+shows OE to PAD or PAD to Y, its vectors may not drive PAD, and with A to PAD left out it stops with no delay
+simulated. The sign-off configuration therefore names a bench of ours that stands in for its logic and arcs
+checks of the cell (`[[cell]]` with `bench` and a reason, and the row `miss:iobuf:arcs_stand_in` on
+signoff/pending). `zinc-pins arcs-bench zp_iobuf_1` runs at each corner the sign-off names, with the sign-off's
+model header and netlist. For every table of the cell in the library of that corner it takes the middle grid
+point and the point halfway to the next one on both axes, simulates each side state that gives the table's edge
+in one plain ngspice deck (the load less PAD's own capacitance, the 10 kohm pull on a three-state arc), takes the
+slowest, and prints the worst error as `worst_error_pct`, which a `[[spec]]` row holds to 5 %.
+tests/test_iobuf.py also holds an enable, a disable and a PAD to Y entry of the committed tt_nom_27 library against
+a plain deck of its own, and gate:direct holds every pin's capacitance.
 
