@@ -1,5 +1,6 @@
 import multiprocessing
 import os
+import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -91,3 +92,17 @@ def inverter_build(tmp_path_factory):
             raise RuntimeError(f"zinc-pins {arguments[0]} exited with {done.returncode}: {done.stderr[-2000:]}")
         stderr += done.stderr
     return Build(folder, folder / "zinc_pins__tt_027C_1v80.lib", folder / "build" / "tables" / "tt_nom_27", stderr)
+
+
+def plain_ngspice(deck, folder, names, file_name):
+    """{name: value} of the named measures of a deck run in ngspice batch mode, outside our session."""
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / file_name).write_text(deck)
+    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    done = subprocess.run(["ngspice", "-b", file_name], cwd=folder, env=environment, capture_output=True,
+                          text=True, timeout=300)
+    assert done.returncode == 0, done.stderr[-1000:]
+    found = dict(re.findall(rf"^({'|'.join(names)})\s*=\s*(\S+)", done.stdout, re.M))
+    assert set(found) == set(names), done.stdout[-1000:]
+    return {name: float(value) for name, value in found.items()}
+

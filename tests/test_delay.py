@@ -1,12 +1,11 @@
 import os
 import re
-import subprocess
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from conftest import CELLS, ROOT
+from conftest import CELLS, ROOT, plain_ngspice
 from zinc_pins import delay, kit, liberty
 from zinc_pins.corners import parse
 from zinc_pins.delay import (KINDS, Arc, DelayBench, DelayError, bilinear, characterise, crossing_loads, crossings,
@@ -62,15 +61,7 @@ cload y 0 {load:.6g}
 
 
 def run_plain(deck, folder, names=("fall_delay", "rise_delay")):
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "inverter.sp").write_text(deck)
-    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
-    done = subprocess.run(["ngspice", "-b", "inverter.sp"], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=300)
-    assert done.returncode == 0, done.stderr[-1000:]
-    found = dict(re.findall(rf"^({'|'.join(names)})\s*=\s*(\S+)", done.stdout, re.M))
-    assert set(found) == set(names), done.stdout[-1000:]
-    return {name: float(value) for name, value in found.items()}
+    return plain_ngspice(deck, folder, names, "inverter.sp")
 
 
 def test_cell_fall_against_plain_deck(inverter_build, tmp_path):

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from conftest import CELLS, ROOT, run_fresh
+from conftest import CELLS, ROOT, plain_ngspice, run_fresh
 from zinc_pins import corners, liberty
 from zinc_pins.delay import MOVE, PULL, DelayBench
 from zinc_pins.direct import DirectBench
@@ -240,16 +240,7 @@ cyrx yrx 0 {y_load:.6g}
 
 
 def run_plain(deck, folder):
-    names = ("enable", "disable", "receive", "drive")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "iobuf.sp").write_text(deck)
-    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
-    done = subprocess.run(["ngspice", "-b", "iobuf.sp"], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=300)
-    assert done.returncode == 0, done.stderr[-1000:]
-    found = dict(re.findall(rf"^({'|'.join(names)})\s*=\s*(\S+)", done.stdout, re.M))
-    assert set(found) == set(names), done.stdout[-1000:]
-    return {name: float(value) for name, value in found.items()}
+    return plain_ngspice(deck, folder, ("enable", "disable", "receive", "drive"), "iobuf.sp")
 
 
 @pytest.fixture(scope="module")

@@ -146,6 +146,14 @@ transistor. The tgmux benches carry 60 of the 76 arc-bench transistors, the ladd
 much each of these adds was not measured. The miss stands on signoff/pending as
 `miss:performance:cells_step`.
 
+zp_iobuf_1 came with a deck of its own (Pin method, One deck per command and corner). Run alone on the tree of
+653bac7, `zinc-pins cells cells/ --cells zp_iobuf_1` at tt_nom_27 from an empty cache, pinned to 2 cores, took
+403 s (13.5 CPU-minutes): 39 s for the operating points and the coarse load ladder, 36 s for the ladder's two
+extensions to 5.55 pF and the fine ladder, and 324 s for the first round, with no second round. That is about 1 s of CPU a transient, as in the core deck.
+The two deck classes of a corner run at once, each with the command's workers. `.ci/run` on a clean clone of
+2566a09, pinned to 2 cores, took 2097 s for the cells step against 1148 s for the five core cells at fafae90, and
+378 s for the check step against 313 s, with the direct edges now 3 ns apart.
+
 The CI run is `.ci/run` on a clean clone of 5f276de, pinned to 2 cores with taskset: installs 8 s, pytest 87 s, tables 6 s, devices 44 s, cells 16 s, check 5 s, signoff 29 s. The delay transients of the two libraries are about three fifths of the total. What limits
 them is what a transient costs (its points, iterations and devices), not overhead, so the projection scales with
 the arcs and transistors of the cells still to come.
