@@ -57,8 +57,8 @@ def by_groups(cells, folder, corner, args, kind, run):
     """{cell name: result} of run(group, replay) over the cells.
 
     Each cell's record names the group it was last simulated in, and that group is replayed from the cache alone.
-    The cells left are simulated as one group: the group they all share when its replay missed, so that its cached
-    runs serve again, or else a new group of just those cells.
+    The cells left are simulated as one group a deck class: the group they all share when its replay missed, so that
+    its cached runs serve again, or else a new group of just those cells.
     """
     wanted, out, dropped = [cell.name for cell in cells], {}, set()
     store = Path(args.build, "cache")

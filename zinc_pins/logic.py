@@ -63,23 +63,6 @@ def evaluate(function, levels):
     return value
 
 
-def side_states(inputs, pin):
-    others = [name for name in inputs if name != pin]
-    return [dict(zip(others, values)) for values in itertools.product((0, 1), repeat=len(others))]
-
-
-def sense(function, inputs, pin):
-    """positive_unate, negative_unate or non_unate of the function in pin."""
-    rises = falls = False
-    for side in side_states(inputs, pin):
-        low, high = evaluate(function, side | {pin: 0}), evaluate(function, side | {pin: 1})
-        rises |= high > low
-        falls |= high < low
-    if rises and falls:
-        return "non_unate"
-    return "positive_unate" if rises else "negative_unate" if falls else None
-
-
 def enabled(cell, output, levels):
     """Whether the cell drives the output at these levels; an output with no three_state always is."""
     condition = cell.three_state.get(output)
