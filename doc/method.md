@@ -39,8 +39,8 @@ Each cell has a deck class in its cell.toml (`deck`, core unless named), and the
 deck a class at each corner, each loaded in a forked child of its own. zp_iobuf_1 is the one cell of the pad class.
 Its five delay benches hold 80 transistors, two of them 24 and 60 um wide, and in the core deck they sat idle in
 every core transient and slowed them. The cells command at tt_nom_27 from an empty cache on 6 workers, run on the
-tree of this change with zp_iobuf_1's `deck` set to core and then to pad, took 33.4 CPU-minutes in one deck and
-22.4 in two (11.2 of them the pad deck's). A corner with the pad cell therefore pays a second model load, well
+working tree before 653bac7 with zp_iobuf_1's `deck` set to core and then to pad, took 33.4 CPU-minutes in one
+deck and 22.4 in two (11.2 of them the pad deck's). A corner with the pad cell therefore pays a second model load, well
 under a second with the cut file.
 
 ## Model file
@@ -163,11 +163,13 @@ level, makes the opposite edge at 0.1 ns and the measured edge 3 ns later, both 
 trapezoid integral of the pin current, from 1.5 ns before the edge, with the start state's DC current subtracted
 before the edge and the end state's after it. The gap was 1.5 ns until zp_iobuf_1: its predrive charges the pad
 driver's gates for about a nanosecond, and at ss_low_125 the tail of the opposite edge put 0.28 fC into A's
-measured charge with PAD free and 0.10 fC with PAD held (plain ngspice runs of the bench), a Miller part of
+measured charge with PAD free and 0.10 fC with PAD held (plain ngspice runs of the same two edges), a Miller part of
 -0.11 fF where there is none. A run whose current in the 1.5 ns before the edge, less the DC level, carries more
 than 1 % of the edge's charge or 0.01 fF of its swing (a fifth of gate:direct's bound) raises. With the 3 ns gap
 the largest such lead at the three cell corners is 0.48 of that bound, on zp_iobuf_1 A with OE low at
-ss_low_125. Along the edge itself we subtract the DC current at the pin's momentary level, taken from 33
+ss_low_125 (the direct benches of the working tree before 653bac7, both deck classes, run with each lead
+recorded).
+Along the edge itself we subtract the DC current at the pin's momentary level, taken from 33
 operating points along the ramp. For a gate this changes nothing. A pass gate into a held output carries several
 hundred microamperes once it is on, and a step at the edge would leave tens of femtocoulombs of that in the charge. It must settle within four doublings of a 1 ns window and hold within 0.2 % or 0.005 fF over
 three halvings of a 10 ps step. A capacitance is the charge over the signed swing.
@@ -244,7 +246,7 @@ so the driver turns on and off with no swing on PAD.
 
 | pin | side states | what the charge holds |
 |---|---|---|
-| A | OE low with PAD at 0 and 1, OE high | predrive gates; with OE high PAD and Y move as well |
+| A | OE low with PAD at 0 and 1, OE high | predrive gates, and with OE high the moving PAD and Y |
 | OE | A at 0 and 1, PAD held at A | OE inverter and predrive gates, the driver turning on and off |
 | PAD | OE low, A at 0 and 1 | driver drains, receiver gates |
 
@@ -259,15 +261,17 @@ It has no transition, and the library writes its rise_transition and fall_transi
 OpenSTA warns about a timing group without them. The convention is a comment in the library and in the cell's
 notes.
 
-OpenSTA adds an inout pin's own capacitance to the load of its net (`report_net` gives 0.551 pF on PAD with
-`set_load 0.5`). PAD's tables are therefore indexed by total net capacitance, the bench's added load plus PAD's
-written capacitance, and its max_capacitance likewise, so the smallest index at tt_nom_27 is 51.6 fF.
+OpenSTA adds an inout pin's own capacitance to the load of its net (`report_net` gives 0.55111 pF on PAD with
+`set_load 0.5` in tests/test_iobuf.py, on the committed tt_nom_27 library). PAD's tables are therefore indexed by
+total net capacitance, the bench's added load plus PAD's written capacitance, and its max_capacitance likewise, so
+the smallest index in the committed tt_nom_27 library is 51.6 fF.
 
 The sign-off tool's arcs check places the table's load index on PAD as an added capacitor, beside PAD's own
 capacitance in the netlist, so it does not take tables of total net capacitance. A to PAD is left out of the
 written libraries for that reason (cell.toml's `[left_out]`, and a note in the library) and stands on
-signoff/pending as `miss:iobuf:a_to_pad_arc` with the errors the check gave. The same libraries written with
-PAD's index as the added load passed all 89 arcs items at tt_nom_27, A to PAD among them.
+signoff/pending as `miss:iobuf:a_to_pad_arc` with the errors the check gave. A one-corner sign-off run on a copy of
+the working tree before 653bac7, with A to PAD kept and PAD's index written as the added load, passed all 89 arcs
+items at tt_nom_27, A to PAD among them.
 
 The arcs check simulates none of the arcs that the libraries keep for zp_iobuf_1. It finds no input sequence that
 shows OE to PAD or PAD to Y, its vectors may not drive PAD, and with A to PAD left out it stops with no delay
