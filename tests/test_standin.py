@@ -17,8 +17,8 @@ def library():
 
 
 @pytest.fixture(scope="module")
-def bench(library):
-    return delay.DelayBench([IOBUF], 1.8, standin.thresholds(library), [])
+def bench():
+    return delay.DelayBench([IOBUF], 1.8, liberty.read_header(COMMITTED).delay_thresholds(), [])
 
 
 def item(kind="cell_rise", table=100e-12, name="enable"):

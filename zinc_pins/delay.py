@@ -127,7 +127,8 @@ class DelayBench:
         self.hosts = {}
         for arc in self.arcs:
             cell = self.cells[arc.cell]
-            if arc.timing_type == "combinational" and arc.pin in cell.inputs and not set(dict(arc.side)) & set(cell.inouts):
+            inout_side = set(dict(arc.side)) & set(cell.inouts)
+            if arc.timing_type == "combinational" and arc.pin in cell.inputs and not inout_side:
                 self.hosts.setdefault(arc.cell, self.benches[arc])
         missing = [name for name in self.cells if name not in self.hosts]
         if missing:

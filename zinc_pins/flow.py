@@ -234,8 +234,7 @@ def group_deck(group, benches, corner, args, replay, name):
 
 def characterise(group, corner, args, tables, header, kit_slews, replay):
     """Summed pin figures and delay tables of one group of cells, in one deck."""
-    thresholds = dict(header.thresholds) | {"slew_derate": float(header.slew_derate_from_library)}
-    bench = delay.DelayBench(group, corner.vdd, thresholds, kit_slews)
+    bench = delay.DelayBench(group, corner.vdd, header.delay_thresholds(), kit_slews)
     ops = OpBench(group, corner.vdd, hosts=bench.hosts)
     sim = group_deck(group, [bench.lines()], corner, args, replay, "cells")
     figures = summed(group, tables, ops.measure(sim), corner.vdd)

@@ -57,6 +57,10 @@ class Header:
     nom_temperature: float | None = None
     nom_voltage: float | None = None
 
+    def delay_thresholds(self):
+        """The thresholds and slew derate as the delay benches read them."""
+        return dict(self.thresholds) | {"slew_derate": float(self.slew_derate_from_library)}
+
 
 @dataclass
 class Table:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import delay, liberty
 from .check import CheckError, library_corner, written_pins
-from .netlist import read_cell
+from .netlist import GROUND, POWER, read_cell
 
 NGSPICE_STEP, SETTLE = 2e-12, 10e-9    # max step; run time after the slowest ramp
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -68,21 +68,6 @@ def corner_library(folder, process, vdd, temp):
     if len(found) != 1:
         raise StandInError(f"{folder}: {len(found)} libraries for {process} at {vdd:g} V and {temp:g} C")
     return found[0]
-
-
-def thresholds(library):
-    """The library's thresholds and slew derate."""
-    attributes = library["attributes"]
-    out = {}
-    for edge in ("rise", "fall"):
-        for name in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
-                     "slew_upper_threshold_pct"):
-            key = f"{name}_{edge}"
-            if key not in attributes:
-                raise StandInError(f"the library has no {key}")
-            out[key] = float(attributes[key])
-    out["slew_derate"] = float(attributes.get("slew_derate_from_library", 1.0))
-    return out
 
 
 def timing_groups(library, cell):
@@ -148,7 +133,7 @@ def deck(cell, runs, bench, header, netlist, vdd, own):
         ramp = delay.ramp_of(item.slew, t)
         start, finish = (0.0, vdd) if edge else (vdd, 0.0)
         node = {port: f"n{run}_{port.lower()}" for port in cell.ports}
-        node |= {port: "0" for port in ("VGND", "VNB")} | {port: "vpwr" for port in ("VPWR", "VPB")}
+        node |= {port: "0" for port in GROUND} | {port: "vpwr" for port in POWER}
         lines.append(f"x{run} {' '.join(node[port] for port in cell.ports)} {cell.name}")
         for pin, level in dict(arc.side).items():
             lines.append(f"v{run}_{pin.lower()} {node[pin]} 0 dc {level * vdd:g}")
@@ -165,7 +150,8 @@ def deck(cell, runs, bench, header, netlist, vdd, own):
         direction = "rise" if rising(item.kind) else "fall"
         trigger = t[f"input_threshold_pct_{'rise' if edge else 'fall'}"] / 100 * vdd
         levels = bench.arc_levels(arc, direction)
-        target = levels[0] if arc.timing_type == "three_state_disable" else t[f"output_threshold_pct_{direction}"] / 100 * vdd
+        target = (levels[0] if arc.timing_type == "three_state_disable"
+                  else t[f"output_threshold_pct_{direction}"] / 100 * vdd)
         measures.append(f".meas tran d{run} trig v({node[arc.pin]}) val={trigger:.6g} {'rise' if edge else 'fall'}=1 "
                         f"targ v({node[item.output]}) val={target:.6g} {direction}=1")
         if item.kind.endswith("transition"):
@@ -216,7 +202,7 @@ def run_bench(cell_name, lib_folder, cell_folder):
     env = environment()
     cell = read_cell(Path(cell_folder) / cell_name)
     path, library = corner_library(lib_folder, env["SIGNOFF_PROCESS"], env["vdd"], env["temp"])
-    bench = delay.DelayBench([cell], env["vdd"], thresholds(library), [])
+    bench = delay.DelayBench([cell], env["vdd"], liberty.read_header(path).delay_thresholds(), [])
     found_items = items(cell, library, bench)
     own = {pin: figures["capacitance"] for pin, figures in written_pins(library, cell.name).items()
            if pin in cell.inouts}
