@@ -98,7 +98,7 @@ A second review of the plan found four more cases.
      - The key holds every ``alter``, option and analysis command of the run. ``tests/test_ngspice.py`` runs two temperatures and two supplies on one loaded deck with the cache on.
    * - The PAD pin's charge is counted twice.
      - fixed here, A to PAD left out
-     - PAD's tables and max_capacitance are indexed by total net capacitance, the bench's added load plus PAD's written capacitance. ``tests/test_iobuf.py`` runs OpenSTA on the committed tt_nom_27 library and requires the load on PAD to be the set load plus PAD's capacitance, and ``tests/test_inout.py`` checks the shifted index. The sign-off's arcs check places the index on PAD as an added capacitor, so A to PAD is left out of the libraries and stands on signoff/pending as ``miss:iobuf:a_to_pad_arc`` (Pin method, Inout pins and three-state arcs). The ``pad_capacitance_counted_twice`` fault adds PAD's capacitance to the index twice, and the iobuf_arcs bench of ``signoff run signoff/zinc_pins.toml`` must then fail. In its first fault run the worst of the 20 entries at tt_nom_27 read +35 %, on an enable rise transition.
+     - PAD's tables and max_capacitance are indexed by total net capacitance, the bench's added load plus PAD's written capacitance. ``tests/test_iobuf.py`` runs OpenSTA on the committed tt_nom_27 library and requires the load on PAD to be the set load plus PAD's capacitance, and ``tests/test_inout.py`` checks the shifted index. The sign-off's arcs check places the index on PAD as an added capacitor, so A to PAD is left out of the libraries and stands on signoff/pending as ``miss:iobuf:a_to_pad_arc`` (Pin method, Inout pins and three-state arcs). The ``pad_capacitance_counted_twice`` fault adds PAD's capacitance to the index twice, and the iobuf_arcs bench of ``signoff run signoff/zinc_pins.toml`` must then fail. In the sign-off run of f50fe90 in ``.ci/run`` the worst of the 20 entries at tt_nom_27 read +35.33 % under the fault, on an enable rise transition.
    * - A floating node conserves charge that in fact leaves through the closing transistor.
      - fixed here
      - A node that loses its drive keeps its charge only from the point where its last conducting device turns off, found against the device's own threshold from the tables, and the bias grids reach two steps (0.3 V at 1.8 V) beyond both rails. The zp_nand2_1 point B falling with A low is in every direct check, and ``tests/test_floating.py`` holds its summed stack node within 0.05 V of a 100 ps transient. The thresholds are interpolated per device (``tests/test_tables.py``).
