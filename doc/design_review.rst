@@ -63,8 +63,8 @@ Findings
    * - 10, three-state disable arc
      - With only a capacitor on PAD, PAD keeps its level when the driver turns off and never crosses 50 %.
      - medium
-     - Measure disable arcs with a 10 kohm pull to the opposite rail beside the load, to a 10 % move of PAD.
-     - The OE to PAD disable arcs of zp_iobuf_1 in the cells command at the three cell corners. ``tests/test_inout.py`` runs the disable measure on waveforms that move 10 % and 9.9 % (the second must raise), and ``tests/test_iobuf.py`` holds a disable and an enable entry of the committed tt_nom_27 library against a plain ngspice deck with the pull.
+     - Measure disable arcs with a 10 kohm pull to the opposite rail beside the load, to a 10 % move of PAD from its level at the operating point. The pull is switched: an enable arc has it through the operating point only, so that a weak driver such as the kit's ebufn_4 is not loaded while it enables.
+     - The OE to PAD disable arcs of zp_iobuf_1 in the cells command at the three cell corners. ``tests/test_inout.py`` runs the disable measure on waveforms that move 10 % and 9.9 % (the second must raise), ``tests/test_iobuf.py`` holds a disable and an enable entry of the committed tt_nom_27 library against a plain ngspice deck with the pull, and ``tests/test_kit_arcs.py`` holds ebufn_4's two disable entries of the committed tt_025C_1v80 library the same way.
    * - 11, length fault on the pad driver
      - Doubling the pad driver's length from 0.5 to 1.0 um moves the PAD capacitance from 8.931 to 8.936 fF.
      - medium

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import hashlib
 import os
 import time
@@ -192,12 +193,15 @@ class Runs:
         return {name: f"{name} from {'+'.join(names)}" for name in names}
 
 
-def cells(*names):
-    return [read_cell(CELLS / name) for name in names]
+def cells(*names, deck=None):
+    """Cells read from their folders, all of one deck class where deck is given."""
+    found = [read_cell(CELLS / name) for name in names]
+    return [dataclasses.replace(cell, deck=deck) for cell in found] if deck else found
 
 
-def grouped(build, wanted, runs, no_cache=False):
-    return by_groups(cells(*wanted), CELLS, TT, arguments(build, no_cache), "cells", runs)
+def grouped(build, wanted, runs, no_cache=False, deck="shared"):
+    return by_groups(cells(*wanted, deck=deck), lambda names: cells(*names, deck=deck), TT, arguments(build, no_cache),
+                     "cells", runs)
 
 
 def test_added_cell_runs_alone(tmp_path):
@@ -226,14 +230,14 @@ def test_missed_group_runs_whole(tmp_path):
 
 def test_deck_classes_run_apart(tmp_path):
     # the two classes run in children, so their groups show in the results and records, not in runs.calls
-    found = grouped(tmp_path, ["zp_inv_1", "zp_iobuf_1"], Runs())
+    found = grouped(tmp_path, ["zp_inv_1", "zp_iobuf_1"], Runs(), deck=None)
     assert found == {"zp_inv_1": "zp_inv_1 from zp_inv_1", "zp_iobuf_1": "zp_iobuf_1 from zp_iobuf_1"}
     store = Path(tmp_path, "cache")
     assert cache.group_record(store, TT.name, "cells", "zp_inv_1") == ["zp_inv_1"]
     assert cache.group_record(store, TT.name, "cells", "zp_iobuf_1") == ["zp_iobuf_1"]
 
     runs = Runs()
-    grouped(tmp_path, ["zp_inv_1", "zp_iobuf_1"], runs)
+    grouped(tmp_path, ["zp_inv_1", "zp_iobuf_1"], runs, deck=None)
     assert runs.calls == [(("zp_inv_1",), True), (("zp_iobuf_1",), True)]
 
 

@@ -299,7 +299,7 @@ class WaveSim:
     def __init__(self):
         self.commands = []
 
-    def run(self, label, commands, saves, complete=False):
+    def run(self, label, commands, saves, complete=False, reltol=None):
         self.commands.append(commands)
         driven = [command for command in commands if "[pwl]" in command and "[ 0 0 1 0 ]" not in command]
         pwl = [float(value) for value in re.search(r"= \[(.*)\]", driven[0])[1].split()]
@@ -616,8 +616,9 @@ def test_a_cells_miss_adds_slews_to_that_cell_alone(monkeypatch, missing):
     moved, kept = (ARC, OTHER) if missing == "zp_inv_1" else (OTHER, ARC)
     assert tables[kept]["slews"] == index
     assert tables[moved]["slews"] == sorted(index + [halfway(index)[0]])
-    # two ladders of 24 loads, then round one at 17 loads, each load position at both edges
-    first = 2 * 2 * delay.LADDER_POINTS + 2 * 17 * len(set(index) | set(halfway(index)))
+    # two ladders, then round one at the grid and the grid cells' centres, each load position at both edges
+    grid = len(index) * delay.LOAD_COUNT + (len(index) - 1) * (delay.LOAD_COUNT - 1)
+    first = 2 * (delay.LADDER_POINTS + delay.FINE_POINTS) + 2 * grid
     assert all(set(loads) == {("Y", "zp_inv_1"), ("Y", "zp_nand2_1")} for slew, loads in bench.runs[:first])
     assert len(bench.runs) > first
     assert all(set(loads) == {(moved.output, moved.cell)} for slew, loads in bench.runs[first:])
@@ -692,3 +693,10 @@ def test_extension_keeps_the_ladder_ratio():
 def test_stays_under_needs_every_transition_under(values, under):
     ladder = {(ARC, 40e-15): {"rise_transition": values[0], "fall_transition": values[1]}}
     assert delay.stays_under(ladder, [ARC], ("Y", "zp_inv_1"), 40e-15, MAX_TRANSITION) == under
+
+
+def test_centre_plan_takes_the_grid_and_each_cells_centre():
+    key = ("Y", "zp_inv_1")
+    plan = delay.centre_plan({"zp_inv_1": [1.0, 3.0, 5.0]}, {key: [10.0, 30.0]}, known={(1.0, key, 30.0)})
+    assert plan == {1.0: {key: [10.0]}, 3.0: {key: [10.0, 30.0]}, 5.0: {key: [10.0, 30.0]},
+                    2.0: {key: [20.0]}, 4.0: {key: [20.0]}}

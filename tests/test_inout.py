@@ -7,7 +7,7 @@ import pytest
 
 from conftest import CELLS
 from zinc_pins import liberty, logic
-from zinc_pins.delay import KINDS, MOVE, START, Arc, DelayBench, DelayError, arcs, bench_key
+from zinc_pins.delay import KINDS, MOVE, THREE_STATE_START, Arc, DelayBench, DelayError, arcs, bench_key
 from zinc_pins.flow import liberty_cell, slowest, timing_groups
 from zinc_pins.liberty import LibertyError, Library, Pin, Table, find_groups, read_library, write_library
 from zinc_pins.netlist import Cell, NetlistError, read_cell
@@ -160,35 +160,48 @@ def test_output_direction_on_an_unmeasured_edge_fails(arc, input_rises, edge):
 
 # measures of one waveform
 
-def leaving(driven, share):
-    """PAD still at its driven rail until 1.2 ns, then a share of the supply away at 2.2 ns."""
-    time = np.array([0.0, START, 1.2e-9, 2.2e-9])
-    start = driven * VDD
-    end = (1 - share) * VDD if driven else share * VDD
+def leaving(driven, share, drop=0.0):
+    """PAD still at its start level until 1 ns past the ramp's start, then a share of the supply away 1 ns later; the
+    start level is the driven rail less drop (V) toward the other."""
+    time = np.array([0.0, THREE_STATE_START, THREE_STATE_START + 1e-9, THREE_STATE_START + 2e-9])
+    start = driven * VDD + (-drop if driven else drop)
+    end = start - share * VDD if driven else start + share * VDD
     return time, np.array([start, start, start, end])
 
 
 @pytest.mark.parametrize("arc, kind", [(DISABLE_HIGH, "cell_fall"), (DISABLE_LOW, "cell_rise")])
-@pytest.mark.parametrize("share, crossing", [(MOVE, 2.2e-9), (2 * MOVE, 1.7e-9), (0.101, 1.2e-9 + 1e-9 / 1.01)])
-def test_disable_delay_to_its_move(arc, kind, share, crossing):
-    time, volts = leaving(dict(arc.side)["A"], share)
-    found = iobuf_bench().measure(arc, time, volts, False, 0.5e-9, "disable")
+@pytest.mark.parametrize("drop", [0.0, 0.3])
+@pytest.mark.parametrize("share, after", [(MOVE, 2e-9), (2 * MOVE, 1.5e-9), (0.101, 1e-9 + 1e-9 / 1.01)])
+def test_disable_delay_to_its_move(arc, kind, drop, share, after):
+    crossing = THREE_STATE_START + after
+    time, volts = leaving(dict(arc.side)["A"], share, drop)
+    found = iobuf_bench().measure(arc, time, volts, False, 0.5e-9, "disable", float(volts[0]))
     assert list(found) == [kind]
     assert found[kind] == pytest.approx(crossing - 0.5e-9, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("arc, kind", [(DISABLE_HIGH, "fall past 1.62 V"), (DISABLE_LOW, "rise past 0.18 V")])
-def test_disable_short_of_its_move_fails(arc, kind):
-    time, volts = leaving(dict(arc.side)["A"], 0.099)
+@pytest.mark.parametrize("arc, kind, drop", [(DISABLE_HIGH, "fall past 1.62 V", 0.0),
+                                             (DISABLE_LOW, "rise past 0.18 V", 0.0),
+                                             (DISABLE_HIGH, "fall past 1.32 V", 0.3),
+                                             (DISABLE_LOW, "rise past 0.48 V", 0.3)])
+def test_disable_short_of_its_move_fails(arc, kind, drop):
+    time, volts = leaving(dict(arc.side)["A"], 0.099, drop)
     with pytest.raises(DelayError, match=f"disable: the output never makes its {kind}"):
-        iobuf_bench().measure(arc, time, volts, False, 0.5e-9, "disable")
+        iobuf_bench().measure(arc, time, volts, False, 0.5e-9, "disable", float(volts[0]))
+
+
+def test_disable_without_its_start_level_fails():
+    time, volts = leaving(1, MOVE)
+    with pytest.raises(DelayError, match="no start level"):
+        iobuf_bench().measure(DISABLE_HIGH, time, volts, False, 0.5e-9, "disable")
 
 
 @pytest.mark.parametrize("arc, input_rises", [(DRIVE, True), (ENABLE_HIGH, True)])
 def test_driving_arc_has_delay_and_transition(arc, input_rises):
-    time = np.array([0.0, START, 1.0e-9, 2.0e-9, 3.0e-9])
+    start = THREE_STATE_START
+    time = np.array([0.0, start, start + 1.0e-9, start + 2.0e-9, start + 3.0e-9])
     volts = np.array([0.0, 0.0, 0.0, VDD, VDD])
-    found = iobuf_bench().measure(arc, time, volts, input_rises, 0.5e-9, "rise")
+    found = iobuf_bench().measure(arc, time, volts, input_rises, start + 0.5e-9, "rise")
     assert sorted(found) == ["cell_rise", "rise_transition"]
     assert found["cell_rise"] == pytest.approx(1.0e-9, rel=1e-9, abs=0)
     assert found["rise_transition"] == pytest.approx(0.6e-9, rel=1e-9, abs=0)
@@ -214,7 +227,7 @@ def edited(tmp_path, old, new, pattern=False):
 def test_iobuf_reads():
     assert IOBUF.pins == ["A", "OE", "PAD"]
     assert IOBUF.inouts == ["PAD"] and IOBUF.outputs == ["PAD", "Y"]
-    assert IOBUF.deck == "pad"
+    assert IOBUF.deck == "zp_iobuf_1"
     assert list(IOBUF.left_out) == ["A-PAD"]
     assert IOBUF.three_state == {"PAD": "!OE"}
 

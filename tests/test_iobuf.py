@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 
 from conftest import CELLS, ROOT, plain_ngspice, run_fresh
@@ -51,7 +52,8 @@ def iobuf_runs(task):
         starts = {}
         for arc, _ in found:
             node = f"v({bench.benches[arc]}_pad)"
-            starts[arc] = float(waves[-1][node][0])
+            # the pull has driven PAD and let go, and the input is about to move
+            starts[arc] = float(np.interp(bench.start, waves[-1]["time"], waves[-1][node]))
         return {"found": found, "starts": starts, "driven": {arc: bench.driven_level(arc) for arc, _ in found}}
 
     bench = pad_points(DirectBench([IOBUF], corner.vdd))
@@ -193,7 +195,9 @@ def entry(table, column):
 
 def plain_deck(enable_load, disable_load, y_load):
     ramp = SLEW / 0.6
-    first = 0.2e-9
+    first = 2.2e-9
+    # the enable pull's drive: 10 kohm over (load + 100 fF) / 0.1 ns
+    pull = 1e4 * (enable_load + 100e-15) / 0.1e-9
     models = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     rising = f"pwl(0 0 {first:.6g} 0 {first + ramp:.6g} 1.8)"
     falling = f"pwl(0 1.8 {first:.6g} 1.8 {first + ramp:.6g} 0)"
@@ -203,18 +207,23 @@ def plain_deck(enable_load, disable_load, y_load):
 .temp 27
 vpwr vpwr 0 dc 1.8
 
-* enable with A high, PAD pulled low
+* enable with A high, PAD pulled low from 0.2 to 1.7 ns
 xen aen oen pen 0 0 vpwr vpwr yen zp_iobuf_1
 vaen aen 0 dc 1.8
 voen oen 0 {rising}
-rpen pen 0 {PULL:g}
+vpen_pull pen_pull 0 pwl(0 0 0.2n 0 0.201n {pull} 1.7n {pull} 1.701n 0)
+bpen_pull pen 0 i = v(pen_pull) * v(pen) / {PULL:g}
 cpen pen 0 {enable_load:.6g}
 
-* disable with A high, PAD pulled low
+* disable with A high, PAD pulled low, its move taken from its level at the operating point
 xdis adis odis pdis 0 0 vpwr vpwr ydis zp_iobuf_1
 vadis adis 0 dc 1.8
 vodis odis 0 {falling}
 rpdis pdis 0 {PULL:g}
+vdis_track dis_track 0 pwl(0 1 {first:.6g} 1 {first + 1e-12:.6g} 0)
+bdis_track dis_hold 0 i = v(dis_track) * (v(dis_hold) - v(pdis))
+cdis_hold dis_hold 0 1e-15
+bdis_move dis_move 0 v = v(pdis) - v(dis_hold)
 cpdis pdis 0 {disable_load:.6g}
 
 * A to PAD, OE high
@@ -232,7 +241,7 @@ cyrx yrx 0 {y_load:.6g}
 
 .tran 1p 12n 0 1p
 .meas tran enable trig v(oen) val=0.9 rise=1 targ v(pen) val=0.9 rise=1
-.meas tran disable trig v(odis) val=0.9 fall=1 targ v(pdis) val={(1 - MOVE) * 1.8:.6g} fall=1
+.meas tran disable trig v(odis) val=0.9 fall=1 targ v(dis_move) val={-MOVE * 1.8:.6g} fall=1
 .meas tran receive trig v(prx) val=0.9 rise=1 targ v(yrx) val=0.9 rise=1
 .meas tran drive trig v(adrv) val=0.9 rise=1 targ v(pdrv) val=0.9 rise=1
 .end

@@ -78,7 +78,9 @@ def test_deck_pulls_to_the_opposite_rail_and_leaves_out_pad(library, bench):
     found = [entry for entry in standin.items(IOBUF, library, bench) if entry.name == "oe_pad_enable_cell_rise_grid"]
     runs = [(found[0], arc) for arc in found[0].sides]
     text = standin.deck(IOBUF, runs, bench, "header.spice", "cells.spice", 1.8, {"PAD": 50e-15})
-    assert "r0_pull n0_pad 0 10000" in text
+    drive = 1e4 * (found[0].load - 50e-15 + 100e-15) / 0.1e-9
+    assert f"vp0_pulled p0_pulled 0 dc 0 pwl(0 0 2e-10 0 2.01e-10 {drive:.6g} 1.7e-09 {drive:.6g} 1.701e-09 0)" in text
+    assert "bp0_pull n0_pad 0 i = v(p0_pulled) * (v(n0_pad) - 0) / 10000" in text
     assert f"c0_load n0_pad 0 {found[0].load - 50e-15:.6g}" in text
     assert ".meas tran d0 trig v(n0_oe) val=0.9 rise=1 targ v(n0_pad) val=0.9 rise=1" in text
 
@@ -87,8 +89,10 @@ def test_disable_measures_its_move(library, bench):
     found = [entry for entry in standin.items(IOBUF, library, bench) if entry.name == "oe_pad_disable_cell_fall_grid"]
     runs = [(found[0], arc) for arc in found[0].sides]
     text = standin.deck(IOBUF, runs, bench, "header.spice", "cells.spice", 1.8, {"PAD": 50e-15})
-    assert "r0_pull n0_pad 0 10000" in text
-    assert ".meas tran d0 trig v(n0_oe) val=0.9 fall=1 targ v(n0_pad) val=1.62 fall=1" in text
+    # the pull is on throughout, and the move is taken from PAD's level at the operating point
+    assert "vp0_pulled p0_pulled 0 dc 0 pwl(0 1 1 1)" in text
+    assert "bn0_move n0_move 0 v = v(n0_pad) - v(n0_hold)" in text
+    assert ".meas tran d0 trig v(n0_oe) val=0.9 fall=1 targ v(n0_move) val=-0.18 fall=1" in text
 
 
 def test_index_under_the_pins_own_capacitance_fails(library, bench):

@@ -272,3 +272,15 @@ def test_when_that_allows_no_side_state_fails():
     arcs_tables = {arc: side_tables(SLOW) for arc in SELECT}
     with pytest.raises(FlowError, match="no side state meets when A0&A1"):
         slowest(arcs_tables, SELECT, "A0&A1")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("high, side", [(2.004, "!B"), (2.005, "B")])
+def test_pin_figures_tie_takes_the_first_side(order, high, side):
+    # B high has the larger charge; within 0.2 % of it B low still gives the Miller parts
+    figures = pin_a_figures({0: (2.0, 0.02), 1: (high, 0.31)}, {0: (1.0, 0.0), 1: (1.0, 0.0)})
+    cell = SimpleNamespace(name="zp_nand2_1", inputs=["A"], pins=["A"])
+    entry = pin_figures(cell, dict(list(figures.items())[::order]))["A"]
+    assert entry["rise_capacitance"] == pytest.approx(high * 1e-15, rel=1e-12, abs=0)
+    assert entry["rise_side"] == side
+    assert entry["miller_rise"] == pytest.approx((0.02 if side == "!B" else 0.31) * 1e-15, rel=1e-12, abs=0)

@@ -7,6 +7,7 @@ from pathlib import Path
 from . import cache, corners, grids, liberty, ngspice
 from .direct import DirectBench, figures as direct_figures
 from .flow import by_groups, group_deck, pin_figures, read_tables, summed, used_devices
+from .kitcells import read_kit_cells
 from .netlist import read_cells
 from .summation import OpBench
 
@@ -178,9 +179,9 @@ def markdown(rows, corner, command, built):
 
 def check_direct(folder, args):
     folder = Path(folder)
-    libraries = [folder] if folder.is_file() else sorted(folder.glob("zinc_pins__*.lib"))
+    libraries = [folder] if folder.is_file() else sorted(folder.glob("zinc_pins__*.lib")) + sorted(folder.glob("kit_cells__*.lib"))
     if not libraries:
-        raise CheckError(f"{folder}: no zinc_pins__*.lib")
+        raise CheckError(f"{folder}: no zinc_pins__*.lib or kit_cells__*.lib")
     names = args.cells.split(",") if args.cells else None
     failed, sections = False, []
     for path in libraries:
@@ -192,8 +193,8 @@ def check_direct(folder, args):
         wanted = names or in_library
         if not wanted:
             raise CheckError(f"{path}: no cell")
-        cells = read_cells(args.cell_folder, wanted)
-        rows = ngspice.isolated(direct_rows, cells, corner, library, args)
+        reader = library_reader(path, args)
+        rows = ngspice.isolated(direct_rows, reader(wanted), corner, library, args, reader)
         for line in report(rows, corner):
             print(line)
         command = f"zinc-pins check {folder} --against direct" + (f" --cells {args.cells}" if args.cells else "")
@@ -211,7 +212,14 @@ def check_direct(folder, args):
     return 1 if failed else 0
 
 
-def direct_rows(cells, corner, library, args):
+def library_reader(path, args):
+    """Cells by name: a kit_cells library's from the kit, others' from the cells folder."""
+    if Path(path).name.startswith("kit_cells__"):
+        return lambda names: read_kit_cells(names, args.pdk)
+    return lambda names: read_cells(args.cell_folder, names)
+
+
+def direct_rows(cells, corner, library, args, reader):
     """Summed and direct figures of the cells at one corner."""
     used_devices(cells)
     tables = read_tables(corner, args)
@@ -227,7 +235,7 @@ def direct_rows(cells, corner, library, args):
                             "direct": {point: value for point, value in results.items() if point.cell == cell.name}}
                 for cell in group}
 
-    found = by_groups(cells, args.cell_folder, corner, args, "direct", run)
+    found = by_groups(cells, reader, corner, args, "direct", run)
     summed_figures = {point: value for cell in cells for point, value in found[cell.name]["summed"].items()}
     direct_results = {point: value for cell in cells for point, value in found[cell.name]["direct"].items()}
     return compare(cells, library, summed_figures, direct_results)

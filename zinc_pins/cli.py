@@ -62,7 +62,9 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     cells = commands.add_parser("cells", help="characterise cells and write Liberty")
-    cells.add_argument("folder", help="cells folder, one subfolder a cell")
+    cells.add_argument("folder", nargs="?", help="cells folder, one subfolder a cell")
+    cells.add_argument("--kit-cells", help="comma-separated cells of the kit's library, read from the kit in place "
+                                          "of a folder")
     corner_options(cells)
     cells.add_argument("-o", "--output", default="lib", help="Liberty folder")
     common(cells)
@@ -84,8 +86,8 @@ def main(argv=None):
     common(devices)
 
     check = commands.add_parser("check", help="check written libraries")
-    check.add_argument("folder", help="a library, or a folder of zinc_pins__*.lib")
-    check.add_argument("--against", required=True, choices=["direct"])
+    check.add_argument("folder", help="a library, or a folder of zinc_pins__*.lib and kit_cells__*.lib")
+    check.add_argument("--against", required=True, choices=["direct", "kit"])
     check.add_argument("--cell-folder", default="cells")
     check.add_argument("--report", help="also write the worst-point table to this Markdown file")
     common(check)
@@ -111,12 +113,14 @@ def main(argv=None):
         elif args.command == "cells":
             from .flow import build_library
             chosen = chosen_corners(args)
-            names = args.cells.split(",") if args.cells else None
-            each_corner(build_library, chosen, read_cells(args.folder, names), Path(args.output), args)
+            each_corner(build_library, chosen, cells_to_build(args), Path(args.output), args)
             status = 0
         elif args.command == "arcs-bench":
             from .standin import main as stand_in_main
             status = stand_in_main(args.cell, args.lib_folder, args.cell_folder)
+        elif args.against == "kit":
+            from .kitcheck import check_kit
+            status = check_kit(Path(args.folder), args)
         else:
             from .check import check_direct
             status = check_direct(Path(args.folder), args)
@@ -132,6 +136,17 @@ def main(argv=None):
     loads = ", ".join(f"{key} {count}" for key, count in sorted(ngspice.LOADS.items())) or "none"
     progress(f"model loads: {loads}; {time.time() - started:.0f} s")
     return status
+
+
+def cells_to_build(args):
+    if bool(args.folder) == bool(args.kit_cells):
+        raise NetlistError("name a cells folder or --kit-cells, not both or neither")
+    if args.kit_cells:
+        from .kitcells import read_kit_cells
+        if args.cells:
+            raise NetlistError("--kit-cells names its cells, so it takes no --cells")
+        return read_kit_cells([name for name in args.kit_cells.split(",") if name], args.pdk)
+    return read_cells(args.folder, args.cells.split(",") if args.cells else None)
 
 
 def devices_command(args):

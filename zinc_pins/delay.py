@@ -11,15 +11,26 @@ from .summation import hold_lines, port_node
 
 LOAD_COUNT = 9
 LIGHTEST = 0.5e-15
-LADDER_POINTS = 24
+LADDER_POINTS, FINE_POINTS = 12, 12
 LADDER = np.geomspace(1e-15, 600e-15, LADDER_POINTS)
-EXTENSIONS, EXTENSION_POINTS = 4, 4   # a ladder that ends under max_transition goes on, four points at a time
+EXTENSIONS, EXTENSION_POINTS = 8, 2   # a ladder that ends under max_transition goes on, two points at a time
 START = 0.2e-9
+# A cell with a three-state output starts its ramps later: an enable arc's pull drives the output to the opposite
+# rail from PULL_ON to PULL_OFF, after an operating point without it, and lets go before the input moves.
+PULL_ON, PULL_OFF, THREE_STATE_START = 0.2e-9, 1.7e-9, 2.2e-9
+# While it drives, the pull is strong enough to charge the load and up to PULL_OWN of the cell's own with a time
+# constant of PULL_TAU at most.
+PULL_OWN, PULL_TAU = 100e-15, 0.1e-9
 STILL, LOADED = "0 0 1 0", 1e-15    # a bench's pin source and load as loaded
 PULL = 10e3                          # ohm, to the opposite rail beside a three-state output's load
-MOVE = 0.1                           # a disable arc ends at this share of the supply away from the driven rail
+PULL_EDGE = 1e-12                    # the pull's switching time
+MOVE = 0.1                           # a disable arc ends at this share of the supply away from its start level
 THREE_STATE = ("three_state_enable", "three_state_disable")
 ERROR_PCT, ERROR_S = 4.0, 1.6e-12     # inside the sign-off's 5 % or 2 ps between points
+# Delay transients run at reltol 1e-3 with a 20 ps step cap. On zp_inv_1, zp_nand2_1 and zp_tgmux2_1 at tt_nom_27
+# (12 slew and load points, both edges) that took half the time of reltol 1e-4 with the step capped at a tenth of
+# the ramp, and moved no delay or slew by more than 1.1 % or 0.25 ps.
+RELTOL, MAX_STEP = 1e-3, 20e-12
 ROUNDS = 3
 
 
@@ -89,6 +100,29 @@ def bench_key(arc):
     return (arc.cell, arc.pin, arc.output, arc.side) if arc.timing_type in THREE_STATE else arc
 
 
+def pull_lines(name, output, rail, wave):
+    """A switched pull from the output to a rail node, on while its control source, given its pwl wave, is at 1.
+
+    For an enable arc the pull drives the disabled output to the opposite rail for a while after the operating
+    point and lets go before the input edge, so a weak driver is not loaded while it enables. A disable arc has it
+    throughout.
+    """
+    target = "0" if rail == "0" else f"v({rail})"
+    return [f"v{name}_pulled {name}_pulled 0 dc 0 pwl({wave})",
+            f"b{name}_pull {output} 0 i = v({name}_pulled) * (v({output}) - {target}) / {PULL:g}"]
+
+
+def pull_wave(timing_type, load=0.0):
+    """The pull's control for an arc of this timing type at a load (F)."""
+    if timing_type == "three_state_enable":
+        drive = max(1.0, PULL * (load + PULL_OWN) / PULL_TAU)
+        return (f"0 0 {PULL_ON:.6g} 0 {PULL_ON + PULL_EDGE:.6g} {drive:.6g} {PULL_OFF:.6g} {drive:.6g} "
+                f"{PULL_OFF + PULL_EDGE:.6g} 0")
+    if timing_type == "three_state_disable":
+        return "0 1 1 1"
+    return "0 0 1 0"
+
+
 def slew_index(kit_slews):
     """The kit's index (s) with its three widest intervals split, since delay bends most at slow inputs."""
     kit = [float(value) for value in kit_slews]
@@ -115,6 +149,7 @@ class DelayBench:
     def __init__(self, cells, vdd, thresholds, kit_slews):
         self.vdd, self.thresholds, self.kit_slews = vdd, thresholds, list(kit_slews)
         self.cells = {cell.name: cell for cell in cells}
+        self.start = THREE_STATE_START if any(cell.three_state for cell in cells) else START
         self.arcs = [arc for cell in cells for arc in arcs(cell)]
         # an enable arc and the disable arc of the same side state share a bench: the same pull and load, the
         # enabling edge measuring one and the other edge the other
@@ -144,7 +179,7 @@ class DelayBench:
             sources.append(f"v{bench}_{arc.pin.lower()} {port_node(bench, arc.pin)} 0 dc 0 pwl({STILL})")
             if arc.timing_type in THREE_STATE:
                 opposite = "0" if self.driven_level(arc) else "vpwr"
-                sources.append(f"r{bench}_pull {port_node(bench, arc.output)} {opposite} {PULL:g}")
+                sources += pull_lines(bench, port_node(bench, arc.output), opposite, pull_wave(None))
             if self.hosts[arc.cell] == bench:
                 sources += hold_lines(bench, cell)
             out.append(fill("delay_bench.sp", bench=bench, cell=cell.name, sources="\n".join(sources),
@@ -189,17 +224,21 @@ class DelayBench:
             raise DelayError(f"{arc.cell} {arc.pin}->{arc.output} when {arc.when}: the output does not follow the pin")
         return (high > low) == input_rises
 
-    def arc_levels(self, arc, kind):
-        """The levels the output crosses in order: the three thresholds, or for a disable arc its 10 % move."""
+    def arc_levels(self, arc, kind, start=None):
+        """The levels the output crosses in order: the three thresholds, or for a disable arc its 10 % move from the
+        level it starts at (V)."""
         if arc.timing_type == "three_state_disable":
-            return (MOVE * self.vdd,) if kind == "rise" else ((1 - MOVE) * self.vdd,)
+            if start is None:
+                raise DelayError(f"{arc.cell} {arc.pin}->{arc.output} three_state_disable: no start level")
+            # to 0.1 mV, so that ngspice lists the stop with the digits given
+            return (round(start + MOVE * self.vdd, 4),) if kind == "rise" else (round(start - MOVE * self.vdd, 4),)
         return self.levels(kind)
 
-    def measure(self, arc, time, volts, input_rises, half, label):
+    def measure(self, arc, time, volts, input_rises, half, label, start=None):
         """{cell_kind: s, kind_transition: s} of one output waveform; a disable arc has its delay alone."""
         rises = self.output_rises(arc, input_rises)
         kind = "rise" if rises else "fall"
-        found = edge_times(time, volts, self.arc_levels(arc, kind), rises, START, label, kind)
+        found = edge_times(time, volts, self.arc_levels(arc, kind, start), rises, self.start, label, kind)
         if arc.timing_type == "three_state_disable":
             return {f"cell_{kind}": found[0] - half}
         first, middle, last = found
@@ -224,47 +263,69 @@ class DelayBench:
         ramp = ramp_of(slew, self.thresholds)
         step = step_of(ramp)
         start, finish = (0, self.vdd) if input_rises else (self.vdd, 0)
-        wave = f"0 {start:.6g} {START:.6g} {start:.6g} {START + ramp:.6g} {finish:.6g}"
+        wave = f"0 {start:.6g} {self.start:.6g} {start:.6g} {self.start + ramp:.6g} {finish:.6g}"
         measured = [(arc, loads[(arc.output, arc.cell)]) for arc in self.arcs
                     if (arc.output, arc.cell) in loads and self.measures(arc, input_rises)]
         if not measured:
             raise DelayError("a delay transient with no load")
 
         # every bench is set, so the run does not depend on what ran before it in the same process
-        commands, conditions = [], []
+        commands, driven = [], {}
         for bench, first in self.first_arcs().items():
             arc = next((arc for arc, name in self.benches.items() if name == bench and self.measures(arc, input_rises)),
                        None)
             load = loads.get((arc.output, arc.cell)) if arc else None
             commands.append(f"alter @v{bench}_{first.pin.lower()}[pwl] = [ {wave if load else STILL} ]")
             commands.append(f"alter c{bench}_load = {load or LOADED:.6g}")
+            if first.timing_type in THREE_STATE:
+                pulled = pull_wave(arc.timing_type, load) if load else pull_wave(None)
+                commands.append(f"alter @v{bench}_pulled[pwl] = [ {pulled} ]")
             if load:
-                rises = self.output_rises(arc, input_rises)
-                last = self.arc_levels(arc, "rise" if rises else "fall")[-1]
-                conditions.append(f"when v({port_node(bench, arc.output)}) {'>' if rises else '<'} {last:.9g}")
+                driven[bench] = arc
+        starts = self.start_levels(sim, commands, [arc for arc, _ in measured], slew, input_rises)
+        conditions = []
+        for bench, arc in driven.items():
+            rises = self.output_rises(arc, input_rises)
+            last = self.arc_levels(arc, "rise" if rises else "fall", starts.get(arc))[-1]
+            conditions.append(f"when v({port_node(bench, arc.output)}) {'>' if rises else '<'} {last:.9g}")
         commands.append("stop " + " ".join(conditions))
-        commands.append(f"tran {step:.6g} {START + ramp + settle:.6g} 0 {step:.6g}")
+        commands.append(f"tran {step:.6g} {self.start + ramp + settle:.6g} 0 {MAX_STEP:.6g}")
         saves = ["time"] + list(dict.fromkeys(f"v({port_node(self.benches[arc], arc.output)})" for arc, _ in measured))
         edge = "rising" if input_rises else "falling"
         found = sim.run(f"delay transient slew {slew * 1e12:.4g} ps, {edge} input, "
                         f"{', '.join(f'{load * 1e15:.4g} fF' for load in sorted(set(loads.values())))}",
-                        commands, saves, complete=True)
+                        commands, saves, complete=True, reltol=RELTOL)
         time = found["time"]
         outputs = {arc: found[f"v({port_node(self.benches[arc], arc.output)})"] for arc, _ in measured}
-        half = START + ramp / 2
+        half = self.start + ramp / 2
         out = {}
         for arc, load in measured:
             label = f"{arc.cell} {arc.pin}->{arc.output} ({self.benches[arc]}, {load * 1e15:.4g} fF)"
-            out[(arc, load)] = self.measure(arc, time, outputs[arc], input_rises, half, label)
-        self.stopped(time, outputs, input_rises)
+            out[(arc, load)] = self.measure(arc, time, outputs[arc], input_rises, half, label, starts.get(arc))
+        self.stopped(time, outputs, input_rises, starts)
         return out
 
-    def stopped(self, time, outputs, input_rises):
+    def start_levels(self, sim, commands, arcs, slew, input_rises):
+        """{arc: V} of each disable arc's output at the operating point that its transient starts from.
+
+        A transient of one step gives it, because `op` would take each source's dc value, not its wave's at 0.
+        """
+        disables = [arc for arc in arcs if arc.timing_type == "three_state_disable"]
+        if not disables:
+            return {}
+        nodes = {arc: f"v({port_node(self.benches[arc], arc.output)})" for arc in disables}
+        found = sim.run(f"delay start levels slew {slew * 1e12:.4g} ps, {'rising' if input_rises else 'falling'} input",
+                        commands + ["tran 1p 1p 0 1p"], list(dict.fromkeys(nodes.values())), complete=True,
+                        reltol=RELTOL)
+        return {arc: float(found[node][0]) for arc, node in nodes.items()}
+
+    def stopped(self, time, outputs, input_rises, starts=None):
         """The run must end where the stop first holds: not after it, and not before it."""
+        starts = starts or {}
         past = np.ones(len(time), dtype=bool)
         for arc, volts in outputs.items():
             rises = self.output_rises(arc, input_rises)
-            last = self.arc_levels(arc, "rise" if rises else "fall")[-1]
+            last = self.arc_levels(arc, "rise" if rises else "fall", starts.get(arc))[-1]
             past &= (volts > last) if rises else (volts < last)
         if not len(time) or not past[-1]:
             end = time[-1] * 1e9 if len(time) else 0.0
@@ -356,14 +417,23 @@ def length(slew, position):
 def simulate(sim, bench, run, slews, loads, settle, known=frozenset()):
     """{(slew, arc, load): measures} at the slews of each cell ({cell: [s]}) and the loads of each output.
 
-    One transient a slew, input edge and load position carries every output that has a load at that position.
     Points in known, as (slew, (output, cell), load), are not simulated again.
     """
+    plan = {}
+    for slew in {slew for values in slews.values() for slew in values}:
+        plan[slew] = {key: [load for load in values if (slew, key, load) not in known]
+                      for key, values in loads.items() if slew in slews.get(key[1], ())}
+    return simulate_plan(sim, bench, run, plan, settle)
+
+
+def simulate_plan(sim, bench, run, plan, settle):
+    """{(slew, arc, load): measures} at the loads of each output at each slew ({slew: {(output, cell): [F]}}).
+
+    One transient a slew, input edge and load position carries every output that has a load at that position.
+    """
     tasks = []
-    for slew in sorted({slew for values in slews.values() for slew in values}):
-        lists = {key: [load for load in values if (slew, key, load) not in known]
-                 for key, values in loads.items() if slew in slews.get(key[1], ())}
-        lists = {key: values for key, values in lists.items() if values}
+    for slew in sorted(plan):
+        lists = {key: values for key, values in plan[slew].items() if values}
         for position in range(max((len(values) for values in lists.values()), default=0)):
             part = {key: values[position] for key, values in lists.items() if position < len(values)}
             tasks += [(slew, input_rises, part, position) for input_rises in (True, False)]
@@ -406,23 +476,23 @@ def characterise(sim, bench, max_transition, map_function=None):
             coarse[key] += extra[key]
     brackets = crossing_loads(bench.arcs, ladder, coarse, max_transition)
     fine = {key: [float(value) for value in np.linspace(min(low for low, _, _, _ in found), max(high for _, high, _, _ in found),
-                                                        LADDER_POINTS)]
+                                                        FINE_POINTS)]
             for key, found in brackets.items()}
     ladder = at_slew(simulate(sim, bench, run, slowest, fine, 40e-9), index[-1])
     brackets = crossing_loads(bench.arcs, ladder, fine, max_transition)
     limits = least_loads(brackets, max_transition)
 
-    # tables, checked at every halfway point
+    # tables, checked at the centre of every grid cell
     loads = {key: [float(value) for value in np.geomspace(LIGHTEST, limits[key], LOAD_COUNT)] for key in keys}
     slews = {cell: list(index) for cell in cells}
     results, remaining, missing = {}, list(cells), {}
     for round_ in range(ROUNDS):
-        grid = {key: sorted(set(values) | set(halfway(values))) for key, values in loads.items() if key[1] in remaining}
-        wanted = {cell: sorted(set(slews[cell]) | set(halfway(slews[cell]))) for cell in remaining}
-        progress(f"delay round {round_ + 1} at {sim.corner.name}: {', '.join(remaining)}, "
-                 f"up to {max(len(values) for values in wanted.values())} slews and {max(len(values) for values in grid.values())} loads")
         known = {(slew, (arc.output, arc.cell), load) for slew, arc, load in results}
-        found = simulate(sim, bench, run, wanted, grid, 8e-9, known)
+        plan = centre_plan({cell: slews[cell] for cell in remaining},
+                           {key: values for key, values in loads.items() if key[1] in remaining}, known)
+        progress(f"delay round {round_ + 1} at {sim.corner.name}: {', '.join(remaining)}, "
+                 f"{sum(len(values) for part in plan.values() for values in part.values())} points")
+        found = simulate_plan(sim, bench, run, plan, 8e-9)
         missed = []
         for cell in remaining:
             arcs = [arc for arc in bench.arcs if arc.cell == cell]
@@ -455,6 +525,19 @@ def characterise(sim, bench, max_transition, map_function=None):
     return tables, limits
 
 
+def centre_plan(slews, loads, known=frozenset()):
+    """{slew: {(output, cell): [F]}}: every grid point of each output's table and the centre of every grid cell,
+    less the known points."""
+    plan = {}
+    for key, index in loads.items():
+        grid = slews[key[1]]
+        for slew_list, load_list in ((grid, index), (halfway(grid), halfway(index))):
+            for slew in slew_list:
+                wanted = [load for load in load_list if (slew, key, load) not in known]
+                plan.setdefault(slew, {})[key] = wanted
+    return plan
+
+
 def least_loads(brackets, max_transition):
     """Per output, the least load at which any arc's transition reaches max_transition, linear within its bracket."""
     return {key: min(float(np.interp(max_transition, [slow_low, slow_high], [low, high]))
@@ -479,7 +562,8 @@ def measured_kinds(results, arc, slew, load):
 
 
 def refine(results, slews, loads, arcs):
-    """Axis points to add where a halfway point misses the simulation: (key, axis, value)."""
+    """Axis points to add where a grid cell's centre misses the simulation, both of its halfway points:
+    (key, axis, value)."""
     misses = []
     for arc in arcs:
         key = (arc.output, arc.cell)
@@ -488,13 +572,6 @@ def refine(results, slews, loads, arcs):
             for i in range(len(slews) - 1):
                 for j in range(len(index) - 1):
                     slew, load = halfway(slews[i:i + 2])[0], halfway(index[j:j + 2])[0]
-                    along_slew = misses_at(results, slews, index, arc, kind, slew, index[j]) or \
-                        misses_at(results, slews, index, arc, kind, slew, index[j + 1])
-                    along_load = misses_at(results, slews, index, arc, kind, slews[i], load) or \
-                        misses_at(results, slews, index, arc, kind, slews[i + 1], load)
-                    centre = misses_at(results, slews, index, arc, kind, slew, load)
-                    if along_slew or (centre and not along_load):
-                        misses.append((key, "slew", slew))
-                    if along_load or (centre and not along_slew):
-                        misses.append((key, "load", load))
+                    if misses_at(results, slews, index, arc, kind, slew, load):
+                        misses += [(key, "slew", slew), (key, "load", load)]
     return list(dict.fromkeys(misses))

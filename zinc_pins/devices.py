@@ -78,6 +78,7 @@ class TableBench:
                  f"{len(self.members)} geometries, {len(volts)} source steps")
         results = sim.map(sweep_at, list(volts))
         junction = self.junctions(sim, volts)
+        bare_junction = self.junctions(sim, volts, bare=True)
         overlap = self.overlaps(sim, volts)
         grid_g, grid_d, grid_s = np.meshgrid(volts, volts, volts, indexing="ij")
 
@@ -85,7 +86,7 @@ class TableBench:
         for device in self.devices:
             geometry = grids.GEOMETRY[device]
             shape = (len(geometry["w"]), len(geometry["l"]), len(volts), len(volts), len(volts))
-            charge, vth = np.zeros(shape + (3,)), np.zeros(shape)
+            charge, vth, bare = np.zeros(shape + (3,)), np.zeros(shape), np.zeros(shape + (3,))
             for device_name, w, l, index in self.members:
                 if device_name != device:
                     continue
@@ -96,17 +97,19 @@ class TableBench:
                     for q, what in enumerate(("qg", "qd", "qs")):
                         charge[at + (slice(None), slice(None), k, q)] = sign * found[self.probe(device, index, what)]
                     vth[at + (slice(None), slice(None), k)] = found[self.probe(device, index, "vth")]
-                drain, source = junction[(device, index)]
-                charge[at + (Ellipsis, 1)] += drain[None, :, None]
-                charge[at + (Ellipsis, 2)] += source[None, None, :]
                 # overlap charge is left out of the reported charges, so it is added from its own runs
                 on_drain = overlap[(device, index)](grid_g - grid_d)
                 on_source = overlap[(device, index)](grid_g - grid_s)
                 charge[at + (Ellipsis, 0)] += on_drain + on_source
                 charge[at + (Ellipsis, 1)] -= on_drain
                 charge[at + (Ellipsis, 2)] -= on_source
+                bare[at] = charge[at]
+                for table, junctions in ((charge, junction), (bare, bare_junction)):
+                    drain, source = junctions[(device, index)]
+                    table[at + (Ellipsis, 1)] += drain[None, :, None]
+                    table[at + (Ellipsis, 2)] += source[None, None, :]
             tables[device] = DeviceTable(device, sim.corner.name, volts, volts, volts, np.array(geometry["w"], float),
-                                         np.array(geometry["l"], float), charge, list(model_bins(device)), vth)
+                                         np.array(geometry["l"], float), charge, list(model_bins(device)), vth, bare)
         return tables
 
     def overlaps(self, sim, volts):
@@ -152,18 +155,25 @@ class TableBench:
             out[member] = (lambda x, vgd=vgd, charge=charge: np.interp(x, vgd, charge))
         return out
 
-    def junctions(self, sim, volts):
-        """Drain and source junction charge at each grid voltage, integrated from capbd and capbs on a fine sweep."""
+    def junctions(self, sim, volts, bare=False):
+        """Drain and source junction charge at each grid voltage, integrated from capbd and capbs on a fine sweep.
+
+        bare clears every device's ad, as, pd and ps for the run, as in a netlist that gives none.
+        """
         fine = np.round(np.linspace(volts[0], volts[-1], 8 * (len(volts) - 1) + 1), 9)
         step = fine[1] - fine[0]
         sweep = f"{fine[0]:.6g} {fine[-1] + step / 4:.6g} {step:.9g}"
         terminals = (("d", "vtab_d", "capbd"), ("s", "vtab_s", "capbs"))
 
+        cleared = [f"alter {self.probe(device, index, size)} = 0" for device, w, l, index in self.members
+                   for size in ("ad", "as", "pd", "ps")] if bare else []
+
         def run(terminal):
             name, source, cap = terminal
             other = "vtab_s" if name == "d" else "vtab_d"
-            return sim.run("junction sweep", [f"alter {other} dc = {volts[0]:.9g}", "alter vtab_g dc = 0",
-                                              f"dc {source} {sweep}"], self.saves((cap,)))
+            return sim.run("bare junction sweep" if bare else "junction sweep",
+                           cleared + [f"alter {other} dc = {volts[0]:.9g}", "alter vtab_g dc = 0",
+                                      f"dc {source} {sweep}"], self.saves((cap,)))
 
         out = {}
         for (terminal, source, cap), found in zip(terminals, sim.map(run, terminals)):

@@ -13,8 +13,8 @@ RAMP_STEPS = 32         # operating points along the measured edge
 
 
 def source_pins(cell, point):
-    """The pins the bench drives, in the cell's order: every input and the sourced inouts."""
-    return [pin for pin in cell.pins if pin in point.levels("C")]
+    """The pins the bench drives, in the cell's order: every input and the sourced buses."""
+    return [pin for pin in cell.inputs + cell.buses if pin in point.levels("C")]
 
 
 class DirectBench:

@@ -1,6 +1,7 @@
 """The cells command: tables, summation, delays and Liberty at one corner."""
 
 import json
+import math
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,12 @@ from .devices import TableBench, save_tables
 from .netlist import NetlistError, read_cells
 from .simulator import CacheMiss, Simulator, progress
 from .summation import EDGES, OpBench, Summation, points
+
+
+# Side states whose switching charge lies this share under the largest tie with it, and the first of them in
+# side-state order gives the Miller parts: a21oi_2's B1 falls with the same charge at three side states to 0.03 %
+# in the direct runs, and their Miller parts differ by 0.1 fF.
+TIE = 0.002
 
 
 class FlowError(RuntimeError):
@@ -53,8 +60,8 @@ def read_tables(corner, args):
     return tables
 
 
-def by_groups(cells, folder, corner, args, kind, run):
-    """{cell name: result} of run(group, replay) over the cells.
+def by_groups(cells, reader, corner, args, kind, run):
+    """{cell name: result} of run(group, replay) over the cells; reader(names) reads cells by name.
 
     Each cell's record names the group it was last simulated in, and that group is replayed from the cache alone.
     The cells left are simulated as one group a deck class: the group they all share when its replay missed, so that
@@ -75,7 +82,7 @@ def by_groups(cells, folder, corner, args, kind, run):
             continue
         tried.add(tuple(names))
         try:
-            found = run(read_cells(folder, names), True)
+            found = run(reader(names), True)
         except (CacheMiss, NetlistError):
             dropped.add(tuple(names))
             continue
@@ -91,7 +98,7 @@ def by_groups(cells, folder, corner, args, kind, run):
         group = part
         if len(shared) == 1 and next(iter(shared)) in dropped:
             try:
-                group = read_cells(folder, list(next(iter(shared))))
+                group = reader(list(next(iter(shared))))
             except NetlistError:
                 group = part
         groups.append((deck, part, group))
@@ -127,11 +134,20 @@ def pin_figures(cell, figures):
     for pin in cell.pins:
         entry = {}
         for edge in EDGES:
-            candidates = [(point, value) for point, value in figures.items() if point.pin == pin and point.edge == edge]
+            candidates = sorted(((point, value) for point, value in figures.items()
+                                 if point.pin == pin and point.edge == edge), key=lambda item: item[0].side)
             if not candidates:
                 raise FlowError(f"{cell.name} {pin}: no {edge} point")
-            point, value = max(candidates, key=lambda item: item[1]["switching"] / item[1]["swing"])
-            entry[f"{edge}_capacitance"] = value["switching"] / value["swing"]
+            ratios = [value["switching"] / value["swing"] for _, value in candidates]
+            if all(math.isfinite(ratio) for ratio in ratios):
+                largest = max(ratios)
+                chosen = next(k for k, ratio in enumerate(ratios) if ratio >= largest - TIE * abs(largest))
+            else:
+                # a figure that is not finite is passed on, so that a check of it misses
+                chosen = next(k for k, ratio in enumerate(ratios) if not math.isfinite(ratio))
+                largest = ratios[chosen]
+            point, value = candidates[chosen]
+            entry[f"{edge}_capacitance"] = largest
             entry[f"miller_{edge}"] = value["miller"] / value["swing"]
             entry[f"{edge}_side"] = point.side_text
         entry["capacitance"] = max(entry["rise_capacitance"], entry["fall_capacitance"])
@@ -172,10 +188,15 @@ def timing_groups(arcs_tables, arc_list):
 
 
 def three_state_note(cell):
-    return (f"{cell.name}: three_state_disable runs from the enable pin's threshold crossing to a "
-            f"{delay.MOVE * 100:g} % move of the output, with a {delay.PULL / 1e3:g} kohm pull to the opposite rail "
-            "beside the load; three_state_enable starts at the opposite rail with the same pull. Tables of an inout "
-            "output are indexed by total net capacitance, the added load plus the pin's own capacitance.")
+    text = (f"{cell.name}: three_state_enable starts with the output at the opposite rail, where a pull beside the "
+            "load drives it after an operating point without the pull and lets go before the input edge; "
+            f"three_state_disable runs from the enable pin's threshold crossing to a {delay.MOVE * 100:g} % move of "
+            f"the output from its level at the operating point, under a {delay.PULL / 1e3:g} kohm pull to the "
+            "opposite rail throughout.")
+    if cell.inouts:
+        text += (" Tables of an inout output are indexed by total net capacitance, the added load plus the pin's own "
+                 "capacitance.")
+    return text
 
 
 def liberty_cell(cell, figures, arcs_tables, limits, arc_list):
@@ -226,7 +247,7 @@ def group_deck(group, benches, corner, args, replay, name):
         sim.add(text, name)
     # netlists go in whole, so the cache key follows their text
     for cell in group:
-        sim.add(cell.spice.read_text(), name)
+        sim.add(cell.netlist_text(), name)
     if not replay:
         sim.load()
     return sim
@@ -246,6 +267,14 @@ def characterise(group, corner, args, tables, header, kit_slews, replay):
             for cell in group}
 
 
+def cell_reader(args):
+    """Cells by name from the kit with --kit-cells, else from the cells folder."""
+    if getattr(args, "kit_cells", None):
+        from .kitcells import read_kit_cells
+        return lambda names: read_kit_cells(names, args.pdk)
+    return lambda names: read_cells(args.folder, names)
+
+
 def build_library(corner, cells, output, args):
     kit_file = liberty.nearest_kit_file(corner.process, corner.vdd, corner.temp, args.pdk)
     header = liberty.read_header(kit_file)
@@ -257,7 +286,7 @@ def build_library(corner, cells, output, args):
         used_devices(group)
         return characterise(group, corner, args, tables, header, kit_slews, replay)
 
-    found = by_groups(cells, args.folder, corner, args, "cells", run)
+    found = by_groups(cells, cell_reader(args), corner, args, "cells", run)
 
     written, report = [], {}
     for cell in cells:
@@ -268,12 +297,14 @@ def build_library(corner, cells, output, args):
 
     conditions = liberty.conditions_name(corner.process, corner.vdd, corner.temp)
     output.mkdir(parents=True, exist_ok=True)
-    path = output / f"zinc_pins__{conditions}.lib"
-    command = (f"zinc-pins cells {args.folder} --corner {corner.process} --vdd {corner.level or corner.vdd} "
+    prefix = "kit_cells" if getattr(args, "kit_cells", None) else "zinc_pins"
+    path = output / f"{prefix}__{conditions}.lib"
+    source = f"--kit-cells {args.kit_cells}" if prefix == "kit_cells" else args.folder
+    command = (f"zinc-pins cells {source} --corner {corner.process} --vdd {corner.level or f'{corner.vdd:.2f}'} "
                f"--temp {corner.temp:g}")
     comments = [f"generated by {command}; do not edit",
                 "pin capacitance by summing device table charges; NLDM tables from ngspice transients"]
-    library = liberty.Library("zinc_pins__" + conditions, corner.process, corner.vdd, corner.temp, header, written, comments)
+    library = liberty.Library(f"{prefix}__{conditions}", corner.process, corner.vdd, corner.temp, header, written, comments)
     liberty.write_library(library, path)
     reports = Path(args.build, "reports")
     reports.mkdir(parents=True, exist_ok=True)

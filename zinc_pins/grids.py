@@ -17,9 +17,10 @@ GEOMETRY = {
     "pfet_g5v0d10v5": {"w": [40.0, 80.0], "l": [0.50, 1.0]},
 }
 
-# a table spans two steps past each rail, so coupled nodes stay inside
+# a table spans three steps past each rail, so coupled nodes stay inside: a floating pFET stack node of the
+# kit's mux2i_1 and ebufn_4 is pushed to 2.12 V at tt_nom_25 by the gate it couples to
 BIAS_STEPS = 12
-BIAS_MARGIN_STEPS = 2
+BIAS_MARGIN_STEPS = 3
 
 
 def diffusion(w, extent=DIFFUSION_UM):

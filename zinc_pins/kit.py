@@ -45,6 +45,10 @@ def cell_spice(pdk="sky130A"):
     return _existing(kit_root(pdk) / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice")
 
 
+def cell_lef(pdk="sky130A"):
+    return _existing(kit_root(pdk) / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef")
+
+
 def liberty_files(pdk="sky130A"):
     folder = kit_root(pdk) / "libs.ref" / LIBRARY / "lib"
     files = sorted(folder.glob("*.lib"))

@@ -97,9 +97,10 @@ def driven(cell, levels):
 def pin_sides(cell, pin):
     """Side states of a pin with a capacitance, as {pin: level} of every other source.
 
-    Every other input takes both levels. An inout that is disabled before and after the pin's edge is a source at
-    either level; one enabled throughout is an output; one whose enable changes with the pin is held by its source
-    at its level where enabled, so it does not move. An inout pin is measured only where it is disabled.
+    Every other input takes both levels. A bus (an inout or a three-state output) that is disabled before and after
+    the pin's edge is a source at either level; one enabled throughout is an output; one whose enable changes with
+    the pin is held by its source at its level where enabled, so it does not move. An inout pin is measured only
+    where it is disabled.
     """
     others = [name for name in cell.inputs if name != pin]
     found = []
@@ -108,7 +109,7 @@ def pin_sides(cell, pin):
         if pin in cell.inouts and any(enabled(cell, pin, side | {pin: level}) for level in (0, 1)):
             continue
         choices = [{}]
-        for inout in cell.inouts:
+        for inout in cell.buses:
             if inout == pin:
                 continue
             on = [enabled(cell, inout, side | {pin: level}) for level in (0, 1)]

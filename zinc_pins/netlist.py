@@ -59,8 +59,9 @@ class Cell:
     notes: str = ""
     capacitors: list = field(default_factory=list)
     inouts: list = field(default_factory=list)
-    deck: str = "core"
+    deck: str = ""    # the deck class; cells of one class share a deck
     left_out: dict = field(default_factory=dict)
+    text: str = ""    # the subcircuit, for a cell read from a library file rather than its own folder
 
     @property
     def pins(self):
@@ -70,6 +71,14 @@ class Cell:
     @property
     def spice(self):
         return self.folder / f"{self.name}.spice"
+
+    @property
+    def buses(self):
+        """Pins that another driver can hold: inouts, then outputs with a three_state."""
+        return self.inouts + [pin for pin in self.outputs if pin in self.three_state and pin not in self.inouts]
+
+    def netlist_text(self):
+        return self.text or self.spice.read_text()
 
     def nodes(self):
         found = []
@@ -99,7 +108,14 @@ def read_spice(path, name=None):
     path = Path(path)
     if not path.exists():
         raise NetlistError(f"{path}: no such netlist")
-    lines, joined = path.read_text().split("\n"), []
+    return parse_spice(path.read_text(), path.name, name, str(path))
+
+
+def parse_spice(text, where_file, name=None, label=None):
+    """Name, ports, devices and capacitors of the one subcircuit in text; where_file names its lines in errors, label
+    the whole text (where_file by default)."""
+    label = label or where_file
+    lines, joined = text.split("\n"), []
     for line in lines:
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
@@ -110,7 +126,7 @@ def read_spice(path, name=None):
         words = line.split("*", 1)[0].split() if not line.lstrip().startswith("*") else []
         if not words:
             continue
-        where = f"{path.name}:{number}"
+        where = f"{where_file}:{number}"
         head = words[0].lower()
         if head == ".subckt":
             if subckt:
@@ -141,11 +157,11 @@ def read_spice(path, name=None):
         elif subckt and not head.startswith("."):
             raise NetlistError(f"{where}: unknown element {words[0]}")
     if not subckt:
-        raise NetlistError(f"{path}: no .subckt")
+        raise NetlistError(f"{label}: no .subckt")
     if name and subckt[0] != name:
-        raise NetlistError(f"{path}: .subckt {subckt[0]}, not {name}")
+        raise NetlistError(f"{label}: .subckt {subckt[0]}, not {name}")
     if not devices:
-        raise NetlistError(f"{path}: no devices")
+        raise NetlistError(f"{label}: no devices")
     return subckt[0], subckt[1], devices, capacitors
 
 
@@ -189,7 +205,7 @@ def read_cell(folder):
             raise NetlistError(f"{config}: left_out {arc} is not PIN-OUTPUT of {name} with a reason")
     return Cell(name, ports, devices, list(data["inputs"]), list(data["outputs"]), dict(data["function"]),
                 float(data.get("sites", 0)) * SITE_UM2, folder, three_state, data.get("notes", ""),
-                capacitors, inouts, str(data.get("deck", "core")), left_out)
+                capacitors, inouts, str(data.get("deck", name)), left_out)
 
 
 def read_cells(folder, names=None):

@@ -8,6 +8,7 @@ from pathlib import Path
 from . import cache, kit, models, ngspice
 
 OPTIONS = "itl1=300 itl2=200 itl4=60 klu method=gear reltol=1e-4 chgtol=1e-17 trtol=1 gmin=1e-15"
+RELTOL = 1e-4
 MAX_POINTS = 400000
 DECK = "deck"
 
@@ -83,22 +84,24 @@ class Simulator:
         self.runs.mkdir(parents=True, exist_ok=True)
         (self.runs / f"deck_{self.corner.name}.sp").write_text(self.deck)
 
-    def setup(self, temp=None, vdd=None):
+    def setup(self, temp=None, vdd=None, reltol=None):
         temp = self.corner.temp if temp is None else temp
         vdd = self.corner.vdd if vdd is None else vdd
-        return [f"option temp={temp:g}", f"alter vsupply dc = {vdd:.6g}"]
+        # a worker runs many analyses, so each sets its own tolerance
+        return [f"option temp={temp:g}", f"option reltol={reltol or RELTOL:g}", f"alter vsupply dc = {vdd:.6g}"]
 
     def key(self, group, commands, saves):
         return cache.key(self.group_text(group), list(commands) + ["save " + " ".join(saves)], self.digest, self.version)
 
-    def run(self, name, commands, saves, temp=None, vdd=None, max_points=MAX_POINTS, group=None, complete=False):
+    def run(self, name, commands, saves, temp=None, vdd=None, max_points=MAX_POINTS, group=None, complete=False,
+            reltol=None):
         """Vectors of one analysis. saves is a list for one group (the deck's only group by default), or
         {group: saves}, each part cached on its own.
 
         complete says the commands set every value that the other analyses of its map alter, so that in a worker
         the analysis runs in the worker itself rather than in a child forked for it.
         """
-        commands = self.setup(temp, vdd) + list(commands)
+        commands = self.setup(temp, vdd, reltol) + list(commands)
         if group is None and not isinstance(saves, dict):
             if len(self.groups) != 1:
                 raise RuntimeError(f"an analysis of {name} names no group of {', '.join(self.groups)}")

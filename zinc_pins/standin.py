@@ -137,30 +137,44 @@ def deck(cell, runs, bench, header, netlist, vdd, own):
         lines.append(f"x{run} {' '.join(node[port] for port in cell.ports)} {cell.name}")
         for pin, level in dict(arc.side).items():
             lines.append(f"v{run}_{pin.lower()} {node[pin]} 0 dc {level * vdd:g}")
-        lines.append(f"v{run}_{arc.pin.lower()} {node[arc.pin]} 0 pwl(0 {start:g} {delay.START:.6g} {start:g} "
-                     f"{delay.START + ramp:.6g} {finish:g})")
+        lines.append(f"v{run}_{arc.pin.lower()} {node[arc.pin]} 0 pwl(0 {start:g} {bench.start:.6g} {start:g} "
+                     f"{bench.start + ramp:.6g} {finish:g})")
         load = item.load - own.get(item.output, 0.0)
         if load <= 0:
             raise StandInError(f"{item.name}: index {item.load * 1e15:.4g} fF is under the pin's own capacitance")
         lines.append(f"c{run}_load {node[item.output]} 0 {load:.6g}")
         if arc.timing_type in delay.THREE_STATE:
-            lines.append(f"r{run}_pull {node[item.output]} {'0' if bench.driven_level(arc) else 'vpwr'} {delay.PULL:g}")
+            lines += delay.pull_lines(f"p{run}", node[item.output], "0" if bench.driven_level(arc) else "vpwr",
+                                      delay.pull_wave(arc.timing_type, load))
+        watched = node[item.output]
+        if arc.timing_type == "three_state_disable":
+            lines += hold_lines(f"n{run}", node[item.output], bench.start)
+            watched = f"n{run}_move"
 
         # measures
         direction = "rise" if rising(item.kind) else "fall"
         trigger = t[f"input_threshold_pct_{'rise' if edge else 'fall'}"] / 100 * vdd
-        levels = bench.arc_levels(arc, direction)
+        levels = bench.arc_levels(arc, direction, 0.0)
         target = (levels[0] if arc.timing_type == "three_state_disable"
                   else t[f"output_threshold_pct_{direction}"] / 100 * vdd)
         measures.append(f".meas tran d{run} trig v({node[arc.pin]}) val={trigger:.6g} {'rise' if edge else 'fall'}=1 "
-                        f"targ v({node[item.output]}) val={target:.6g} {direction}=1")
+                        f"targ v({watched}) val={target:.6g} {direction}=1")
         if item.kind.endswith("transition"):
             first, last = levels[0], levels[-1]
             measures.append(f".meas tran s{run} trig v({node[item.output]}) val={first:.6g} {direction}=1 "
                             f"targ v({node[item.output]}) val={last:.6g} {direction}=1")
-    stop = delay.START + max(delay.ramp_of(item.slew, t) for item, _ in runs) + SETTLE
+    stop = bench.start + max(delay.ramp_of(item.slew, t) for item, _ in runs) + SETTLE
     lines += ["", f".tran {NGSPICE_STEP:g} {stop:.6g} 0 {NGSPICE_STEP:g}", *measures, ".end", ""]
     return "\n".join(lines)
+
+
+def hold_lines(name, output, start):
+    """name_move: the output less its operating-point level, which a 1 fF node tracks until the ramp's start time
+    and holds from then on."""
+    return [f"v{name}_track {name}_track 0 pwl(0 1 {start:.6g} 1 {start + delay.PULL_EDGE:.6g} 0)",
+            f"b{name}_track {name}_hold 0 i = v({name}_track) * (v({name}_hold) - v({output}))",
+            f"c{name}_hold {name}_hold 0 1e-15",
+            f"b{name}_move {name}_move 0 v = v({output}) - v({name}_hold)"]
 
 
 def read_measures(text, runs):

@@ -3,17 +3,30 @@
 from collections import deque
 from dataclasses import dataclass
 
-from . import logic
+from . import grids, logic
 from .netlist import GROUND, POWER
 from .simulator import fill
 from .tables import BiasError
 
 EDGES = {"rise": (0, 1), "fall": (1, 0)}
+SPLIT = 0.01            # V between a node and a neighbour that drives it further
 STATES = ("A", "B", "C")  # operating point, after the opposite edge, after the measured edge
 
 
 class SummationError(RuntimeError):
     pass
+
+
+def bare(device, cell_name=""):
+    """Whether a device is drawn with no junction sizes; one drawn to another rule than the tables' raises."""
+    sizes = (device.ad, device.as_, device.pd, device.ps)
+    if not any(sizes):
+        return True
+    rule = grids.diffusion(device.w)
+    if all(abs(size - rule[key]) <= 1e-6 for size, key in zip(sizes, ("ad", "as", "pd", "ps"))):
+        return False
+    raise SummationError(f"{cell_name} {device.name}: ad as pd ps = {' '.join(f'{size:g}' for size in sizes)} are "
+                         f"neither the tables' diffusion rule ({' '.join(f'{rule[key]:g}' for key in rule)}) nor absent")
 
 
 @dataclass(frozen=True)
@@ -59,8 +72,8 @@ def held_outputs(cell, point):
 
 
 def sourced(cell, point):
-    """The inouts that the bench drives at this point: the measured pin or a side state's."""
-    return [pin for pin in cell.inouts if pin in point.levels("C")]
+    """The buses that the bench drives at this point: the measured pin or a side state's."""
+    return [pin for pin in cell.buses if pin in point.levels("C")]
 
 
 def moves_output(cell, point):
@@ -126,8 +139,8 @@ class OpBench:
     def levels(self, bench, cell, point, state, hold=False):
         commands = []
         for pin, level in point.levels(state).items():
-            if hold and pin in cell.inouts:
-                # a hosted inout has no source of its own, so its hold element drives it
+            if hold and pin in cell.buses:
+                # a hosted bus has no source of its own, so its hold element drives it
                 node = f"{bench}_hold_{pin.lower()}"
                 commands += [f"alter r{node} = {HOLD_ON:g}", f"alter v{node} dc = {level * self.vdd:.9g}"]
             else:
@@ -192,7 +205,7 @@ class Summation:
             raise SummationError(f"{self.cell.name}: no table for {device.device}")
         vg, vd, vs = (volts[node] for node in (device.g, device.d, device.s))
         try:
-            return table.charges(device.w, device.l, vg, vd, vs)
+            return table.charges(device.w, device.l, vg, vd, vs, bare(device, self.cell.name))
         except BiasError as error:
             raise SummationError(f"{self.cell.name} {device.name}: {error}") from None
 
@@ -299,6 +312,64 @@ class Summation:
                 volts[node] = self.solve(node, volts, targets[node])
         return volts
 
+    def follow(self, before, volts):
+        """volts with each internal node that only followers drive further, and that started short of their
+        threshold, held there: nFETs passing a higher level, or pFETs passing a lower one.
+
+        An operating point puts such a node where the follower's leakage balances the off devices, which it creeps
+        toward for microseconds after an edge; within the nanoseconds of an edge it stops near the threshold. A
+        follower cannot pull a node back, so one that the edge's coupling alone would leave past the threshold (its
+        charge from before, kept) goes no lower than that.
+        """
+        out = dict(volts)
+        for node in self.cell.internal():
+            level = volts[node]
+            for upward in (True, False):
+                passing = []
+                for device in self.cell.devices:
+                    if node not in (device.d, device.s) or not self.conducts(device, volts):
+                        continue
+                    other = volts[device.s if node == device.d else device.d]
+                    if (other > level + SPLIT) if upward else (other < level - SPLIT):
+                        passing.append(device)
+                if not passing or any(device.ptype == upward for device in passing):
+                    continue
+                limits = [self.follower_limit(device, node, volts, upward) for device in passing]
+                kept = self.kept_level(node, volts, self.node_charge(node, before))
+                limit = max(limits + [kept]) if upward else min(limits + [kept])
+                if (limit < level) if upward else (limit > level):
+                    out[node] = limit
+        return out
+
+    def kept_level(self, node, volts, target):
+        """The node's level that keeps its charge, or the tables' end that it lies past."""
+        table = next(iter(self.tables.values()))
+        low, high = float(table.vd[0]), float(table.vd[-1])
+        if self.node_charge(node, volts | {node: low}) > target:
+            return low
+        if self.node_charge(node, volts | {node: high}) < target:
+            return high
+        return self.solve(node, volts, target)
+
+    def follower_limit(self, device, node, volts, upward):
+        """The node's level where the device, passing toward it, reaches its threshold."""
+        gate = volts[device.g]
+
+        def overdrive(value):
+            threshold = abs(self.threshold(device, volts | {node: value}))
+            return (gate - threshold - value) if upward else (value - gate - threshold)
+
+        low, high = (0.0, volts[node]) if upward else (volts[node], self.vdd)
+        if overdrive(low if upward else high) <= 0:
+            return low if upward else high
+        for _ in range(40):
+            middle = (low + high) / 2
+            if (overdrive(middle) > 0) == upward:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
     def forced(self, point):
         """Outputs held and inouts driven by the bench, as sources beside the inputs."""
         return held_outputs(self.cell, point) | {pin: None for pin in sourced(self.cell, point)}
@@ -308,8 +379,8 @@ class Summation:
         held = self.forced(point)
         full = {state: dict(ops[state]) | self.rails for state in STATES}
         a = full["A"]
-        b = self.settle(a, full["B"], held)
-        c = self.settle(b, full["C"], held)
+        b = self.follow(a, self.settle(a, full["B"], held))
+        c = self.follow(b, self.settle(b, full["C"], held))
         return {"A": a, "B": b, "C": c}
 
     def group(self, pin, volts, held):

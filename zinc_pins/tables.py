@@ -55,6 +55,7 @@ class DeviceTable:
     charge: np.ndarray
     bins: list
     vth: np.ndarray | None = None
+    bare: np.ndarray | None = None    # charge with no ad, as, pd or ps given
 
     def __post_init__(self):
         for name in GEOMETRY + BIAS:
@@ -73,6 +74,12 @@ class DeviceTable:
             raise ValueError(f"{self.device}: charge has shape {self.charge.shape}, the grids need {shape}")
         if not np.all(np.isfinite(self.charge)):
             raise ValueError(f"{self.device}: charge is not finite")
+        if self.bare is not None:
+            self.bare = np.asarray(self.bare, dtype=float)
+            if self.bare.shape != shape:
+                raise ValueError(f"{self.device}: bare charge has shape {self.bare.shape}, the grids need {shape}")
+            if not np.all(np.isfinite(self.bare)):
+                raise ValueError(f"{self.device}: bare charge is not finite")
         if self.vth is not None:
             self.vth = np.asarray(self.vth, dtype=float)
             if self.vth.shape != shape[:-1]:
@@ -128,14 +135,20 @@ class DeviceTable:
         cell = tuple(slice(start, start + 2) for start in [column, row] + starts)
         return cell, column, across, [np.array([1 - along, along])] + weights
 
-    def charges(self, w, l, vg, vd, vs):
-        """Gate, drain and source charge (C) of one device: per unit width, linear in 1/W and L."""
+    def charges(self, w, l, vg, vd, vs, bare=False):
+        """Gate, drain and source charge (C) of one device: per unit width, linear in 1/W and L.
+
+        bare takes the junctions of a device drawn with no ad, as, pd or ps, as the kit's cell netlists are.
+        """
         w, l = float(w), float(l)
         cell, column, across, weights = self._locate(w, l, vg, vd, vs)
+        if bare and self.bare is None:
+            raise ValueError(f"{self.device}: the table holds no bare junctions")
+        charge = self.bare if bare else self.charge
 
         # The width weights carry w / w_j, which is exactly 1 on a grid width, so stored values come back unrounded.
         width = np.array([(1 - across) * w / self.w[column], across * w / self.w[column + 1]])
-        return np.einsum("abcdeq,a,b,c,d,e->q", self.charge[cell], width, *weights)
+        return np.einsum("abcdeq,a,b,c,d,e->q", charge[cell], width, *weights)
 
     def threshold(self, w, l, vg, vd, vs):
         """Threshold voltage (V) of one device, linear in 1/W and L; a per-device figure, never scaled by W."""
@@ -148,6 +161,8 @@ class DeviceTable:
     def save(self, path):
         with open(path, "wb") as file:
             extra = {} if self.vth is None else {"vth": self.vth}
+            if self.bare is not None:
+                extra["bare"] = self.bare
             np.savez(file, device=np.array(self.device), corner=np.array(self.corner),
                      vg=self.vg, vd=self.vd, vs=self.vs, w=self.w, l=self.l,
                      charge=self.charge, bins=np.array(self.bins, dtype=float), **extra)
@@ -161,4 +176,5 @@ class DeviceTable:
             return cls(device=str(data["device"]), corner=str(data["corner"]),
                        vg=data["vg"], vd=data["vd"], vs=data["vs"], w=data["w"], l=data["l"],
                        charge=data["charge"], bins=[tuple(size) for size in data["bins"].tolist()],
-                       vth=data["vth"] if "vth" in data.files else None)
+                       vth=data["vth"] if "vth" in data.files else None,
+                       bare=data["bare"] if "bare" in data.files else None)

@@ -16,7 +16,7 @@ module zp_iobuf_1 (PAD, Y, A, OE);
   // OE to PAD as (01, 10, 0z, z1, 1z, z0): enable for 01, z1, 10 and z0, disable for 0z and 1z.
   // A to PAD is left out of the library (cell.toml), so it has no delay here
   specify
-    (OE => PAD) = (0.273, 0.307, 0.375, 0.273, 0.385, 0.307);
+    (OE => PAD) = (0.272, 0.305, 0.387, 0.272, 0.411, 0.305);
     (PAD => Y) = (0.0956, 0.107);
   endspecify
 endmodule

@@ -6,7 +6,7 @@ For each pin, edge and side state we take the cell's node voltages before and af
 of every terminal charge in the pin's channel-connected group. A direct transient of the same netlist checks the
 sum at every point (gate:direct).
 
-## One deck per command and corner
+## One deck per command, corner and cell
 
 Each command fills zinc_pins/decks/corner.sp with the benches that it measures and nothing else, and loads it
 once per process corner. The tables do not depend on any cell, so they have a command of their own, and the cells
@@ -35,13 +35,15 @@ library's corner in a forked child of its own, because a second model load in on
 long as the first. Temperature and supply are set by `option temp=` and `alter vsupply` before every analysis, so
 a corner of another temperature or supply needs no reload.
 
-Each cell has a deck class in its cell.toml (`deck`, core unless named), and the cells and check commands build one
-deck a class at each corner, each loaded in a forked child of its own. zp_iobuf_1 is the one cell of the pad class.
-Its five delay benches hold 80 transistors, two of them 24 and 60 um wide, and in the core deck they sat idle in
-every core transient and slowed them. The cells command at tt_nom_27 from an empty cache on 6 workers, run on the
-working tree before 653bac7 with zp_iobuf_1's `deck` set to core and then to pad, took 33.4 CPU-minutes in one
-deck and 22.4 in two (11.2 of them the pad deck's). A corner with the pad cell therefore pays a second model load, well
-under a second with the cut file.
+Each cell has a deck class, its own name unless its cell.toml names a shared one (`deck`), and the cells and check
+commands build one deck a class at each corner, each loaded in a forked child of its own, all at once. Every
+transient of a shared deck evaluates every bench in it at each of its time points, so a small cell pays for the
+largest beside it. The cells command at tt_nom_27 from an empty cache on 6 workers, run on the working tree before
+653bac7 with zp_iobuf_1 in the deck of the five core cells and then in one of its own, took 33.4 CPU-minutes in
+one deck and 22.4 in two (11.2 of them zp_iobuf_1's). For the kit's three cells at tt_nom_25 on 2 cores with 2
+workers, the cells command took 280 s of wall time with the three in one deck, and 62, 56 and 69 s run a cell at a
+time (the working tree before the kit cells were committed, tables from the cache). A corner therefore pays a model load a cell, well
+under a second each with the cut file.
 
 ## Model file
 
@@ -98,8 +100,10 @@ simulates afresh and writes.
 
 ## Device tables
 
-The bias grid runs from two steps below ground to two steps above the supply in steps of VPWR/12, so both rails
-are grid points and a node coupled past a rail stays inside. Every cell device lies between W points, so the
+The bias grid runs from three steps below ground to three steps above the supply in steps of VPWR/12, so both
+rails are grid points and a node coupled past a rail stays inside. Two steps were enough for our cells. The kit's
+mux2i_1 and ebufn_4 have a floating pFET stack node that a gate edge pushes past VPWR + 2 steps (2.10 V at
+tt_nom_25), and the summation stopped there until the third step was added. Every cell device lies between W points, so the
 direct check covers sizes that no table saw. Diffusion follows one rule for single-finger devices: 0.29 um from the
 gate edge to the diffusion edge, so ad = as = 0.29 W and pd = ps = 2 (W + 0.29).
 
@@ -123,7 +127,7 @@ we found by integrating the gate current of a transient and comparing it with th
 |---|---|
 | the intrinsic charge only; the gate overlap charge (cgso, cgdo and, on the pFETs, the bias-dependent cgsl part) is missing | measure the gate-drain overlap charge against vgd from two slow drain ramps: the integrated gate current less the reported intrinsic charge. The source side uses the same function, since the cards are symmetric |
 | a p-type device's charge in its n-type frame | negate it |
-| no junction charge | integrate capbd and capbs over a fine sweep of the drain and source voltage |
+| no junction charge | integrate capbd and capbs over a fine sweep of the drain and source voltage, once as drawn and once with ad, as, pd and ps cleared by `alter` |
 
 tests/test_overlap.py holds the corrected tables to the gate current of a 0 to 1.8 V ramp on 1 um devices at
 tt_nom_27. Its fixture, run at commit 8306440 on the kit here, gave these figures.
@@ -132,6 +136,11 @@ tt_nom_27. Its fixture, run at commit 8306440 on the kit here, gave these figure
 |---|---|---|---|
 | nfet_01v8 | 2.264 fC | 1.377 fC | 2.268 fC |
 | pfet_01v8 | 1.977 fC | -1.711 fC | 1.968 fC |
+
+The kit's cell netlists give no ad, as, pd or ps, and BSIM4 still gives such a device a junction on its gate edge
+(capbd 0.091 fF for a 0.65 um nfet_01v8 at 0.9 V, against 0.315 fF drawn to our rule). Each table therefore holds
+a second charge array with the junctions of the cleared run, and the summation takes it for a device with none of
+the four sizes. A device with other sizes than the rule's stops the summation with its name.
 
 Interpolation is trilinear in bias. Across geometry the charge per unit width is interpolated linearly in L and
 in 1/W, which is the same as linear in W for the charge itself.
@@ -146,11 +155,27 @@ find that point by moving every driven node along the edge and testing each devi
 from the tables (BSIM4's vth, kept with each table). The threshold is interpolated like the charge, except that
 it is a figure of the whole device, so it is linear in 1/W itself and never scaled by W.
 
+A driven node that only followers drive further, nFETs passing it a higher level or pFETs a lower one, stops near
+the followers' threshold within the nanoseconds of an edge, and then creeps for microseconds toward the leakage
+balance that an operating point gives. After each edge such a node is therefore put where the follower reaches its
+threshold from the tables (v = vg - vth for an nFET, solved with vth at the node's own level), unless the edge's
+coupling alone, its charge from before kept, leaves it further. On the kit's a21oi_2 at tt_nom_25, A2 falling with
+A1 high, the stack node between the two series nFETs is at 1.502 V in the operating point and at 1.107, 1.140 and
+1.167 V 0.5, 1 and 2 ns after the edge in the direct bench. Taken at the operating point it gave a Miller part of
+-0.4666 fF against -0.4039 fF direct, past gate:direct's bound, and taken at the follower's threshold it gives
+-0.3604 fF.
+
 The pin's group is its net and every node joined to it through devices that are on after the edge, stopping at
 rails and at nodes that other stages drive. The held charge is the group's charge change with the outputs held at
 their start level. The Miller part is what the output swing adds, so the switching charge is built as held plus
 Miller. An edge that moves no output, such as that of an unselected mux data pin, has a Miller part of exactly
 zero, and the switching charge is then the held charge.
+
+The written rise_capacitance and fall_capacitance are the largest switching charge over side states. The Miller
+parts written beside them come from the first side state, in side-state order, whose switching charge lies within
+0.2 % of the largest, the direct check's own settling share. a21oi_2's B1 falls with the same switching charge at
+three side states (to 0.03 % in the direct runs at ss_1v60_100) whose Miller parts differ by 0.1 fF, so without
+the tie the summed and the direct figures each picked another side state.
 
 On zp_tgmux2_1 a selected data pin's group is the pin and the internal node mid, so the summed charge holds the
 transmission gate's channel and both gates' diffusions on mid as well as the output buffer's input gate. An
@@ -181,17 +206,19 @@ Liberty file of the nearest corner, as index_1 of the first cell_rise table of s
 widest intervals are split. The lu_table_template in the kit header (del_1_7_7) is not used, because its index holds
 only the placeholders 1 to 7 and each cell's table carries the real one. max_capacitance is the load where the output
 transition reaches the kit header's default_max_transition at the slowest input, read off a coarse load ladder and
-then a fine one across the crossing, and the load index runs
-geometrically from 0.5 fF to it in nine points. Every table is then simulated at each halfway point along both
-axes and at the cell centres. Where the bilinear value misses by more than 4 % or 1.6 ps, the halfway point joins
-the index and the round is repeated, at most three times.
+then a fine one across the crossing (12 loads each), and the load index runs geometrically from 0.5 fF to it in
+nine points. Every table is then simulated at its grid and at the centre of each grid cell, the point halfway along
+both axes, which is also where the sign-off's arcs check reads a table between points. Where the bilinear value at a
+centre misses by more than 4 % or 1.6 ps, both halfway points join the index and the round is repeated, at most
+three times.
 
 Each transient measures one input slew and one input edge at one load position. Every output of the group that has
 a load at that position in its own list takes it, and every arc on those outputs is driven at once, so in the
 ladders and the first round each bench of the deck measures something in every transient. The transient starts at
-its operating point, with the input at its start level, and the ramp starts at 0.2 ns. The step limit is a tenth
-of the 0 to 100 % ramp, held between 1 and 20 ps, and the transient's end (8 ns after the ramp in the rounds, 40 ns
-in the ladders) is only a cap, because the run stops earlier:
+its operating point, with the input at its start level, and the ramp starts at 0.2 ns. The first step is a tenth
+of the 0 to 100 % ramp, held between 1 and 20 ps, the step limit is 20 ps, and reltol is 1e-3 where every other
+analysis runs at 1e-4. The transient's end (8 ns after the ramp in the rounds, 40 ns in the ladders) is only a cap,
+because the run stops earlier:
 
 ```
 stop when v(t0_y) < 0.36 when v(t1_y) < 0.36 when v(t2_y) < 0.36
@@ -219,14 +246,16 @@ of that state alone.
 
 max_capacitance is the least load at which any transition of the output reaches the limit, so a transition that
 is still faster at the ladder's top is left out. When every transition is still faster there, as for zp_inv_4, the
-ladder goes on at its own ratio, four loads at a time and at most four times.
+ladder goes on at its own ratio, two loads at a time and at most eight times.
 
 Each threshold is read at its last crossing in the output's direction at or after the ramp's start, linear between
 the two points around it. An output that glitches across its first threshold and back before its edge is therefore
 measured at the edge. A threshold that is never crossed, thresholds crossed out of order, or a run that went on
 past the first point where its stop held raise an error and give no number. tests/test_stop.py runs behavioural RC
 cells (tau = 1 ns) through the same bench and holds the delay and the 80 to 20 % time to the hand values
-(tau ln 4 for the transition) within 0.02 %.
+(tau ln 4 for the transition) within 0.02 %. Since the delay transients run at reltol 1e-3, the falling output of
+the RC inverter and of the glitch cell reads 0.033 % and 0.035 % early, and those two cases stand on
+signoff/pending as miss:delay:rc_hand_values.
 
 In a refinement round only the cells that missed are simulated, and only the points not simulated before. The
 benches of the other cells of the group stay in the deck with their inputs still, the one place where a transient
@@ -253,13 +282,31 @@ so the driver turns on and off with no swing on PAD.
 A combinational arc is built where its output is driven and, for an inout pin, where the pin's own driver is off:
 A to PAD with OE high and PAD to Y with OE low. A reaches Y only through PAD, so it has no arc of its own. OE to
 PAD has a three_state_enable and a three_state_disable arc at each level of A, and the two of one level share a
-bench. That bench has a 10 kohm resistor beside the load, from PAD to the rail opposite the level that A drives,
-because a disabled PAD with only a capacitor on it keeps its level and never moves. The enable arc starts with PAD
-at that opposite rail and is measured like any other, from OE's 50 % to PAD's 50 %, with a transition. The disable
-arc runs from OE's 50 % to a move of PAD by 10 % of the supply from its driven rail (to 0.18 V or 1.62 V at 1.8 V).
-It has no transition, and the library writes its rise_transition and fall_transition as scalar zeros, because
-OpenSTA warns about a timing group without them. The convention is a comment in the library and in the cell's
-notes.
+bench. That bench has a 10 kohm pull beside the load, from PAD to the rail opposite the level that A drives,
+because a disabled PAD with only a capacitor on it keeps its level and never moves. The pull is a behavioural
+current source, i = v(control) (v(PAD) - v(rail)) / 10 kohm, switched by a control source that each transient sets.
+For the enable arc the operating point is taken without the pull, which then drives PAD to the opposite rail from
+0.2 to 1.7 ns and lets go. While it drives, its conductance is raised so that the load and 100 fF of the cell's
+own charge with a time constant of 0.1 ns at most. The input ramp of a cell with a three-state output starts at 2.2 ns (0.2 ns for other
+cells). The arc is then measured like any other, from OE's 50 % to PAD's 50 %, with a transition. For the disable arc the pull is on throughout, and the arc runs from OE's 50 % to a move of PAD
+by 10 % of the supply from its level at the operating point, which a transient of one 1 ps step on the same deck
+gives first (about 1.62 V or 0.18 V at 1.8 V, since the pad driver barely feels 10 kohm). An `op` would not do,
+because it takes each source's dc value rather than its wave's value at time 0. It has no transition, and the library writes its rise_transition and
+fall_transition as scalar zeros, because OpenSTA warns about a timing group without them. The convention is a
+comment in the library and in the cell's notes.
+
+The pull was a fixed resistor, and the move was taken from the driven rail, until the kit's ebufn_4. Its driver
+holds Z at only 1.417 V against 10 kohm at tt_nom_25, under the 80 % threshold, so an enable rise never ended and a
+disable fall started below 1.62 V. A pull switched on at the input's half swing instead gave a disable delay with a
+step in it: at ss_1v60_100 and 0.75 fF, A low, it fell from 36 ps to 25 ps between input slews of 54 and 67 ps,
+as the footer nFET was still on or already off when the pull came on, and three rounds of halfway points could not
+follow it.
+
+The enable arc's sequence is the one the sign-off's arcs check runs for ebufn_4 (its deck drives Z to the
+opposite rail with a pull for 1.5 ns after an operating point without one). With the pull on at the operating
+point instead, the stack node under Z sits at its leakage level when the driver enables, and ebufn_4's enable fall
+transition at ss_1v60_100, 4.19 ns input slew and 0.75 fF came out at 68.9 ps against the 76.0 ps of the
+sign-off's own deck, run again by hand in plain ngspice with only the pull's operating point changed.
 
 OpenSTA adds an inout pin's own capacitance to the load of its net (`report_net` gives 0.55111 pF on PAD with
 `set_load 0.5` in tests/test_iobuf.py, on the committed tt_nom_27 library). PAD's tables are therefore indexed by
@@ -285,3 +332,29 @@ slowest, and prints the worst error as `worst_error_pct`, which a `[[spec]]` row
 tests/test_iobuf.py also holds an enable, a disable and a PAD to Y entry of the committed tt_nom_27 library against
 a plain deck of its own, and gate:direct holds every pin's capacitance.
 
+
+## Kit cells
+
+`zinc-pins cells --kit-cells NAME,...` characterises cells of sky130_fd_sc_hd with the same method. Each subcircuit
+is read from the kit's sky130_fd_sc_hd.spice where it lies and goes into the deck as it is, the pins, functions and
+three_state conditions come from the kit's tt_025C_1v80 Liberty file, and the area from the MACRO SIZE of its LEF.
+With `--vdd 1.60 --temp 100` and the like the corner equals a corner the kit ships, so the library's operating
+conditions equal the kit's, and the library is named kit_cells__CONDITIONS.lib. Each kit cell is a deck class of
+its own.
+
+These netlists carry no wiring and no junction sizes, so the summation takes the tables' bare junctions (Device
+tables). A three-state output that is not an inout, such as ebufn_4's Z, is a bus like an inout: where its driver
+is off on both sides of an edge it is a source at either level in the side state, and where the edge enables or
+disables it, it is held at the level the driver gives. It has no capacitance of its own in the library and its
+tables are indexed by the added load, as for any output.
+
+| cell | pins | side states in the benches | three-state arcs |
+|---|---|---|---|
+| sky130_fd_sc_hd__a21oi_2 | A1, A2, B1 to Y | A1 and A2 one each, B1 three | none |
+| sky130_fd_sc_hd__mux2i_1 | A0, A1, S to Y | two each; S non_unate with a `when` per state | none |
+| sky130_fd_sc_hd__ebufn_4 | A to Z, TE_B to Z | A one; TE_B at each level of A | enable and disable from TE_B |
+
+`zinc-pins check LIB --against kit` compares the written capacitance, rise_capacitance and fall_capacitance of
+every input pin with the kit's own Liberty at the same corner and reports gate:kit, whose bound is a median
+|error| of 25 % over all pins and attributes, because the netlists we simulate carry no wiring and no junction
+sizes. Kit cells against the kit's tables gives the results.

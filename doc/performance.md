@@ -6,8 +6,8 @@ fraction of a second. The cells command's deck has one delay bench an arc, and e
 input slew and one input edge at one load position for every output of the group. It starts at its operating
 point and stops at the first accepted point where every measured output is past its last threshold. A transient
 sets the PWL source and load of every bench, so the workers of a map run their transients in turn without a fork
-each. Every other analysis still runs in a child forked for it alone. Pin method (sections One deck per command
-and corner, Model file, Cache and Delay tables) gives the details.
+each. Every other analysis still runs in a child forked for it alone. Pin method (sections One deck per command,
+corner and cell, Model file, Cache and Delay tables) gives the details.
 
 Before this, one transient a slew carried 17 load slots an arc through a rising and a falling edge, each in an
 8 ns window (40 ns in the load ladders), and every slot was evaluated at every time point whether it held a load
@@ -146,7 +146,7 @@ transistor. The tgmux benches carry 60 of the 76 arc-bench transistors, the ladd
 much each of these adds was not measured. The miss stands on signoff/pending as
 `miss:performance:cells_step`.
 
-zp_iobuf_1 came with a deck of its own (Pin method, One deck per command and corner). Run alone on the tree of
+zp_iobuf_1 came with a deck of its own (Pin method, One deck per command, corner and cell). Run alone on the tree of
 653bac7, `zinc-pins cells cells/ --cells zp_iobuf_1` at tt_nom_27 from an empty cache, pinned to 2 cores, took
 403 s (13.5 CPU-minutes): 39 s for the operating points and the coarse load ladder, 36 s for the ladder's two
 extensions to 5.55 pF and the fine ladder, and 324 s for the first round, with no second round. That is about 1 s of CPU a transient, as in the core deck.
