@@ -250,8 +250,8 @@ delay bench were already written when it read the proposal, and were changed for
    * - 7, idle benches in refinement rounds
      - 40 zp_inv_1 transients took 1.35 s alone and 2.31 s with two idle zp_nand2_1 arc benches in the deck, with values changed by 0.0025 fs or less.
      - low
-     - Not fixed, because only a new deck for the cells that missed would leave them out, and that is a second model load. The case is listed as ``miss:performance:idle_benches_in_refinement``.
-     - signoff/pending.
+     - Not fixed at first, because only a new deck for the cells that missed would leave them out, and that is a second model load. Since the kit cells every cell is a deck class of its own (Pin method, One deck per command, corner and cell), so a refinement round has no bench of another cell in its deck.
+     - The cells command's progress lines name the one cell of each deck; the row ``miss:performance:idle_benches_in_refinement`` is gone from signoff/pending.
    * - 8, the cut's reading of decks and libraries
      - An X line written ``w = 2`` gave "no card of 2"; an M line naming a ``.model`` of the deck, a ``.lib tt ; comment`` header and a ``.func`` each gave an error; an ``.include`` inside a ``.subckt`` failed at load; a missing include was named without the file and line that include it, and an unterminated ``.subckt`` without its line. None of these occurs in sky130A.
      - low

@@ -7,7 +7,7 @@ from zinc_pins import corners
 from zinc_pins.delay import KINDS, Arc
 from zinc_pins.direct import DirectBench, figures as direct_figures
 from zinc_pins.flow import FlowError, pin_figures, slowest, timing_groups
-from zinc_pins.netlist import read_cell
+from zinc_pins.netlist import Device, read_cell
 from zinc_pins.simulator import Simulator
 from zinc_pins.summation import OpBench, Point, Summation, moves_output, points
 from zinc_pins.tables import DeviceTable
@@ -284,3 +284,57 @@ def test_pin_figures_tie_takes_the_first_side(order, high, side):
     assert entry["rise_capacitance"] == pytest.approx(high * 1e-15, rel=1e-12, abs=0)
     assert entry["rise_side"] == side
     assert entry["miller_rise"] == pytest.approx((0.02 if side == "!B" else 0.31) * 1e-15, rel=1e-12, abs=0)
+
+
+# followers
+
+def follower_cell(devices):
+    """A node n between the given devices, each (name, type, drain, gate, source)."""
+    built = [Device(name, kind, drain, gate, source, "b", 1.0, 0.15) for name, kind, drain, gate, source in devices]
+    return SimpleNamespace(name="follower", devices=built, internal=lambda: ["n"])
+
+
+def follower_sum(devices, thresholds, kept):
+    summation = Summation(follower_cell(devices), {}, 1.8)
+    summation.threshold = lambda device, volts: thresholds[device.name]
+    summation.kept_level = lambda node, volts, target: kept
+    summation.node_charge = lambda node, volts: 0.0
+    return summation
+
+
+UP = {"Y": 1.8, "G": 1.8, "H": 0.0, "n": 1.5, "VGND": 0.0, "VPWR": 1.8}
+
+
+@pytest.mark.parametrize("kept, expected", [(0.2, 1.3), (1.4, 1.4), (1.6, 1.5)])
+def test_node_that_an_nfet_lifts_stops_at_its_threshold(kept, expected):
+    summation = follower_sum([("X1", "nfet_01v8", "Y", "G", "n"), ("X2", "nfet_01v8", "n", "H", "VGND")],
+                             {"X1": 0.5, "X2": 0.5}, kept)
+    assert summation.follow(UP, UP)["n"] == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_higher_of_two_follower_limits(order):
+    devices = [("X1", "nfet_01v8", "Y", "G", "n"), ("X3", "nfet_01v8", "Y", "G", "n")][::order]
+    summation = follower_sum(devices, {"X1": 0.5, "X3": 0.6}, 0.0)
+    assert summation.follow(UP, UP)["n"] == pytest.approx(1.3, abs=1e-9)
+
+
+def test_pfet_beside_the_follower_lifts_the_node_fully():
+    summation = follower_sum([("X1", "nfet_01v8", "Y", "G", "n"), ("X4", "pfet_01v8", "Y", "H", "n")],
+                             {"X1": 0.5, "X4": -0.5}, 0.0)
+    assert summation.follow(UP, UP)["n"] == 1.5
+
+
+def test_node_that_a_pfet_lowers_stops_at_its_threshold():
+    volts = {"Y": 0.0, "G": 0.0, "H": 1.8, "n": 0.3, "VGND": 0.0, "VPWR": 1.8}
+    # left high by the edge, the node comes down to the threshold; left low, it stays at its operating point
+    summation = follower_sum([("X1", "pfet_01v8", "Y", "G", "n")], {"X1": -0.6}, 1.8)
+    assert summation.follow(volts, volts)["n"] == pytest.approx(0.6, abs=1e-9)
+    summation = follower_sum([("X1", "pfet_01v8", "Y", "G", "n")], {"X1": -0.6}, 0.0)
+    assert summation.follow(volts, volts)["n"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_node_within_the_split_of_its_neighbour_is_left():
+    volts = dict(UP, n=1.8 - 0.009)
+    summation = follower_sum([("X1", "nfet_01v8", "Y", "G", "n")], {"X1": 0.5}, 0.0)
+    assert summation.follow(volts, volts)["n"] == volts["n"]

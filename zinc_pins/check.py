@@ -6,9 +6,7 @@ from pathlib import Path
 
 from . import cache, corners, grids, liberty, ngspice
 from .direct import DirectBench, figures as direct_figures
-from .flow import by_groups, group_deck, pin_figures, read_tables, summed, used_devices
-from .kitcells import read_kit_cells
-from .netlist import read_cells
+from .flow import KIT_PREFIX, by_groups, cell_reader, group_deck, pin_figures, read_tables, summed, used_devices
 from .summation import OpBench
 
 BOUND_PCT, BOUND_F = 5.0, 0.05e-15
@@ -179,9 +177,10 @@ def markdown(rows, corner, command, built):
 
 def check_direct(folder, args):
     folder = Path(folder)
-    libraries = [folder] if folder.is_file() else sorted(folder.glob("zinc_pins__*.lib")) + sorted(folder.glob("kit_cells__*.lib"))
+    libraries = [folder] if folder.is_file() else [path for prefix in ("zinc_pins", KIT_PREFIX)
+                                                     for path in sorted(folder.glob(f"{prefix}__*.lib"))]
     if not libraries:
-        raise CheckError(f"{folder}: no zinc_pins__*.lib or kit_cells__*.lib")
+        raise CheckError(f"{folder}: no zinc_pins__*.lib or {KIT_PREFIX}__*.lib")
     names = args.cells.split(",") if args.cells else None
     failed, sections = False, []
     for path in libraries:
@@ -193,7 +192,7 @@ def check_direct(folder, args):
         wanted = names or in_library
         if not wanted:
             raise CheckError(f"{path}: no cell")
-        reader = library_reader(path, args)
+        reader = cell_reader(path.name.startswith(f"{KIT_PREFIX}__"), args.cell_folder, args.pdk)
         rows = ngspice.isolated(direct_rows, reader(wanted), corner, library, args, reader)
         for line in report(rows, corner):
             print(line)
@@ -210,13 +209,6 @@ def check_direct(folder, args):
     if args.report:
         Path(args.report).write_text("\n".join(sections))
     return 1 if failed else 0
-
-
-def library_reader(path, args):
-    """Cells by name: a kit_cells library's from the kit, others' from the cells folder."""
-    if Path(path).name.startswith("kit_cells__"):
-        return lambda names: read_kit_cells(names, args.pdk)
-    return lambda names: read_cells(args.cell_folder, names)
 
 
 def direct_rows(cells, corner, library, args, reader):

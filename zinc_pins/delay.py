@@ -28,8 +28,9 @@ MOVE = 0.1                           # a disable arc ends at this share of the s
 THREE_STATE = ("three_state_enable", "three_state_disable")
 ERROR_PCT, ERROR_S = 4.0, 1.6e-12     # inside the sign-off's 5 % or 2 ps between points
 # Delay transients run at reltol 1e-3 with a 20 ps step cap. On zp_inv_1, zp_nand2_1 and zp_tgmux2_1 at tt_nom_27
-# (12 slew and load points, both edges) that took half the time of reltol 1e-4 with the step capped at a tenth of
-# the ramp, and moved no delay or slew by more than 1.1 % or 0.25 ps.
+# (4 slews by 3 loads, both edges) that took 8.0 s against 17.1 s at reltol 1e-4 with the step capped at a tenth
+# of the ramp, and the largest change of a delay or slew was 1.06 % (0.24 ps), the largest in time 0.53 ps
+# (benchmarks/delay_settings.py).
 RELTOL, MAX_STEP = 1e-3, 20e-12
 ROUNDS = 3
 
@@ -101,7 +102,8 @@ def bench_key(arc):
 
 
 def pull_lines(name, output, rail, wave):
-    """A switched pull from the output to a rail node, on while its control source, given its pwl wave, is at 1.
+    """A switched pull from the output to a rail node: a conductance of its control source's value (given as a pwl
+    wave) over PULL.
 
     For an enable arc the pull drives the disabled output to the opposite rail for a while after the operating
     point and lets go before the input edge, so a weak driver is not loaded while it enables. A disable arc has it

@@ -8,7 +8,6 @@ from .netlist import GROUND, POWER, Cell, NetlistError, parse_spice
 
 # pins, functions and three_state are the same at every corner, so they come from one file
 FUNCTION_CORNER = "tt_025C_1v80"
-PREFIX = "kit_cells"
 
 
 def subcircuit(text, name, where):

@@ -8,12 +8,13 @@ from pathlib import Path
 
 from . import cache, kit, liberty
 from .check import CheckError, library_corner
+from .flow import KIT_PREFIX
 from .simulator import progress
 
 BOUND_PCT = 25.0
 ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
 LOAD_UNITS = {"ff": 1e-15, "pf": 1e-12}
-PATTERN = "kit_cells__*.lib"
+PATTERN = f"{KIT_PREFIX}__*.lib"
 
 
 @dataclass(frozen=True)

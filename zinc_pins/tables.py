@@ -1,3 +1,4 @@
+import bisect
 from dataclasses import dataclass
 
 import numpy as np
@@ -15,7 +16,11 @@ class BiasError(ValueError):
 
 
 def _interval(grid, value):
-    index = int(np.clip(np.searchsorted(grid, value, side="right") - 1, 0, len(grid) - 2))
+    """The interval of a sorted list of floats that holds value (the end ones past the grid), and the share along it.
+
+    A list and bisect rather than numpy, since the summation makes over a million of these scalar lookups.
+    """
+    index = min(max(bisect.bisect_right(grid, value) - 1, 0), len(grid) - 2)
     return index, (value - grid[index]) / (grid[index + 1] - grid[index])
 
 
@@ -65,6 +70,8 @@ class DeviceTable:
             if not np.all(np.isfinite(grid)) or np.any(np.diff(grid) <= 0):
                 raise ValueError(f"{self.device}: {name} grid is not finite and strictly increasing")
             setattr(self, name, grid)
+        self.lists = {name: [float(value) for value in getattr(self, name)] for name in GEOMETRY + BIAS}
+        self.sizes_checked = set()
         if self.w[0] <= 0 or self.l[0] <= 0:
             raise ValueError(f"{self.device}: sizes must be positive")
 
@@ -95,6 +102,8 @@ class DeviceTable:
                 raise ValueError(f"{self.device}: bin {(wmin, wmax, lmin, lmax)} is not a size range")
 
     def _check_size(self, w, l):
+        if (w, l) in self.sizes_checked:
+            return
         for name, value in (("w", w), ("l", l)):
             grid = getattr(self, name)
             if not np.isfinite(value):
@@ -105,6 +114,7 @@ class DeviceTable:
                 raise GeometryError(f"{self.device}: {name} = {value:g} um is above the table's maximum of {grid[-1]:g} um")
 
         check_bins(self.device, self.bins, w, l)
+        self.sizes_checked.add((w, l))
 
     def _check_bias(self, name, value):
         grid = getattr(self, name)
@@ -125,13 +135,13 @@ class DeviceTable:
         # linear in each bias axis
         starts, weights = [], []
         for name in BIAS:
-            index, fraction = _interval(getattr(self, name), bias[name])
+            index, fraction = _interval(self.lists[name], bias[name])
             starts.append(index)
             weights.append(np.array([1 - fraction, fraction]))
 
-        column, _ = _interval(self.w, w)
+        column, _ = _interval(self.lists["w"], w)
         across = (1 / w - 1 / self.w[column]) / (1 / self.w[column + 1] - 1 / self.w[column])
-        row, along = _interval(self.l, l)
+        row, along = _interval(self.lists["l"], l)
         cell = tuple(slice(start, start + 2) for start in [column, row] + starts)
         return cell, column, across, [np.array([1 - along, along])] + weights
 

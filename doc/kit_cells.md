@@ -6,7 +6,7 @@ The netlists carry no wiring and no junction sizes, so the comparison with the k
 rather than point by point. Pin method (Kit cells) describes how the cells are read and measured.
 
 All figures below come from one run on the working tree committed with this file (a0d7b49 with the kit cells
-added), from an empty cache on 6 workers:
+added), from an empty cache on 6 workers, and `.ci/run` on a clean clone of 587cf86 gave the same medians:
 
 ```
 zinc-pins tables --corners tt_nom_25,ss_1v60_100,ff_1v95_n40

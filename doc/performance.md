@@ -99,18 +99,25 @@ point takes as many iterations as the slowest bench needs.
 
 ## Targets
 
-| figure | 9dca705 (the issue's) | 4bba606 (this run) | dcd21c2 | target | met |
-|---|---|---|---|---|---|
-| delay phase, zp_inv_1 and zp_nand2_1, tt_nom_27 | 126.7 s | 83.4 s | 16.2 s | 15 s | no, `miss:performance:delay_phase` |
-| model load, one corner | 11 to 13 s | 10.9 to 11.6 s | 0.1 to 0.2 s, and 0.3 to 0.5 s to cut | 1 s | yes |
-| tables and cells commands for those two cells | 165 s | 116.1 s | 27.0 s | 30 s | yes |
-| .ci/run projected for the first release | about 220 min | | about 37 min (below) | under 40 min | yes |
+| figure | 9dca705 (the issue's) | 4bba606 (this run) | dcd21c2 | kit cells | target | met |
+|---|---|---|---|---|---|---|
+| delay phase, zp_inv_1 and zp_nand2_1, tt_nom_27 | 126.7 s | 83.4 s | 16.2 s | 6.8 s | 15 s | yes |
+| model load, one corner | 11 to 13 s | 10.9 to 11.6 s | 0.1 to 0.2 s, and 0.3 to 0.5 s to cut | 0.1 to 0.5 s, and 0.5 s to cut | 1 s | yes |
+| tables and cells commands for those two cells | 165 s | 116.1 s | 27.0 s | 31.5 s (tables 20.4 s) | 30 s | no, `miss:performance:tables_and_cells` |
+| .ci/run projected for the first release | about 220 min | | about 37 min (below) | | under 40 min | |
+
+The kit cells column is `taskset -c 6,7 python3 benchmarks/corner_cost.py --jobs 2 --tables` on the working tree
+after 587cf86, while other jobs ran on the other six cores. The delay phase is down because each cell has a deck
+of its own, the delay transients run at reltol 1e-3 with a 20 ps step limit, and the tables are checked at grid
+cell centres only (Pin method, Delay tables). The tables command is up from 6.9 s, because the bias grid has 19
+points a side instead of 17 and the junctions are swept a second time with the sizes cleared.
 
 ## Projection of .ci/run
 
-The cells not built yet are counted from their descriptions in the plan, and the kit cells from the kit's SPICE.
-A corner's cells run as one group, so every transient of the corner carries every arc bench of the group, and the
-number of transients stays at about 740 a corner. Delay CPU is taken as 2.96 s a corner per transistor of the arc
+This projection was made at dcd21c2, before any of the later cells were built. The cells not built yet were counted
+from their descriptions in the plan, and the kit cells from the kit's SPICE. A corner's cells then ran as one
+group, so every transient of the corner carried every arc bench of the group, and the number of transients stayed
+at about 740 a corner. Delay CPU is taken as 2.96 s a corner per transistor of the arc
 benches (29.6 s for zp_inv_1's 2 and zp_nand2_1's 8), the same at every corner, on 2 cores.
 
 | cell | arcs | transistors | arc-bench transistors |
@@ -153,6 +160,22 @@ extensions to 5.55 pF and the fine ladder, and 324 s for the first round, with n
 The two deck classes of a corner run at once, each with the command's workers. `.ci/run` on a clean clone of
 2566a09, pinned to 2 cores, took 2097 s for the cells step against 1148 s for the five core cells at fafae90, and
 378 s for the check step against 313 s, with the direct edges now 3 ns apart.
+
+With the kit cells the run would have passed its hour, so every cell got a deck of its own, the delay transients
+moved to reltol 1e-3 with a 20 ps step limit, the tables are checked at grid-cell centres only, and the load ladders
+have 12 points. `.ci/run` on a clean clone of 587cf86, pinned to 2 cores, empty HOME, took 50 min 3 s:
+
+| step | 2566a09 | 587cf86 | budget line |
+|---|---|---|---|
+| installs | 21 s | 15 s | 180 s |
+| pytest | 251 s | 287 s | 300 s |
+| tables (three corners, then six) | 56 s | 127 s | 120 s |
+| devices | 64 s | 60 s | 180 s |
+| cells, our six cells | 2097 s | 628 s | 540 s |
+| kit_cells, three kit cells at three kit corners | | 767 s | 360 s |
+| check, gate:direct (three libraries, then six) | 378 s | 623 s | 240 s |
+| kit_check, gate:kit | | 3 s | 60 s |
+| signoff (two configurations, then three) | 275 s | 493 s | 720 s |
 
 The CI run is `.ci/run` on a clean clone of 5f276de, pinned to 2 cores with taskset: installs 8 s, pytest 87 s, tables 6 s, devices 44 s, cells 16 s, check 5 s, signoff 29 s. The delay transients of the two libraries are about three fifths of the total. What limits
 them is what a transient costs (its points, iterations and devices), not overhead, so the projection scales with
