@@ -13,7 +13,7 @@ import tempfile
 import time
 import types
 
-from zinc_pins import corners, delay, flow, liberty
+from zinc_pins import corners, delay, groups, liberty
 from zinc_pins.netlist import read_cells
 
 SLEWS = (0.01e-9, 0.1e-9, 0.5e-9, 1.5e-9)
@@ -40,7 +40,7 @@ def measure(cells, settings, build):
     header = liberty.read_header(kit_file)
     bench = delay.DelayBench(cells, corner.vdd, header.delay_thresholds(), liberty.kit_slew_index(kit_file))
     args = types.SimpleNamespace(build=build, jobs=1, no_cache=True, pdk="sky130A")
-    sim = flow.group_deck(cells, [bench.lines()], corner, args, False, "cells")
+    sim = groups.group_deck(cells, [bench.lines()], corner, args, False, "cells")
     if settings == "reference":
         sim.run = reference_run(sim)
     keys = list(dict.fromkeys((arc.output, arc.cell) for arc in bench.arcs))

@@ -323,3 +323,47 @@ out (or the drawn change put back) and failed there.
      - low
      - None needed; the test was missing.
      - ``tests/test_delay.py`` (every transient of a characterisation runs inside the map it is given): fails with the map dropped.
+
+Sixth review: checks that share code with the figures they judge
+-----------------------------------------------------------------
+
+The review after issues 23, 5 and 6, as filed in issue 28, ran the kit-cell path on kit cells that no build had
+used and read the change from 43889d3 to faa8597. It found checks that reached a written figure through the code
+that wrote it, so a fault there moved both sides. The checks now live in zinc_pins/checks/ and import nothing that
+computes a written figure (Pin method, Checks). Each test below was run against the code at faa8597, or a fault
+patch was applied to it, as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test, and how it was shown failing
+   * - 1, gate:direct reduced the direct runs with ``flow.pin_figures``
+     - With ``swing_counted_twice`` applied, a zp_inv_1 case wrote 1.500 / 1.650 fF against a true 3.000 / 3.300 fF and gate:direct reported no row past the bound.
+     - high
+     - The direct check reduces its runs itself: per edge the largest switching charge over side states, capacitance as the larger edge. The planted fault ``least_switching_side`` (the least switching charge instead of the largest) is a ``[[fault]]`` of signoff/zinc_pins.toml on zp_nand2_1.
+     - ``tests/test_check.py`` (``least_switching_side`` and ``swing_counted_twice`` applied to a copy of the product, which writes zp_nand2_1's library and report from fixed figures, must leave capacitance rows past the bound). With ``least_switching_side`` applied to faa8597, ``zinc-pins check`` on zp_nand2_1 at tt_nom_27 printed gate:direct PASS (34 figures, none past the bound); with the fix it prints gate:direct FAIL (38 figures, 10 past the bound).
+   * - 2, the direct benches took their points from the summation
+     - ``direct.py`` imported ``points``, ``EDGES``, ``held_outputs`` and ``port_node`` from summation.py, so a side state that the summation forgot was never simulated either.
+     - high
+     - The direct check enumerates its pins, edges, side states and held outputs from the netlist and the functions, and a point that the report of summed charges lacks fails it. The Liberty function evaluator stays in logic.py, and the product's side-state code moved to sides.py.
+     - ``tests/test_check.py``: the walk of every import of the checks, also those inside functions, finds no product module (at faa8597 it finds flow, summation, tables and others from check.py, direct.py, kitcheck.py and standin.py); ``side_state_dropped`` (tests/cases/check/) applied to a copy must raise ``no summed figure``. With that patch applied to faa8597, ``zinc-pins check`` on zp_nand2_1 printed gate:direct PASS on 22 figures, the B-high and A-high points never run.
+   * - 3, the stand-in bench ran through the product's delay bench
+     - With ``ramp_of`` changed to return the 0 to 100 % time, the stand-in's source changed with the product's (``... 2.67052e-09 1.8`` became ``... 2.48231e-09 1.8``).
+     - high
+     - zinc_pins/checks/standin.py writes its own deck text from the netlist, the library's thresholds and the pull convention, and reads tables with its own interpolation. Its deck is byte-identical to the old one on the three committed libraries of faa8597.
+     - ``tests/test_standin.py`` (``ramp_full_swing`` in tests/cases/standin/ applied to a copy must leave the deck unchanged): fails on faa8597's code, where the first OE ramp end moves from 2.67052e-09 to 2.48231e-09.
+   * - 4, the written Miller part had no side state
+     - A kit cell that no build had used wrote miller_rise_capacitance +0.373 fF where the direct runs' own pick of side state gave -0.471 fF, the two switching charges lying within the summation's error of each other.
+     - high
+     - The writer names the side state of each Miller part (``miller_rise_when``, ``miller_fall_when``), and gate:direct compares the Miller part with the direct run at that side state, and the named side state's switching charge with the largest.
+     - ``tests/test_miller_side.py``: zp_xor_case (tests/cases/miller_side/), whose pin A switches within 1.2 % at B low and B high with Miller parts of -0.52 and +0.45 fF, built and checked at tt_nom_27 with no miss; at faa8597 its library has no ``miller_rise_when`` and the test fails. ``tests/test_check.py`` holds the compare at the named side, with the sums and the direct runs picking different side states.
+   * - 5, gate:kit judged only the median
+     - With every ebufn_4 figure written ten times too large, gate:kit passed at 12.81 %, and the +833 % figure was printed and not judged.
+     - medium
+     - Every figure must also lie within a factor of 2 of the kit's, and the report gives each cell's median and worst figure beside the whole.
+     - ``tests/test_kitcheck.py`` (ratios 0.499 and 2.001 fail, 0.5, 0.501, 1.999 and 2.0 pass; the worst per cell in both orders; the ten-times case). The ten-times library gives gate:kit PASS at faa8597 and gate:kit FAIL with 6 figures outside now.

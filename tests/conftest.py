@@ -106,3 +106,16 @@ def plain_ngspice(deck, folder, names, file_name):
     assert set(found) == set(names), done.stdout[-1000:]
     return {name: float(value) for name, value in found.items()}
 
+
+
+def product_members(bench):
+    """A check's direct bench members with the summation's points, for an OpBench on the same instances."""
+    from zinc_pins.summation import Point
+    return [(name, cell, Point(point.cell, point.pin, point.edge, point.side, point.held))
+            for name, cell, point in bench.members]
+
+
+def check_point(point):
+    """The direct check's point of a summation point."""
+    from zinc_pins.checks.bench import Point
+    return Point(point.cell, point.pin, point.edge, point.side, point.held)

@@ -5,7 +5,7 @@ import pytest
 
 from conftest import CASES, ROOT, zinc_pins
 from zinc_pins import kit
-from zinc_pins.check import CheckError, miss, worst
+from zinc_pins.checks.common import CheckError, miss, worst
 from zinc_pins.logic import FunctionError, evaluate
 
 COMMITTED = ROOT / "lib" / "zinc_pins__tt_027C_1v80.lib"

@@ -13,7 +13,7 @@ from conftest import CELLS, zinc_pins
 from zinc_pins import cache, corners, grids, ngspice
 from zinc_pins.delay import DelayBench, DelayError
 from zinc_pins.devices import BENCH, TableBench, group
-from zinc_pins.flow import FlowError, by_groups
+from zinc_pins.groups import GroupError, by_groups
 from zinc_pins.netlist import read_cell
 from zinc_pins.simulator import CacheMiss, Simulator
 from zinc_pins.summation import OpBench
@@ -262,7 +262,7 @@ def test_garbled_record_fails(tmp_path, text):
     path = cache.record_path(Path(tmp_path, "cache"), TT.name, "cells", "zp_inv_1")
     path.parent.mkdir(parents=True)
     path.write_text(text)
-    with pytest.raises(FlowError, match=re.escape(str(path))):
+    with pytest.raises(GroupError, match=re.escape(str(path))):
         grouped(tmp_path, ["zp_inv_1"], Runs())
 
 

@@ -4,9 +4,9 @@ import re
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, product_members
 from zinc_pins import corners
-from zinc_pins.direct import GAP, OPPOSITE, DirectBench
+from zinc_pins.checks.bench import GAP, OPPOSITE, DirectBench
 from zinc_pins.flow import read_tables
 from zinc_pins.netlist import read_cells
 from zinc_pins.simulator import Simulator
@@ -28,7 +28,7 @@ def nand2(inverter_build):
     sim.add(bench.lines())
     sim.add(cells[0].spice.read_text())
     sim.load()
-    volts = OpBench(cells, VDD, bench.members).measure(sim)
+    volts = OpBench(cells, VDD, product_members(bench)).measure(sim)
     summation = Summation(cells[0], measured, VDD)
 
     # B falls with A low: the stack node loses its path to ground while B passes threshold
@@ -39,7 +39,7 @@ def nand2(inverter_build):
 
 def transient_mid(sim, bench, point, after):
     """The stack node's voltage `after` seconds past the start of the measured edge."""
-    name = next(name for name, _, member in bench.members if member == point)
+    name = next(name for name, _, member in product_members(bench) if member == point)
     end = OPPOSITE + GAP + after + 0.1e-9
     found = sim.run("stack node", [f"tran 5p {end:.6g} 0 5p"], ["time", f"v(x{name}.mid)"])
     return float(np.interp(OPPOSITE + GAP + after, found["time"], found[f"v(x{name}.mid)"]))

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import CELLS
-from zinc_pins import liberty, logic
+from zinc_pins import liberty, logic, sides
 from zinc_pins.delay import KINDS, MOVE, THREE_STATE_START, Arc, DelayBench, DelayError, arcs, bench_key
 from zinc_pins.flow import liberty_cell, slowest, timing_groups
 from zinc_pins.liberty import LibertyError, Library, Pin, Table, find_groups, read_library, write_library
@@ -48,51 +48,51 @@ def iobuf_bench():
 # side states of each pin
 
 def test_input_sides_leave_an_enabled_pad_out():
-    assert logic.pin_sides(IOBUF, "A") == [{"OE": 0, "PAD": 0}, {"OE": 0, "PAD": 1}, {"OE": 1}]
+    assert sides.pin_sides(IOBUF, "A") == [{"OE": 0, "PAD": 0}, {"OE": 0, "PAD": 1}, {"OE": 1}]
 
 
 def test_enable_sides_hold_pad_at_a():
-    sides = logic.pin_sides(IOBUF, "OE")
-    assert sides == [{"A": 0, "PAD": 0}, {"A": 1, "PAD": 1}]
-    for side in sides:
+    found = sides.pin_sides(IOBUF, "OE")
+    assert found == [{"A": 0, "PAD": 0}, {"A": 1, "PAD": 1}]
+    for side in found:
         driven = logic.evaluate(IOBUF.functions["PAD"], side | {"OE": 1})
         assert side["PAD"] == driven
 
 
 def test_pad_sides_only_where_disabled():
-    assert logic.pin_sides(IOBUF, "PAD") == [{"A": 0, "OE": 0}, {"A": 1, "OE": 0}]
+    assert sides.pin_sides(IOBUF, "PAD") == [{"A": 0, "OE": 0}, {"A": 1, "OE": 0}]
 
 
 def test_inout_enabled_by_the_pin_is_held_at_its_driven_level():
     # PAD = OE is driven only with OE high, where it is 1
-    assert logic.pin_sides(made_up_cell("OE"), "OE") == [{"PAD": 1}]
+    assert sides.pin_sides(made_up_cell("OE"), "OE") == [{"PAD": 1}]
 
 
 def test_inout_function_where_disabled_does_not_matter():
     cell = made_up_cell("A&OE", inputs=("A", "OE"))
-    assert logic.pin_sides(cell, "OE") == [{"A": 0, "PAD": 0}, {"A": 1, "PAD": 1}]
+    assert sides.pin_sides(cell, "OE") == [{"A": 0, "PAD": 0}, {"A": 1, "PAD": 1}]
 
 
 # driven outputs
 
 @pytest.mark.parametrize("a", [0, 1])
 def test_driven_resolves_pad_then_y(a):
-    assert logic.driven(IOBUF, {"A": a, "OE": 1}) == {"PAD": a, "Y": a}
+    assert sides.driven(IOBUF, {"A": a, "OE": 1}) == {"PAD": a, "Y": a}
 
 
 @pytest.mark.parametrize("a, pad", [(0, 1), (1, 0)])
 def test_driven_takes_y_from_a_given_pad(a, pad):
-    assert logic.driven(IOBUF, {"A": a, "OE": 0, "PAD": pad}) == {"Y": pad}
+    assert sides.driven(IOBUF, {"A": a, "OE": 0, "PAD": pad}) == {"Y": pad}
 
 
 def test_floating_output_fails():
     with pytest.raises(logic.FunctionError, match="PAD is neither driven nor given a level"):
-        logic.driven(made_up_cell("A", inputs=("A", "OE")), {"A": 1, "OE": 0})
+        sides.driven(made_up_cell("A", inputs=("A", "OE")), {"A": 1, "OE": 0})
 
 
 def test_floating_pad_is_named():
     with pytest.raises(logic.FunctionError, match="PAD"):
-        logic.driven(IOBUF, {"A": 1, "OE": 0})
+        sides.driven(IOBUF, {"A": 1, "OE": 0})
 
 
 # arcs

@@ -6,10 +6,10 @@ import subprocess
 import numpy as np
 import pytest
 
-from conftest import CELLS, ROOT, plain_ngspice, run_fresh
+from conftest import CELLS, ROOT, plain_ngspice, product_members, run_fresh
 from zinc_pins import corners, liberty
 from zinc_pins.delay import MOVE, PULL, DelayBench
-from zinc_pins.direct import DirectBench
+from zinc_pins.checks.bench import DirectBench
 from zinc_pins.netlist import read_cell
 from zinc_pins.simulator import Simulator
 from zinc_pins.summation import OpBench, Summation
@@ -64,7 +64,7 @@ def iobuf_runs(task):
     out = {"direct": {point: (result.doublings, result.charge, result.i_start, result.i_end)
                       for point, result in direct.items()}}
     if kind == "tt":
-        out["ops"] = OpBench([IOBUF], corner.vdd, bench.members).measure(sim)
+        out["ops"] = OpBench([IOBUF], corner.vdd, product_members(bench)).measure(sim)
     return out
 
 

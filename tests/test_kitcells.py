@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import plain_ngspice, zinc_pins
-from zinc_pins import delay, grids, kit, kitcells, logic, summation
+from zinc_pins import delay, grids, kit, kitcells, logic, sides, summation
 from zinc_pins.netlist import Device, NetlistError
 from zinc_pins.tables import DeviceTable
 
@@ -80,9 +80,9 @@ def test_command_takes_a_folder_or_kit_cells(tmp_path):
 
 def test_disabled_output_is_held_at_either_level(kit_cells):
     ebufn = kit_cells[EBUFN]
-    assert logic.pin_sides(ebufn, "A") == [{"TE_B": 0}, {"TE_B": 1, "Z": 0}, {"TE_B": 1, "Z": 1}]
+    assert sides.pin_sides(ebufn, "A") == [{"TE_B": 0}, {"TE_B": 1, "Z": 0}, {"TE_B": 1, "Z": 1}]
     # the enable pin's edge leaves Z at A's level
-    assert logic.pin_sides(ebufn, "TE_B") == [{"A": 0, "Z": 0}, {"A": 1, "Z": 1}]
+    assert sides.pin_sides(ebufn, "TE_B") == [{"A": 0, "Z": 0}, {"A": 1, "Z": 1}]
 
 
 # junction sizes

@@ -27,7 +27,7 @@ def inverter():
               cell_fall=FALL_DELAY, fall_transition=FALL_SLEW)
     return Cell("zinc_inv_test", 4.25, [
         Pin("A", "input", capacitance=0.00213, rise_capacitance=0.00221, fall_capacitance=0.00205,
-            miller_rise=0.00041, miller_fall=0.00037),
+            miller_rise=0.00041, miller_fall=0.00037, miller_rise_when="1", miller_fall_when="1"),
         Pin("Y", "output", function="!A", max_capacitance=0.15, timing=[arc]),
     ], notes=["made-up numbers for the writer tests"])
 
@@ -171,6 +171,7 @@ def test_round_trip(tmp_path):
     a, y = pins["A"]["attributes"], pins["Y"]
     assert (a["capacitance"], a["rise_capacitance"], a["fall_capacitance"]) == (0.00213, 0.00221, 0.00205)
     assert (a["miller_rise_capacitance"], a["miller_fall_capacitance"]) == (0.00041, 0.00037)
+    assert (a["miller_rise_when"], a["miller_fall_when"]) == ("1", "1")
     assert y["attributes"]["function"] == "!A"
     timing = find_groups(y, "timing")[0]
     assert timing["attributes"]["related_pin"] == "A"
@@ -234,7 +235,8 @@ def attribute_names(group, kinds=("library", "cell", "pin", "timing")):
 
 
 def test_every_added_attribute_is_defined(tmp_path):
-    declared = kit_defines(kit_file()) | {("miller_rise_capacitance", "pin"), ("miller_fall_capacitance", "pin")}
+    declared = kit_defines(kit_file()) | {(f"miller_{edge}_{kind}", "pin") for edge in ("rise", "fall")
+                                          for kind in ("capacitance", "when")}
     added = {name for name, _ in declared}
     library = read_library(written(tmp_path))
     expected = {(name, kind) for name, kind in attribute_names(library) if name in added}

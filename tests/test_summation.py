@@ -2,10 +2,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from conftest import CASES, CELLS, run_fresh
+from conftest import CASES, CELLS, check_point, run_fresh
 from zinc_pins import corners
 from zinc_pins.delay import KINDS, Arc
-from zinc_pins.direct import DirectBench, figures as direct_figures
+from zinc_pins.checks.bench import DirectBench, figures as direct_figures, points as check_points
 from zinc_pins.flow import FlowError, pin_figures, slowest, timing_groups
 from zinc_pins.netlist import Device, read_cell
 from zinc_pins.simulator import Simulator
@@ -86,7 +86,7 @@ def test_inverter_held_equals_hand_sum(tables, runs):
 def test_inverter_held_against_direct(tables, runs, edge):
     point = free_point(INVERTER, "A", edge)
     mine = summed(INVERTER, tables, runs["ops"])[point]["held"]
-    direct = runs["direct"][held(point)].charge
+    direct = runs["direct"][check_point(held(point))].charge
     assert abs(mine - direct) <= 0.05 * abs(direct), f"summed {mine * 1e15:.4f} fC, direct {direct * 1e15:.4f} fC"
 
 
@@ -104,7 +104,7 @@ def test_inverter_held_edges_have_opposite_signs(tables, runs):
 def test_tgates_against_direct(tables, runs, cell, edge, figure):
     point = free_point(cell, "A", edge)
     mine = summed(cell, tables, runs["ops"])[point][figure] / VDD
-    direct = direct_figures(runs["direct"], list(points(cell)))[point][figure] / VDD
+    direct = direct_figures(runs["direct"], check_points(cell))[check_point(point)][figure] / VDD
     assert within_direct(mine, direct), f"summed {mine * 1e15:.4f} fF, direct {direct * 1e15:.4f} fF"
 
 
@@ -170,7 +170,7 @@ def test_nand2_direct_repeats_with_b_low(runs):
     chosen = [point for point in points(NAND) if point.pin == "A" and point.side == (("B", 0),)]
     assert len(chosen) == 4
     for point in chosen:
-        first, second = runs["direct"][point].charge, runs["again"][point].charge
+        first, second = runs["direct"][check_point(point)].charge, runs["again"][check_point(point)].charge
         assert abs(first - second) <= 1e-3 * abs(first), point.label
 
 

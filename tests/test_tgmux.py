@@ -2,7 +2,7 @@ import pytest
 
 from conftest import CELLS, run_fresh
 from zinc_pins import corners
-from zinc_pins.direct import DirectBench
+from zinc_pins.checks.bench import DirectBench
 from zinc_pins.netlist import read_cell
 from zinc_pins.simulator import Simulator
 

@@ -8,9 +8,10 @@ from pathlib import Path
 
 from . import corners, kit, liberty, ngspice
 from .charge import ConvergenceError, MeasurementError
-from .check import CheckError
+from .checks.common import CheckError
 from .delay import DelayError
 from .flow import FlowError
+from .groups import GroupError
 from .irsim import DeviceError
 from .summation import SummationError
 from .tables import BiasError, GeometryError
@@ -116,13 +117,13 @@ def main(argv=None):
             each_corner(build_library, chosen, cells_to_build(args), Path(args.output), args)
             status = 0
         elif args.command == "arcs-bench":
-            from .standin import main as stand_in_main
+            from .checks.standin import main as stand_in_main
             status = stand_in_main(args.cell, args.lib_folder, args.cell_folder)
         elif args.against == "kit":
-            from .kitcheck import check_kit
+            from .checks.kit import check_kit
             status = check_kit(Path(args.folder), args)
         else:
-            from .check import check_direct
+            from .checks.direct import check_direct
             status = check_direct(Path(args.folder), args)
     except (DeviceError, corners.CornerError, kit.KitError, NetlistError, liberty.LibertyError, CheckError) as error:
         print(f"zinc-pins: error: {error}", file=sys.stderr)
@@ -130,7 +131,8 @@ def main(argv=None):
     except ngspice.SimulationError as error:
         print(f"zinc-pins: simulation failed: {error}", file=sys.stderr)
         return 3
-    except (ConvergenceError, MeasurementError, GeometryError, BiasError, SummationError, DelayError, FlowError) as error:
+    except (ConvergenceError, MeasurementError, GeometryError, BiasError, SummationError, DelayError, FlowError,
+            GroupError) as error:
         print(f"zinc-pins: {type(error).__name__}: {error}", file=sys.stderr)
         return 4
     loads = ", ".join(f"{key} {count}" for key, count in sorted(ngspice.LOADS.items())) or "none"

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import logic
+from . import logic, sides
 from .simulator import fill, progress
 from .summation import hold_lines, port_node
 
@@ -69,9 +69,9 @@ def arcs(cell):
                 side = dict(zip(others, values))
                 levels = [side | {pin: level} for level in (0, 1)]
                 sources = [name for name in cell.inouts if name in side or name == pin]
-                if any(logic.enabled(cell, name, state) for name in sources for state in levels):
+                if any(sides.enabled(cell, name, state) for name in sources for state in levels):
                     continue
-                if not all(logic.enabled(cell, output, state) for state in levels):
+                if not all(sides.enabled(cell, output, state) for state in levels):
                     continue
                 low, high = (logic.evaluate(function, state) for state in levels)
                 if low != high:
@@ -85,7 +85,7 @@ def arcs(cell):
             others = [name for name in cell.inputs if name != pin]
             for values in itertools.product((0, 1), repeat=len(others)):
                 side = dict(zip(others, values))
-                on = [logic.enabled(cell, output, side | {pin: level}) for level in (0, 1)]
+                on = [sides.enabled(cell, output, side | {pin: level}) for level in (0, 1)]
                 if on[0] == on[1]:
                     continue
                 key = tuple(sorted(side.items()))
@@ -200,7 +200,7 @@ class DelayBench:
         """A three-state arc's output level while enabled."""
         cell = self.cells[arc.cell]
         side = dict(arc.side)
-        level = next(level for level in (0, 1) if logic.enabled(cell, arc.output, side | {arc.pin: level}))
+        level = next(level for level in (0, 1) if sides.enabled(cell, arc.output, side | {arc.pin: level}))
         return logic.evaluate(cell.functions[arc.output], side | {arc.pin: level})
 
     def measures(self, arc, input_rises):
@@ -208,7 +208,7 @@ class DelayBench:
         arc on the other, a combinational arc on both."""
         if arc.timing_type == "combinational":
             return True
-        enabling_rises = logic.enabled(self.cells[arc.cell], arc.output, dict(arc.side) | {arc.pin: 1})
+        enabling_rises = sides.enabled(self.cells[arc.cell], arc.output, dict(arc.side) | {arc.pin: 1})
         return (enabling_rises == input_rises) == (arc.timing_type == "three_state_enable")
 
     def output_rises(self, arc, input_rises):

@@ -1,19 +1,18 @@
 """The cells command: tables, summation, delays and Liberty at one corner."""
 
+import hashlib
 import json
 import math
 from pathlib import Path
 
 import numpy as np
 
-from . import cache, delay, grids, liberty, logic, ngspice
+from . import delay, grids, liberty, logic
 from .devices import TableBench, save_tables
-from .netlist import NetlistError, read_cells
+from .groups import KIT_PREFIX, by_groups, cell_reader, group_deck
 from .simulator import CacheMiss, Simulator, progress
 from .summation import EDGES, OpBench, Summation, points
 
-
-KIT_PREFIX = "kit_cells"    # libraries of the kit's cells
 
 # Side states whose switching charge lies this share under the largest tie with it, and the first of them in
 # side-state order gives the Miller parts: a21oi_2's B1 falls with the same charge at three side states to 0.03 %
@@ -60,62 +59,6 @@ def read_tables(corner, args):
                         f"run {tables_command(corner, args)}") from None
     save_tables(tables, Path(args.build, "tables", corner.name))
     return tables
-
-
-def by_groups(cells, reader, corner, args, kind, run):
-    """{cell name: result} of run(group, replay) over the cells; reader(names) reads cells by name.
-
-    Each cell's record names the group it was last simulated in, and that group is replayed from the cache alone.
-    The cells left are simulated as one group a deck class: the group they all share when its replay missed, so that
-    its cached runs serve again, or else a new group of just those cells.
-    """
-    wanted, out, dropped = [cell.name for cell in cells], {}, set()
-    store = Path(args.build, "cache")
-    records = {}
-    if not args.no_cache:
-        try:
-            records = {name: cache.group_record(store, corner.name, kind, name) for name in wanted}
-        except ValueError as error:
-            raise FlowError(str(error)) from None
-    tried = set()
-    for name in wanted:
-        names = records.get(name)
-        if not names or tuple(names) in tried:
-            continue
-        tried.add(tuple(names))
-        try:
-            found = run(reader(names), True)
-        except (CacheMiss, NetlistError):
-            dropped.add(tuple(names))
-            continue
-        covered = [other for other in wanted if records.get(other) == names]
-        progress(f"{kind} of {', '.join(covered)} at {corner.name} replayed from the cache")
-        out.update({other: found[other] for other in covered})
-
-    rest = [cell for cell in cells if cell.name not in out]
-    groups = []
-    for deck in dict.fromkeys(cell.deck for cell in rest):
-        part = [cell for cell in rest if cell.deck == deck]
-        shared = {tuple(records.get(cell.name) or ()) for cell in part}
-        group = part
-        if len(shared) == 1 and next(iter(shared)) in dropped:
-            try:
-                group = reader(list(next(iter(shared))))
-            except NetlistError:
-                group = part
-        groups.append((deck, part, group))
-
-    # deck classes run at once, each loaded in a child of its own, since a second load in one process is slow
-    if len(groups) > 1:
-        founds = ngspice.isolated_all([(run, (group, False), f"{kind} of the {deck} cells at {corner.name}")
-                                       for deck, _, group in groups])
-    else:
-        founds = [run(group, False) for _, _, group in groups]
-    for (deck, part, group), found in zip(groups, founds):
-        if not args.no_cache:
-            cache.record_group(store, corner.name, kind, [cell.name for cell in group])
-        out.update({cell.name: found[cell.name] for cell in part})
-    return out
 
 
 def summed(cells, tables, volts, vdd):
@@ -208,7 +151,8 @@ def liberty_cell(cell, figures, arcs_tables, limits, arc_list):
         value = capacitance[pin]
         return dict(capacitance=value["capacitance"] * 1e12, rise_capacitance=value["rise_capacitance"] * 1e12,
                     fall_capacitance=value["fall_capacitance"] * 1e12, miller_rise=value["miller_rise"] * 1e12,
-                    miller_fall=value["miller_fall"] * 1e12)
+                    miller_fall=value["miller_fall"] * 1e12, miller_rise_when=value["rise_side"],
+                    miller_fall_when=value["fall_side"])
 
     pins = [liberty.Pin(pin, "input", **pin_capacitance(pin)) for pin in cell.inputs]
     groups = timing_groups(arcs_tables, [arc for arc in arc_list if arc.cell == cell.name])
@@ -241,20 +185,6 @@ def liberty_cell(cell, figures, arcs_tables, limits, arc_list):
     return liberty.Cell(cell.name, round(cell.area, 4), pins, notes), capacitance
 
 
-def group_deck(group, benches, corner, args, replay, name):
-    """The deck of one group of cells: its benches and netlists, loaded unless replayed."""
-    sim = Simulator(corner, args.build, args.jobs, not args.no_cache, args.pdk, replay=replay,
-                    runs=Path("runs", group[0].deck))
-    for text in benches:
-        sim.add(text, name)
-    # netlists go in whole, so the cache key follows their text
-    for cell in group:
-        sim.add(cell.netlist_text(), name)
-    if not replay:
-        sim.load()
-    return sim
-
-
 def characterise(group, corner, args, tables, header, kit_slews, replay):
     """Summed pin figures and delay tables of one group of cells, in one deck."""
     bench = delay.DelayBench(group, corner.vdd, header.delay_thresholds(), kit_slews)
@@ -269,12 +199,34 @@ def characterise(group, corner, args, tables, header, kit_slews, replay):
             for cell in group}
 
 
-def cell_reader(from_kit, folder, pdk):
-    """Cells by name, from the kit's library or from a cells folder."""
-    if from_kit:
-        from .kitcells import read_kit_cells
-        return lambda names: read_kit_cells(names, pdk)
-    return lambda names: read_cells(folder, names)
+def off_grid(cell, devices):
+    """The devices whose W or L lies between table points."""
+    found = []
+    for device in devices:
+        geometry = grids.GEOMETRY.get(device.device, {"w": [], "l": []})
+        if not any(abs(device.w - w) < 1e-9 for w in geometry["w"]) or not any(abs(device.l - l) < 1e-9 for l in geometry["l"]):
+            found.append(device.name)
+    return found
+
+
+def write_points(path, command, cells, figures):
+    """The summed charge of every free point beside the library, stamped with the library's digest, for gate:direct."""
+    entries = []
+    for cell in cells:
+        for point, value in figures[cell.name].items():
+            devices = [device for device in cell.devices if {device.g, device.d, device.s} & set(value["group"])]
+            entries.append({"cell": cell.name, "pin": point.pin, "edge": point.edge, "side": dict(point.side),
+                            "switching": value["switching"], "held": value["held"], "miller": value["miller"],
+                            "swing": value["swing"], "group": value["group"],
+                            "devices": [device.name for device in devices], "off_grid": off_grid(cell, devices)})
+    head = {"generated_by": f"{command}, beside {path.name}; do not edit",
+            "units": "switching, held and miller in C, swing in V",
+            "digest": hashlib.sha256(path.read_bytes()).hexdigest()}
+    lines = [f" {json.dumps(key)}: {json.dumps(value)}," for key, value in head.items()]
+    lines += [' "points": [', ",\n".join(f"  {json.dumps(entry)}" for entry in entries), " ]"]
+    points_path = path.with_suffix(".points.json")
+    points_path.write_text("{\n" + "\n".join(lines) + "\n}\n")
+    return points_path
 
 
 def build_library(corner, cells, output, args):
@@ -309,6 +261,7 @@ def build_library(corner, cells, output, args):
                 "pin capacitance by summing device table charges; NLDM tables from ngspice transients"]
     library = liberty.Library(f"{prefix}__{conditions}", corner.process, corner.vdd, corner.temp, header, written, comments)
     liberty.write_library(library, path)
+    write_points(path, command, cells, {cell.name: found[cell.name]["figures"] for cell in cells})
     reports = Path(args.build, "reports")
     reports.mkdir(parents=True, exist_ok=True)
     (reports / f"cells_{corner.name}.json").write_text(json.dumps(report, indent=1, sort_keys=True))

@@ -90,6 +90,8 @@ class Pin:
     fall_capacitance: float | None = None
     miller_rise: float | None = None
     miller_fall: float | None = None
+    miller_rise_when: str | None = None
+    miller_fall_when: str | None = None
     function: str | None = None
     three_state: str | None = None
     max_capacitance: float | None = None
@@ -528,6 +530,9 @@ def _pin_lines(pin, names, where, templates):
     for attribute, value in numbers:
         if value is not None:
             lines.append(f"{attribute} : {_number(value)};")
+    for attribute in ("miller_rise_when", "miller_fall_when"):
+        if getattr(pin, attribute) is not None:
+            lines.append(f"{attribute} : {_quote(getattr(pin, attribute))};")
     for arc in pin.timing:
         lines += _arc_lines(arc, pin, names, where, templates)
     return [f"pin ({_quote(pin.name)}) {{", *_indent(lines), "}"]
@@ -558,7 +563,9 @@ def _header_lines(library):
     conditions = conditions_name(library.process, library.vdd, library.temp)
     number, unit = header.capacitive_load_unit
     lines = ["define (miller_rise_capacitance, pin, float);",
-             "define (miller_fall_capacitance, pin, float);"]
+             "define (miller_fall_capacitance, pin, float);",
+             "define (miller_rise_when, pin, string);",
+             "define (miller_fall_when, pin, string);"]
     lines += [f"define ({', '.join(entry)});" for name, entry in header.defines.items()]
     lines += [f"delay_model : {_quote(header.delay_model)};"]
     lines += [f"{name} : {_quote(getattr(header, name))};" for name in UNITS]

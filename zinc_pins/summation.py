@@ -3,7 +3,7 @@
 from collections import deque
 from dataclasses import dataclass
 
-from . import grids, logic
+from . import grids, sides
 from .netlist import GROUND, POWER
 from .simulator import fill
 from .tables import BiasError
@@ -58,7 +58,7 @@ class Point:
 
 def points(cell):
     for pin in cell.pins:
-        for side in logic.pin_sides(cell, pin):
+        for side in sides.pin_sides(cell, pin):
             for edge in EDGES:
                 for held in (False, True):
                     yield Point(cell.name, pin, edge, tuple(sorted(side.items())), held)
@@ -68,7 +68,7 @@ def held_outputs(cell, point):
     """Each driven output at its level before the measured edge."""
     if not point.held:
         return {}
-    return logic.driven(cell, point.levels("B"))
+    return sides.driven(cell, point.levels("B"))
 
 
 def sourced(cell, point):
@@ -78,7 +78,7 @@ def sourced(cell, point):
 
 def moves_output(cell, point):
     """Whether the measured edge changes any driven output; an unselected mux data pin's does not."""
-    return logic.driven(cell, point.levels("B")) != logic.driven(cell, point.levels("C"))
+    return sides.driven(cell, point.levels("B")) != sides.driven(cell, point.levels("C"))
 
 
 def port_node(bench, port):

@@ -1,17 +1,29 @@
 """Arcs the sign-off cannot simulate, held to plain ngspice runs as the bench that stands in for them."""
 
+import bisect
+import itertools
 import os
 import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import delay, liberty
-from .check import CheckError, library_corner, written_pins
-from .netlist import GROUND, POWER, read_cell
+from .. import liberty
+from ..logic import FunctionError, evaluate
+from ..netlist import GROUND, POWER, read_cell
+from .common import CheckError, library_corner, written_pins
 
 NGSPICE_STEP, SETTLE = 2e-12, 10e-9    # max step; run time after the slowest ramp
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+THREE_STATE = ("three_state_enable", "three_state_disable")
+
+# We write the three-state convention out here rather than import it, so that a change to the delay benches
+# shows against it.
+START, THREE_STATE_START = 0.2e-9, 2.2e-9
+PULL = 10e3                          # ohm, to the rail opposite the driven level, beside the load
+PULL_ON, PULL_OFF, PULL_EDGE = 0.2e-9, 1.7e-9, 1e-12
+PULL_OWN, PULL_TAU = 100e-15, 0.1e-9
+MOVE = 0.1                           # a disable arc ends at this share of the supply from its start level
 
 
 def rising(kind):
@@ -26,6 +38,15 @@ class StandInError(RuntimeError):
 
 
 @dataclass(frozen=True)
+class Side:
+    """A side state of a timing group, as ((pin, level), ...) of the other sources, on one input edge."""
+    levels: tuple
+    input_rises: bool
+    output_rises: bool
+    driven: int | None     # a three-state output's level while enabled
+
+
+@dataclass(frozen=True)
 class Item:
     """One table entry at one point, and the arc sides whose slowest run gives it."""
     pin: str
@@ -36,7 +57,7 @@ class Item:
     slew: float         # s
     load: float         # F, the table's index
     table: float        # s
-    sides: tuple        # delay.Arc
+    sides: tuple        # Side
 
     @property
     def name(self):
@@ -88,18 +109,99 @@ def timing_groups(library, cell):
     return out
 
 
-def items(cell, library, bench):
+def value(cell, output, function, levels):
+    try:
+        return evaluate(function, levels)
+    except FunctionError as error:
+        raise StandInError(f"{cell.name} {output}: {error}") from None
+
+
+def enabled(cell, output, levels):
+    condition = cell.three_state.get(output)
+    return condition is None or not value(cell, output, condition, levels)
+
+
+def follows(cell, output, levels):
+    return value(cell, output, cell.functions[output], levels)
+
+
+def side_states(cell, pin, output, timing_type):
+    """[Side] of one timing group, each with an input edge it is measured on.
+
+    A combinational arc has the states of the other inputs and inouts where the cell drives no inout that is a
+    source, drives the output at both levels of the pin and the output follows the pin, each on both edges. A
+    three-state arc has the states of the other inputs where the pin turns the output's enable, on the enabling
+    edge for three_state_enable and on the other for three_state_disable.
+    """
+    if output not in cell.functions or pin not in cell.inputs + cell.inouts:
+        raise StandInError(f"{cell.name} has no arc from {pin} to {output} in its netlist's functions")
+    if timing_type == "combinational":
+        others = [name for name in cell.inputs + cell.inouts if name not in (pin, output)]
+    elif timing_type in THREE_STATE:
+        others = [name for name in cell.inputs if name != pin]
+    else:
+        raise StandInError(f"{cell.name} {pin} to {output}: timing type {timing_type} is not one of "
+                           f"combinational, {', '.join(THREE_STATE)}")
+    found = []
+    for values in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, values))
+        states = [side | {pin: level} for level in (0, 1)]
+        levels = tuple(sorted(side.items()))
+
+        if timing_type == "combinational":
+            sources = [name for name in cell.inouts if name in side or name == pin]
+            if any(enabled(cell, name, state) for name in sources for state in states):
+                continue
+            if not all(enabled(cell, output, state) for state in states):
+                continue
+            low, high = (follows(cell, output, state) for state in states)
+            if low != high:
+                found += [Side(levels, edge, (high > low) == edge, None) for edge in (True, False)]
+            continue
+
+        on = [enabled(cell, output, state) for state in states]
+        if on[0] == on[1]:
+            continue
+        driven = follows(cell, output, states[on.index(True)])
+        if timing_type == "three_state_enable":
+            found.append(Side(levels, on[1], driven == 1, driven))
+        else:
+            found.append(Side(levels, on[0], driven == 0, driven))
+    return found
+
+
+def matches(cell, when, levels):
+    """Whether a side state meets a timing group's when."""
+    if when is None:
+        return True
+    try:
+        return evaluate(when, dict(levels)) == 1
+    except FunctionError as error:
+        raise StandInError(f"{cell.name}: when {when!r}: {error}") from None
+
+
+def interpolate(table, x, y):
+    """A table at (slew, load) in its own units, bilinear inside the grid cell around the point and linear past the
+    ends from the outermost cell."""
+    xs, ys = table.index_1, table.index_2
+    i = min(max(bisect.bisect_right(xs, x) - 1, 0), len(xs) - 2)
+    j = min(max(bisect.bisect_right(ys, y) - 1, 0), len(ys) - 2)
+    u = (x - xs[i]) / (xs[i + 1] - xs[i])
+    v = (y - ys[j]) / (ys[j + 1] - ys[j])
+    low = table.values[i][j] + v * (table.values[i][j + 1] - table.values[i][j])
+    high = table.values[i + 1][j] + v * (table.values[i + 1][j + 1] - table.values[i + 1][j])
+    return low + u * (high - low)
+
+
+def items(cell, library):
     """Every table of the cell at its middle grid point and halfway to the next one on both axes."""
     found = []
     for pin, output, timing_type, when, tables in timing_groups(library, cell):
-        arcs = [arc for arc in bench.arcs if (arc.pin, arc.output, arc.timing_type) == (pin, output, timing_type)
-                and (when is None or arc.when == when)]
-        if not arcs:
+        states = [side for side in side_states(cell, pin, output, timing_type) if matches(cell, when, side.levels)]
+        if not states:
             raise StandInError(f"{cell.name} {pin} to {output} {timing_type}: no arc of the netlist's function")
         for kind, table in tables.items():
-            rises = rising(kind)
-            sides = tuple(arc for arc in arcs for input_rises in (True, False)
-                          if bench.measures(arc, input_rises) and bench.output_rises(arc, input_rises) == rises)
+            sides = tuple(side for side in states if side.output_rises == rising(kind))
             if not sides:
                 raise StandInError(f"{cell.name} {pin} to {output} {timing_type}: no side state gives {kind}")
             i, j = len(table.index_1) // 2, len(table.index_2) // 2
@@ -107,63 +209,93 @@ def items(cell, library, bench):
             slews = [table.index_1[i], (table.index_1[i] + table.index_1[i + 1]) / 2]
             loads = [table.index_2[j], (table.index_2[j] + table.index_2[j + 1]) / 2]
             for point, slew, load in (("grid", slews[0], loads[0]), ("between", slews[1], loads[1])):
-                value = delay.bilinear(table.index_1, table.index_2, table.values, slew, load)
-                found.append(Item(pin, output, timing_type, kind, point, slew * 1e-9, load * 1e-12, value * 1e-9,
-                                  sides))
+                found.append(Item(pin, output, timing_type, kind, point, slew * 1e-9, load * 1e-12,
+                                  interpolate(table, slew, load) * 1e-9, sides))
     return found
 
 
-def input_rises(bench, arc, kind):
-    rises = rising(kind)
-    return next(edge for edge in (True, False)
-                if bench.measures(arc, edge) and bench.output_rises(arc, edge) == rises)
+def ramp_time(slew, thresholds, rises):
+    """The input's 0 to 100 % time for a slew between the library's slew thresholds of that edge."""
+    edge = "rise" if rises else "fall"
+    return slew / ((thresholds[f"slew_upper_threshold_pct_{edge}"] - thresholds[f"slew_lower_threshold_pct_{edge}"])
+                   / 100)
 
 
-def deck(cell, runs, bench, header, netlist, vdd, own):
+def start_time(cell):
+    return THREE_STATE_START if cell.three_state else START
+
+
+def pull_wave(timing_type, load):
+    """An enable arc's pull drives from PULL_ON to PULL_OFF with a conductance that charges the load and PULL_OWN of
+    the cell's own within PULL_TAU; a disable arc's is on throughout."""
+    if timing_type == "three_state_disable":
+        return "0 1 1 1"
+    drive = max(1.0, PULL * (load + PULL_OWN) / PULL_TAU)
+    return (f"0 0 {PULL_ON:.6g} 0 {PULL_ON + PULL_EDGE:.6g} {drive:.6g} {PULL_OFF:.6g} {drive:.6g} "
+            f"{PULL_OFF + PULL_EDGE:.6g} 0")
+
+
+def pull_lines(name, output, rail, wave):
+    target = "0" if rail == "0" else f"v({rail})"
+    return [f"v{name}_pulled {name}_pulled 0 dc 0 pwl({wave})",
+            f"b{name}_pull {output} 0 i = v({name}_pulled) * (v({output}) - {target}) / {PULL:g}"]
+
+
+def output_levels(thresholds, vdd, direction):
+    """The output's slew thresholds (V) in the order an edge of that direction crosses them."""
+    lower = vdd * thresholds[f"slew_lower_threshold_pct_{direction}"] / 100
+    upper = vdd * thresholds[f"slew_upper_threshold_pct_{direction}"] / 100
+    return (lower, upper) if direction == "rise" else (upper, lower)
+
+
+def deck(cell, runs, thresholds, header, netlist, vdd, own):
     """A plain ngspice deck of every (item, side) run, with its measures.
 
     own is {output: F} of an inout output's written capacitance, which its load index includes.
     """
-    t = bench.thresholds
+    t = thresholds
+    begin = start_time(cell)
     lines = [f"* {cell.name}: arcs the sign-off does not simulate", f".include {header}", f".include {netlist}",
              f"vsupply vpwr 0 dc {vdd:g}"]
-    measures = []
-    for run, (item, arc) in enumerate(runs):
-        edge = input_rises(bench, arc, item.kind)
-        ramp = delay.ramp_of(item.slew, t)
+    measures, ramps = [], []
+    for run, (item, side) in enumerate(runs):
+        edge = side.input_rises
+        ramp = ramp_time(item.slew, t, edge)
+        ramps.append(ramp)
         start, finish = (0.0, vdd) if edge else (vdd, 0.0)
         node = {port: f"n{run}_{port.lower()}" for port in cell.ports}
         node |= {port: "0" for port in GROUND} | {port: "vpwr" for port in POWER}
         lines.append(f"x{run} {' '.join(node[port] for port in cell.ports)} {cell.name}")
-        for pin, level in dict(arc.side).items():
+        for pin, level in side.levels:
             lines.append(f"v{run}_{pin.lower()} {node[pin]} 0 dc {level * vdd:g}")
-        lines.append(f"v{run}_{arc.pin.lower()} {node[arc.pin]} 0 pwl(0 {start:g} {bench.start:.6g} {start:g} "
-                     f"{bench.start + ramp:.6g} {finish:g})")
+        lines.append(f"v{run}_{item.pin.lower()} {node[item.pin]} 0 pwl(0 {start:g} {begin:.6g} {start:g} "
+                     f"{begin + ramp:.6g} {finish:g})")
         load = item.load - own.get(item.output, 0.0)
         if load <= 0:
             raise StandInError(f"{item.name}: index {item.load * 1e15:.4g} fF is under the pin's own capacitance")
         lines.append(f"c{run}_load {node[item.output]} 0 {load:.6g}")
-        if arc.timing_type in delay.THREE_STATE:
-            lines += delay.pull_lines(f"p{run}", node[item.output], "0" if bench.driven_level(arc) else "vpwr",
-                                      delay.pull_wave(arc.timing_type, load))
+        if item.timing_type in THREE_STATE:
+            lines += pull_lines(f"p{run}", node[item.output], "0" if side.driven else "vpwr",
+                                pull_wave(item.timing_type, load))
         watched = node[item.output]
-        if arc.timing_type == "three_state_disable":
-            lines += hold_lines(f"n{run}", node[item.output], bench.start)
+        if item.timing_type == "three_state_disable":
+            lines += hold_lines(f"n{run}", node[item.output], begin)
             watched = f"n{run}_move"
 
         # measures
         direction = "rise" if rising(item.kind) else "fall"
         trigger = t[f"input_threshold_pct_{'rise' if edge else 'fall'}"] / 100 * vdd
-        levels = bench.arc_levels(arc, direction, 0.0)
-        target = (levels[0] if arc.timing_type == "three_state_disable"
-                  else t[f"output_threshold_pct_{direction}"] / 100 * vdd)
-        measures.append(f".meas tran d{run} trig v({node[arc.pin]}) val={trigger:.6g} {'rise' if edge else 'fall'}=1 "
+        if item.timing_type == "three_state_disable":
+            target = MOVE * vdd if direction == "rise" else -MOVE * vdd
+        else:
+            target = t[f"output_threshold_pct_{direction}"] / 100 * vdd
+        measures.append(f".meas tran d{run} trig v({node[item.pin]}) val={trigger:.6g} {'rise' if edge else 'fall'}=1 "
                         f"targ v({watched}) val={target:.6g} {direction}=1")
         if item.kind.endswith("transition"):
-            first, last = levels[0], levels[-1]
+            first, last = output_levels(t, vdd, direction)
             measures.append(f".meas tran s{run} trig v({node[item.output]}) val={first:.6g} {direction}=1 "
                             f"targ v({node[item.output]}) val={last:.6g} {direction}=1")
-    stop = bench.start + max(delay.ramp_of(item.slew, t) for item, _ in runs) + SETTLE
+    stop = begin + max(ramps) + SETTLE
     lines += ["", f".tran {NGSPICE_STEP:g} {stop:.6g} 0 {NGSPICE_STEP:g}", *measures, ".end", ""]
     return "\n".join(lines)
 
@@ -171,7 +303,7 @@ def deck(cell, runs, bench, header, netlist, vdd, own):
 def hold_lines(name, output, start):
     """name_move: the output less its operating-point level, which a 1 fF node tracks until the ramp's start time
     and holds from then on."""
-    return [f"v{name}_track {name}_track 0 pwl(0 1 {start:.6g} 1 {start + delay.PULL_EDGE:.6g} 0)",
+    return [f"v{name}_track {name}_track 0 pwl(0 1 {start:.6g} 1 {start + PULL_EDGE:.6g} 0)",
             f"b{name}_track {name}_hold 0 i = v({name}_track) * (v({name}_hold) - v({output}))",
             f"c{name}_hold {name}_hold 0 1e-15",
             f"b{name}_move {name}_move 0 v = v({output}) - v({name}_hold)"]
@@ -212,26 +344,34 @@ def worst(found):
     return max(found, key=lambda item: abs(found[item][1]))
 
 
+def plan(cell, path, library):
+    """[(item, side)] of every run, the library's thresholds and slew derate, and the written capacitance of each
+    inout output."""
+    header = liberty.read_header(path)
+    runs = [(item, side) for item in items(cell, library) for side in item.sides]
+    if not runs:
+        raise StandInError(f"{cell.name} has no table in the library")
+    own = {pin: figures["capacitance"] for pin, figures in written_pins(library, cell.name).items()
+           if pin in cell.inouts}
+    return runs, dict(header.thresholds), float(header.slew_derate_from_library), own
+
+
 def run_bench(cell_name, lib_folder, cell_folder):
     env = environment()
     cell = read_cell(Path(cell_folder) / cell_name)
     path, library = corner_library(lib_folder, env["SIGNOFF_PROCESS"], env["vdd"], env["temp"])
-    bench = delay.DelayBench([cell], env["vdd"], liberty.read_header(path).delay_thresholds(), [])
-    found_items = items(cell, library, bench)
-    own = {pin: figures["capacitance"] for pin, figures in written_pins(library, cell.name).items()
-           if pin in cell.inouts}
-    runs = [(item, arc) for item in found_items for arc in item.sides]
+    runs, thresholds, derate, own = plan(cell, path, library)
 
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "arcs.sp").write_text(deck(cell, runs, bench, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+    (folder / "arcs.sp").write_text(deck(cell, runs, thresholds, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                                          env["vdd"], own))
     done = subprocess.run(["ngspice", "-b", "arcs.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "ngspice.log").write_text(done.stdout + done.stderr)
     if done.returncode or re.search(r"^Error|simulation\(s\) aborted", done.stdout + done.stderr, re.M):
         raise StandInError(f"ngspice failed on {folder / 'arcs.sp'} (exit {done.returncode})")
-    found = errors(runs, read_measures(done.stdout, runs), bench.thresholds["slew_derate"])
+    found = errors(runs, read_measures(done.stdout, runs), derate)
 
     lines = [f"{path.name}: {cell.name}, {len(found)} entries against {len(runs)} ngspice runs"]
     lines += [f"{item.name}: slew {item.slew * 1e12:.4g} ps, load {item.load * 1e15:.4g} fF, table "

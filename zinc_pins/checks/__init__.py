@@ -1,0 +1,1 @@
+"""Checks of written libraries, sharing no code with the figures they judge."""

@@ -3,7 +3,7 @@
 Three cells of sky130_fd_sc_hd go through the pin method from the kit's own SPICE netlists, at three corners that
 the kit ships: a21oi_2 (Y = !((A1 & A2) | B1)), mux2i_1 (Y = S ? !A1 : !A0) and ebufn_4 (Z = A when TE_B is low).
 The netlists carry no wiring and no junction sizes, so the comparison with the kit's Liberty is held to a median
-rather than point by point. Pin method (Kit cells) describes how the cells are read and measured.
+rather than point by point, with every figure also within a factor of 2 of the kit's. Pin method (Kit cells) describes how the cells are read and measured.
 
 All figures below come from one run on the working tree committed with this file (a0d7b49 with the kit cells
 added), from an empty cache on 6 workers, and `.ci/run` on a clean clone of 587cf86 gave the same medians:
@@ -39,6 +39,16 @@ rise_capacitance lies 6 to 19 % above its fall_capacitance.
 | tt_025C_1v80 | a21oi_2 A2 rise_capacitance | 3.8737 fF | 5.0520 fF | -23.32 % |
 | ss_100C_1v60 | a21oi_2 A2 rise_capacitance | 3.7553 fF | 5.0530 fF | -25.68 % |
 | ff_n40C_1v95 | a21oi_2 A2 rise_capacitance | 3.9638 fF | 5.0620 fF | -21.70 % |
+
+Each cell's median |error| and worst figure, and the least and largest ratio of ours to the kit's over the 24
+figures, from `zinc-pins check lib/ --against kit` on the committed libraries of faa8597 with the factor of 2 added
+to the check:
+
+| corner | a21oi_2 | mux2i_1 | ebufn_4 | ratio, least to largest |
+|---|---|---|---|---|
+| tt_025C_1v80 | 12.44 %, A2 rise -23.32 % | 10.78 %, S rise -17.30 % | 16.13 %, TE_B rise -21.88 % | 0.7668 to 0.9986 |
+| ss_100C_1v60 | 14.50 %, A2 rise -25.68 % | 13.65 %, S rise -19.27 % | 19.52 %, TE_B rise -24.78 % | 0.7432 to 0.9569 |
+| ff_n40C_1v95 | 11.01 %, A2 rise -21.70 % | 9.32 %, S rise -16.21 % | 14.35 %, A rise -20.08 % | 0.7830 to 0.9979 |
 
 The tables furthest from the kit's are those of mux2i_1's select, S to Y with a `when` per side state: the median
 error of the cell_fall table with A0 low and A1 high is 44 % at tt_025C_1v80 and 54 % at ss_100C_1v60.

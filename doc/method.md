@@ -177,6 +177,15 @@ parts written beside them come from the first side state, in side-state order, w
 three side states (to 0.03 % in the direct runs at ss_1v60_100) whose Miller parts differ by 0.1 fF, so without
 the tie the summed and the direct figures each picked another side state.
 
+The side state of each Miller part is written beside it as `miller_rise_when` and `miller_fall_when`, strings in
+the syntax of `when` that the header declares with `define(miller_rise_when, pin, string)` and its fall twin. The
+string names the other pins' levels, such as `!B` or `A1&!B1`, and is `1` for a pin with no side state. On a
+non-unate pin the output rises in one side state and falls in the other, so two side states can switch nearly the
+same charge with Miller parts of opposite sign. Which of them gives the largest switching charge can then differ
+between the summed and the direct figures, and a Miller part read without its side state means nothing. An
+integrator who wants the Miller part of another side state will not find it in the library. It is in the report
+of summed charges beside the library (Checks).
+
 On zp_tgmux2_1 a selected data pin's group is the pin and the internal node mid, so the summed charge holds the
 transmission gate's channel and both gates' diffusions on mid as well as the output buffer's input gate. An
 unselected pin's group is the pin alone.
@@ -198,6 +207,31 @@ Along the edge itself we subtract the DC current at the pin's momentary level, t
 operating points along the ramp. For a gate this changes nothing. A pass gate into a held output carries several
 hundred microamperes once it is on, and a step at the edge would leave tens of femtocoulombs of that in the charge. It must settle within four doublings of a 1 ns window and hold within 0.2 % or 0.005 fF over
 three halvings of a 10 ps step. A capacitance is the charge over the signed swing.
+
+## Checks
+
+A check must not reach a written figure through the code that wrote it, or a fault there moves both sides. The
+checks live in zinc_pins/checks/ and import nothing that computes a written figure (flow, summation, delay,
+tables, devices, grids, sides, and the device-figure modules). They share with the product only the simulator session
+and its group decks, the netlist and Liberty readers, the Liberty function evaluator, the charge integral of a
+pin current, and the corner names. tests/test_check.py walks every import of the checks, also those inside
+functions, and fails on a product module.
+
+The cells command writes a report of summed charges beside each library (zinc_pins__tt_027C_1v80.points.json
+beside zinc_pins__tt_027C_1v80.lib). It holds the switching, held and Miller charge and the swing of every pin,
+edge and side state, the nodes of the pin's group, the devices on it and those whose size lies between table
+points, and the SHA-256 of the library it was written with. gate:direct reads the summed charges from there, and
+a report whose digest is not the library's fails the check.
+
+gate:direct enumerates its own points from the netlist and the cell's functions and three_state conditions:
+every pin with a capacitance, both edges, every side state (the same rules as the summation's, written apart)
+and, for each held bench, the outputs at their level before the edge. A point that the report lacks, or one that
+the report has and the netlist does not, fails the check. It reduces its own direct runs to the library's
+figures: rise_capacitance and fall_capacitance are the largest switching charge over side states, capacitance
+the larger of the two, and each Miller part is the direct run's at the side state that the library names. A
+`when` that names no side state, or more than one, fails. A further row per edge holds the named side state's
+direct switching charge within the bound of the largest, so that a Miller part from a side state that switches
+far less fails too. Every row has the bound of 5 % or 0.05 fF.
 
 ## Delay tables
 
@@ -328,7 +362,12 @@ signoff/pending). `zinc-pins arcs-bench zp_iobuf_1` runs at each corner the sign
 model header and netlist. For every table of the cell in the library of that corner it takes the middle grid
 point and the point halfway to the next one on both axes, simulates each side state that gives the table's edge
 in one plain ngspice deck (the load less PAD's own capacitance, the 10 kohm pull on a three-state arc), takes the
-slowest, and prints the worst error as `worst_error_pct`, which a `[[spec]]` row holds to 5 %.
+slowest, and prints the worst error as `worst_error_pct`, which a `[[spec]]` row holds to 5 %. The bench lives
+with the checks and shares no code with the delay benches. It writes its deck text from the cell netlist, the
+thresholds of the library it judges and the pull convention above, written out in its own file, enumerates each
+timing group's side states from the functions, and reads the tables with its own interpolation. On the three
+committed libraries of faa8597 its deck is byte for byte the one that the delay benches' code wrote before, and
+tests/test_standin.py holds it unchanged when the product's ramp is made the 0 to 100 % time.
 tests/test_iobuf.py also holds an enable, a disable and a PAD to Y entry of the committed tt_nom_27 library against
 a plain deck of its own, and gate:direct holds every pin's capacitance.
 
@@ -357,4 +396,7 @@ tables are indexed by the added load, as for any output.
 `zinc-pins check LIB --against kit` compares the written capacitance, rise_capacitance and fall_capacitance of
 every input pin with the kit's own Liberty at the same corner and reports gate:kit, whose bound is a median
 |error| of 25 % over all pins and attributes, because the netlists we simulate carry no wiring and no junction
-sizes. Kit cells against the kit's tables gives the results.
+sizes. A median of 24 figures, in which each pin counts three times, would hide a whole cell written ten times too
+large, so every figure must also lie within a factor of 2 of the kit's (from half to twice, both ends included).
+The check prints each cell's median and worst figure beside the whole. Kit cells against the kit's tables gives
+the results.
