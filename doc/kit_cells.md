@@ -56,7 +56,8 @@ error of the cell_fall table with A0 low and A1 high is 44 % at tt_025C_1v80 and
 ## Against our own runs
 
 gate:direct holds every summed figure of the three cells within 5 % or 0.05 fF of direct transients of the same
-netlists, 214 figures a corner, none past the bound. The sign-off's arcs check passed all 240 of its items at the
+netlists, 230 figures a corner with the rows of the named Miller side states, none past the bound
+(`zinc-pins check lib --against direct` at dc93dd9, written to doc/gate_direct.md). The sign-off's arcs check passed all 240 of its items at the
 three corners against fresh ngspice runs. It does not simulate ebufn_4's three_state_disable tables, so
 tests/test_kit_arcs.py holds two entries of the committed tt_025C_1v80 library to a plain ngspice deck.
 
