@@ -54,7 +54,7 @@ python3 -m pip install -e . && zinc-pins devices --corner tt --vdd nom --temp 27
 
 The cells and check commands stop with the tables command to run when a corner's tables are not in the cache. A cell that was built before is replayed from the cache, so adding a cell runs only the new cell's benches.
 
-The cells command writes a report of the summed charges beside each library (NAME.points.json beside NAME.lib), stamped with the library's SHA-256. The check runs its own direct transients of every pin, edge and side state, which it enumerates from the netlist and the functions, and compares the report's switching, held and Miller charge and the values written in the library with them, with a bound of 5 % or 0.05 fF, whichever is larger. It reduces the direct runs to the written figures with its own code and compares each Miller part at the side state that the library names (`miller_rise_when`, `miller_fall_when`). It reports under `gate:direct` and exits non-zero on any miss, and a report whose digest is not the library's stops it. `--against kit` compares the kit cells' written pin capacitance with the kit's Liberty at the same corner and reports under `gate:kit`: the median |error| must be at most 25 % and every figure within a factor of 2 of the kit's. It prints each cell's median and worst figure and writes a histogram and the error table per corner under build/kit/. The checks live in zinc_pins/checks/ and import no module that computes a written figure (Pin method, Checks).
+The cells command writes a report of the summed charges beside each library (NAME.points.json beside NAME.lib), stamped with the library's SHA-256. The check runs its own direct transients of every pin, edge and side state, which it enumerates from the netlist and the functions, and compares the report's switching, held and Miller charge and the values written in the library with them, with a bound of 5 % or 0.05 fF, whichever is larger. It reduces the direct runs to the written figures with its own code and compares each Miller part at the side state that the library names in `miller_rise_when` and `miller_fall_when` (Pin method, Pin capacitance). It reports under `gate:direct` and exits non-zero on any miss, and a report whose digest is not the library's stops it. `--against kit` compares the kit cells' written pin capacitance with the kit's Liberty at the same corner and reports under `gate:kit`: the median |error| must be at most 25 % and every figure within a factor of 2 of the kit's. It prints each cell's median and worst figure and writes a histogram and the error table per corner under build/kit/. The checks live in zinc_pins/checks/ and import no module that computes a written figure (Pin method, Checks).
 
 The devices command prints a table of every figure at one corner, beside the kit's resistances, and writes build/devices/CORNER.json and histograms under build/devices/kit/. `--all-corners` runs the 27 corners with one model load per process corner. The command loads the kit's combined models, as the cells command and the sign-off do. `--models ngspice` loads libs.tech/ngspice/sky130.lib.spice instead, the set that the kit's parameter files were made with, and writes under build/devices/ngspice/; `--models combined,ngspice` runs both in turn and `--report` then puts them side by side. Device figures describes the benches, and Devices against the kit's IRSIM parameter files gives the comparison over the 27 corners.
 

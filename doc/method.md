@@ -171,6 +171,12 @@ their start level. The Miller part is what the output swing adds, so the switchi
 Miller. An edge that moves no output, such as that of an unselected mux data pin, has a Miller part of exactly
 zero, and the switching charge is then the held charge.
 
+On zp_tgmux2_1 a selected data pin's group is the pin and the internal node mid, so the summed charge holds the
+transmission gate's channel and both gates' diffusions on mid as well as the output buffer's input gate. An
+unselected pin's group is the pin alone.
+
+## Pin capacitance
+
 The written rise_capacitance and fall_capacitance are the largest switching charge over side states. The Miller
 parts written beside them come from the first side state, in side-state order, whose switching charge lies within
 0.2 % of the largest, the direct check's own settling share. a21oi_2's B1 falls with the same switching charge at
@@ -185,10 +191,6 @@ same charge with Miller parts of opposite sign. Which of them gives the largest 
 between the summed and the direct figures, and a Miller part read without its side state means nothing. An
 integrator who wants the Miller part of another side state will not find it in the library. It is in the report
 of summed charges beside the library (Checks).
-
-On zp_tgmux2_1 a selected data pin's group is the pin and the internal node mid, so the summed charge holds the
-transmission gate's channel and both gates' diffusions on mid as well as the output buffer's input gate. An
-unselected pin's group is the pin alone.
 
 ## Direct benches
 
