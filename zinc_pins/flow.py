@@ -199,7 +199,7 @@ def characterise(group, corner, args, tables, header, kit_slews, replay):
             for cell in group}
 
 
-def off_grid(cell, devices):
+def off_grid(devices):
     """The devices whose W or L lies between table points."""
     found = []
     for device in devices:
@@ -218,7 +218,7 @@ def write_points(path, command, cells, figures):
             entries.append({"cell": cell.name, "pin": point.pin, "edge": point.edge, "side": dict(point.side),
                             "switching": value["switching"], "held": value["held"], "miller": value["miller"],
                             "swing": value["swing"], "group": value["group"],
-                            "devices": [device.name for device in devices], "off_grid": off_grid(cell, devices)})
+                            "devices": [device.name for device in devices], "off_grid": off_grid(devices)})
     head = {"generated_by": f"{command}, beside {path.name}; do not edit",
             "units": "switching, held and miller in C, swing in V",
             "digest": hashlib.sha256(path.read_bytes()).hexdigest()}

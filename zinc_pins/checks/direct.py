@@ -26,10 +26,10 @@ def read_report(library_path):
     """{(cell, pin, edge, side): summed figures} from the report beside the library, which must carry the library's
     digest."""
     path = report_path(library_path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no report of summed charges beside {Path(library_path).name}")
     try:
         report = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise CheckError(f"{path}: no report of summed charges beside {Path(library_path).name}") from None
     except json.JSONDecodeError as error:
         raise CheckError(f"{path}: {error}") from None
     if not isinstance(report, dict) or not isinstance(report.get("points"), list):
