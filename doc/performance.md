@@ -165,17 +165,23 @@ With the kit cells the run would have passed its hour, so every cell got a deck 
 moved to reltol 1e-3 with a 20 ps step limit, the tables are checked at grid-cell centres only, and the load ladders
 have 12 points. `.ci/run` on a clean clone of 587cf86, pinned to 2 cores, empty HOME, took 50 min 3 s:
 
-| step | 2566a09 | 587cf86 | budget line |
-|---|---|---|---|
-| installs | 21 s | 15 s | 180 s |
-| pytest | 251 s | 287 s | 300 s |
-| tables (three corners, then six) | 56 s | 127 s | 120 s |
-| devices | 64 s | 60 s | 180 s |
-| cells, our six cells | 2097 s | 628 s | 540 s |
-| kit_cells, three kit cells at three kit corners | | 767 s | 360 s |
-| check, gate:direct (three libraries, then six) | 378 s | 623 s | 240 s |
-| kit_check, gate:kit | | 3 s | 60 s |
-| signoff (two configurations, then three) | 275 s | 493 s | 720 s |
+| step | 2566a09 | 587cf86 | c561c2a | budget line |
+|---|---|---|---|---|
+| installs | 21 s | 15 s | 8 s | 180 s |
+| pytest | 251 s | 287 s | 174 s | 300 s |
+| tables (three corners, then six) | 56 s | 127 s | 64 s | 120 s |
+| devices | 64 s | 60 s | 32 s | 180 s |
+| cells, our six cells | 2097 s | 628 s | 347 s | 540 s |
+| kit_cells, three kit cells at three kit corners | | 767 s | 438 s | 360 s |
+| check, gate:direct (three libraries, then six) | 378 s | 623 s | 306 s | 240 s |
+| kit_check, gate:kit | | 3 s | 3 s | 60 s |
+| signoff (two configurations, then three) | 275 s | 493 s | 394 s | 720 s |
+
+The run of c561c2a (`.ci/run` on a clean clone, pinned to 2 cores with taskset, empty HOME, 29 min 26 s) came on
+another host of the same kind, where pytest took 0.61 of its time at 587cf86 with more tests, so its columns do not
+compare step for step with the one before. Its check step no longer takes operating points or sums them: gate:direct
+runs the direct transients alone and reads the summed charges from the report that the cells command writes beside
+each library. The signoff step holds one planted fault more (least_switching_side).
 
 The CI run is `.ci/run` on a clean clone of 5f276de, pinned to 2 cores with taskset: installs 8 s, pytest 87 s, tables 6 s, devices 44 s, cells 16 s, check 5 s, signoff 29 s. The delay transients of the two libraries are about three fifths of the total. What limits
 them is what a transient costs (its points, iterations and devices), not overhead, so the projection scales with
