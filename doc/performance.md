@@ -177,9 +177,9 @@ have 12 points. `.ci/run` on a clean clone of 587cf86, pinned to 2 cores, empty 
 | kit_check, gate:kit | | 3 s | 3 s | 60 s |
 | signoff (two configurations, then three) | 275 s | 493 s | 394 s | 720 s |
 
-The run of c561c2a (`.ci/run` on a clean clone, pinned to 2 cores with taskset, empty HOME, 29 min 26 s) came on
-another host of the same kind, where pytest took 0.61 of its time at 587cf86 with more tests, so its columns do not
-compare step for step with the one before. Its check step no longer takes operating points or sums them: gate:direct
+In the run of c561c2a (`.ci/run` on a clean clone, pinned to 2 cores with taskset, empty HOME, 29 min 26 s) pytest
+took 0.61 of its time at 587cf86 with more tests, so the two runs had hosts or loads that differ, and their columns
+do not compare step for step. Its check step no longer takes operating points or sums them: gate:direct
 runs the direct transients alone and reads the summed charges from the report that the cells command writes beside
 each library. The signoff step holds one planted fault more (least_switching_side).
 
