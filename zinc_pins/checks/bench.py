@@ -7,6 +7,7 @@ from .. import charge
 from ..logic import FunctionError, evaluate
 from ..netlist import GROUND, POWER
 from ..simulator import fill, progress
+from .common import drives
 
 EDGES = {"rise": (0, 1), "fall": (1, 0)}
 RAMP = 100e-12
@@ -50,12 +51,6 @@ class Point:
 
 
 # enumeration from the netlist and the functions
-
-def drives(cell, output, levels):
-    """Whether the output is driven at these levels: no three_state, or one that is false."""
-    condition = cell.three_state.get(output)
-    return condition is None or evaluate(condition, levels) == 0
-
 
 def side_states(cell, pin):
     """[{pin: level}] of every side state at which the pin's capacitance is measured.

@@ -4,6 +4,7 @@ import math
 import re
 
 from .. import corners, liberty
+from ..logic import evaluate
 
 BOUND_PCT, BOUND_F = 5.0, 0.05e-15
 WRITTEN = ("capacitance", "rise_capacitance", "fall_capacitance", "miller_rise", "miller_fall")
@@ -37,6 +38,12 @@ def worst(rows):
         return ratio if math.isfinite(ratio) else math.inf
 
     return max(rows, key=over)
+
+
+def drives(cell, output, levels):
+    """Whether the cell drives the output at these levels: no three_state, or one that is false."""
+    condition = cell.three_state.get(output)
+    return condition is None or evaluate(condition, levels) == 0
 
 
 def library_corner(path):

@@ -11,7 +11,7 @@ from pathlib import Path
 from .. import liberty
 from ..logic import FunctionError, evaluate
 from ..netlist import GROUND, POWER, read_cell
-from .common import CheckError, library_corner, written_pins
+from .common import CheckError, drives, library_corner, written_pins
 
 NGSPICE_STEP, SETTLE = 2e-12, 10e-9    # max step; run time after the slowest ramp
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -117,8 +117,10 @@ def value(cell, output, function, levels):
 
 
 def enabled(cell, output, levels):
-    condition = cell.three_state.get(output)
-    return condition is None or not value(cell, output, condition, levels)
+    try:
+        return drives(cell, output, levels)
+    except FunctionError as error:
+        raise StandInError(f"{cell.name} {output}: {error}") from None
 
 
 def follows(cell, output, levels):
