@@ -367,3 +367,45 @@ patch was applied to it, as the last column says.
      - medium
      - Every figure must also lie within a factor of 2 of the kit's, and the report gives each cell's median and worst figure beside the whole.
      - ``tests/test_kitcheck.py`` (ratios 0.499 and 2.001 fail, 0.5, 0.501, 1.999 and 2.0 pass; the worst per cell in both orders; the ten-times case). The ten-times library gives gate:kit PASS at faa8597 and gate:kit FAIL with 6 figures outside now.
+
+Seventh review: A to PAD, an accuracy check on the pending list, and refinement between centres
+-----------------------------------------------------------------------------------------------
+
+The review after issue 28, as filed in issue 29, read the pending list, the refinement rounds and the planted
+faults, and drew one-line changes at random over the product. Each test below was run against the code at
+f4f195a, or with the changed line put back, as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test, and how it was shown failing
+   * - 1, A to PAD was not in the libraries
+     - An integrator's STA could not time the interface's output through the pad driver (``miss:iobuf:a_to_pad_arc``).
+     - high
+     - A to PAD is written at the three corners, indexed by total net capacitance like PAD's other tables. The iobuf_arcs bench runs its tables with the others, 28 entries a corner where it ran 20.
+     - ``tests/test_iobuf.py``: the tt_nom_27 entry at 144.40 fF and 122 ps against a plain deck with 93.30 fF added (334.488 ps against 334.455 ps); with PAD's 51.10 fF counted twice or not at all the deck moves +9.26 % and -10.42 %, past the test's 2 %. OpenSTA times A to PAD alone at 10 fF on the port at each corner, within 0.27 % of a plain deck in delay and slew, both edges. On f4f195a's libraries the OpenSTA tests fail and the plain-deck tests stop with "has no A to PAD arc".
+   * - 2, an accuracy check stood on the pending list
+     - The RC cells of tests/test_stop.py read 0.033 % and 0.035 % early against their 0.02 % as strict xfails (``miss:delay:rc_hand_values``), and .ci/run refused only arcs, reference and gate: rows. The same gap let ``miss:devices:gate_fit_pfet_01v8`` stand, a figure held to a second simulation.
+     - high
+     - The delay benches write the input ramp as four collinear pieces. ngspice scales its step error to a node's level, so an output leaving the supply rail took four steps across a 17 ps ramp and came out 0.35 mV low for good. The gate fit is now minimax on relative misfits (devices.md, Benches). tests/accuracy.toml lists our accuracy checks: tests/conftest.py refuses an xfail or skip on them, and .ci/pending_rows fails .ci/run on a pending row whose item is one of them or that names one of their tests.
+     - ``tests/test_stop.py`` with no xfail: with the ramp in one piece (``RAMP_SEGMENTS = 1``) both cases fail again at 706.788 and 692.916 ps. ``tests/test_devices_sim.py``: pfet_01v8 at 1 by 0.15 um is 1.79 % low, where f4f195a's fit was 2.33 % low. ``tests/test_ci.py``: .ci/pending_rows on f4f195a's pending list exits 1 and names both rows, and an accuracy check with an xfail or skip fails the pytest session.
+   * - 3, refinement read only the centres
+     - On delay = 100 + 10 x^2 - 10 y^2 + 20 y ps the centre is exact and the table 9.1 % off halfway along either axis, and ``refine`` returned no miss.
+     - medium
+     - After a round's grid and centres, each table's second differences predict the chord's error halfway along each axis, and that point is simulated where the prediction is at least half the bound. A miss there adds that axis's point. A cell that still misses after the third round is left out of the library with its worst miss in the comments, where the corner used to stop.
+     - ``tests/test_delay.py``: the saddle misses along both axes (at f4f195a there is no axis point and no miss), the prediction just past and short of half the bound (8.34 and 8.32 ps of curvature), and a build whose refine keeps missing writes the library without zp_inv_1 and names it. The cells step went from 375 to 387 s and the kit_cells step from 510 to 533 s on 2 cores, with 478 and 446 axis points.
+   * - 4, the bare-junction fault was swapped out
+     - The fault was tried on a21oi_2, not caught, and replaced by two that are.
+     - medium
+     - ``tests/faults/bare_junction_dropped.patch`` is back. It moves no written figure at the three kit corners, and gate:direct catches it on mux2i_1 at tt_025C_1v80 and ss_100C_1v60 only, so it is a ``[[fault]]`` of signoff/kit_cells.toml there and ``miss:kitcells:bare_junction_dropped`` gives the rest.
+     - ``tests/test_kitcells.py`` applies it to a copy and holds the shift of mux2i_1 A0 rise when A1&S (0.0228 fF) and the unchanged largest figures. Two older tests there passed with the patch, since ``pytest.approx`` keeps an absolute tolerance of 1e-12 when only ``rel`` is given, which passes any two charges. That tolerance is now 0 in every comparison of charges, times and fitted figures in tests/.
+   * - 5, two one-line changes survived every test
+     - The load ladder's extension starting from its second-to-last load, and ``commands - [...]`` in ``DelayBench.start_levels``.
+     - medium
+     - None needed in the product; the tests were missing. The ladder test had the same approx tolerance, which passed the changed line's loads, up to 0.85 pF off.
+     - ``tests/test_delay.py`` (the extension's loads at the ladder's ratio from its last load, to 1e-9): fails with ``coarse[key][-2]``. ``tests/test_inout.py`` (a disable transient's first analysis is one step with the transient's own alters, and its stop sits 0.18 V from that run's first point): fails with ``commands - [...]``.

@@ -2,6 +2,7 @@ import multiprocessing
 import os
 import re
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -96,7 +97,7 @@ def inverter_build(tmp_path_factory):
 
 def plain_ngspice(deck, folder, names, file_name):
     """{name: value} of the named measures of a deck run in ngspice batch mode, outside our session."""
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     (folder / file_name).write_text(deck)
     environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
     done = subprocess.run(["ngspice", "-b", file_name], cwd=folder, env=environment, capture_output=True,
@@ -119,3 +120,35 @@ def check_point(point):
     """The direct check's point of a summation point."""
     from zinc_pins.checks.bench import Point
     return Point(point.cell, point.pin, point.edge, point.side, point.held)
+
+
+# accuracy checks
+
+ACCURACY = Path(__file__).resolve().parent / "accuracy.toml"
+
+
+def accuracy_tests():
+    """{node id: check name} of tests/accuracy.toml."""
+    with open(ACCURACY, "rb") as file:
+        checks = tomllib.load(file)["checks"]
+    return {test: name for name, check in checks.items() for test in check["tests"]}
+
+
+@pytest.hookimpl(tryfirst=True)
+def pytest_collection_modifyitems(session, config, items):
+    listed = accuracy_tests()
+    found = {}
+    for item in items:
+        node = item.nodeid.split("[")[0]
+        if node in listed:
+            found[node] = item
+            marks = [mark.name for mark in item.iter_markers() if mark.name in ("xfail", "skip", "skipif")]
+            if marks:
+                raise pytest.UsageError(f"{item.nodeid} is an accuracy check ({listed[node]}, tests/accuracy.toml) "
+                                        f"and may not carry {', '.join(marks)}")
+    # a test may be left out of this session, so its name is looked for in its file
+    collected = {item.nodeid.split("::")[0]: Path(item.fspath) for item in items}
+    absent = [node for node in listed if node.split("::")[0] in collected and node not in found
+              and f"def {node.split('::')[1]}(" not in collected[node.split("::")[0]].read_text()]
+    if absent:
+        raise pytest.UsageError(f"tests/accuracy.toml names tests that do not exist: {', '.join(absent)}")

@@ -237,7 +237,7 @@ def test_largest_switching_charge_is_the_reference(tmp_path, low, high):
     rows = compare([NAND], nand_library(tmp_path, figures, (larger[0], larger[0] - larger[1]), when),
                    summed_figures(NAND, figures), direct_results(NAND, figures))
     [row] = library_rows(rows, "rise_capacitance")
-    assert row["direct"] == pytest.approx(3.0e-15, rel=1e-9)
+    assert row["direct"] == pytest.approx(3.0e-15, rel=1e-9, abs=0)
     assert not any(row["miss"] for row in rows)
 
 
@@ -269,7 +269,7 @@ def test_summed_and_direct_picks_differ(tmp_path, order):
     rows = compare([NAND], nand_library(tmp_path, summed, (3.0, 1.5), "B"),
                    dict(list(summed_figures(NAND, summed).items())[::order]), direct_results(NAND, direct))
     [row] = library_rows(rows, "miller_rise")
-    assert row["direct"] == pytest.approx(1.5e-15, rel=1e-9)
+    assert row["direct"] == pytest.approx(1.5e-15, rel=1e-9, abs=0)
     assert not any(row["miss"] for row in rows)
 
 

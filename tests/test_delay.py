@@ -1,15 +1,18 @@
+import json
 import os
 import re
+import shutil
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from conftest import CELLS, ROOT, plain_ngspice
+from conftest import CELLS, ROOT, plain_ngspice, run_fresh
 from zinc_pins import delay, kit, liberty
 from zinc_pins.corners import parse
-from zinc_pins.delay import (KINDS, Arc, DelayBench, DelayError, bilinear, characterise, crossing_loads, crossings,
-                             edge_times, halfway, least_loads, refine, simulate, slew_index)
+from zinc_pins.delay import (KINDS, Arc, DelayBench, DelayError, additions, bends, bent_points, bilinear, characterise,
+                             crossing_loads, crossings, edge_times, halfway, least_loads, refine, simulate, slew_index,
+                             worst_miss)
 from zinc_pins.liberty import KIT_SLEW_CELL, LibertyError, kit_slew_index
 from zinc_pins.netlist import read_cell
 
@@ -229,10 +232,56 @@ def planar_results(base, moved):
     (2e-12, lambda value: value + 1.59e-12, False),
 ])
 def test_refine_limits(base, moved, missed):
-    misses = refine(planar_results(base, moved), SLEWS, {("Y", "zp_inv_1"): LOADS}, [ARC])
+    misses = additions(refine(planar_results(base, moved), SLEWS, {("Y", "zp_inv_1"): LOADS}, [ARC]))
     key = ("Y", "zp_inv_1")
     expected = [(key, "slew", halfway(SLEWS)[0]), (key, "load", halfway(LOADS)[0])] if missed else []
     assert misses == expected
+
+
+def test_bends_of_a_parabola_on_an_uneven_axis():
+    # x^2 on 0, 1, 3: the chord is 0.25 high halfway along the first interval and 1 along the second
+    assert bends([0.0, 1.0, 3.0], [0.0, 1.0, 9.0]) == pytest.approx([0.25, 1.0], rel=1e-12)
+    assert bends([0.0, 1.0], [0.0, 1.0]) == [0.0]
+
+
+def table_results(function, slews, loads, points=()):
+    """Every kind of ARC at the grid, the grid cells' centres and the given (slew, load), from function(slew, load)."""
+    wanted = [(slew, load) for slew in slews for load in loads]
+    wanted += [(slew, load) for slew in halfway(slews) for load in halfway(loads)] + list(points)
+    return {(slew, ARC, load): {kind: function(slew, load) for kind in KINDS} for slew, load in wanted}
+
+
+@pytest.mark.parametrize("curve, predicted", [(8.34e-12, True), (8.32e-12, False)])
+def test_bent_points_at_half_the_bound(curve, predicted):
+    # 100 ps + curve x^2 along the slew: the first interval's chord is curve / 4 high, half the 4 % bound near 8.33 ps
+    slews, loads = [0.0, 1e-9, 2e-9], [1e-15, 2e-15]
+    results = table_results(lambda slew, load: 100e-12 + curve * (slew / 1e-9) ** 2, slews, loads)
+    found = bent_points(results, slews, {("Y", "zp_inv_1"): loads}, [ARC])
+    assert found == ({(0.5e-9, ("Y", "zp_inv_1"), load) for load in loads} if predicted else set())
+
+
+def saddle(slew, load):
+    """100 + 10 x^2 - 10 y^2 + 20 y ps, x in ns and y in 10 fF."""
+    x, y = slew / 1e-9, load / 10e-15
+    return (100 + 10 * x ** 2 - 10 * y ** 2 + 20 * y) * 1e-12
+
+
+def test_saddle_misses_along_both_axes():
+    # bilinear is exact at every centre of this table and 9.1 % off halfway along the first edges, +10 ps along the
+    # slew and -10 ps along the load
+    slews, loads = [0.0, 2e-9, 4e-9], [0.0, 20e-15, 40e-15]
+    key = ("Y", "zp_inv_1")
+    assert additions(refine(table_results(saddle, slews, loads), slews, {key: loads}, [ARC])) == []
+    axis = bent_points(table_results(saddle, slews, loads), slews, {key: loads}, [ARC])
+    assert axis == ({(slew, key, load) for slew in halfway(slews) for load in loads}
+                    | {(slew, key, load) for slew in slews for load in halfway(loads)})
+    results = table_results(saddle, slews, loads, [(slew, load) for slew, _, load in axis])
+    found = refine(results, slews, {key: loads}, [ARC], axis)
+    assert set(additions(found)) == ({(key, "slew", slew) for slew in halfway(slews)}
+                                     | {(key, "load", load) for load in halfway(loads)})
+    first = {(miss["slew"], miss["load"]): miss["table"] / miss["truth"] - 1 for miss in found
+             if miss["kind"] == "cell_rise" and (miss["slew"], miss["load"]) in ((1e-9, 0.0), (0.0, 10e-15))}
+    assert first == pytest.approx({(1e-9, 0.0): 1 / 11, (0.0, 10e-15): -1 / 11}, rel=1e-9)
 
 
 # Verilog specify blocks
@@ -334,13 +383,16 @@ def test_transient_measures_one_edge_and_stops(input_rises, kind):
     assert set(found) == {(ARC, 5e-15)}
     assert set(found[(ARC, 5e-15)]) == {f"cell_{kind}", f"{kind}_transition"}
     assert abs(found[(ARC, 5e-15)][f"cell_{kind}"]) < 1e-12
-    assert found[(ARC, 5e-15)][f"{kind}_transition"] == pytest.approx(0.1e-9, rel=1e-2)
+    assert found[(ARC, 5e-15)][f"{kind}_transition"] == pytest.approx(0.1e-9, rel=1e-2, abs=0)
     stop = [command for command in sim.commands[0] if command.startswith("stop")]
     sign, level = (">", 1.44) if kind == "rise" else ("<", 0.36)
     assert stop == [f"stop when v(t0_y) {sign} {level:.9g}"]
-    # the input starts at its level before the edge, at the operating point, with no edge before it
-    start, finish = ("0", "1.8") if input_rises else ("1.8", "0")
-    assert f"alter @vt0_a[pwl] = [ 0 {start} 2e-10 {start} 3.66667e-10 {finish} ]" in sim.commands[0]
+    # the input starts at its level before the edge, at the operating point, with no edge before it, and ramps in
+    # four collinear pieces
+    levels = ("0", "0.45", "0.9", "1.35", "1.8") if input_rises else ("1.8", "1.35", "0.9", "0.45", "0")
+    times = ("2e-10", "2.41666667e-10", "2.83333333e-10", "3.25e-10", "3.66666667e-10")
+    wave = " ".join(f"{time} {level}" for time, level in zip(times, levels))
+    assert f"alter @vt0_a[pwl] = [ 0 {levels[0]} {wave} ]" in sim.commands[0]
 
 
 def test_transient_sets_every_bench_and_drives_those_it_measures():
@@ -349,9 +401,10 @@ def test_transient_sets_every_bench_and_drives_those_it_measures():
     found = bench.transient(sim, 0.1e-9, True, {("Y", "zp_nand2_1"): 3e-15}, 2e-9)
     assert {arc.cell for arc, _ in found} == {"zp_nand2_1"} and len(found) == 2
     altered = [command for command in sim.commands[0] if command.startswith("alter")]
+    ramp = "0 0 2e-10 0 2.41666667e-10 0.45 2.83333333e-10 0.9 3.25e-10 1.35 3.66666667e-10 1.8"
     assert altered == ["alter @vt0_a[pwl] = [ 0 0 1 0 ]", "alter ct0_load = 1e-15",
-                       "alter @vt1_a[pwl] = [ 0 0 2e-10 0 3.66667e-10 1.8 ]", "alter ct1_load = 3e-15",
-                       "alter @vt2_b[pwl] = [ 0 0 2e-10 0 3.66667e-10 1.8 ]", "alter ct2_load = 3e-15"]
+                       f"alter @vt1_a[pwl] = [ {ramp} ]", "alter ct1_load = 3e-15",
+                       f"alter @vt2_b[pwl] = [ {ramp} ]", "alter ct2_load = 3e-15"]
 
 
 def test_transient_with_no_load_raises():
@@ -481,29 +534,45 @@ def test_characterise_runs_every_transient_through_its_map():
     assert state["inside"] > 0 and state["outside"] == 0
 
 
+def slew_miss(arc, slews, table=66e-12):
+    """A miss at the first halfway slew, 10 % over a 60 ps simulation unless told."""
+    return {"arc": arc, "kind": "cell_rise", "slew": halfway(slews)[0], "load": 1e-15, "table": table,
+            "truth": 60e-12, "added": [((arc.output, arc.cell), "slew", halfway(slews)[0])]}
+
+
 def missing_rounds(count, calls):
-    def missing(results, slews, loads, arcs):
+    def missing(results, slews, loads, arcs, axis=()):
         calls.append(list(slews))
-        return [(("Y", "zp_inv_1"), "slew", halfway(slews)[0])] if len(calls) <= count else []
+        return [slew_miss(ARC, slews)] if len(calls) <= count else []
     return missing
 
 
-def test_misses_in_three_rounds_raise(monkeypatch):
+def test_misses_in_three_rounds_leave_the_cell_out(monkeypatch):
     calls = []
     monkeypatch.setattr(delay, "refine", missing_rounds(3, calls))
-    with pytest.raises(DelayError, match="still miss between points after 3 rounds"):
-        characterise(SimpleNamespace(corner=parse("tt")), PlaneBench(), MAX_TRANSITION)
+    tables, limits, left_out = characterise(SimpleNamespace(corner=parse("tt")), PlaneBench(), MAX_TRANSITION)
     assert len(calls) == 3
+    assert tables == {} and list(limits) == [("Y", "zp_inv_1")]
+    assert list(left_out) == ["zp_inv_1"]
+    assert left_out["zp_inv_1"]["text"] == (f"A to Y cell_rise at {halfway(calls[-1])[0] * 1e9:.4g} ns and 1 fF: table "
+                                            "66 ps against 60 ps simulated (+10.00 %, +6 ps) after 3 rounds, "
+                                            "1 points past the bound")
+
+
+@pytest.mark.parametrize("tables", [(66e-12, 63e-12), (63e-12, 66e-12), (54e-12, 57e-12), (57e-12, 54e-12)])
+def test_worst_miss_is_the_furthest_past_its_bound(tables):
+    found = [slew_miss(ARC, SLEWS, table) for table in tables]
+    assert worst_miss(found)["table"] == max(tables, key=lambda value: abs(value - 60e-12))
 
 
 def test_misses_in_two_rounds_pass(monkeypatch):
     calls = []
     monkeypatch.setattr(delay, "refine", missing_rounds(2, calls))
-    tables, limits = characterise(SimpleNamespace(corner=parse("tt")), PlaneBench(), MAX_TRANSITION)
-    assert len(calls) == 3
+    tables, limits, left_out = characterise(SimpleNamespace(corner=parse("tt")), PlaneBench(), MAX_TRANSITION)
+    assert len(calls) == 3 and left_out == {}
     added = [halfway(slews)[0] for slews in calls[:2]]
     assert tables[ARC]["slews"] == sorted(slew_index(PlaneBench.kit_slews) + added)
-    assert limits[("Y", "zp_inv_1")] == pytest.approx(100e-15, rel=1e-9)
+    assert limits[("Y", "zp_inv_1")] == pytest.approx(100e-15, rel=1e-9, abs=0)
     assert np.shape(tables[ARC]["cell_rise"]) == (len(tables[ARC]["slews"]), len(tables[ARC]["loads"]))
 
 
@@ -604,14 +673,14 @@ class TwoCellBench(PlaneBench):
 def test_a_cells_miss_adds_slews_to_that_cell_alone(monkeypatch, missing):
     calls = []
 
-    def refine(results, slews, loads, arcs):
+    def refine(results, slews, loads, arcs, axis=()):
         calls.append(arcs[0].cell)
         first = arcs[0].cell == missing and calls.count(missing) == 1
-        return [((arcs[0].output, arcs[0].cell), "slew", halfway(slews)[0])] if first else []
+        return [slew_miss(arcs[0], slews)] if first else []
 
     monkeypatch.setattr(delay, "refine", refine)
     bench = TwoCellBench()
-    tables, _ = characterise(SimpleNamespace(corner=parse("tt")), bench, MAX_TRANSITION)
+    tables, _, _ = characterise(SimpleNamespace(corner=parse("tt")), bench, MAX_TRANSITION)
     index = slew_index(PlaneBench.kit_slews)
     moved, kept = (ARC, OTHER) if missing == "zp_inv_1" else (OTHER, ARC)
     assert tables[kept]["slews"] == index
@@ -624,19 +693,54 @@ def test_a_cells_miss_adds_slews_to_that_cell_alone(monkeypatch, missing):
     assert all(set(loads) == {(moved.output, moved.cell)} for slew, loads in bench.runs[first:])
 
 
-def test_rounds_error_names_the_missing_cell(monkeypatch):
-    # zp_inv_1 misses every round; zp_nand2_1, checked after it, misses the first two and passes the third
+@pytest.mark.parametrize("always", ["zp_inv_1", "zp_nand2_1"])
+def test_cell_still_missing_is_left_out_alone(monkeypatch, always):
+    # one cell misses every round, the other misses the first two and passes the third
     calls = []
 
-    def refine(results, slews, loads, arcs):
-        calls.append(arcs[0].cell)
-        misses = arcs[0].cell == "zp_inv_1" or calls.count("zp_nand2_1") < 3
-        return [((arcs[0].output, arcs[0].cell), "slew", halfway(slews)[0])] if misses else []
+    def refine(results, slews, loads, arcs, axis=()):
+        cell = arcs[0].cell
+        calls.append(cell)
+        return [slew_miss(arcs[0], slews)] if cell == always or calls.count(cell) < 3 else []
 
     monkeypatch.setattr(delay, "refine", refine)
-    bench = TwoCellBench()
-    with pytest.raises(DelayError, match=r"tables of zp_inv_1 still miss .*zp_inv_1"):
-        characterise(SimpleNamespace(corner=parse("tt")), bench, MAX_TRANSITION)
+    tables, _, left_out = characterise(SimpleNamespace(corner=parse("tt")), TwoCellBench(), MAX_TRANSITION)
+    kept = OTHER if always == "zp_inv_1" else ARC
+    assert list(left_out) == [always]
+    assert list(tables) == [kept]
+    assert len(tables[kept]["slews"]) == len(slew_index(PlaneBench.kit_slews)) + 2
+
+
+def left_out_build(folder):
+    """zp_inv_1 built again from the inverter build's cache, with a refine that finds one miss that adds nothing."""
+    from zinc_pins import cli
+
+    real = delay.refine
+
+    def refine(results, slews, loads, arcs, axis=()):
+        found = real(results, slews, loads, arcs, axis)
+        if found:
+            return found
+        arc = arcs[0]
+        slew, load = halfway(slews)[0], halfway(loads[(arc.output, arc.cell)])[0]
+        truth = results[(slew, arc, load)]["cell_fall"]
+        return [{"arc": arc, "kind": "cell_fall", "slew": slew, "load": load, "table": truth * 1.1, "truth": truth,
+                 "added": []}]
+
+    delay.refine = refine
+    return cli.main(["cells", str(CELLS), "--corner", "tt", "--vdd", "nom", "--temp", "27", "--jobs", "2", "--build",
+                     str(folder / "build"), "-o", str(folder / "lib"), "--cells", "zp_inv_1"])
+
+
+def test_cell_that_still_misses_is_left_out_of_the_library(inverter_build, tmp_path):
+    shutil.copytree(inverter_build.folder / "build", tmp_path / "build")
+    assert run_fresh(left_out_build, [tmp_path])[0] == 0
+    path = tmp_path / "lib" / "zinc_pins__tt_027C_1v80.lib"
+    assert liberty.find_groups(liberty.read_library(path), "cell") == []
+    text = path.read_text()
+    assert re.search(r"zp_inv_1 is left out: its tables miss between points, A to Y cell_fall at \S+ ns and \S+ fF: "
+                     r"table \S+ ps against \S+ ps simulated \(\+10\.00 %, \+\S+ ps\) after 3 rounds", text), text[:2000]
+    assert json.loads(path.with_suffix(".points.json").read_text())["points"] == []
 
 
 # load ladder past its top
@@ -662,13 +766,26 @@ class StrongBench(TwoCellBench):
 
 def test_ladder_goes_on_for_a_strong_output_alone():
     bench = StrongBench(1000e-15)
-    _, limits = characterise(SimpleNamespace(corner=parse("tt")), bench, MAX_TRANSITION)
-    assert limits[("Y", "zp_inv_1")] == pytest.approx(100e-15, rel=1e-9)
-    assert limits[("Y", "zp_nand2_1")] == pytest.approx(1000e-15, rel=1e-9)
+    _, limits, _ = characterise(SimpleNamespace(corner=parse("tt")), bench, MAX_TRANSITION)
+    assert limits[("Y", "zp_inv_1")] == pytest.approx(100e-15, rel=1e-9, abs=0)
+    assert limits[("Y", "zp_nand2_1")] == pytest.approx(1000e-15, rel=1e-9, abs=0)
     # the coarse ladder at both edges, then the first extension for zp_nand2_1 alone
     extra = bench.runs[2 * delay.LADDER_POINTS:2 * (delay.LADDER_POINTS + delay.EXTENSION_POINTS)]
     assert all(set(loads) == {("Y", "zp_nand2_1")} for slew, loads in extra)
-    assert sorted({loads[("Y", "zp_nand2_1")] for slew, loads in extra}) == pytest.approx(delay.extension(600e-15))
+    # approx's default abs of 1e-12 would pass any two loads under a few pF
+    assert sorted({loads[("Y", "zp_nand2_1")] for slew, loads in extra}) == pytest.approx(delay.extension(600e-15),
+                                                                                          rel=1e-9, abs=0)
+
+
+def test_ladder_extension_goes_on_from_its_last_load():
+    # two extensions, to 1.92 pF and then 6.14 pF
+    bench = StrongBench(3000e-15)
+    characterise(SimpleNamespace(corner=parse("tt")), bench, MAX_TRANSITION)
+    ladder = 2 * (delay.LADDER_POINTS + 2 * delay.EXTENSION_POINTS)
+    found = sorted({loads[("Y", "zp_nand2_1")] for slew, loads in bench.runs[:ladder] if ("Y", "zp_nand2_1") in loads})
+    ratio = delay.LADDER[1] / delay.LADDER[0]
+    assert len(found) == delay.LADDER_POINTS + 2 * delay.EXTENSION_POINTS
+    assert np.diff(np.log(found)) == pytest.approx([np.log(ratio)] * (len(found) - 1), rel=1e-9, abs=0)
 
 
 def test_ladder_that_never_reaches_the_limit_raises():
@@ -681,7 +798,7 @@ def test_extension_keeps_the_ladder_ratio():
     ratio = delay.LADDER[1] / delay.LADDER[0]
     found = delay.extension(600e-15)
     assert len(found) == delay.EXTENSION_POINTS
-    assert found[0] == pytest.approx(600e-15 * ratio, rel=1e-12)
+    assert found[0] == pytest.approx(600e-15 * ratio, rel=1e-12, abs=0)
     assert np.allclose(np.diff(np.log(found)), np.log(ratio), rtol=1e-12, atol=0)
 
 

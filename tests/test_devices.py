@@ -27,7 +27,7 @@ def test_exponential_gives_tau_ln5(rising):
     tau = 1e-9
     time, volts = exponential(rising, tau)
     expected = tau * math.log(5) * (VDD / 2) / (0.8 * VDD)
-    assert extrapolate_half(time, volts, 0.5e-9, VDD) == pytest.approx(expected, rel=1e-4)
+    assert extrapolate_half(time, volts, 0.5e-9, VDD) == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 def test_pfet_like_fall_works_on_distance():
@@ -37,13 +37,13 @@ def test_pfet_like_fall_works_on_distance():
     volts = final + (VDD - final) * np.exp(-time / tau)
     swing = (VDD - final) * (1 - math.exp(-100e-9 / tau))
     t80 = -tau * math.log(1 - 0.8 * swing / (VDD - final))
-    assert extrapolate_half(time, volts, 0.0, VDD) == pytest.approx(t80 * (VDD / 2) / (0.8 * swing), rel=1e-4)
+    assert extrapolate_half(time, volts, 0.0, VDD) == pytest.approx(t80 * (VDD / 2) / (0.8 * swing), rel=1e-4, abs=0)
 
 
 def test_linear_ramp_is_exact():
     time = np.linspace(0, 100e-9, 1001)
     slope = 0.6 / 100e-9
-    assert extrapolate_half(time, slope * time, 0.0, VDD) == pytest.approx(VDD / 2 / slope, rel=1e-9)
+    assert extrapolate_half(time, slope * time, 0.0, VDD) == pytest.approx(VDD / 2 / slope, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("rising", [True, False])
@@ -53,7 +53,7 @@ def test_t80_inside_an_uneven_interval(rising):
     time = [0.0, 1e-9, 4e-9, 6e-9]
     distance = np.array([0.0, 0.2, 1.0, 1.0])
     volts = distance if rising else VDD - distance
-    assert extrapolate_half(time, volts, 0.5e-9, VDD) == pytest.approx(3.09375e-9, rel=1e-12)
+    assert extrapolate_half(time, volts, 0.5e-9, VDD) == pytest.approx(3.09375e-9, rel=1e-12, abs=0)
 
 
 def test_short_of_80_percent_raises():
@@ -88,8 +88,8 @@ def test_t50_on_both_senses():
     falling = VDD * np.exp(-np.clip(time - 1e-9, 0, None) / 2e-9)
     rising = VDD - falling
     gate_50 = 1e-9 + 0.5e-12
-    assert t50(time, gate, falling, VDD) == pytest.approx(1e-9 + 2e-9 * math.log(2) - gate_50, rel=1e-4)
-    assert t50(time, VDD - gate, rising, VDD) == pytest.approx(1e-9 + 2e-9 * math.log(2) - gate_50, rel=1e-4)
+    assert t50(time, gate, falling, VDD) == pytest.approx(1e-9 + 2e-9 * math.log(2) - gate_50, rel=1e-4, abs=0)
+    assert t50(time, VDD - gate, rising, VDD) == pytest.approx(1e-9 + 2e-9 * math.log(2) - gate_50, rel=1e-4, abs=0)
 
 
 def test_crossing_never_reached_raises():
@@ -99,14 +99,14 @@ def test_crossing_never_reached_raises():
 
 def test_crossing_in_the_first_interval():
     # a quarter of the way up the first 1 ns, at 0.25 ns; the fall and rise after it cross at 2.5 and 3.25 ns
-    assert crossing([0.0, 1e-9, 3e-9, 4e-9], [0.0, VDD, 0.0, VDD], 0.45) == pytest.approx(0.25e-9, rel=1e-12)
+    assert crossing([0.0, 1e-9, 3e-9, 4e-9], [0.0, VDD, 0.0, VDD], 0.45) == pytest.approx(0.25e-9, rel=1e-12, abs=0)
 
 
 def test_crossing_exactly_at_after_inside_an_interval():
     # halfway up the 1 to 4 ns step is 2.5 ns, the search start itself; the fall crosses again at 4.5 ns.
     # These times give 2.5e-9 to the last bit, where 1 to 3 ns would put the midpoint one ulp below 2e-9.
     volts = [0.0, 0.0, VDD, 0.0]
-    assert crossing([0.0, 1e-9, 4e-9, 5e-9], volts, 0.9, after=2.5e-9) == pytest.approx(2.5e-9, rel=1e-12)
+    assert crossing([0.0, 1e-9, 4e-9, 5e-9], volts, 0.9, after=2.5e-9) == pytest.approx(2.5e-9, rel=1e-12, abs=0)
 
 
 def test_crossing_at_after_rounded_below_it():
@@ -119,13 +119,14 @@ def test_crossing_at_after_rounded_below_it():
 def test_crossing_just_before_after_is_not_taken():
     # after 1e-9 past the crossing at 2 ns, relative; the next crossing, on the fall, is at 3.5 ns
     volts = [0.0, 0.0, VDD, 0.0]
-    assert crossing([0.0, 1e-9, 3e-9, 4e-9], volts, 0.9, after=2e-9 * (1 + 1e-9)) == pytest.approx(3.5e-9, rel=1e-12)
+    found = crossing([0.0, 1e-9, 3e-9, 4e-9], volts, 0.9, after=2e-9 * (1 + 1e-9))
+    assert found == pytest.approx(3.5e-9, rel=1e-12, abs=0)
 
 
 def test_crossing_exactly_at_after_on_a_grid_point():
     # the 1 ns sample sits on the level and is the search start; the fall crosses again at 2.5 ns
     volts = [0.0, 0.9, VDD, 0.0]
-    assert crossing([0.0, 1e-9, 2e-9, 3e-9], volts, 0.9, after=1e-9) == pytest.approx(1e-9, rel=1e-12)
+    assert crossing([0.0, 1e-9, 2e-9, 3e-9], volts, 0.9, after=1e-9) == pytest.approx(1e-9, rel=1e-12, abs=0)
 
 
 # Cox from the card
@@ -136,7 +137,7 @@ CARD = ".model nshort_model.1 nmos\n+ level = 54 lmin = 1.5E-7 lmax = 1.8E-7 wmi
 def test_cox_from_a_number():
     oxide = cards.oxide(CARD.format(toxe="rgatemod = 0 epsrox = 3.9 toxe = 4.148E-9"))
     # 3.9 * 8.8541878128e-12 / 4.148e-9, by hand
-    assert oxide.cox == pytest.approx(8.32481e-3, rel=1e-5)
+    assert oxide.cox == pytest.approx(8.32481e-3, rel=1e-5, abs=0)
     assert oxide.toxe == "4.148E-9"
 
 
@@ -178,7 +179,7 @@ def test_cox_just_past_half_percent_is_outside():
 def test_nfet_01v8_card_at_the_resistance_size():
     card = cards.selected("nfet_01v8", 1.0, 0.15)
     assert re.search(r"lmin\s*=\s*1\.5E-7", card, re.I) and re.search(r"wmin\s*=\s*1E-6", card, re.I)
-    assert cards.oxide(card).cox == pytest.approx(8.32481e-3, rel=1e-5)
+    assert cards.oxide(card).cox == pytest.approx(8.32481e-3, rel=1e-5, abs=0)
 
 
 def test_size_outside_every_card_raises():
@@ -188,29 +189,59 @@ def test_size_outside_every_card_raises():
 
 # fits
 
+def known_points():
+    area, edge = 6e-15, 0.2e-15
+    return [(w, l, area * w * l + edge * 2 * w) for w in (1, 2, 4) for l in (0.15, 0.3, 0.6)]
+
+
+def relative_worst(points, area, edge):
+    w, l, c = np.array(points).T
+    return float(np.max(np.abs((area * w * l + edge * 2 * w) / c - 1)))
+
+
 def test_gate_fit_recovers_known_figures():
     area, edge = 6e-15, 0.2e-15
-    points = [(w, l, area * w * l + edge * 2 * w) for w in (1, 2, 4) for l in (0.15, 0.3, 0.6)]
+    points = known_points()
     fitted_area, fitted_edge, misfits = irsim.fit_gate(points)
-    assert fitted_area == pytest.approx(area, rel=1e-9)
-    assert fitted_edge == pytest.approx(edge, rel=1e-9)
+    assert fitted_area == pytest.approx(area, rel=1e-9, abs=0)
+    assert fitted_edge == pytest.approx(edge, rel=1e-9, abs=0)
     assert len(misfits) == 9 and max(map(abs, misfits)) < 1e-9
 
 
-def test_gate_fit_weighs_relative_residuals():
-    # the 1 by 0.15 um point 3 % high; at the optimum of sum (fit/C - 1)^2 the relative residuals are orthogonal to
-    # W L / C and 2 W / C, which the plain least squares leaves them not
-    area, edge = 6e-15, 0.2e-15
-    points = [(w, l, area * w * l + edge * 2 * w) for w in (1, 2, 4) for l in (0.15, 0.3, 0.6)]
+def test_gate_fit_bounds_the_worst_relative_misfit():
+    # the 1 by 0.15 um point 3 % high and the 4 by 0.6 um point 2 % low; the worst misfit is convex in the two
+    # figures, so no small step from the fit may lower it
+    points = known_points()
+    points[0] = (1, 0.15, points[0][2] * 1.03)
+    points[8] = (4, 0.6, points[8][2] * 0.98)
+    fitted_area, fitted_edge, misfits = irsim.fit_gate(points)
+    worst = max(map(abs, misfits))
+    assert worst == pytest.approx(relative_worst(points, fitted_area, fitted_edge), rel=1e-12, abs=0)
+    for angle in np.linspace(0, 2 * np.pi, 360, endpoint=False):
+        area, edge = fitted_area * (1 + 1e-4 * np.cos(angle)), fitted_edge * (1 + 1e-4 * np.sin(angle))
+        assert relative_worst(points, area, edge) > worst - 1e-12, angle
+    w, l, c = np.array(points).T
+    (plain_area, plain_edge), *_ = np.linalg.lstsq(np.column_stack([w * l, 2 * w]) / c[:, None], np.ones_like(c),
+                                                   rcond=None)
+    assert relative_worst(points, plain_area, plain_edge) > worst + 1e-4
+
+
+def test_gate_fit_takes_least_squares_among_equal_bounds():
+    # with only the 1 by 0.15 um point 3 % high, the spread of C/W at 0.15 um sets the bound alone, and every fit on
+    # the line of fixed capga 0.15 + capgp 2 meets it; the fit is the one of least squares along that line
+    points = known_points()
     points[0] = (1, 0.15, points[0][2] * 1.03)
     fitted_area, fitted_edge, misfits = irsim.fit_gate(points)
-    w, l, c = np.array(points).T
-    residuals = np.array(misfits)
-    assert abs(np.dot(residuals, w * l / c)) < 1e-12 * np.sum(w * l / c)
-    assert abs(np.dot(residuals, 2 * w / c)) < 1e-12 * np.sum(2 * w / c)
-    plain, *_ = np.linalg.lstsq(np.column_stack([w * l, 2 * w]), c, rcond=None)
-    assert abs(np.dot((np.column_stack([w * l, 2 * w]) @ plain) / c - 1, w * l / c)) > 1e-4
-    assert misfits[0] == pytest.approx((fitted_area * 0.15 + fitted_edge * 2) / points[0][2] - 1, rel=1e-12)
+    assert max(map(abs, misfits)) == pytest.approx(0.03 / 2.03, rel=1e-9, abs=0)
+
+    def squares(area, edge):
+        w, l, c = np.array(points).T
+        return float(np.sum(((area * w * l + edge * 2 * w) / c - 1) ** 2))
+
+    for step in (-1e-3, 1e-3):
+        area, edge = fitted_area * (1 + step), fitted_edge - fitted_area * step * 0.15 / 2
+        assert relative_worst(points, area, edge) == pytest.approx(0.03 / 2.03, rel=1e-9, abs=0)
+        assert squares(area, edge) > squares(fitted_area, fitted_edge)
 
 
 @pytest.mark.parametrize("misfits, worst", [([-0.03, 0.02], -0.03), ([0.02, -0.03], -0.03),
@@ -220,7 +251,8 @@ def test_worst_misfit_in_both_orders(misfits, worst):
 
 
 @pytest.mark.parametrize("points", [[(1, 0.15, 1e-15)], [(1, 0.15, 1e-15), (2, 0.3, -1e-15)],
-                                    [(1, 0.15, 1e-15), (2, 0.3, float("nan"))], [(1, 0.15), (2, 0.3)]])
+                                    [(1, 0.15, 1e-15), (2, 0.3, float("nan"))], [(1, 0.15), (2, 0.3)],
+                                    [(1, 0.15, 1e-15), (2, 0.15, 2e-15), (4, 0.15, 4.1e-15)]])
 def test_garbled_gate_points_raise(points):
     with pytest.raises(MeasurementError):
         irsim.fit_gate(points)
@@ -229,7 +261,7 @@ def test_garbled_gate_points_raise(points):
 def test_junction_solve_recovers_known_figures():
     area, perimeter = 0.9e-15, 0.1e-15
     pair = [area * ad + perimeter * pd for ad, pd in irsim.junction_sets()]
-    assert irsim.solve_junction(pair) == pytest.approx((area, perimeter), rel=1e-9)
+    assert irsim.solve_junction(pair) == pytest.approx((area, perimeter), rel=1e-9, abs=0)
 
 
 def test_junction_sets_are_on_the_diffusion_rule():
@@ -360,7 +392,7 @@ def test_gate_cap_from_cached_tables(inverter_build):
     found = run_fresh(open_session, [str(inverter_build.folder / "build")])[0]
     assert found["loads"] == 0
     assert found["refused"] is not None and "minimum of 0.35 um" in found["refused"]
-    assert found["n"] == pytest.approx(found["by_hand"], rel=1e-12)
+    assert found["n"] == pytest.approx(found["by_hand"], rel=1e-12, abs=0)
     # about 1 fF each for a 1 by 0.15 um device, positive in both senses
     assert 0.5e-15 < found["n"] < 2e-15 and 0.5e-15 < found["p"] < 2e-15
 
@@ -368,8 +400,8 @@ def test_gate_cap_from_cached_tables(inverter_build):
 def test_crossing_before_after_is_not_taken():
     # the level is met exactly at 1 ns, before the search starts at 1.5 ns
     time, volts = [0.0, 1e-9, 2e-9, 3e-9], [0.0, 0.9, 0.0, 1.8]
-    assert crossing(time, volts, 0.9, after=1.5e-9) == pytest.approx(2.5e-9)
-    assert crossing(time, volts, 0.9) == pytest.approx(1e-9)
+    assert crossing(time, volts, 0.9, after=1.5e-9) == pytest.approx(2.5e-9, abs=0)
+    assert crossing(time, volts, 0.9) == pytest.approx(1e-9, abs=0)
 
 
 def test_unknown_model_set_fails():

@@ -147,13 +147,18 @@ def off_by(ours, second):
     return 100 * (ours / second - 1)
 
 
-@pytest.mark.parametrize("device", [
-    "nfet_01v8",
-    pytest.param("pfet_01v8", marks=pytest.mark.xfail(strict=True, reason=(
-        "miss:devices:gate_fit_pfet_01v8, the fit on relative residuals over 1 to 4 um by 0.15 to 0.6 um gives "
-        "1.0726 fF at 1 by 0.15 um against 1.0983 fF from the slow ramp, 2.33 % low"))),
-])
+@pytest.mark.parametrize("device", DEVICES)
+def test_gate_step_at_one_size(runs, device):
+    # the bench's own charge at 1 by 0.15 um, before the fit
+    figures, second = runs
+    measured = next(c for w, l, c, _ in figures[device]["gate_points"] if (w, l) == (WIDTH, LENGTH))
+    ramp = second["gate"][device] / VDD
+    assert abs(off_by(measured, ramp)) < 0.5, (measured, ramp)
+
+
+@pytest.mark.parametrize("device", DEVICES)
 def test_gate_fit_at_one_size(runs, device):
+    # the least squares on relative residuals gave pfet_01v8 1.0726 fF here, 2.33 % low
     figures, second = runs
     fitted = figures[device]["capga"] * WIDTH * LENGTH + figures[device]["capgp"] * 2 * WIDTH
     ramp = second["gate"][device] / VDD * 1e12

@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import shutil
 from pathlib import Path
@@ -196,6 +197,39 @@ def test_disable_without_its_start_level_fails():
         iobuf_bench().measure(DISABLE_HIGH, time, volts, False, 0.5e-9, "disable")
 
 
+class Stopped(Exception):
+    pass
+
+
+class StartSim:
+    """Records each analysis: the one-step run gives PAD at start then 0.1 V on, and the next run stops the test."""
+
+    def __init__(self, start):
+        self.start, self.calls = start, []
+
+    def run(self, label, commands, saves, complete=False, reltol=None):
+        self.calls.append(list(commands))
+        if len(self.calls) > 1:
+            raise Stopped
+        return {name: np.array([self.start, self.start + 0.1]) for name in saves}
+
+
+@pytest.mark.parametrize("arc, start, stop", [(DISABLE_HIGH, 1.4251, "< 1.2451"), (DISABLE_LOW, 0.3125, "> 0.4925")])
+def test_disable_start_level_from_a_one_step_transient(arc, start, stop):
+    sim = StartSim(start)
+    bench = iobuf_bench()
+    input_rises = bench.measures(arc, True)
+    with pytest.raises(Stopped):
+        bench.transient(sim, 0.1e-9, input_rises, {("PAD", IOBUF.name): 10e-15}, 2e-9)
+    first, second = sim.calls
+    altered = [command for command in second if command.startswith("alter")]
+    assert first == altered + ["tran 1p 1p 0 1p"]
+    assert f"alter @v{bench.benches[arc]}_pulled[pwl] = [ 0 1 1 1 ]" in first
+    # the stop waits for a 0.18 V move from the level of the run's first point
+    node = f"v({bench.benches[arc]}_pad)"
+    assert f"when {node} {stop}" in next(command for command in second if command.startswith("stop"))
+
+
 @pytest.mark.parametrize("arc, input_rises", [(DRIVE, True), (ENABLE_HIGH, True)])
 def test_driving_arc_has_delay_and_transition(arc, input_rises):
     start = THREE_STATE_START
@@ -210,7 +244,6 @@ def test_driving_arc_has_delay_and_transition(arc, input_rises):
 # netlist checks
 
 IOBUF_TOML = (CELLS / "zp_iobuf_1" / "cell.toml").read_text()
-LEFT_OUT = re.compile(r'\[left_out\]\n"A-PAD" = """.*?"""\n', re.S)
 
 
 def edited(tmp_path, old, new, pattern=False):
@@ -228,7 +261,7 @@ def test_iobuf_reads():
     assert IOBUF.pins == ["A", "OE", "PAD"]
     assert IOBUF.inouts == ["PAD"] and IOBUF.outputs == ["PAD", "Y"]
     assert IOBUF.deck == "zp_iobuf_1"
-    assert list(IOBUF.left_out) == ["A-PAD"]
+    assert IOBUF.left_out == {}
     assert IOBUF.three_state == {"PAD": "!OE"}
 
 
@@ -248,19 +281,19 @@ def test_bad_inout_fails(tmp_path, old, new, match):
     ("A-PAD-Y", "a reason"), ("A-PAD", ""), ("A-PAD", " \\n "),
 ])
 def test_bad_left_out_fails(tmp_path, key, reason):
-    folder = edited(tmp_path, LEFT_OUT, f'[left_out]\n"{key}" = "{reason}"\n', pattern=True)
+    folder = edited(tmp_path, "[function]\n", f'[left_out]\n"{key}" = "{reason}"\n\n[function]\n')
     with pytest.raises(NetlistError, match=f"left_out {re.escape(key)} is not PIN-OUTPUT of zp_iobuf_1"):
         read_cell(folder)
 
 
 def test_left_out_of_a_pin_to_itself_fails(tmp_path):
-    folder = edited(tmp_path, LEFT_OUT, '[left_out]\n"PAD-PAD" = "a reason"\n', pattern=True)
+    folder = edited(tmp_path, "[function]\n", '[left_out]\n"PAD-PAD" = "a reason"\n\n[function]\n')
     with pytest.raises(NetlistError, match="left_out PAD-PAD"):
         read_cell(folder)
 
 
 def test_left_out_with_a_reason_reads(tmp_path):
-    folder = edited(tmp_path, LEFT_OUT, '[left_out]\n"PAD-Y" = "a reason"\n', pattern=True)
+    folder = edited(tmp_path, "[function]\n", '[left_out]\n"PAD-Y" = "a reason"\n\n[function]\n')
     assert read_cell(folder).left_out == {"PAD-Y": "a reason"}
 
 
@@ -411,8 +444,8 @@ def iobuf_tables():
     return out
 
 
-def iobuf_cell():
-    cell, _ = liberty_cell(IOBUF, iobuf_figures(), iobuf_tables(), LIMITS, arcs(IOBUF))
+def iobuf_cell(cell=IOBUF):
+    cell, _ = liberty_cell(cell, iobuf_figures(), iobuf_tables(), LIMITS, arcs(IOBUF))
     return cell, {pin.name: pin for pin in cell.pins}
 
 
@@ -439,14 +472,19 @@ def test_y_load_index_is_the_added_load():
         assert arc.cell_rise.index_2 == pytest.approx([0.001, 0.1, 1.0], rel=1e-9, abs=0)
 
 
-def test_left_out_arc_is_absent_with_a_note():
+def test_every_pad_arc_is_written():
     cell, pins = iobuf_cell()
+    assert sorted((arc.related_pin, arc.timing_type) for arc in pins["PAD"].timing) == [
+        ("A", "combinational"), ("OE", "three_state_disable"), ("OE", "three_state_enable")]
+    assert not [note for note in cell.notes if "left out" in note]
+
+
+def test_left_out_arc_is_absent_with_a_note():
+    cell, pins = iobuf_cell(dataclasses.replace(IOBUF, left_out={"A-PAD": "a reason\nover two lines"}))
     assert sorted((arc.related_pin, arc.timing_type) for arc in pins["PAD"].timing) == [
         ("OE", "three_state_disable"), ("OE", "three_state_enable")]
     notes = [note for note in cell.notes if "left out" in note]
-    assert len(notes) == 1
-    assert notes[0].startswith("zp_iobuf_1: A to PAD is left out: the sign-off's arcs check")
-    assert "\n" not in notes[0]
+    assert notes == ["zp_iobuf_1: A to PAD is left out: a reason over two lines"]
 
 
 def test_iobuf_cell_writes(tmp_path):

@@ -19,6 +19,7 @@ IOBUF = read_cell(CELLS / "zp_iobuf_1")
 COMMITTED = ROOT / "lib" / "zinc_pins__tt_027C_1v80.lib"
 SLEW = 0.122474e-9
 ENABLE_LOAD = 0.2e-12
+DRIVE_COLUMN = 5
 
 
 def pad_points(bench):
@@ -139,7 +140,7 @@ def test_pad_against_hand_sum(tables, runs):
     driver, receiver = hand_sum(tables)
     hand = driver + receiver
     # yb and the predrive sit a few mV off their rails at the operating points
-    assert summed == pytest.approx(hand, rel=0.005), \
+    assert summed == pytest.approx(hand, rel=0.005, abs=0), \
         f"summed {summed / 1.8 * 1e15:.4f} fF, hand {hand / 1.8 * 1e15:.4f} fF"
     assert driver > 3 * receiver > 0
 
@@ -193,7 +194,7 @@ def entry(table, column):
     return table.index_2[column] * 1e-12, table.values[rows[0]][column] * 1e-9
 
 
-def plain_deck(enable_load, disable_load, y_load):
+def plain_deck(enable_load, disable_load, y_load, drive_loads):
     ramp = SLEW / 0.6
     first = 2.2e-9
     # the enable pull's drive: 10 kohm over (load + 100 fF) / 0.1 ns
@@ -226,11 +227,8 @@ cdis_hold dis_hold 0 1e-15
 bdis_move dis_move 0 v = v(pdis) - v(dis_hold)
 cpdis pdis 0 {disable_load:.6g}
 
-* A to PAD, OE high
-xdrv adrv odrv pdrv 0 0 vpwr vpwr ydrv zp_iobuf_1
-vadrv adrv 0 {rising}
-vodrv odrv 0 dc 1.8
-cpdrv pdrv 0 {ENABLE_LOAD:.6g}
+* A to PAD, OE high, one instance a load
+{drive_lines(drive_loads, rising)}
 
 * receive, OE low
 xrx arx orx prx 0 0 vpwr vpwr yrx zp_iobuf_1
@@ -243,13 +241,28 @@ cyrx yrx 0 {y_load:.6g}
 .meas tran enable trig v(oen) val=0.9 rise=1 targ v(pen) val=0.9 rise=1
 .meas tran disable trig v(odis) val=0.9 fall=1 targ v(dis_move) val={-MOVE * 1.8:.6g} fall=1
 .meas tran receive trig v(prx) val=0.9 rise=1 targ v(yrx) val=0.9 rise=1
-.meas tran drive trig v(adrv) val=0.9 rise=1 targ v(pdrv) val=0.9 rise=1
+{drive_measures(drive_loads)}
 .end
 """
 
 
-def run_plain(deck, folder):
-    return plain_ngspice(deck, folder, ("enable", "disable", "receive", "drive"), "iobuf.sp")
+def drive_lines(loads, wave):
+    lines = []
+    for name, load in loads.items():
+        lines += [f"x{name} a{name} o{name} p{name} 0 0 vpwr vpwr y{name} zp_iobuf_1",
+                  f"va{name} a{name} 0 {wave}",
+                  f"vo{name} o{name} 0 dc 1.8",
+                  f"cp{name} p{name} 0 {load:.6g}"]
+    return "\n".join(lines)
+
+
+def drive_measures(loads):
+    return "\n".join(f".meas tran {name} trig v(a{name}) val=0.9 rise=1 targ v(p{name}) val=0.9 rise=1"
+                     for name in loads)
+
+
+def run_plain(deck, folder, drive_loads):
+    return plain_ngspice(deck, folder, ("enable", "disable", "receive", *drive_loads), "iobuf.sp")
 
 
 @pytest.fixture(scope="module")
@@ -258,26 +271,42 @@ def plain(tmp_path_factory):
     enable_index, enable = entry(tables[("OE", "PAD", "three_state_enable")]["cell_rise"], 3)
     disable_index, disable = entry(tables[("OE", "PAD", "three_state_disable")]["cell_fall"], 3)
     y_load, receive = entry(tables[("PAD", "Y", "combinational")]["cell_rise"], 3)
+    assert ("A", "PAD", "combinational") in tables, f"{COMMITTED.name} has no A to PAD arc"
+    drive_index, drive = entry(tables[("A", "PAD", "combinational")]["cell_rise"], DRIVE_COLUMN)
+
     # PAD's index is the total net capacitance, so the deck's added load leaves out PAD's own
-    deck = plain_deck(enable_index - pad, disable_index - pad, y_load)
-    measured = run_plain(deck, tmp_path_factory.mktemp("iobuf_plain"))
-    return {"tables": tables, "measured": measured,
-            "expected": {"enable": enable, "disable": disable, "receive": receive}}
+    drive_loads = {"drive": drive_index - pad, "drive_heavy": drive_index, "drive_light": drive_index - 2 * pad,
+                   "drive_bench": ENABLE_LOAD}
+    deck = plain_deck(enable_index - pad, disable_index - pad, y_load, drive_loads)
+    measured = run_plain(deck, tmp_path_factory.mktemp("iobuf_plain"), drive_loads)
+    return {"tables": tables, "measured": measured, "pad": pad, "drive_index": drive_index,
+            "expected": {"enable": enable, "disable": disable, "receive": receive, "drive": drive}}
 
 
-@pytest.mark.parametrize("name", ["enable", "disable", "receive"])
+@pytest.mark.parametrize("name", ["enable", "disable", "receive", "drive"])
 def test_arc_against_plain_deck(plain, name):
     measured, expected = plain["measured"][name], plain["expected"][name]
     assert abs(measured - expected) <= max(0.02 * expected, 1e-12), \
         f"{name}: deck {measured * 1e12:.3f} ps, table {expected * 1e12:.3f} ps"
 
 
+def test_pad_shift_moves_the_drive_past_the_tolerance(plain):
+    # the drive entry sits where PAD's capacitance counted twice or not at all moves the delay past 2 %
+    expected = plain["expected"]["drive"]
+    shifted = {name: plain["measured"][name] for name in ("drive_heavy", "drive_light")}
+    numbers = f"table {expected * 1e12:.3f} ps at {plain['drive_index'] * 1e15:.2f} fF"
+    numbers += f", PAD {plain['pad'] * 1e15:.2f} fF"
+    numbers += "".join(f", {name} {value * 1e12:.3f} ps" for name, value in shifted.items())
+    assert shifted["drive_heavy"] > 1.02 * expected, numbers
+    assert shifted["drive_light"] < 0.98 * expected, numbers
+
+
 def test_a_to_pad_bench_against_plain_deck(plain, runs):
-    # A to PAD is left out of the library, so the bench's own value at the added load stands in for its tables
+    # the delay bench of the tree at an added load, where the table test reads the committed library
     found = [values["cell_rise"] for (arc, load), values in runs["enable"]["found"].items()
              if arc.timing_type == "combinational" and arc.pin == "A" and load == ENABLE_LOAD]
     assert len(found) == 1
-    measured = plain["measured"]["drive"]
+    measured = plain["measured"]["drive_bench"]
     assert abs(measured - found[0]) <= max(0.02 * found[0], 1e-12), \
         f"deck {measured * 1e12:.3f} ps, bench {found[0] * 1e12:.3f} ps"
 
@@ -323,3 +352,104 @@ report_checks -unconstrained -from [get_ports oe] -to [get_ports pad] -fields {{
     assert total and on_path, log
     assert float(total[1]) == pytest.approx(0.5 + pad * 1e12, abs=2e-5)
     assert float(on_path[1]) == pytest.approx(float(total[1]), abs=2e-5)
+
+
+# A to PAD through OpenSTA at each corner
+
+CORNERS = {
+    "tt_nom_27": ("tt", 1.80, 27, "zinc_pins__tt_027C_1v80.lib"),
+    "ss_low_125": ("ss", 1.62, 125, "zinc_pins__ss_125C_1v62.lib"),
+    "ff_high_n40": ("ff", 1.98, -40, "zinc_pins__ff_n40C_1v98.lib"),
+}
+STA_LOAD = 0.01e-12
+STA_SLEW_ROW = 3
+
+# OE is a constant here, since set_case_analysis on an oe port leaves the enable arc's slew merged into PAD's
+TIED_TOP = """module top (a, pad, y);
+  input a;
+  inout pad;
+  output y;
+  zp_iobuf_1 u (.A(a), .OE(1'b1), .PAD(pad), .Y(y));
+endmodule
+"""
+
+
+def sta_drive(library, slew, folder):
+    """{edge: (delay, slew)} of A to PAD in seconds as OpenSTA reports it, OE tied high."""
+    (folder / "top.v").write_text(TIED_TOP)
+    (folder / "drive.tcl").write_text(f"""read_liberty {library}
+read_verilog top.v
+link_design top
+set_load {STA_LOAD * 1e12:g} [get_ports pad]
+set_input_transition {slew * 1e9:.6g} [get_ports a]
+report_checks -unconstrained -rise_from [get_ports a] -to [get_ports pad] -fields {{slew}} -digits 5
+report_checks -unconstrained -fall_from [get_ports a] -to [get_ports pad] -fields {{slew}} -digits 5
+""")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "drive.tcl"], cwd=folder, capture_output=True,
+                          text=True, timeout=120)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    assert "warning" not in log.lower() and "error" not in log.lower(), log
+    found = re.findall(r"^\s*(\S+)\s+(\S+)\s+\S+\s+([v^]) u/PAD \(zp_iobuf_1\)", log, re.M)
+    assert [edge for _, _, edge in found] == ["^", "v"], log
+    return {edge: (float(delay) * 1e-9, float(slew) * 1e-9)
+            for edge, (slew, delay, _) in zip(("rise", "fall"), found)}
+
+
+def drive_deck(process, vdd, temp, slew, thresholds, derate):
+    """A to PAD on both edges of A with OE high and STA_LOAD on PAD, measured at the library's thresholds."""
+    first = 1e-9
+    models = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    lines = [f"* zp_iobuf_1 A to PAD at {process} {vdd:g} V {temp:g} C", f".lib {models} {process}",
+             f".include {CELLS / 'zp_iobuf_1' / 'zp_iobuf_1.spice'}", f".temp {temp:g}", f"vpwr vpwr 0 dc {vdd:g}"]
+    measures = []
+    for edge, start, finish in (("rise", 0.0, vdd), ("fall", vdd, 0.0)):
+        lower = thresholds[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
+        upper = thresholds[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
+        ramp = slew * derate / ((upper - lower) / vdd)
+        lines += [f"x{edge} a{edge} o{edge} p{edge} 0 0 vpwr vpwr y{edge} zp_iobuf_1",
+                  f"va{edge} a{edge} 0 pwl(0 {start:g} {first:.6g} {start:g} {first + ramp:.6g} {finish:g})",
+                  f"vo{edge} o{edge} 0 dc {vdd:g}",
+                  f"cp{edge} p{edge} 0 {STA_LOAD:.6g}"]
+        trigger = thresholds[f"input_threshold_pct_{edge}"] / 100 * vdd
+        target = thresholds[f"output_threshold_pct_{edge}"] / 100 * vdd
+        first_level, last_level = (lower, upper) if edge == "rise" else (upper, lower)
+        measures += [f".meas tran {edge}_delay trig v(a{edge}) val={trigger:.6g} {edge}=1 "
+                     f"targ v(p{edge}) val={target:.6g} {edge}=1",
+                     f".meas tran {edge}_slew trig v(p{edge}) val={first_level:.6g} {edge}=1 "
+                     f"targ v(p{edge}) val={last_level:.6g} {edge}=1"]
+    lines += ["", f".tran 1p {first + 6e-9:.6g} 0 1p", *measures, ".end", ""]
+    return "\n".join(lines)
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_opensta_a_to_pad_against_plain_deck(corner, tmp_path):
+    if shutil.which("sta") is None:
+        pytest.fail("sta is not on PATH")
+    process, vdd, temp, name = CORNERS[corner]
+    library = ROOT / "lib" / name
+    header = liberty.read_header(library)
+    thresholds, derate = dict(header.thresholds), float(header.slew_derate_from_library)
+    cells = [group for group in liberty.find_groups(liberty.read_library(library), "cell")
+             if group["names"] == [IOBUF.name]]
+    assert len(cells) == 1, f"{name} has {len(cells)} cells named {IOBUF.name}"
+    pad = next(pin for pin in liberty.find_groups(cells[0], "pin") if pin["names"] == ["PAD"])
+    drives = [timing for timing in liberty.find_groups(pad, "timing") if timing["attributes"]["related_pin"] == "A"]
+    assert len(drives) == 1, f"{name} has {len(drives)} A to PAD timing groups"
+    table = liberty.read_table(next(group for group in drives[0]["groups"] if group["kind"] == "cell_rise"))
+    slew = table.index_1[STA_SLEW_ROW] * 1e-9
+
+    sta = sta_drive(library, slew, tmp_path)
+    names = [f"{edge}_{figure}" for edge in ("rise", "fall") for figure in ("delay", "slew")]
+    measured = plain_ngspice(drive_deck(process, vdd, temp, slew, thresholds, derate), tmp_path, names, "drive.sp")
+
+    lines, wrong = [], False
+    for edge in ("rise", "fall"):
+        deck = (measured[f"{edge}_delay"], measured[f"{edge}_slew"] / derate)
+        for figure, found, expected in zip(("delay", "slew"), sta[edge], deck):
+            error = (found - expected) / expected
+            wrong |= abs(error) > 0.05
+            lines.append(f"{edge} {figure}: OpenSTA {found * 1e12:.2f} ps, deck {expected * 1e12:.2f} ps, "
+                         f"{error * 100:+.2f} %")
+    assert not wrong, f"{corner} at {slew * 1e12:.2f} ps input slew: " + "; ".join(lines)

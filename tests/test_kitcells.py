@@ -1,11 +1,16 @@
+import json
 import os
+import shutil
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
-from conftest import plain_ngspice, zinc_pins
-from zinc_pins import delay, grids, kit, kitcells, logic, sides, summation
+from conftest import ROOT, plain_ngspice, run_fresh, zinc_pins
+from zinc_pins import corners, delay, grids, kit, kitcells, logic, sides, summation
 from zinc_pins.netlist import Device, NetlistError
+from zinc_pins.simulator import Simulator
 from zinc_pins.tables import DeviceTable
 
 A21OI, MUX2I, EBUFN = "sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__ebufn_4"
@@ -114,7 +119,7 @@ def test_bare_charges_come_from_their_own_table(tmp_path):
     plain = table(None)
     bare = table(plain.charge + 1e-15)
     point = (1.0, 0.15, 1.0, 0.0, 1.0)
-    assert bare.charges(*point, bare=True) == pytest.approx(bare.charges(*point) + 1e-15, rel=1e-12)
+    assert bare.charges(*point, bare=True) == pytest.approx(bare.charges(*point) + 1e-15, rel=1e-12, abs=0)
     with pytest.raises(ValueError, match="no bare junctions"):
         plain.charges(*point, bare=True)
     path = tmp_path / "table.npz"
@@ -175,4 +180,72 @@ def test_bare_junction_against_plain_run(inverter_build, tmp_path):
         return table.charges(0.65, 0.15, 0.0, 1.8, 0.0, bare)[1] - table.charges(0.65, 0.15, 0.0, 0.0, 0.0, bare)[1]
 
     assert found["bare_q"] > 0.2 * found["rule_q"]
-    assert step(False) - step(True) == pytest.approx(found["rule_q"] - found["bare_q"], rel=0.02)
+    assert step(False) - step(True) == pytest.approx(found["rule_q"] - found["bare_q"], rel=0.02, abs=0)
+
+
+# the bare-junction fault, applied to a copy
+
+BARE_FAULT = ROOT / "tests" / "faults" / "bare_junction_dropped.patch"
+
+SUMMED = """
+import json, sys
+from pathlib import Path
+from zinc_pins import kitcells
+from zinc_pins.summation import Summation, points
+from zinc_pins.tables import DeviceTable
+
+cell = kitcells.read_kit_cells([sys.argv[1]])[0]
+tables = {path.stem: DeviceTable.load(path) for path in Path(sys.argv[2]).glob("*.npz")}
+ops = {(pin, edge, side, held): volts for pin, edge, side, held, volts in json.loads(Path(sys.argv[3]).read_text())}
+sums = Summation(cell, tables, 1.8)
+out = {}
+for point in points(cell):
+    if not point.held:
+        key = (point.pin, point.edge, point.side_text)
+        value = sums.pin(ops[key + (False,)], ops[key + (True,)], point)
+        out[" ".join(key)] = value["switching"] / value["swing"]
+print(json.dumps(out))
+"""
+
+
+def mux_ops(build):
+    """Operating points of every mux2i_1 point at tt_nom_27, cache off."""
+    cell = kitcells.read_kit_cells([MUX2I])[0]
+    sim = Simulator(corners.parse("tt"), build, jobs=2, use_cache=False)
+    ops = summation.OpBench([cell], 1.8)
+    sim.add(ops.lines())
+    sim.add(cell.netlist_text())
+    sim.load()
+    return [[point.pin, point.edge, point.side_text, point.held, volts] for point, volts in ops.measure(sim).items()]
+
+
+def summed_by(package, tables, ops, folder):
+    """{pin edge side: switching charge over the swing} of every mux2i_1 point, summed by the zinc_pins in package."""
+    environment = dict(os.environ, PYTHONPATH=str(package))
+    done = subprocess.run([sys.executable, "-c", SUMMED, MUX2I, str(tables), str(ops)], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr[-3000:]
+    return json.loads(done.stdout)
+
+
+def test_bare_junction_fault_moves_stranded_points_alone(inverter_build, tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "zinc_pins", copy / "zinc_pins", ignore=shutil.ignore_patterns("__pycache__"))
+    applied = subprocess.run(["patch", "-p1", "--forward", "--batch", "--fuzz=0", "-i", str(BARE_FAULT)], cwd=copy,
+                             capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, f"{BARE_FAULT.name} no longer applies: {applied.stdout}{applied.stderr}"
+
+    ops = tmp_path / "ops.json"
+    ops.write_text(json.dumps(run_fresh(mux_ops, [tmp_path / "build"])[0]))
+    plain = summed_by(ROOT, inverter_build.tables, ops, tmp_path)
+    faulty = summed_by(copy, inverter_build.tables, ops, tmp_path)
+
+    # With S high A0's edge leaves Y where it is and its stack node floats, so the junctions set its level.
+    # The sized ones put 0.0228 fF on the point at tt_nom_27, against 0.0227 fF at tt_nom_25 in the cells command.
+    assert faulty["A0 rise A1&S"] - plain["A0 rise A1&S"] == pytest.approx(0.0228e-15, rel=0.02, abs=0)
+
+    # the largest figure over side states, which the library writes, stays
+    for pin in ("A0", "A1", "S"):
+        for edge in ("rise", "fall"):
+            keys = [key for key in plain if key.startswith(f"{pin} {edge} ")]
+            assert max(faulty[key] for key in keys) == max(plain[key] for key in keys)

@@ -151,7 +151,8 @@ def test_error_by_hand(tmp_path):
                        + "    }\n}\n")
     rows = compare(our_cells(read_library(ours), ours), kit_cells(shipped, ["c"]))
     assert [(row.pin, row.attribute) for row in rows] == [(pin, name) for pin in ("A", "B") for name in ATTRIBUTES]
-    assert rows[0].ours == pytest.approx(2.0e-15, rel=1e-12) and rows[0].kit == pytest.approx(2.5e-15, rel=1e-12)
+    assert rows[0].ours == pytest.approx(2.0e-15, rel=1e-12, abs=0)
+    assert rows[0].kit == pytest.approx(2.5e-15, rel=1e-12, abs=0)
     assert [row.error_pct for row in rows] == pytest.approx([-20.0] * 3 + [25.0] * 3, abs=1e-9)
 
 

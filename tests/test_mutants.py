@@ -8,7 +8,7 @@ import pytest
 from conftest import CASES, ROOT
 
 MUTANTS = CASES / "mutants"
-TESTS = ("conftest.py", "test_devices.py", "test_charge.py")
+TESTS = ("conftest.py", "accuracy.toml", "test_devices.py", "test_charge.py")
 
 KILLED_BY = {
     "t80_interval_reversed": ["tests/test_devices.py::test_t80_inside_an_uneven_interval"],

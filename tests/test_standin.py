@@ -76,8 +76,8 @@ def test_rising_kinds():
 def test_side_states_of_the_iobuf():
     groups = [(pin, output, timing_type, when) for pin, output, timing_type, when, _ in
               standin.timing_groups(liberty.read_library(COMMITTED), IOBUF)]
-    assert groups == [("OE", "PAD", "three_state_enable", None), ("OE", "PAD", "three_state_disable", None),
-                      ("PAD", "Y", "combinational", None)]
+    assert groups == [("A", "PAD", "combinational", None), ("OE", "PAD", "three_state_enable", None),
+                      ("OE", "PAD", "three_state_disable", None), ("PAD", "Y", "combinational", None)]
 
     # OE high drives PAD to A, and PAD to Y runs only with OE low, at both levels of A
     a_low, a_high = (("A", 0),), (("A", 1),)
@@ -114,14 +114,15 @@ def test_interpolation_inside_the_last_grid_cell():
 def test_items_cover_every_written_table(library):
     found = standin.items(IOBUF, library)
     names = {entry.name for entry in found}
-    assert len(names) == len(found) == 20
+    assert len(names) == len(found) == 28
     assert "oe_pad_disable_cell_fall_between" in names and "pad_y_combinational_rise_transition_grid" in names
-    assert not any(name.startswith("a_pad") for name in names)
+    assert len([name for name in names if name.startswith("a_pad_combinational")]) == 8
 
     # an enable rise is driven from A high only, and a PAD rise to Y from both levels of A
     by_name = {entry.name: entry for entry in found}
     assert [dict(side.levels) for side in by_name["oe_pad_enable_cell_rise_grid"].sides] == [{"A": 1}]
     assert len(by_name["pad_y_combinational_cell_rise_grid"].sides) == 2
+    assert [dict(side.levels) for side in by_name["a_pad_combinational_cell_fall_grid"].sides] == [{"OE": 1}]
 
 
 # deck
@@ -217,7 +218,7 @@ def test_product_ramp_leaves_the_deck_unchanged(tmp_path):
     assert applied.returncode == 0, f"ramp_full_swing.patch no longer applies: {applied.stdout}{applied.stderr}"
 
     patched_deck, patched_ramp = bench_deck(folder, "patched")
-    assert patched_ramp != pytest.approx(ramp)
+    assert patched_ramp != pytest.approx(ramp, rel=1e-3, abs=0)
     assert patched_deck == deck
 
 
@@ -238,7 +239,7 @@ def test_slowest_side_is_taken(order):
     runs = [(entry, "side a"), (entry, "side b")]
     measured = dict(enumerate([(99e-12, None), (103e-12, None)][::order]))
     value, error = standin.errors(runs, measured, 1.0)[entry]
-    assert value == pytest.approx(103e-12) and error == pytest.approx(3.0)
+    assert value == pytest.approx(103e-12, rel=1e-9, abs=0) and error == pytest.approx(3.0, rel=1e-9)
 
 
 def test_transition_is_derated():

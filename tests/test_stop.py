@@ -97,12 +97,8 @@ def arc(cell_name, side=(), sense="negative_unate"):
     return Arc(cell_name, "A", "Y", side, sense)
 
 
-RELTOL_MISS = ("reltol 1e-3 of the delay transients (miss:delay:rc_hand_values): cell_fall read 706.788 ps against "
-               "707.021 ps by hand, -0.033 %")
-
-
 @pytest.mark.parametrize("name, kind", [
-    pytest.param("rc_inv rise", "fall", marks=pytest.mark.xfail(strict=True, reason=RELTOL_MISS)),
+    ("rc_inv rise", "fall"),
     ("rc_inv fall", "rise"),
 ])
 def test_crossing_output_against_hand_values(runs, name, kind):
@@ -117,8 +113,6 @@ def test_run_ends_at_the_stop(runs):
     assert points < 8e-9 / ramp_of(SLEW, thresholds()) * 10
 
 
-@pytest.mark.xfail(strict=True, reason="reltol 1e-3 of the delay transients (miss:delay:rc_hand_values): cell_fall "
-                                      "read 692.916 ps against 693.159 ps by hand, -0.035 %")
 def test_glitch_across_first_threshold_measures_the_edge(runs):
     # the glitch cell's output is a source, so the bench's load leaves its RC at 1 ns
     found = measures(runs, "glitch_inv rise", arc("glitch_inv"))
@@ -227,5 +221,5 @@ def long_stop(build):
 
 def test_stop_line_ngspice_drops_raises(tmp_path):
     found = run_fresh(long_stop, [tmp_path])[0]
-    assert found[10] == pytest.approx(0.5e-9, rel=0.05)
+    assert found[10] == pytest.approx(0.5e-9, rel=0.05, abs=0)
     assert isinstance(found[80], str) and "ngspice did not take the stop of 1284 characters" in found[80]

@@ -32,6 +32,10 @@ ERROR_PCT, ERROR_S = 4.0, 1.6e-12     # inside the sign-off's 5 % or 2 ps betwee
 # of the ramp, and the largest change of a delay or slew was 1.06 % (0.24 ps), the largest in time 0.53 ps
 # (benchmarks/delay_settings.py).
 RELTOL, MAX_STEP = 1e-3, 20e-12
+# The input ramp is written as RAMP_SEGMENTS collinear pieces. ngspice scales its step error to the node's level,
+# so an output that leaves a rail near vdd took 4 steps over a 17 ps ramp and came out 0.35 mV low for good: an RC
+# of 1 ns read 0.033 % early at 50 %. Each corner is a breakpoint, which restarts the step small.
+RAMP_SEGMENTS = 4
 ROUNDS = 3
 
 
@@ -135,6 +139,13 @@ def slew_index(kit_slews):
 
 def ramp_of(slew, thresholds):
     return slew / ((thresholds["slew_upper_threshold_pct_rise"] - thresholds["slew_lower_threshold_pct_rise"]) / 100)
+
+
+def ramp_wave(begin, ramp, start, finish):
+    """A pwl ramp from start to finish (V) over ramp (s) from begin, in RAMP_SEGMENTS pieces."""
+    corners = [(begin + ramp * k / RAMP_SEGMENTS, start + (finish - start) * k / RAMP_SEGMENTS)
+               for k in range(RAMP_SEGMENTS + 1)]
+    return " ".join(f"{time:.9g} {level:.6g}" for time, level in [(0, start)] + corners)
 
 
 def step_of(ramp):
@@ -265,7 +276,7 @@ class DelayBench:
         ramp = ramp_of(slew, self.thresholds)
         step = step_of(ramp)
         start, finish = (0, self.vdd) if input_rises else (self.vdd, 0)
-        wave = f"0 {start:.6g} {self.start:.6g} {start:.6g} {self.start + ramp:.6g} {finish:.6g}"
+        wave = ramp_wave(self.start, ramp, start, finish)
         measured = [(arc, loads[(arc.output, arc.cell)]) for arc in self.arcs
                     if (arc.output, arc.cell) in loads and self.measures(arc, input_rises)]
         if not measured:
@@ -453,7 +464,8 @@ def at_slew(results, slew):
 
 
 def characterise(sim, bench, max_transition, map_function=None):
-    """{arc: {"slews": [...], "loads": [...], kind: 2-D seconds}} and {(output, cell): max_capacitance in F}.
+    """{arc: {"slews": [...], "loads": [...], kind: 2-D seconds}}, {(output, cell): max_capacitance in F} and the
+    cells whose tables still miss after the last round, {cell: worst miss}, which have no tables.
 
     Each cell gains its own slews and loads, so that a cell's tables do not depend on the cells run beside it.
     """
@@ -484,47 +496,60 @@ def characterise(sim, bench, max_transition, map_function=None):
     brackets = crossing_loads(bench.arcs, ladder, fine, max_transition)
     limits = least_loads(brackets, max_transition)
 
-    # tables, checked at the centre of every grid cell
+    # tables, checked at the centre of every grid cell and halfway along an axis where they bend
     loads = {key: [float(value) for value in np.geomspace(LIGHTEST, limits[key], LOAD_COUNT)] for key in keys}
     slews = {cell: list(index) for cell in cells}
     results, remaining, missing = {}, list(cells), {}
     for round_ in range(ROUNDS):
+        own = {cell: {key: values for key, values in loads.items() if key[1] == cell} for cell in remaining}
         known = {(slew, (arc.output, arc.cell), load) for slew, arc, load in results}
         plan = centre_plan({cell: slews[cell] for cell in remaining},
-                           {key: values for key, values in loads.items() if key[1] in remaining}, known)
+                           {key: values for cell in remaining for key, values in own[cell].items()}, known)
         progress(f"delay round {round_ + 1} at {sim.corner.name}: {', '.join(remaining)}, "
                  f"{sum(len(values) for part in plan.values() for values in part.values())} points")
-        found = simulate_plan(sim, bench, run, plan, 8e-9)
+        results.update(simulate_plan(sim, bench, run, plan, 8e-9))
+        axis = {cell: bent_points(results, slews[cell], own[cell], [arc for arc in bench.arcs if arc.cell == cell])
+                for cell in remaining}
+        extra = point_plan({point for points in axis.values() for point in points if point not in known})
+        if extra:
+            progress(f"delay round {round_ + 1} at {sim.corner.name}: "
+                     f"{sum(len(values) for part in extra.values() for values in part.values())} points along an axis")
+            results.update(simulate_plan(sim, bench, run, extra, 8e-9))
         missed = []
         for cell in remaining:
             arcs = [arc for arc in bench.arcs if arc.cell == cell]
-            results.update({key: value for key, value in found.items() if key[1].cell == cell})
-            misses = refine(results, slews[cell], {key: values for key, values in loads.items() if key[1] == cell}, arcs)
-            if not misses:
+            found = refine(results, slews[cell], own[cell], arcs, axis[cell])
+            if not found:
                 continue
             missed.append(cell)
-            missing[cell] = misses
+            missing[cell] = found
+            added = additions(found)
             progress(f"halfway misses of {cell}: " + "; ".join(
-                f"{key[0]} {axis} {value * (1e9 if axis == 'slew' else 1e15):.4g}" for key, axis, value in misses[:12]))
-            for key, axis, value in misses:
-                if axis == "slew":
+                f"{key[0]} {axis_name} {value * (1e9 if axis_name == 'slew' else 1e15):.4g}"
+                for key, axis_name, value in added[:12]))
+            if round_ == ROUNDS - 1:
+                continue
+            for key, axis_name, value in added:
+                if axis_name == "slew":
                     slews[cell] = sorted(set(slews[cell]) | {value})
                 else:
                     loads[key] = sorted(set(loads[key]) | {value})
         remaining = missed
         if not remaining:
             break
-    else:
-        raise DelayError(f"tables of {', '.join(remaining)} still miss between points after {ROUNDS} rounds: "
-                         f"{[miss for cell in remaining for miss in missing[cell]][:3]}")
+    left_out = {cell: worst_miss(missing[cell]) for cell in remaining}
+    for cell, found in left_out.items():
+        progress(f"{cell} left out at {sim.corner.name}: {found['text']}")
 
     tables = {}
     for arc in bench.arcs:
+        if arc.cell in left_out:
+            continue
         key = (arc.output, arc.cell)
         tables[arc] = {"slews": slews[arc.cell], "loads": loads[key]}
         for kind in measured_kinds(results, arc, slews[arc.cell][0], loads[key][0]):
             tables[arc][kind] = [[results[(slew, arc, load)][kind] for load in loads[key]] for slew in slews[arc.cell]]
-    return tables, limits
+    return tables, limits, left_out
 
 
 def centre_plan(slews, loads, known=frozenset()):
@@ -551,11 +576,55 @@ def halfway(values):
     return [float((a + b) / 2) for a, b in zip(values[:-1], values[1:])]
 
 
-def misses_at(results, slews, loads, arc, kind, x, y):
-    values = [[results[(slew, arc, load)][kind] for load in loads] for slew in slews]
-    table = bilinear(slews, loads, values, x, y)
-    truth = results[(x, arc, y)][kind]
-    return abs(table - truth) > max(ERROR_PCT / 100 * abs(truth), ERROR_S)
+def point_plan(points):
+    """{slew: {(output, cell): [F]}} of a set of (slew, (output, cell), load)."""
+    plan = {}
+    for slew, key, load in sorted(points):
+        plan.setdefault(slew, {}).setdefault(key, []).append(load)
+    return plan
+
+
+def bound(value):
+    return max(ERROR_PCT / 100 * abs(value), ERROR_S)
+
+
+def table_of(results, slews, loads, arc, kind):
+    return [[results[(slew, arc, load)][kind] for load in loads] for slew in slews]
+
+
+def bends(axis, values):
+    """Per interval of a line of table values, the error that its second differences predict at the halfway point:
+    h^2 |f''| / 8, with f'' from the larger of the divided differences around the interval."""
+    axis = np.asarray(axis, dtype=float)
+    values = np.asarray(values, dtype=float)
+    second = [2 * ((values[k + 2] - values[k + 1]) / (axis[k + 2] - axis[k + 1])
+                   - (values[k + 1] - values[k]) / (axis[k + 1] - axis[k])) / (axis[k + 2] - axis[k])
+              for k in range(len(axis) - 2)]
+    out = []
+    for k in range(len(axis) - 1):
+        around = [abs(second[m]) for m in (k - 1, k) if 0 <= m < len(second)]
+        out.append((axis[k + 1] - axis[k]) ** 2 * max(around, default=0.0) / 8)
+    return out
+
+
+def bent_points(results, slews, loads, arcs):
+    """(slew, (output, cell), load) halfway along an axis between two grid points, wherever a table's second
+    differences predict at least half the bound there."""
+    found = set()
+    for arc in arcs:
+        key = (arc.output, arc.cell)
+        index = loads[key]
+        for kind in measured_kinds(results, arc, slews[0], index[0]):
+            values = np.array(table_of(results, slews, index, arc, kind))
+            for j, load in enumerate(index):
+                for i, error in enumerate(bends(slews, values[:, j])):
+                    if error >= bound((values[i, j] + values[i + 1, j]) / 2) / 2:
+                        found.add((halfway(slews[i:i + 2])[0], key, load))
+            for i, slew in enumerate(slews):
+                for j, error in enumerate(bends(index, values[i, :])):
+                    if error >= bound((values[i, j] + values[i, j + 1]) / 2) / 2:
+                        found.add((slew, key, halfway(index[j:j + 2])[0]))
+    return found
 
 
 def measured_kinds(results, arc, slew, load):
@@ -563,17 +632,43 @@ def measured_kinds(results, arc, slew, load):
     return [kind for kind in KINDS if kind in results[(slew, arc, load)]]
 
 
-def refine(results, slews, loads, arcs):
-    """Axis points to add where a grid cell's centre misses the simulation, both of its halfway points:
-    (key, axis, value)."""
-    misses = []
+def refine(results, slews, loads, arcs, axis=()):
+    """Every checked point where an arc's table misses the simulation: at each grid cell's centre, and at the given
+    axis points, (slew, (output, cell), load) halfway along one axis. Each names the axis values to add: both halfway
+    points of a centre, the one of an axis point."""
+    found = []
     for arc in arcs:
         key = (arc.output, arc.cell)
         index = loads[key]
+        centres = [(slew, load) for slew in halfway(slews) for load in halfway(index)]
+        along = sorted((slew, load) for slew, at, load in axis if at == key)
         for kind in measured_kinds(results, arc, slews[0], index[0]):
-            for i in range(len(slews) - 1):
-                for j in range(len(index) - 1):
-                    slew, load = halfway(slews[i:i + 2])[0], halfway(index[j:j + 2])[0]
-                    if misses_at(results, slews, index, arc, kind, slew, load):
-                        misses += [(key, "slew", slew), (key, "load", load)]
-    return list(dict.fromkeys(misses))
+            values = table_of(results, slews, index, arc, kind)
+            for slew, load in centres + along:
+                table = bilinear(slews, index, values, slew, load)
+                truth = results[(slew, arc, load)][kind]
+                if abs(table - truth) <= bound(truth):
+                    continue
+                added = [(key, axis_name, value)
+                         for axis_name, value, grid in (("slew", slew, slews), ("load", load, index)) if value not in grid]
+                found.append({"arc": arc, "kind": kind, "slew": slew, "load": load, "table": table, "truth": truth,
+                              "added": added})
+    return found
+
+
+def additions(found):
+    """(key, axis, value) of each axis point to add, once, in the order found."""
+    return list(dict.fromkeys(added for miss in found for added in miss["added"]))
+
+
+def worst_miss(found):
+    """The miss furthest past its bound, with a line that names it."""
+    worst = max(found, key=lambda miss: abs(miss["table"] - miss["truth"]) / bound(miss["truth"]))
+    arc = worst["arc"]
+    error = worst["table"] - worst["truth"]
+    worst["text"] = (f"{arc.pin} to {arc.output}{f' when {arc.when}' if arc.when else ''} {worst['kind']} at "
+                     f"{worst['slew'] * 1e9:.4g} ns and {worst['load'] * 1e15:.4g} fF: "
+                     f"table {worst['table'] * 1e12:.4g} ps against {worst['truth'] * 1e12:.4g} ps simulated "
+                     f"({100 * error / worst['truth']:+.2f} %, "
+                     f"{error * 1e12:+.3g} ps) after {ROUNDS} rounds, {len(found)} points past the bound")
+    return worst

@@ -1,5 +1,6 @@
 """The devices command: IRSIM figures of each device at each corner, one model load per process."""
 
+import itertools
 import json
 from dataclasses import dataclass
 from pathlib import Path
@@ -223,11 +224,16 @@ class FigureBench:
         return out
 
 
+# minimax fits within this of the least worst misfit count as equal
+TIE = 1e-9
+
+
 def fit_gate(points):
     """capga (F/um^2) and capgp (F/um) from C = capga W L + capgp 2W, and each size's misfit (fit over measured, less 1).
 
-    Each row is divided by its own C, so the least squares are on relative residuals and a small size weighs as
-    much as a large one.
+    The fit makes the worst misfit over the sizes as small as it can be (minimax on relative residuals), so that no
+    size is given up for the others. The form cannot follow C/W across widths at one length, and where that spread
+    alone sets the bound, many fits share it and we take the one of least squares among them.
     """
     points = np.asarray(points, dtype=float)
     if points.ndim != 2 or points.shape[1] != 3 or len(points) < 2:
@@ -236,9 +242,41 @@ def fit_gate(points):
     if not (np.all(np.isfinite(points)) and np.all(c > 0)):
         raise charge.MeasurementError("a gate point is not finite or its capacitance is not positive")
     matrix = np.column_stack([w * l, 2 * w])
-    (area, edge), *_ = np.linalg.lstsq(matrix / c[:, None], np.ones_like(c), rcond=None)
+    rows = matrix / c[:, None]
+    scale = np.abs(rows).max(axis=0)
+    if np.linalg.matrix_rank(rows / scale) < 2:
+        raise charge.MeasurementError("the gate fit needs sizes of at least two lengths")
+    area, edge = minimax(rows / scale) / scale
     misfits = matrix @ [area, edge] / c - 1
     return float(area), float(edge), [float(value) for value in misfits]
+
+
+def minimax(rows):
+    """x of least max |rows x - 1| for rows of two columns, and of least squares among the x that share it."""
+    ones = np.ones(len(rows))
+    found = [np.linalg.lstsq(rows, ones, rcond=None)[0][None]]
+
+    # the bound is met at a vertex of the linear program, where three sizes share one misfit up to sign
+    triples = rows[list(itertools.combinations(range(len(rows)), 3))]
+    signs = np.array(list(itertools.product((1.0, -1.0), repeat=3)))
+    if len(triples):
+        systems = np.concatenate([np.repeat(triples, len(signs), axis=0),
+                                  -np.tile(signs, (len(triples), 1))[:, :, None]], axis=2)
+        systems = systems[np.linalg.cond(systems) < 1e10]
+        found.append(np.linalg.solve(systems, np.ones((len(systems), 3, 1)))[:, :2, 0])
+    found = np.concatenate(found)
+    worst = np.max(np.abs(found @ rows.T - 1), axis=1)
+
+    # least squares along the optimal segment
+    best = found[worst <= worst.min() + TIE]
+    apart = np.linalg.norm(best[:, None] - best[None], axis=2)
+    first, second = np.unravel_index(np.argmax(apart), apart.shape)
+    start, direction = best[first], best[second] - best[first]
+    along = rows @ direction
+    if not np.dot(along, along) > 0:
+        return start
+    share = np.clip(-np.dot(rows @ start - ones, along) / np.dot(along, along), 0, 1)
+    return start + share * direction
 
 
 def worst_misfit(misfits):

@@ -11,6 +11,6 @@ module zp_inv_4 (Y, A);
 
   // cell_rise and cell_fall of tt_027C_1v80 at 0.122 ns input slew and the fourth load point
   specify
-    (A => Y) = (0.054, 0.031);
+    (A => Y) = (0.060, 0.036);
   endspecify
 endmodule

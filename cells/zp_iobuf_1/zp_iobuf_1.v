@@ -13,9 +13,9 @@ module zp_iobuf_1 (PAD, Y, A, OE);
   buf (Y, PAD);
 
   // cell_rise and cell_fall of tt_027C_1v80 at 0.122 ns input slew and the fourth load point;
-  // OE to PAD as (01, 10, 0z, z1, 1z, z0): enable for 01, z1, 10 and z0, disable for 0z and 1z.
-  // A to PAD is left out of the library (cell.toml), so it has no delay here
+  // OE to PAD as (01, 10, 0z, z1, 1z, z0): enable for 01, z1, 10 and z0, disable for 0z and 1z
   specify
+    (A => PAD) = (0.275, 0.265);
     (OE => PAD) = (0.272, 0.305, 0.387, 0.272, 0.411, 0.305);
     (PAD => Y) = (0.0956, 0.107);
   endspecify

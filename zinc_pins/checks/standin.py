@@ -366,7 +366,7 @@ def run_bench(cell_name, lib_folder, cell_folder):
 
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     (folder / "arcs.sp").write_text(deck(cell, runs, thresholds, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                                          env["vdd"], own))
     done = subprocess.run(["ngspice", "-b", "arcs.sp"], cwd=folder, capture_output=True, text=True)

@@ -41,11 +41,15 @@ B-source scaled by that device's class supply, so one deck serves both classes a
 | exception | one into 250 fF, pulling the load from the near rail toward the rail that it passes badly | the same transient | dynamic-high (n), dynamic-low (p) |
 
 The gate charge is the integral of the gate current, so it holds the overlap and fringe charge that the model's
-reported qg leaves out. C = capga W L + capgp 2W is fitted by least squares on relative residuals: each size's row
-is divided by its own C, so a 1 um device weighs as much as a 4 um one. The command prints each size's misfit (the
-fit over the measured C, less one), and the report gives the size and corner furthest off for each device. The
-ngspice set models nfet_05v0_nvt only at listed sizes, so its gate and junction sizes are ones that both sets
-model.
+reported qg leaves out. C = capga W L + capgp 2W is fitted so that the worst relative misfit over the sizes is as
+small as it can be (a minimax fit), so a 1 um device weighs as much as a 4 um one and no size is given up for the
+others. The form makes C/W one figure at each length, while the measured C/W of pfet_01v8 at tt_nom_27 moves by
+3.5 % from 1 to 4 um at 0.6 um, so no fit of this form gets every size of that device within 1.72 %. When such a
+spread at one length sets the bound by itself, many fits share it, and we take the one of least squares on relative
+residuals among them. A minimax fit of two figures has three sizes at its bound, so the fit tries every three sizes
+with each pattern of signs. The command prints each size's misfit (the fit over the measured C, less one), and the
+report gives the size and corner furthest off for each device. The ngspice set models nfet_05v0_nvt only at listed
+sizes, so its gate and junction sizes are ones that both sets model.
 
 The junction charge is capbd integrated over the drain voltage, divided by the swing. Both junction devices are
 drawn to our diffusion rule, AD = 0.29 W and PD = 2 (W + 0.29), at two widths. Under perMod = 1, capbd holds an area
@@ -123,7 +127,8 @@ tests/test_devices_sim.py holds one point of each kind of figure against a deck 
 | figure | second simulation | bound |
 |---|---|---|
 | capga W L + capgp 2W of nfet_01v8, 1 by 0.15 um | a 20 ns gate ramp integrated in a transient | 2 % |
-| the same for pfet_01v8 | the same | 2 %, a listed miss (miss:devices:gate_fit_pfet_01v8) |
+| the same for pfet_01v8 | the same | 2 % |
+| the bench's own gate charge of nfet_01v8 and pfet_01v8 at 1 by 0.15 um, before the fit | the same | 0.5 % |
 | static of nfet_01v8 and pfet_01v8 | 1.8 V over Ids from an `op` of one device | 0.5 % |
 | capda AD + capdp PD of nfet_01v8 and pfet_01v8 at W = 0.42, 1 and 4 um on the diffusion rule | the mean of capbd over a 0 to 1.8 V DC sweep of single devices, 0.01 V steps | 2 % |
 | dynamic-low of nfet_01v8, dynamic-high of pfet_01v8 | `meas tran` from gate to output | 1 % |
@@ -132,10 +137,11 @@ tests/test_devices_sim.py holds one point of each kind of figure against a deck 
 At 6ec76ae the junction figures give the swept means within 0.001 % at all three widths of both devices (nfet_01v8
 0.2189, 0.4919 and 1.9036 fF; pfet_01v8 0.2162, 0.4505 and 1.6629 fF). The figures of fba74d8, from two extents
 (0.29 and 2.0 um) at W = 1 um, gave the same sweeps +8.65 % and -5.14 % (nfet_01v8) and +6.24 % and -4.19 %
-(pfet_01v8) at 0.42 and 4 um, and held only at 1 um. The pfet_01v8 gate fit still misses at 1 by 0.15 um:
-1.0726 fF against 1.0983 fF, 2.33 % low, where the plain least squares gave 3.32 % low. The fit's own misfits for
-pfet_01v8 run from -2.62 % to +1.07 % over the nine sizes, and two of them (1 by 0.15 um and 1 by 0.6 um) lie more
-than 2 % off. The nfet_01v8 point is 0.95 % high.
+(pfet_01v8) at 0.42 and 4 um, and held only at 1 um. At 1 by 0.15 um the gate bench's own charge gives the slow
+ramp's within 0.01 % for both devices (pfet_01v8 1.0984 fF against 1.0983 fF, on the working tree after f4f195a),
+so the distance at that size is the fit's alone. The least squares on relative residuals gave pfet_01v8 1.0726 fF
+there, 2.33 % low, with misfits from -2.62 % to +1.07 % over the nine sizes. The minimax fit gives 1.0786 fF,
+1.79 % low, and no size is more than 1.80 % off. The nfet_01v8 point is 0.74 % high, where it was 0.95 %.
 
 ## Python interface
 

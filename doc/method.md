@@ -248,12 +248,26 @@ both axes, which is also where the sign-off's arcs check reads a table between p
 centre misses by more than 4 % or 1.6 ps, both halfway points join the index and the round is repeated, at most
 three times.
 
+A table can bend one way along the slew and the other way along the load, and then the two errors cancel at the
+centre. On delay = 100 + 10 x^2 - 10 y^2 + 20 y ps over a grid cell 2 wide in both, the centre is exact while the
+table is 9.1 % high halfway along the slew and 9.1 % low halfway along the load. So each round also reads every
+table's own second differences. Between two grid points the chord is off by about h^2 |f''| / 8, with f'' the larger
+of the divided differences over the three points on either side. Where that comes to at least half the bound, the
+halfway point on that edge is simulated as well, once the round's grid and centres are in. A miss there adds only
+that axis's halfway point to the index.
+
+A cell whose tables still miss after the third round is left out of the library. The library's comments and the
+progress output name it with its worst miss, and it goes on signoff/pending by name until it passes; the other
+cells of the corner are written as usual.
+
 Each transient measures one input slew and one input edge at one load position. Every output of the group that has
 a load at that position in its own list takes it, and every arc on those outputs is driven at once, so in the
 ladders and the first round each bench of the deck measures something in every transient. The transient starts at
 its operating point, with the input at its start level, and the ramp starts at 0.2 ns. The first step is a tenth
 of the 0 to 100 % ramp, held between 1 and 20 ps, the step limit is 20 ps, and reltol is 1e-3 where every other
-analysis runs at 1e-4. The transient's end (8 ns after the ramp in the rounds, 40 ns in the ladders) is only a cap,
+analysis runs at 1e-4. The ramp is written as four collinear pieces of its pwl. ngspice scales its step error to a
+node's level, so an output leaving the supply rail got four steps across a 17 ps ramp and came out 0.35 mV low from
+then on. Each corner of the pwl is a breakpoint, after which ngspice starts again with a short step. The transient's end (8 ns after the ramp in the rounds, 40 ns in the ladders) is only a cap,
 because the run stops earlier:
 
 ```
@@ -289,9 +303,8 @@ the two points around it. An output that glitches across its first threshold and
 measured at the edge. A threshold that is never crossed, thresholds crossed out of order, or a run that went on
 past the first point where its stop held raise an error and give no number. tests/test_stop.py runs behavioural RC
 cells (tau = 1 ns) through the same bench and holds the delay and the 80 to 20 % time to the hand values
-(tau ln 4 for the transition) within 0.02 %. Since the delay transients run at reltol 1e-3, the falling output of
-the RC inverter and of the glitch cell reads 0.033 % and 0.035 % early, and those two cases stand on
-signoff/pending as miss:delay:rc_hand_values.
+(tau ln 4 for the transition) within 0.02 %. With the ramp in one piece the falling output of the RC inverter and
+of the glitch cell read 0.033 % and 0.035 % early (tests/test_stop.py at f4f195a).
 
 In a refinement round only the cells that missed are simulated, and only the points not simulated before. The
 benches of the other cells of the group stay in the deck with their inputs still, the one place where a transient
@@ -350,15 +363,18 @@ total net capacitance, the bench's added load plus PAD's written capacitance, an
 the smallest index in the committed tt_nom_27 library is 51.6 fF.
 
 The sign-off tool's arcs check places the table's load index on PAD as an added capacitor, beside PAD's own
-capacitance in the netlist, so it does not take tables of total net capacitance. A to PAD is left out of the
-written libraries for that reason (cell.toml's `[left_out]`, and a note in the library) and stands on
-signoff/pending as `miss:iobuf:a_to_pad_arc` with the errors the check gave. A one-corner sign-off run on a copy of
-the working tree before 653bac7, with A to PAD kept and PAD's index written as the added load, passed all 89 arcs
-items at tt_nom_27, A to PAD among them.
+capacitance in the netlist, so it does not take tables of total net capacitance. We write A to PAD anyway, indexed
+like PAD's other tables, and our own bench below stands in for that check. tests/test_iobuf.py holds the committed
+tt_nom_27 entry at 144 fF and 122 ps input slew against its plain deck with the index less PAD's capacitance as the
+added load, within 2 %. The same deck with PAD's capacitance added or taken off moves about 9 % and 10 %, so PAD
+counted twice or not at all fails there. The file also has OpenSTA time A to PAD at each corner with OE high and
+10 fF on the pad, and holds the delay and PAD's slew of both edges to a plain deck within 5 %. OE is a constant in
+that test's top module, because with `set_case_analysis` on an oe port OpenSTA still merges the enable arc's slew
+into PAD's.
 
-The arcs check simulates none of the arcs that the libraries keep for zp_iobuf_1. It finds no input sequence that
-shows OE to PAD or PAD to Y, its vectors may not drive PAD, and with A to PAD left out it stops with no delay
-simulated. The sign-off configuration therefore names a bench of ours that stands in for its logic and arcs
+The arcs check cannot judge the cell's other arcs either. It finds no input sequence that shows OE to PAD or
+PAD to Y, and its vectors may not drive PAD. The sign-off configuration therefore names a bench of ours that
+stands in for its logic and arcs
 checks of the cell (`[[cell]]` with `bench` and a reason, and the row `miss:iobuf:arcs_stand_in` on
 signoff/pending). `zinc-pins arcs-bench zp_iobuf_1` runs at each corner the sign-off names, with the sign-off's
 model header and netlist. For every table of the cell in the library of that corner it takes the middle grid
