@@ -329,6 +329,16 @@ endmodule
 """
 
 
+def run_sta(folder, script):
+    """OpenSTA's log of a script, which must run with no warning or error."""
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script], cwd=folder, capture_output=True,
+                          text=True, timeout=120)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    assert "warning" not in log.lower() and "error" not in log.lower(), log
+    return log
+
+
 @pytest.mark.tools
 def test_opensta_adds_pad_to_its_net(tmp_path):
     if shutil.which("sta") is None:
@@ -342,11 +352,7 @@ set_load 0.5 [get_ports pad]
 report_net -digits 5 pad
 report_checks -unconstrained -from [get_ports oe] -to [get_ports pad] -fields {{cap}} -digits 5
 """)
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "net.tcl"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=120)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log
-    assert "warning" not in log.lower() and "error" not in log.lower(), log
+    log = run_sta(tmp_path, "net.tcl")
     total = re.search(r"Total capacitance: (\S+)", log)
     on_path = re.search(r"^\s*(\S+)\s+\S+\s+\S+\s+[v^] u/PAD \(zp_iobuf_1\)", log, re.M)
     assert total and on_path, log
@@ -385,11 +391,7 @@ set_input_transition {slew * 1e9:.6g} [get_ports a]
 report_checks -unconstrained -rise_from [get_ports a] -to [get_ports pad] -fields {{slew}} -digits 5
 report_checks -unconstrained -fall_from [get_ports a] -to [get_ports pad] -fields {{slew}} -digits 5
 """)
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "drive.tcl"], cwd=folder, capture_output=True,
-                          text=True, timeout=120)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log
-    assert "warning" not in log.lower() and "error" not in log.lower(), log
+    log = run_sta(folder, "drive.tcl")
     found = re.findall(r"^\s*(\S+)\s+(\S+)\s+\S+\s+([v^]) u/PAD \(zp_iobuf_1\)", log, re.M)
     assert [edge for _, _, edge in found] == ["^", "v"], log
     return {edge: (float(delay) * 1e-9, float(slew) * 1e-9)

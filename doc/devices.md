@@ -84,8 +84,8 @@ device into (lmin <= L < lmax and wmin <= W < wmax). The nfet_01v8 card gives 4.
 reference figure: the pFET cards carry 4.23E-9 m (1.9 % below), and the thick-oxide cards 1.16E-8 and 1.175E-8 m.
 A card whose toxe is an expression or missing gets no Cox, and the report says "compared only" for it. No card of
 the eight devices does that today, with the combined set. The ngspice set writes toxe as an expression, so Cox is
-read from the combined set's cards for runs of either set. capga/Cox lies between 0.51 (pfet_01v8) and 0.88
-(nfet_g5v0d10v5) at tt_nom_27 with the combined set (the run of 6ec76ae named in Devices against the kit's IRSIM
+read from the combined set's cards for runs of either set. capga/Cox lies between 0.52 (pfet_01v8) and 0.88
+(nfet_g5v0d10v5) at tt_nom_27 with the combined set (the run of b6e320e named in Devices against the kit's IRSIM
 parameter files), well below 1, because the channel of a device spends part of the 0 to V swing in depletion.
 
 ## Against the kit's parameter files
@@ -96,7 +96,7 @@ path. Each run writes a histogram of the relative errors per figure and type und
 `--report FILE` writes the summary that Devices against the kit's IRSIM parameter files holds.
 
 The kit's files were generated with the ngspice set, and most of the distance in the pull figures comes from the
-model set. Over the 27 corners (the runs of 6ec76ae in Devices against the kit's IRSIM parameter files), the median
+model set. Over the 27 corners (the runs of b6e320e in Devices against the kit's IRSIM parameter files), the median
 pull errors are these:
 
 | figure | combined | ngspice |
@@ -153,6 +153,5 @@ divided by the supply. Voltages are magnitudes for p-type devices. A size outsid
 
 ## Cost
 
-The 27 corners took 73 s wall with the combined set and 63 s with the ngspice set, 10.7 min of CPU for both, with
-6 jobs on 6 cores and three model loads a set (the runs of 6ec76ae that made Devices against the kit's IRSIM
-parameter files). In .ci/run at e50ddc7 on 2 cores, the three sign-off corners took 50 s as three commands.
+The 27 corners took 63 s wall with the combined set and 57 s with the ngspice set, with 6 jobs on 6 cores and three
+model loads a set (the runs of b6e320e that made Devices against the kit's IRSIM parameter files). In .ci/run at e50ddc7 on 2 cores, the three sign-off corners took 50 s as three commands.

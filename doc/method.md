@@ -304,7 +304,9 @@ measured at the edge. A threshold that is never crossed, thresholds crossed out 
 past the first point where its stop held raise an error and give no number. tests/test_stop.py runs behavioural RC
 cells (tau = 1 ns) through the same bench and holds the delay and the 80 to 20 % time to the hand values
 (tau ln 4 for the transition) within 0.02 %. With the ramp in one piece the falling output of the RC inverter and
-of the glitch cell read 0.033 % and 0.035 % early (tests/test_stop.py at f4f195a).
+of the glitch cell read 0.033 % and 0.035 % early (tests/test_stop.py at f4f195a), and in four pieces every case
+passes. benchmarks/delay_settings.py gives the cost of the pieces, which is within the spread of its runs (Cost of
+a corner).
 
 In a refinement round only the cells that missed are simulated, and only the points not simulated before. The
 benches of the other cells of the group stay in the deck with their inputs still, the one place where a transient

@@ -99,15 +99,17 @@ point takes as many iterations as the slowest bench needs.
 
 ## Targets
 
-| figure | 9dca705 (the issue's) | 4bba606 (this run) | dcd21c2 | kit cells | target | met |
-|---|---|---|---|---|---|---|
-| delay phase, zp_inv_1 and zp_nand2_1, tt_nom_27 | 126.7 s | 83.4 s | 16.2 s | 6.8 s | 15 s | yes |
-| model load, one corner | 11 to 13 s | 10.9 to 11.6 s | 0.1 to 0.2 s, and 0.3 to 0.5 s to cut | 0.1 to 0.5 s, and 0.5 s to cut | 1 s | yes |
-| tables and cells commands for those two cells | 165 s | 116.1 s | 27.0 s | 31.5 s (tables 20.4 s) | 30 s | no, `miss:performance:tables_and_cells` |
+| figure | 9dca705 (the issue's) | 4bba606 (this run) | dcd21c2 | kit cells | after b6e320e | target | met |
+|---|---|---|---|---|---|---|---|
+| delay phase, zp_inv_1 and zp_nand2_1, tt_nom_27 | 126.7 s | 83.4 s | 16.2 s | 6.8 s | 3.3 s | 15 s | yes |
+| model load, one corner | 11 to 13 s | 10.9 to 11.6 s | 0.1 to 0.2 s, and 0.3 to 0.5 s to cut | 0.1 to 0.5 s, and 0.5 s to cut | 0.3 to 0.4 s, and 0.3 to 0.4 s to cut | 1 s | yes |
+| tables and cells commands for those two cells | 165 s | 116.1 s | 27.0 s | 31.5 s (tables 20.4 s) | 15.5 s (tables 10.3 s) | 30 s | yes |
 | .ci/run projected for the first release | about 220 min | | about 37 min (below) | | under 40 min | |
 
 The kit cells column is `taskset -c 6,7 python3 benchmarks/corner_cost.py --jobs 2 --tables` on the working tree
-after 587cf86, while other jobs ran on the other six cores. The delay phase is down because each cell has a deck
+after 587cf86, while other jobs ran on the other six cores. The column after b6e320e is the same command on a
+working tree that differed from b6e320e in documents and tests only, with the other cores idle, so the two columns
+differ by host load as well as by code. The delay phase is down because each cell has a deck
 of its own, the delay transients run at reltol 1e-3 with a 20 ps step limit, and the tables are checked at grid
 cell centres only (Pin method, Delay tables). The tables command is up from 6.9 s, because the bias grid has 19
 points a side instead of 17 and the junctions are swept a second time with the sizes cleared.
@@ -150,8 +152,8 @@ projected for six cells and the 540 s budget line, and the whole run took 20 min
 devices 50 s, check 177 s, signoff 87 s). The projection took 2.96 s a corner per arc-bench
 transistor. The tgmux benches carry 60 of the 76 arc-bench transistors, the ladder of zp_inv_4 goes on past
 600 fF, and the refinement rounds at ss_low_125 and ff_high_n40 ran with the tgmux and receiver benches idle. How
-much each of these adds was not measured. The miss stands on signoff/pending as
-`miss:performance:cells_step`.
+much each of these adds was not measured. The miss stood on signoff/pending as `miss:performance:cells_step` until
+the runs of c561c2a to b6e320e, which all built the six cells under the budget line.
 
 zp_iobuf_1 came with a deck of its own (Pin method, One deck per command, corner and cell). Run alone on the tree of
 653bac7, `zinc-pins cells cells/ --cells zp_iobuf_1` at tt_nom_27 from an empty cache, pinned to 2 cores, took
@@ -165,23 +167,47 @@ With the kit cells the run would have passed its hour, so every cell got a deck 
 moved to reltol 1e-3 with a 20 ps step limit, the tables are checked at grid-cell centres only, and the load ladders
 have 12 points. `.ci/run` on a clean clone of 587cf86, pinned to 2 cores, empty HOME, took 50 min 3 s:
 
-| step | 2566a09 | 587cf86 | c561c2a | budget line |
-|---|---|---|---|---|
-| installs | 21 s | 15 s | 8 s | 180 s |
-| pytest | 251 s | 287 s | 174 s | 300 s |
-| tables (three corners, then six) | 56 s | 127 s | 64 s | 120 s |
-| devices | 64 s | 60 s | 32 s | 180 s |
-| cells, our six cells | 2097 s | 628 s | 347 s | 540 s |
-| kit_cells, three kit cells at three kit corners | | 767 s | 438 s | 360 s |
-| check, gate:direct (three libraries, then six) | 378 s | 623 s | 306 s | 240 s |
-| kit_check, gate:kit | | 3 s | 3 s | 60 s |
-| signoff (two configurations, then three) | 275 s | 493 s | 394 s | 720 s |
+| step | 2566a09 | 587cf86 | c561c2a | b6e320e | budget line |
+|---|---|---|---|---|---|
+| installs | 21 s | 15 s | 8 s | 12 s | 180 s |
+| pytest | 251 s | 287 s | 174 s | 288 s | 300 s |
+| tables (three corners, then six) | 56 s | 127 s | 64 s | 95 s | 120 s |
+| devices | 64 s | 60 s | 32 s | 36 s | 180 s |
+| cells, our six cells | 2097 s | 628 s | 347 s | 433 s | 540 s |
+| kit_cells, three kit cells at three kit corners | | 767 s | 438 s | 396 s | 360 s |
+| check, gate:direct (three libraries, then six) | 378 s | 623 s | 306 s | 193 s | 240 s |
+| kit_check, gate:kit | | 3 s | 3 s | 2 s | 60 s |
+| signoff (two configurations, then three) | 275 s | 493 s | 394 s | 338 s | 720 s |
 
 In the run of c561c2a (`.ci/run` on a clean clone, pinned to 2 cores with taskset, empty HOME, 29 min 26 s) pytest
 took 0.61 of its time at 587cf86 with more tests, so the two runs had hosts or loads that differ, and their columns
 do not compare step for step. Its check step no longer takes operating points or sums them: gate:direct
 runs the direct transients alone and reads the summed charges from the report that the cells command writes beside
 each library. The signoff step holds one planted fault more (least_switching_side).
+
+Refinement along each axis (Pin method, Delay tables) was measured on two trees: the cells and kit_cells steps of
+.ci/run from an empty cache, pinned to 2 cores with taskset, once on f4f195a and once on the working tree before
+b6e320e, while other jobs ran on the other six cores. The axis points are the halfway points that the second
+differences call for, simulated after each round's grid and centres.
+
+| step | f4f195a | before b6e320e | table points, then axis points |
+|---|---|---|---|
+| cells, our six cells at three corners | 375 s | 387 s | 4362, then 4274 and 478 |
+| kit_cells, three kit cells at three kit corners | 510 s | 533 s | 2879, then 2686 and 446 |
+
+The input ramp in four pieces costs little. `benchmarks/delay_settings.py` on one core of the same host, three
+runs of the working tree before b6e320e, gave these wall times and changes against the reference:
+
+| settings | wall s | largest change against the reference |
+|---|---|---|
+| reltol 1e-4, step limit a tenth of the ramp, ramp in one piece | 10.0, 10.1, 9.2 | |
+| reltol 1e-3, step limit 20 ps, ramp in one piece | 6.1, 4.5, 4.8 | 1.064 % (0.241 ps), zp_tgmux2_1 S to Y rise_transition |
+| reltol 1e-3, step limit 20 ps, ramp in four pieces | 5.2, 4.6, 5.0 | 0.882 % (0.160 ps), zp_tgmux2_1 S to Y rise_transition |
+
+The run of b6e320e (`.ci/run` on a clean clone, pinned to 2 cores, empty HOME) took 29 min 53 s. Its pytest step
+holds the OpenSTA runs of A to PAD at three corners and a build of zp_inv_1 with a refinement that keeps missing,
+and its signoff step the bare-junction fault on mux2i_1. While its cells step ran, a pytest run was going on the other
+six cores of the host.
 
 The CI run is `.ci/run` on a clean clone of 5f276de, pinned to 2 cores with taskset: installs 8 s, pytest 87 s, tables 6 s, devices 44 s, cells 16 s, check 5 s, signoff 29 s. The delay transients of the two libraries are about three fifths of the total. What limits
 them is what a transient costs (its points, iterations and devices), not overhead, so the projection scales with
