@@ -388,11 +388,11 @@ f4f195a, or with the changed line put back, as the last column says.
      - An integrator's STA could not time the interface's output through the pad driver (``miss:iobuf:a_to_pad_arc``).
      - high
      - A to PAD is written at the three corners, indexed by total net capacitance like PAD's other tables. The iobuf_arcs bench runs its tables with the others, 28 entries a corner where it ran 20.
-     - ``tests/test_iobuf.py``: the tt_nom_27 entry at 144.40 fF and 122 ps against a plain deck with 93.30 fF added (334.488 ps against 334.455 ps); with PAD's 51.10 fF counted twice or not at all the deck moves +9.26 % and -10.42 %, past the test's 2 %. OpenSTA times A to PAD alone at 10 fF on the port at each corner, within 0.27 % of a plain deck in delay and slew, both edges. On f4f195a's libraries the OpenSTA tests fail and the plain-deck tests stop with "has no A to PAD arc".
+     - ``tests/test_iobuf.py``, its decks run on the libraries of b6e320e: the tt_nom_27 entry at 144.40 fF and 122 ps against a plain deck with 93.30 fF added (334.488 ps against 334.455 ps); with PAD's 51.10 fF counted twice or not at all the deck moves +9.26 % and -10.42 %, past the test's 2 %. OpenSTA times A to PAD alone at 10 fF on the port at each corner, within 0.27 % of a plain deck in delay and slew, both edges. On f4f195a's libraries the OpenSTA tests fail and the plain-deck tests stop with "has no A to PAD arc".
    * - 2, an accuracy check stood on the pending list
      - The RC cells of tests/test_stop.py read 0.033 % and 0.035 % early against their 0.02 % as strict xfails (``miss:delay:rc_hand_values``), and .ci/run refused only arcs, reference and gate: rows. The same gap let ``miss:devices:gate_fit_pfet_01v8`` stand, a figure held to a second simulation.
      - high
-     - The delay benches write the input ramp as four collinear pieces. ngspice scales its step error to a node's level, so an output leaving the supply rail took four steps across a 17 ps ramp and came out 0.35 mV low for good. The gate fit is now minimax on relative misfits (devices.md, Benches). tests/accuracy.toml lists our accuracy checks: tests/conftest.py refuses an xfail or skip on them, and .ci/pending_rows fails .ci/run on a pending row whose item is one of them or that names one of their tests.
+     - The delay benches write the input ramp as four collinear pieces. ngspice scales its step error to a node's level, so an output leaving the supply rail took four steps across a 17 ps ramp and came out 0.37 mV low for good, at reltol 1e-3 and 1e-4 alike (benchmarks/ramp_pieces.py on 5f8ebba's code). The gate fit is now minimax on relative misfits (devices.md, Benches). tests/accuracy.toml lists our accuracy checks: tests/conftest.py refuses an xfail or skip on them, and .ci/pending_rows fails .ci/run on a pending row whose item is one of them or that names one of their tests.
      - ``tests/test_stop.py`` with no xfail: with the ramp in one piece (``RAMP_SEGMENTS = 1``) both cases fail again at 706.788 and 692.916 ps. ``tests/test_devices_sim.py``: pfet_01v8 at 1 by 0.15 um is 1.79 % low, where f4f195a's fit was 2.33 % low. ``tests/test_ci.py``: .ci/pending_rows on f4f195a's pending list exits 1 and names both rows, and an accuracy check with an xfail or skip fails the pytest session.
    * - 3, refinement read only the centres
      - On delay = 100 + 10 x^2 - 10 y^2 + 20 y ps the centre is exact and the table 9.1 % off halfway along either axis, and ``refine`` returned no miss.

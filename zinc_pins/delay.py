@@ -33,8 +33,9 @@ ERROR_PCT, ERROR_S = 4.0, 1.6e-12     # inside the sign-off's 5 % or 2 ps betwee
 # (benchmarks/delay_settings.py).
 RELTOL, MAX_STEP = 1e-3, 20e-12
 # The input ramp is written as RAMP_SEGMENTS collinear pieces. ngspice scales its step error to the node's level,
-# so an output that leaves a rail near vdd took 4 steps over a 17 ps ramp and came out 0.35 mV low for good: an RC
-# of 1 ns read 0.033 % early at 50 %. Each corner is a breakpoint, which restarts the step small.
+# so an output that leaves a rail near vdd took 4 steps over a 17 ps ramp and came out 0.37 mV low for good: an RC
+# of 1 ns read 0.033 % early at 50 % (benchmarks/ramp_pieces.py). Each corner is a breakpoint, which restarts the
+# step small.
 RAMP_SEGMENTS = 4
 ROUNDS = 3
 

@@ -44,12 +44,13 @@ The gate charge is the integral of the gate current, so it holds the overlap and
 reported qg leaves out. C = capga W L + capgp 2W is fitted so that the worst relative misfit over the sizes is as
 small as it can be (a minimax fit), so a 1 um device weighs as much as a 4 um one and no size is given up for the
 others. The form makes C/W one figure at each length, while the measured C/W of pfet_01v8 at tt_nom_27 moves by
-3.5 % from 1 to 4 um at 0.6 um, so no fit of this form gets every size of that device within 1.72 %. When such a
-spread at one length sets the bound by itself, many fits share it, and we take the one of least squares on relative
-residuals among them. A minimax fit of two figures has three sizes at its bound, so the fit tries every three sizes
-with each pattern of signs. The command prints each size's misfit (the fit over the measured C, less one), and the
-report gives the size and corner furthest off for each device. The ngspice set models nfet_05v0_nvt only at listed
-sizes, so its gate and junction sizes are ones that both sets model.
+3.5 % from 1 to 4 um at 0.6 um, so no fit of this form gets every size of that device within 1.72 % (the tt_nom_27
+record of `zinc-pins devices` on 5f8ebba's code). When such a spread at one length sets the bound by itself, many
+fits share it, and we take the one of least squares on relative residuals among them. A minimax fit of two figures
+has three sizes at its bound, so the fit tries every three sizes with each pattern of signs. The command prints each
+size's misfit (the fit over the measured C, less one), and the report gives the size and corner furthest off for
+each device. The ngspice set models nfet_05v0_nvt only at listed sizes, so its gate and junction sizes are ones that
+both sets model.
 
 The junction charge is capbd integrated over the drain voltage, divided by the swing. Both junction devices are
 drawn to our diffusion rule, AD = 0.29 W and PD = 2 (W + 0.29), at two widths. Under perMod = 1, capbd holds an area
@@ -141,7 +142,8 @@ At 6ec76ae the junction figures give the swept means within 0.001 % at all three
 ramp's within 0.01 % for both devices (pfet_01v8 1.0984 fF against 1.0983 fF, on the working tree after f4f195a),
 so the distance at that size is the fit's alone. The least squares on relative residuals gave pfet_01v8 1.0726 fF
 there, 2.33 % low, with misfits from -2.62 % to +1.07 % over the nine sizes. The minimax fit gives 1.0786 fF,
-1.79 % low, and no size is more than 1.80 % off. The nfet_01v8 point is 0.74 % high, where it was 0.95 %.
+1.79 % low, and no size is more than 1.80 % off (both runs of tests/test_devices_sim.py on the working tree
+after f4f195a). The nfet_01v8 point is 0.74 % high, where it was 0.95 %.
 
 ## Python interface
 

@@ -260,15 +260,16 @@ A cell whose tables still miss after the third round is left out of the library.
 progress output name it with its worst miss, and it goes on signoff/pending by name until it passes; the other
 cells of the corner are written as usual.
 
-Each transient measures one input slew and one input edge at one load position. Every output of the group that has
-a load at that position in its own list takes it, and every arc on those outputs is driven at once, so in the
-ladders and the first round each bench of the deck measures something in every transient. The transient starts at
-its operating point, with the input at its start level, and the ramp starts at 0.2 ns. The first step is a tenth
-of the 0 to 100 % ramp, held between 1 and 20 ps, the step limit is 20 ps, and reltol is 1e-3 where every other
-analysis runs at 1e-4. The ramp is written as four collinear pieces of its pwl. ngspice scales its step error to a
-node's level, so an output leaving the supply rail got four steps across a 17 ps ramp and came out 0.35 mV low from
-then on. Each corner of the pwl is a breakpoint, after which ngspice starts again with a short step. The transient's end (8 ns after the ramp in the rounds, 40 ns in the ladders) is only a cap,
-because the run stops earlier:
+Each transient measures one input slew and one input edge at one load position. Every output of the group that has a
+load at that position in its own list takes it, and every arc on those outputs is driven at once, so in the ladders
+and the first round each bench of the deck measures something in every transient. The transient starts at its
+operating point, with the input at its start level, and the ramp starts at 0.2 ns. The first step is a tenth of the
+0 to 100 % ramp, held between 1 and 20 ps, the step limit is 20 ps, and reltol is 1e-3 where every other analysis
+runs at 1e-4. The ramp is written as four collinear pieces of its pwl. ngspice scales its step error to a node's
+level, so an output leaving the supply rail got four steps across a 17 ps ramp and came out 0.37 mV low from then
+on, at reltol 1e-3 and 1e-4 alike (benchmarks/ramp_pieces.py on 5f8ebba's code). Each corner of the pwl is a
+breakpoint, after which ngspice starts again with a short step. The transient's end (8 ns after the ramp in the
+rounds, 40 ns in the ladders) is only a cap, because the run stops earlier:
 
 ```
 stop when v(t0_y) < 0.36 when v(t1_y) < 0.36 when v(t2_y) < 0.36
@@ -368,11 +369,11 @@ The sign-off tool's arcs check places the table's load index on PAD as an added 
 capacitance in the netlist, so it does not take tables of total net capacitance. We write A to PAD anyway, indexed
 like PAD's other tables, and our own bench below stands in for that check. tests/test_iobuf.py holds the committed
 tt_nom_27 entry at 144 fF and 122 ps input slew against its plain deck with the index less PAD's capacitance as the
-added load, within 2 %. The same deck with PAD's capacitance added or taken off moves about 9 % and 10 %, so PAD
-counted twice or not at all fails there. The file also has OpenSTA time A to PAD at each corner with OE high and
-10 fF on the pad, and holds the delay and PAD's slew of both edges to a plain deck within 5 %. OE is a constant in
-that test's top module, because with `set_case_analysis` on an oe port OpenSTA still merges the enable arc's slew
-into PAD's.
+added load, within 2 %. The same deck with PAD's capacitance added or taken off moves +9.3 % and -10.4 % (those
+decks on the libraries of b6e320e), so PAD counted twice or not at all fails there. The file also has OpenSTA time A
+to PAD at each corner with OE high and 10 fF on the pad, and holds the delay and PAD's slew of both edges to a plain
+deck within 5 %. OE is a constant in that test's top module, because with `set_case_analysis` on an oe port OpenSTA
+still merges the enable arc's slew into PAD's.
 
 The arcs check cannot judge the cell's other arcs either. It finds no input sequence that shows OE to PAD or
 PAD to Y, and its vectors may not drive PAD. The sign-off configuration therefore names a bench of ours that
